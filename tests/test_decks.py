@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from zirc import decks
+from zirc import decks, tools
 from zirc.decks import DeckError
 
 CASES = Path(__file__).parent / "cases" / "decks"
@@ -152,7 +152,7 @@ def test_run_fails_on_failed_measure(tmp_path):
 
 def test_run_fails_without_ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(DeckError, match="not on PATH"):
+    with pytest.raises(tools.SetupError, match="ngspice is not on PATH"):
         decks.run("* clean\nR1 a 0 1\n.op\n.end\n", tmp_path, "clean")
 
 

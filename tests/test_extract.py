@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from zirc import draw, extract, stack
+from zirc import draw, extract, stack, tools
 
 # written by zirc.draw.draw_wire (sky130A tt met3, 0.30 um by 50 um) and zirc.extract.run_magic
 WIRE = Path(__file__).parent / "cases" / "extract" / "met3_w0p30_l50.ext"
@@ -128,7 +128,7 @@ def test_missing_gds_writes_no_ext(tmp_path):
 
 def test_missing_magic_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(extract.ExtractError, match="magic is not on PATH"):
+    with pytest.raises(tools.SetupError, match="magic is not on PATH"):
         extract.run_magic(tmp_path / "wire.gds", "sky130A", "tt", tmp_path)
 
 

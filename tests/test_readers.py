@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from zirc import stack
+from zirc import stack, tools
 from zirc.readers import StaError, StaResult, log_messages, net_total_ff, sta_read, wire_annotated
 
 CASES = Path(__file__).parent / "cases" / "readers"
@@ -82,7 +82,7 @@ def test_missing_liberty_raises(tmp_path):
 
 def test_missing_sta_raises(liberty, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(StaError, match="not found on PATH"):
+    with pytest.raises(tools.SetupError, match="sta is not on PATH"):
         sta_read([case("clean3.spef")], liberty, tmp_path)
 
 

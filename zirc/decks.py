@@ -2,11 +2,11 @@ import cmath
 import math
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
+
+from . import tools
 
 TEMPLATES = Path(__file__).parent / "decks"
 PLACEHOLDER = re.compile(r"\{([a-z_]+)\}")
@@ -18,7 +18,7 @@ FASTEST_RAMP_S = 10e-12
 HIGHEST_FREQUENCY_HZ = 0.35 / FASTEST_RAMP_S
 
 
-class DeckError(RuntimeError):
+class DeckError(tools.RunError):
     pass
 
 
@@ -98,8 +98,6 @@ def pi_ladder(name, sections, r, l, c, c_end=0.0, r2=None, l2=None, c2=None, g2=
 
 
 def run(deck_text, workdir, name, raw_file=False):
-    if shutil.which("ngspice") is None:
-        raise DeckError("ngspice is not on PATH")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / f"{name}.sp"
@@ -110,9 +108,7 @@ def run(deck_text, workdir, name, raw_file=False):
     env = dict(os.environ, OMP_NUM_THREADS="1")
     # ngspice makes no .measure in batch mode while it writes a raw file
     command = ["ngspice", "-n", "-b"] + (["-r", raw.name] if raw_file else []) + [deck.name]
-    with open(log, "w") as out:
-        done = subprocess.run(command, cwd=workdir,
-                              stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env)
+    done = tools.run(command, workdir, log, env)
     text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise DeckError(f"ngspice exited with {done.returncode} on {deck}")

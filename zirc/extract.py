@@ -1,13 +1,11 @@
 import math
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import stack
+from . import stack, tools
 
 
-class ExtractError(RuntimeError):
+class ExtractError(tools.RunError):
     pass
 
 
@@ -39,18 +37,13 @@ def magic_style(corner):
 def run_magic(gds, kit_name, corner_name, workdir, cell="wire"):
     chosen = stack.kit(kit_name)
     corner = chosen.corner(corner_name)
-    if shutil.which("magic") is None:
-        raise ExtractError("magic is not on PATH")
     workdir = Path(workdir)
     script = workdir / "extract.tcl"
     script.write_text(MAGIC_SCRIPT.format(gds=Path(gds).resolve(), cell=cell, style=magic_style(corner)))
     ext = workdir / f"{cell}.ext"
     ext.unlink(missing_ok=True)
-    with open(workdir / "magic.log", "w") as log:
-        done = subprocess.run(
-            ["magic", "-dnull", "-noconsole", "-rcfile", str(chosen.magicrc), script.name],
-            cwd=workdir, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-        )
+    done = tools.run(["magic", "-dnull", "-noconsole", "-rcfile", str(chosen.magicrc), script.name],
+                     workdir, workdir / "magic.log")
     if done.returncode != 0:
         raise ExtractError(f"magic exited with {done.returncode}, see {workdir / 'magic.log'}")
     if not ext.is_file():

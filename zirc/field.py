@@ -6,6 +6,8 @@ import scipy.sparse as sparse
 from scipy.optimize import least_squares, nnls
 from scipy.sparse.linalg import spsolve
 
+from . import tools
+
 EPSILON0 = 8.8541878128e-12
 MU0 = 1.25663706212e-6
 ETA0 = math.sqrt(MU0 / EPSILON0)
@@ -18,11 +20,11 @@ FAR_BOUNDARIES = ("ground", "open")
 INDUCTANCE_TOLERANCE = 0.10
 
 
-class FieldError(ValueError):
+class FieldError(tools.RunError, ValueError):
     pass
 
 
-class FieldCheckError(RuntimeError):
+class FieldCheckError(tools.RunError):
     pass
 
 

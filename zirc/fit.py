@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import decks, measure
+from . import decks, measure, tools
 
 FIT_LENGTHS_UM = (50.0, 200.0, 800.0, 3200.0)
 UNSEEN_LENGTHS_UM = (100.0, 400.0, 1600.0, 5000.0)
@@ -22,7 +22,7 @@ CELL_DIVISIONS = (1, 2, 3, 4, 5, 6, 8, 10, 12, 16, 20, 24, 32, 40, 48, 64, 80, 9
 CELL_BOUND_SCALE = 0.2
 
 
-class FitError(RuntimeError):
+class FitError(tools.RunError):
     pass
 
 

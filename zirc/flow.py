@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import decks, draw, extract, field, fit, measure, prove, reference, stack, writers
+from . import decks, draw, extract, field, fit, measure, prove, reference, stack, tools, writers
 
 PACKAGE = Path(__file__).parent
 ROOT = PACKAGE.parent
@@ -23,7 +23,7 @@ BUILT = {"sky130A": {"tt": [("met1", 0.14), ("met3", 0.30)]}}
 TOOLS = {"magic": ["magic", "--version"], "ngspice": ["ngspice", "-v"], "sta": ["sta", "-version"]}
 
 
-class FlowError(RuntimeError):
+class FlowError(tools.RunError):
     pass
 
 

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import decks
+from . import decks, tools
 
 SOURCE_OHM = (50, 500, 2000)
 RAMP_S = (10e-12, 100e-12)
@@ -14,7 +14,7 @@ BOUND_PCT = 5.0
 BOUND_S = 2e-12
 
 
-class MeasureError(RuntimeError):
+class MeasureError(tools.RunError):
     pass
 
 

@@ -1,7 +1,7 @@
 import math
 import re
 
-from . import writers
+from . import tools, writers
 
 UNIT_SCALE = {"FF": 1e-15, "PF": 1e-12, "OHM": 1.0, "KOHM": 1e3}
 LOWFREQ_RATIO = 1e-3
@@ -10,7 +10,7 @@ ELMORE_BOUND_PCT = 1.0
 LOWFREQ_BOUND_PCT = 1.0
 
 
-class ProofError(RuntimeError):
+class ProofError(tools.RunError):
     pass
 
 

@@ -1,9 +1,9 @@
 import os
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from . import tools
 
 SCRIPT = Path(__file__).parent / "sta" / "read_spef.tcl"
 NET = "wire"
@@ -13,7 +13,7 @@ MESSAGE = re.compile(r"\b(Error|Warning)\b")
 CAP_TOLERANCE = 1e-3
 
 
-class StaError(RuntimeError):
+class StaError(tools.RunError):
     pass
 
 
@@ -99,9 +99,7 @@ def net_total_ff(spef):
 
 def sta_read(spef_paths, liberty, workdir):
     # inputs
-    binary = shutil.which("sta")
-    if binary is None:
-        raise StaError("OpenSTA binary sta not found on PATH")
+    binary = tools.require("sta")
     liberty = Path(liberty)
     if not liberty.is_file():
         raise StaError(f"Liberty file missing: {liberty}")
@@ -122,8 +120,7 @@ def sta_read(spef_paths, liberty, workdir):
         command = [binary, "-no_init", "-no_splash", "-threads", "1", "-exit", str(SCRIPT)]
 
         # run
-        with open(log, "w") as stream:
-            done = subprocess.run(command, cwd=workdir, env=environment, stdout=stream, stderr=subprocess.STDOUT)
+        done = tools.run(command, workdir, log, environment)
         text = log.read_text(errors="replace")
         if done.returncode != 0:
             shown = "; ".join(log_messages(text)) or "no message"

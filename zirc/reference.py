@@ -1,9 +1,9 @@
 from dataclasses import dataclass
 
-from . import stack
+from . import stack, tools
 
 
-class ReferenceFileError(RuntimeError):
+class ReferenceFileError(tools.RunError):
     pass
 
 

@@ -2,13 +2,13 @@ import csv
 import math
 from pathlib import Path
 
-from . import fit, measure, prove, reference
+from . import fit, measure, prove, reference, tools
 from .measure import GRID
 
 INDUCTANCE_CHECK_POINT = ("met1", 0.14)
 
 
-class ReportError(RuntimeError):
+class ReportError(tools.RunError):
     pass
 
 

@@ -3,8 +3,10 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import tools
 
-class KitError(RuntimeError):
+
+class KitError(tools.SetupError):
     pass
 
 

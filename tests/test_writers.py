@@ -1,8 +1,16 @@
+import json
 import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
-from zirc import prove, writers
+from zirc import fit, measure, prove, writers
+
+ROOT = Path(__file__).resolve().parent.parent
 
 MODEL = {"kit": "sky130A", "corner": "tt", "layer": "met1", "width_um": 0.14, "cell_length_um": 160.0,
          "run": "test", "c_end_f": 1.1e-17, "cell": {"r1": 0.893, "l1": 0.61e-12, "c1": 84.7e-18}}
@@ -90,3 +98,67 @@ def test_rc_ladder_carries_dc_resistance_of_a_kept_skin_branch():
     assert sums["L"] == 0
     full = totals(writers.ladder(model, 400.0))
     assert full["R"] == pytest.approx(400.0 * 0.893 * 101, rel=1e-12, abs=0)
+
+
+FULL = dict(MODEL, cell={"r1": 0.9, "l1": 0.6e-12, "c1": 85e-18, "r2": 40.0, "l2": 2e-12, "c2": 900e-18, "g2": 3e-6},
+            c_end_f=2e-17)
+
+
+def elements_of(netlist, rename):
+    # element kind and node pair to value, with the internal nodes of one builder named as the other's
+    found = {}
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words or words[0].startswith((".", "*")):
+            continue
+        nodes = tuple(sorted(rename(node) for node in words[1:3]))
+        key = (words[0][0], nodes)
+        assert key not in found, line
+        found[key] = float(words[3])
+    return found
+
+
+def test_search_ladder_and_written_ladder_agree_element_by_element(tmp_path):
+    # the cell-length search builds with decks.pi_ladder, the writer with writers.ladder
+    length = 500.0
+    writers.write_subckt(tmp_path / "written.sp", FULL, length)
+    cell = fit.Cell(**FULL["cell"])
+    searched = fit.trial_ladder(cell, FULL["c_end_f"], length, FULL["cell_length_um"])
+    written = elements_of((tmp_path / "written.sp").read_text(), lambda node: node)
+    trial = elements_of(searched, lambda node: re.sub(r"^m(\d+)_0$", r"m\1", node))
+    assert len(written) == 4 * 4 + 5 * 3 + 2
+    assert set(written) == set(trial)
+    for key, value in written.items():
+        assert trial[key] == pytest.approx(value, rel=1e-8, abs=0), key
+
+
+def test_far_end_fault_is_sound_for_every_cell(tmp_path):
+    # the planted fault, applied to a copy, on a cell with C2 and G2 and on one without
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "zirc", copy / "zirc", ignore=shutil.ignore_patterns("__pycache__"))
+    patch = (ROOT / "tests/faults/far_end_capacitance.patch").read_text()
+    subprocess.run(["patch", "-p1", "--quiet"], input=patch, text=True, cwd=copy, check=True)
+    script = ("import json, sys; from zirc import writers; "
+              "print(json.dumps([writers.ladder(json.loads(model), 500.0) for model in sys.argv[1:]]))")
+    done = subprocess.run([sys.executable, "-c", script, json.dumps(FULL), json.dumps(MODEL)], cwd=copy,
+                          capture_output=True, text=True, check=True)
+    for model, elements in zip((FULL, MODEL), json.loads(done.stdout)):
+        capacitors = [element for element in elements if element[0] == "C"]
+        assert {element[2] for element in capacitors} == {"far", "q4"} if "c2" in model["cell"] else {"far"}
+        grounded = sum(element[4] for element in capacitors if element[3] == "0" and element[2] == "far")
+        series = [element[4] for element in capacitors if element[2] == "far" and element[3] != "0"]
+        cells = writers.cells_for(model, 500.0)
+        if "c2" in model["cell"]:
+            assert series == [pytest.approx(model["cell"]["c1"] * 500.0, rel=1e-12)]
+            assert grounded == pytest.approx(model["c_end_f"], rel=1e-12)
+        else:
+            assert grounded == pytest.approx(model["cell"]["c1"] * 500.0 + model["c_end_f"], rel=1e-12)
+        assert cells == 4
+
+
+def test_ngspice_reads_a_written_cell_with_every_branch(tmp_path):
+    # at dc L2 shorts, so each cell's series branch is R1 parallel R2
+    name = writers.write_subckt(tmp_path / "written.sp", FULL, 500.0)
+    got = measure.resistance("written.sp", name, tmp_path)
+    r1, r2 = FULL["cell"]["r1"], FULL["cell"]["r2"]
+    assert got == pytest.approx(500.0 * r1 * r2 / (r1 + r2), rel=1e-6, abs=0)

@@ -16,42 +16,42 @@ def cells_for(model, length_um):
 
 
 def ladder(model, length_um, inductance=True):
-    # element list of the written ladder: (kind, name, node, node, value)
+    # elements as (kind, name, node, node, value)
     cells = cells_for(model, length_um)
     share = length_um / cells
-    per = {key: value * share for key, value in model["cell"].items()}
+    each = {key: value * share for key, value in model["cell"].items()}
     if not inductance:
         # the RC ladder carries the dc resistance of the series branch and C1, the dc capacitance
-        if "r2" in per:
-            per["r1"] = per["r1"] * per["r2"] / (per["r1"] + per["r2"])
-            del per["r2"], per["l2"]
-        per.pop("c2", None)
-        per.pop("g2", None)
-        per["l1"] = 0.0
+        if "r2" in each:
+            each["r1"] = each["r1"] * each["r2"] / (each["r1"] + each["r2"])
+            del each["r2"], each["l2"]
+        each.pop("c2", None)
+        each.pop("g2", None)
+        each["l1"] = 0.0
     nodes = ["near"] + [f"n{index}" for index in range(1, cells)] + ["far"]
     elements = []
     for index in range(cells):
         left, right = nodes[index], nodes[index + 1]
-        middle = f"m{index}" if per["l1"] > 0 else right
-        elements.append(("R", f"R1_{index}", left, middle, per["r1"]))
-        if "r2" in per:
-            elements.append(("R", f"R2_{index}", left, f"s{index}", per["r2"]))
-            elements.append(("L", f"L2_{index}", f"s{index}", middle, per["l2"]))
-        if per["l1"] > 0:
-            elements.append(("L", f"L1_{index}", middle, right, per["l1"]))
+        middle = f"m{index}" if each["l1"] > 0 else right
+        elements.append(("R", f"R1_{index}", left, middle, each["r1"]))
+        if "r2" in each:
+            elements.append(("R", f"R2_{index}", left, f"s{index}", each["r2"]))
+            elements.append(("L", f"L2_{index}", f"s{index}", middle, each["l2"]))
+        if each["l1"] > 0:
+            elements.append(("L", f"L1_{index}", middle, right, each["l1"]))
 
     # half of each cell's shunt branch at each of its ends, and half the end capacitance at each end
     for index, node in enumerate(nodes):
         weight = 1.0 if 0 < index < cells else 0.5
         end = 0.0 if 0 < index < cells else model["c_end_f"] / 2
-        if "c2" in per:
-            elements.append(("C", f"C1_{index}", node, f"q{index}", weight * per["c1"]))
-            elements.append(("C", f"C2_{index}", f"q{index}", "0", weight * per["c2"]))
-            elements.append(("R", f"G2_{index}", f"q{index}", "0", 1 / (weight * per["g2"])))
+        if "c2" in each:
+            elements.append(("C", f"C1_{index}", node, f"q{index}", weight * each["c1"]))
+            elements.append(("C", f"C2_{index}", f"q{index}", "0", weight * each["c2"]))
+            elements.append(("R", f"RG2_{index}", f"q{index}", "0", 1 / (weight * each["g2"])))
             if end:
                 elements.append(("C", f"CE_{index}", node, "0", end))
         else:
-            elements.append(("C", f"C1_{index}", node, "0", weight * per["c1"] + end))
+            elements.append(("C", f"C1_{index}", node, "0", weight * each["c1"] + end))
     return elements
 
 

@@ -73,6 +73,50 @@ def test_node_missing_field_raises():
         extract.parse_ext(replaced(" ".join(words), " ".join(words[:-1])), STYLE)
 
 
+def test_node_extra_field_raises():
+    words = node_words()
+    with pytest.raises(extract.ExtractError, match="node has 56 fields, expected 55"):
+        extract.parse_ext(replaced(" ".join(words), " ".join(words + ["0"])), STYLE)
+
+
+def test_node_in_no_resist_class_raises():
+    # met3 area and perimeter set to zero leave the node in no class
+    with pytest.raises(extract.ExtractError, match="0 resist classes"):
+        extract.parse_ext(replaced(" 600000 20120 ", " 0 0 "), STYLE)
+
+
+@pytest.mark.parametrize("share, inside", [(1.01e-6, False), (0.99e-6, True), (-0.99e-6, True), (-1.01e-6, False)])
+def test_aspect_against_drawn_tolerance(tmp_path, monkeypatch, share, inside):
+    # the case is 10000 by 60 in .ext units, aspect 166.667 = 50 / 0.30; a drawn length of 50 (1 + share)
+    # differs by share of the drawn aspect, against a tolerance of 1e-6 of it
+    monkeypatch.setattr(extract, "run_magic", lambda *arguments: WIRE)
+    length = LENGTH * (1 + share)
+    if inside:
+        found = extract.extract_wire(tmp_path / "wire.gds", "sky130A", "tt", tmp_path, length, WIDTH)
+        assert found.r_ohm == pytest.approx(R_HAND, rel=1e-9, abs=0)
+        assert found.length_um == length
+    else:
+        with pytest.raises(extract.ExtractError, match="extracted aspect 166.666667 differs"):
+            extract.extract_wire(tmp_path / "wire.gds", "sky130A", "tt", tmp_path, length, WIDTH)
+
+
+@pytest.mark.parametrize("folder", ["clone with space", "clone {a} $b [c];#d"])
+def test_live_extraction_in_folder_with_tcl_characters(tmp_path, folder):
+    # Magic reads its script as Tcl: a bare path splits at the space and reads no cell
+    work = tmp_path / folder
+    work.mkdir()
+    met3 = stack.layer_table("sky130A", "tt")["met3"]
+    gds = draw.draw_wire(work / "wire.gds", met3, WIDTH, LENGTH)
+    found = extract.extract_wire(gds, "sky130A", "tt", work, LENGTH, WIDTH)
+    assert found.r_ohm == pytest.approx(R_HAND, rel=1e-9, abs=0)
+    assert found.c_farad == pytest.approx(C_HAND, rel=0, abs=C_ROUND)
+
+
+def test_tcl_word_escapes_by_hand():
+    # by hand: a backslash before space, brace, dollar, bracket, quote, semicolon, hash and backslash, \n for a line break
+    assert extract.tcl_word('/a b/{c}$d[e]"f";#g\\h\ni') == '/a\\ b/\\{c\\}\\$d\\[e\\]\\"f\\"\\;\\#g\\\\h\\ni'
+
+
 def test_non_numeric_value_raises():
     with pytest.raises(extract.ExtractError, match="unreadable number"):
         extract.parse_ext(replaced(" 4309.14 ", " 4309.l4 "), STYLE)
@@ -135,3 +179,12 @@ def test_missing_magic_raises(tmp_path, monkeypatch):
 def test_unknown_kit_raises(tmp_path):
     with pytest.raises(stack.KitError, match="nokit"):
         extract.run_magic(tmp_path / "wire.gds", "nokit", "tt", tmp_path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_node_error_picks_the_worst_in_both_orders(order):
+    # lumped 1000.4 against 1000 ohm and 99.3 against 100 ohm: 0.7 ohm is the worst
+    rows = [("l50", {"r_ohm": 1000.4, "r_node_ohm": 1000.0}), ("l100", {"r_ohm": 99.3, "r_node_ohm": 100.0})][::order]
+    assert extract.node_error_ohm(rows) == pytest.approx(0.7, rel=1e-9, abs=0)
+    with pytest.raises(KeyError):
+        extract.node_error_ohm([("l50", {"r_ohm": 1.0})])

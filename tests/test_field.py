@@ -2,16 +2,14 @@ import math
 
 import pytest
 
+from zirc import field
 from zirc.field import (
     EPSILON0,
+    MAX_NODES,
     MU0,
-    FieldCheckError,
     FieldError,
-    compare,
     hammerstad_jensen_inductance,
-    inductance,
-    inductance_check,
-    sakurai_tamaru_capacitance,
+    inductance_error_pct,
     solve_line,
 )
 from zirc.stack import LayerRow
@@ -21,28 +19,18 @@ PER_UM = EPSILON0 * 1e-6
 
 
 def test_sakurai_tamaru_inside_range():
-    # w/h 1, t/h 0.5: field 1.8 % above the fit, limit 3 %
-    solved = solve_line(1.0, 0.5, 1.0).c0_per_um
-    fitted = sakurai_tamaru_capacitance(1.0, 0.5, 1.0, 1.0)
-    assert fitted / PER_UM == pytest.approx(1.15 + 2.80 * 0.5**0.222, rel=1e-12, abs=0)
-    assert abs(compare(solved, fitted, 0.03)) < 0.03
-    with pytest.raises(FieldCheckError):
-        compare(2.0 * solved, fitted, 0.03)
-
-
-def test_sakurai_tamaru_range_limits():
-    sakurai_tamaru_capacitance(0.301, 0.5, 1.0, 1.0)
-    sakurai_tamaru_capacitance(29.99, 29.99, 1.0, 1.0)
-    for width, thickness in ((0.299, 0.5), (30.01, 0.5), (1.0, 0.299), (1.0, 30.01)):
-        with pytest.raises(ValueError):
-            sakurai_tamaru_capacitance(width, thickness, 1.0, 1.0)
-    with pytest.raises(ValueError):
-        sakurai_tamaru_capacitance(1.0, 0.5, 1.0, 0.0)
+    # Sakurai and Tamaru (Simple Formulas for Two- and Three-Dimensional Capacitances, 1983) by hand at w/h 1,
+    # t/h 0.5: C' / eps0 = 1.15 + 2.80 x 0.5^0.222 = 3.5507; the field lies 1.8 % above it
+    fitted = 1.15 * 1.0 + 2.80 * 0.5**0.222
+    assert fitted == pytest.approx(3.5507, abs=1e-4)
+    solved = solve_line(1.0, 0.5, 1.0).c0_per_um / PER_UM
+    assert abs(solved / fitted - 1.0) < 0.03
 
 
 def test_hammerstad_jensen_hand_value():
-    # met1 0.14 um: u 0.1017, widened 0.3503, Z0 187.8 ohm, L' 0.6265 pH/um
-    assert hammerstad_jensen_inductance(0.14, 0.36, 1.3761) == pytest.approx(0.6265e-12, rel=2e-4, abs=0)
+    # met1 0.14 um: u 0.10174, tanh^2 sqrt(6.517 u) 0.45149, widening 0.26161 / pi x ln(1 + 18.765) = 0.24848,
+    # u 0.35022, f(u) 6.0000, ln(17.1323 + 5.7976) 3.13244, Z0 59.9585 x 3.13244 = 187.82 ohm, L' 0.62649 pH/um
+    assert hammerstad_jensen_inductance(0.14, 0.36, 1.3761) == pytest.approx(0.62649e-12, rel=2e-5, abs=0)
     # wide thin strip tends to the parallel plate mu0 h / w
     assert hammerstad_jensen_inductance(1000.0, 1e-3, 1.0) == pytest.approx(MU0 * 1e-3 * 1e-6, rel=0.01, abs=0)
     # thicker strip is wider in effect, so lower L'
@@ -50,22 +38,29 @@ def test_hammerstad_jensen_hand_value():
 
 
 def test_inductance_against_hammerstad_jensen_met1():
-    field = inductance(MET1, 0.14)
-    closed = hammerstad_jensen_inductance(0.14, MET1.thickness_um, MET1.height_um)
-    assert 0.4e-12 < field < 0.7e-12
-    assert abs(compare(field, closed, 0.10)) < 0.10
-    assert inductance_check(0.14, MET1.thickness_um, MET1.height_um) == pytest.approx(field / closed - 1.0, abs=0)
-    for wrong in (2.0 * field, field / 2.0):
-        with pytest.raises(FieldCheckError):
-            compare(wrong, closed, 0.10)
+    # the sign-off bound is 10 %; the field lies 2.2 % under Hammerstad and Jensen
+    inductance = solve_line(0.14, MET1.thickness_um, MET1.height_um).l_per_um
+    assert 0.4e-12 < inductance < 0.7e-12
+    error = inductance_error_pct(inductance, 0.14, MET1.thickness_um, MET1.height_um)
+    assert -10.0 < error < 0.0
 
 
-def test_compare_limit_both_signs():
-    assert compare(1.0999, 1.0, 0.10) == pytest.approx(0.0999, rel=1e-9, abs=0)
-    assert compare(0.9001, 1.0, 0.10) == pytest.approx(-0.0999, rel=1e-9, abs=0)
-    for value in (1.1001, 0.8999):
-        with pytest.raises(FieldCheckError):
-            compare(value, 1.0, 0.10)
+@pytest.mark.parametrize("inductance, percent", [(0.5e-12, -20.190), (1.25298e-12, 100.0), (0.62649e-12, 0.0)])
+def test_inductance_error_pct_by_hand(inductance, percent):
+    # Hammerstad and Jensen at met1 0.14 um by hand: L' 0.62649 pH/um (see test_hammerstad_jensen_hand_value);
+    # 0.5 / 0.62649 - 1 = -20.190 %, twice the closed form +100 %; beyond the 10 % bound it returns, not raises
+    got = inductance_error_pct(inductance, 0.14, MET1.thickness_um, MET1.height_um)
+    assert got == pytest.approx(percent, rel=0, abs=0.005)
+
+
+@pytest.mark.parametrize("arguments", [
+    (0.0, 0.14, 0.36, 1.3761), (-0.5e-12, 0.14, 0.36, 1.3761), (math.nan, 0.14, 0.36, 1.3761),
+    ("0.5e-12", 0.14, 0.36, 1.3761), (None, 0.14, 0.36, 1.3761), (0.5e-12, 0.0, 0.36, 1.3761),
+    (0.5e-12, 0.14, 0.36, 0.0),
+])
+def test_inductance_error_pct_rejects_bad_input(arguments):
+    with pytest.raises(FieldError):
+        inductance_error_pct(*arguments)
 
 
 def test_wide_line_parallel_plate_and_fringe():
@@ -154,6 +149,19 @@ def test_bad_options_raise(options):
         solve_line(0.14, 0.36, 1.3761, **options)
 
 
-def test_garbled_layer_row_raises():
-    with pytest.raises(FieldError):
-        inductance(None, 0.14)
+def test_grid_just_past_node_limit():
+    # width 2, thickness 1, height 1: core 0.5, far 3 reach; x nodes 1 + ceil(c ln 3) + ceil(c ln(1 + 6 reach)),
+    # z nodes 1 + ceil(c ln 3) + 2 ceil(c ln 2) + ceil(c ln(1 + 6 reach));
+    # cells 91, reach 66: x 1 + 100 + 545 = 646, z 1 + 100 + 128 + 545 = 774, 500004 nodes
+    assert 646 * 774 == MAX_NODES + 4
+    with pytest.raises(FieldError, match="grid of 646 x 774 nodes exceeds 500000"):
+        solve_line(2.0, 1.0, 1.0, cells=91, reach=66.0)
+
+
+def test_grid_just_inside_node_limit(monkeypatch):
+    # cells 74, reach 385: x 1 + 82 + 574 = 657, z 1 + 82 + 104 + 574 = 761, 499977 nodes; the solve
+    # itself takes 18 s, so a stand-in returns 1 F/um
+    assert 657 * 761 == MAX_NODES - 23
+    monkeypatch.setattr(field, "_capacitance", lambda *arguments: 1.0)
+    solution = solve_line(2.0, 1.0, 1.0, cells=74, reach=385.0)
+    assert (solution.nodes_x, solution.nodes_z) == (657, 761)

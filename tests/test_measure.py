@@ -1,6 +1,8 @@
 import cmath
 import math
+from pathlib import Path
 
+import numpy as np
 import pytest
 from scipy.optimize import brentq
 
@@ -15,7 +17,6 @@ def write_wire(folder, text, name="wire.sp"):
 
 
 def line_ends(r, l, c, length, frequency):
-    # open and short input impedance of a uniform rlc line in closed form
     omega = 2 * math.pi * frequency
     series, shunt = r + 1j * omega * l, 1j * omega * c
     z0, gamma_l = cmath.sqrt(series / shunt), cmath.sqrt(series * shunt) * length
@@ -23,7 +24,7 @@ def line_ends(r, l, c, length, frequency):
 
 
 def ramp_response(tau, ramp_s):
-    # single pole driven by a linear ramp; the grid names the 10 % to 90 % time of a 0 to 1 V ramp
+    # the grid names the 10 % to 90 % time of a 0 to 1 V ramp
     full = ramp_s / 0.8
 
     def output(time):
@@ -58,6 +59,16 @@ def test_point_error_rejects_bad_input(reference, model):
 ])
 def test_within_bounds(kind, error, scale, inside):
     assert measure.within(kind, error, scale) is inside
+
+
+def test_bound_and_ratio_by_kind():
+    # 5 % and 2 ps; half the percent bound is a ratio of 0.5, 3 ps is 1.5 of 2 ps
+    assert measure.bound("pct") == pytest.approx(5.0, rel=1e-12, abs=0)
+    assert measure.bound("ps") == pytest.approx(2.0, rel=1e-12, abs=0)
+    assert measure.bound_ratio("pct", 2.5) == pytest.approx(0.5, rel=1e-12, abs=0)
+    assert measure.bound_ratio("ps", 3.0) == pytest.approx(1.5, rel=1e-12, abs=0)
+    with pytest.raises(MeasureError, match="no bound for errors in percent"):
+        measure.bound_ratio("percent", 1.0)
 
 
 def test_within_rejects_unknown_kind():
@@ -166,6 +177,72 @@ def test_lowfreq_alpha_beta_of_rlc_ladder(tmp_path):
     assert beta == pytest.approx(gamma.imag, rel=0.01, abs=0)
 
 
+def test_lowfreq_alpha_beta_off_principal_branch(tmp_path):
+    # pi ladder of 50 sections: cosh(gamma l / 50) = 1 + j omega R C / (2 x 50^2), beta l near sqrt(omega R C / 2)
+    sections, r, c, length = 50, 500.0, 200e-15, 1000.0
+    wire = write_wire(tmp_path, decks.pi_ladder("rc", sections, r, 0.0, c))
+    for share, inside in ((0.95, True), (1.05, False)):
+        omega = 2 * (share * math.pi / 2) ** 2 / (r * c)
+        gamma_l = sections * cmath.acosh(1 + 1j * omega * r * c / (2 * sections**2))
+        assert (gamma_l.imag < math.pi / 2) is inside
+        if inside:
+            alpha, beta = measure.lowfreq_alpha_beta(wire, "rc", tmp_path, omega / (2 * math.pi), length)
+            assert alpha == pytest.approx(gamma_l.real / length, rel=1e-6, abs=0)
+            assert beta == pytest.approx(gamma_l.imag / length, rel=1e-6, abs=0)
+        else:
+            with pytest.raises(MeasureError, match="off the principal branch"):
+                measure.lowfreq_alpha_beta(wire, "rc", tmp_path, omega / (2 * math.pi), length)
+
+
+def test_impedance_of_resistor_at_whole_points_per_decade(tmp_path):
+    # a 100 ohm resistor with its far end shorted is 100 ohm at every frequency
+    wire = write_wire(tmp_path, ".subckt plain near far\nR1 near far 100\n.ends\n")
+    frequencies = 1e6 * 10 ** (np.arange(11) / 10)
+    got = measure.impedance(wire, "plain", tmp_path, frequencies, "short", "z_short")
+    assert got == pytest.approx(np.full(11, 100.0), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("frequencies, message", [
+    (1e6 * 10 ** (np.arange(3) / 10.5), "whole points per decade"),
+    (1e6 * 10 ** (np.arange(3) / (10 + 2e-6)), "whole points per decade"),
+    (1e6 * 10 ** (np.arange(3) / (10 + 0.5e-6)), "ngspice swept other frequencies"),
+    ([1e6, 1e7, 1e9], "whole points per decade"),
+])
+def test_impedance_rejects_other_sweeps(tmp_path, frequencies, message):
+    # 10 + 2e-6 points per decade lies past the 1e-6 tolerance; 10 + 0.5e-6 passes it, and ngspice's dec 10
+    # sweep then drifts 2.3e-8 from the asked frequency by the third point
+    wire = write_wire(tmp_path, ".subckt plain near far\nR1 near far 100\n.ends\n")
+    with pytest.raises(MeasureError, match=message):
+        measure.impedance(wire, "plain", tmp_path, frequencies, "short", "z_short")
+
+
+def test_impedance_rejects_other_far_end(tmp_path):
+    with pytest.raises(MeasureError, match="open or short"):
+        measure.impedance("wire.sp", "plain", tmp_path, [1e6], "load", "z_load")
+
+
+def test_resistance_without_operating_point_raises(tmp_path, monkeypatch):
+    wire = write_wire(tmp_path, ".subckt plain near far\nR1 near far 100\n.ends\n")
+    run = decks.run
+
+    # the deck's .op swapped for an .ac point, so the raw file holds an ac plot only
+    def ac_only(text, workdir, name, raw_file=False):
+        assert text.count(".op") == 1
+        return run(text.replace(".op", ".ac lin 1 1e6 1e6"), workdir, name, raw_file)
+
+    monkeypatch.setattr(decks, "run", ac_only)
+    with pytest.raises(MeasureError, match="no operating point of v\\(near\\)"):
+        measure.resistance(wire, "plain", tmp_path)
+
+
+def test_resistance_without_near_node_raises(tmp_path, monkeypatch):
+    # an operating point of another circuit: v(top), v(mid) and i(v1)
+    raw = Path(__file__).parent / "cases" / "decks" / "divider_op.raw"
+    monkeypatch.setattr(decks, "run", lambda *arguments, **options: ("", raw))
+    with pytest.raises(MeasureError, match="no operating point of v\\(near\\)"):
+        measure.resistance("wire.sp", "plain", tmp_path)
+
+
 def test_elmore_of_loaded_ladder(tmp_path):
     r, c, load = 500.0, 200e-15, 10e-15
     wire = write_wire(tmp_path, decks.pi_ladder("rc", 50, r, 0.0, c)
@@ -174,6 +251,33 @@ def test_elmore_of_loaded_ladder(tmp_path):
 
     # 500 ohm x 200 fF / 2 = 50 ps, 500 ohm x 10 fF = 5 ps
     assert got == pytest.approx(55e-12, rel=0.005, abs=0)
+
+
+@pytest.mark.parametrize("deficit, settled", [(1.2e-6, False), (0.8e-6, True)])
+def test_elmore_settle_limit(tmp_path, deficit, settled):
+    # lumped 1 kohm, 100 fF: the stop is 30 x R C / 2 of the totals given, so a capacitance given k times too
+    # small stops at 15 R C / k, where the far end lacks exp(-15 / k) of 1 V; the limit is 1e-6
+    r, c = 1000.0, 100e-15
+    wire = write_wire(tmp_path, f".subckt lump near far\nR1 near far {r:g}\nC1 far 0 {c:g}\n.ends\n")
+    short_by = 15 / math.log(1 / deficit)
+    if settled:
+        assert measure.elmore(wire, "lump", tmp_path, r, c / short_by, 0.0) == pytest.approx(r * c, rel=1e-4, abs=0)
+    else:
+        with pytest.raises(MeasureError, match="far end at 0.99999"):
+            measure.elmore(wire, "lump", tmp_path, r, c / short_by, 0.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_grid_points_stop_at_slowest_point(order):
+    # 500 ohm, 100 fF, no inductance; stop = 10 ps + ramp / 0.8 + 8 tau,
+    # tau = Rs (C + Cl) + R C / 2 + R Cl
+    slow, fast = Point(2000, 100e-12, 50e-15), Point(50, 10e-12, 1e-15)
+    # slow: 300 + 25 + 25 = 350 ps, stop 10 + 125 + 2800 = 2935 ps
+    # fast: 5.05 + 25 + 0.5 = 30.55 ps, stop 10 + 12.5 + 244.4 = 266.9 ps
+    lines, _, _, names, stop = measure.grid_points((slow, fast)[::order], 500.0, 100e-15, 0.0)
+    assert stop == pytest.approx(2935e-12, rel=1e-12, abs=0)
+    assert len(names) == 4 and names[0] == "delay_0"
+    assert lines[0] == f"* {(slow, fast)[::order][0].name}"
 
 
 def test_grid_of_lumped_rc(tmp_path):
@@ -194,3 +298,14 @@ def test_grid_of_lumped_rc(tmp_path):
     delay, slew = ramp_response((50 + r) * (c + 1e-15), ramped.ramp_s)
     assert got[ramped.name][0] == pytest.approx(delay, rel=1e-3, abs=0)
     assert got[ramped.name][1] == pytest.approx(slew, rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("rows", [[("a", 1.0), ("b", -3.0)], [("b", -3.0), ("a", 1.0)]])
+def test_worst_abs_in_both_orders(rows):
+    assert measure.worst_abs(rows) == ("b", -3.0)
+
+
+@pytest.mark.parametrize("rows", [[], [("a", math.nan)], [("a", 1.0), ("b", math.inf)]])
+def test_worst_abs_needs_finite_rows(rows):
+    with pytest.raises(measure.MeasureError):
+        measure.worst_abs(rows)

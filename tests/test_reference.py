@@ -1,8 +1,9 @@
+import dataclasses
 import re
 
 import pytest
 
-from zirc import reference, stack
+from zirc import measure, reference, stack
 
 
 @pytest.fixture(scope="module")
@@ -11,7 +12,6 @@ def lef_text():
 
 
 def lef_number(text, layer, pattern):
-    # one value inside a LAYER block, read by hand
     block = re.search(rf"^LAYER {layer}\s*$(.*?)^END {layer}\s*$", text, re.M | re.S).group(1)
     hits = re.findall(rf"^\s*{pattern}\s+(\S+)\s*;", block, re.M)
     assert len(hits) == 1
@@ -20,6 +20,7 @@ def lef_number(text, layer, pattern):
 
 def test_met1_against_lef_by_hand(lef_text):
     width = 0.14
+    # values read by regular expression
     rpersq = lef_number(lef_text, "met1", "RESISTANCE RPERSQ")
     area = lef_number(lef_text, "met1", "CAPACITANCE CPERSQDIST")
     edge = lef_number(lef_text, "met1", "EDGECAPACITANCE")
@@ -57,6 +58,34 @@ def test_unknown_kit_raises():
         reference.per_unit("nokit", "met1", 0.14)
 
 
+def test_zero_width_raises():
+    with pytest.raises(ValueError, match="width 0.0 um is not positive"):
+        reference.per_unit("sky130A", "met1", 0.0)
+
+
+def test_non_numeric_rpersq_raises(lef_text):
+    old = "RESISTANCE RPERSQ 0.047 ;"
+    assert lef_text.count(old) == 2
+    garbled = lef_text.replace(old, "RESISTANCE RPERSQ 0.O47 ;", 1)
+    with pytest.raises(reference.ReferenceFileError, match="layer met3: RESISTANCE RPERSQ 0.O47 is no number"):
+        reference.lef_layers(garbled)
+
+
+def test_layer_without_edge_capacitance_raises(lef_text, tmp_path, monkeypatch):
+    old = "EDGECAPACITANCE 40.989E-6 ;"
+    assert lef_text.count(old) == 1
+    kit = stack.kit("sky130A")
+    (tmp_path / "nom.tlef").write_text(lef_text.replace(old, ""))
+    monkeypatch.setattr(stack, "kit", lambda name: dataclasses.replace(kit, tech_lef=tmp_path / "nom.tlef"))
+    with pytest.raises(reference.ReferenceFileError, match="layer met3 has no EDGECAPACITANCE"):
+        reference.per_unit("sky130A", "met3", 0.30)
+
+    # the other layers stay: met1 0.14 um by hand, 0.125 / 0.14 ohm/um and (25.7784 x 0.14 + 2 x 40.567) aF/um
+    r, c = reference.per_unit("sky130A", "met1", 0.14)
+    assert r == pytest.approx(0.125 / 0.14, rel=1e-12, abs=0)
+    assert c == pytest.approx((25.7784e-6 * 0.14 + 2 * 40.567e-6) * 1e-12, rel=1e-12, abs=0)
+
+
 def test_negative_width_raises():
     with pytest.raises((ValueError, reference.ReferenceFileError)):
         reference.per_unit("sky130A", "met1", -0.14)
@@ -65,3 +94,28 @@ def test_negative_width_raises():
 def test_error_sign_in_both_orders():
     assert reference.error_pct(1.1, 1.0) == pytest.approx(10.0, rel=1e-12, abs=0)
     assert reference.error_pct(1.0, 1.1) == pytest.approx(-100.0 / 11.0, rel=1e-12, abs=0)
+
+
+def test_compare_by_hand():
+    # R' 0.9 against 0.8 is +12.5 %, C' 76 against 80 aF/um is -5 %, the product +6.875 %
+    row = reference.compare(0.9, 76e-18, 0.8, 80e-18)
+    assert row["r_err_pct"] == pytest.approx(12.5, rel=1e-12, abs=0)
+    assert row["c_err_pct"] == pytest.approx(-5.0, rel=1e-12, abs=0)
+    assert row["rc_err_pct"] == pytest.approx(6.875, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_pick_the_worst_magnitude_in_both_orders(order):
+    rows = [dict(wire="met1_w0.14", **reference.compare(0.8 * 1.015, 80e-18 * 0.91, 0.8, 80e-18)),
+            dict(wire="met3_w0.3", **reference.compare(0.16 * 0.98, 85e-18 * 1.02, 0.16, 85e-18))][::order]
+    figures = reference.figures(rows)
+    assert figures["r_ref_err_pct"] == pytest.approx(2.0, rel=1e-9, abs=0)
+    assert figures["c_ref_err_pct"] == pytest.approx(9.0, rel=1e-9, abs=0)
+    assert figures["rc_ref_err_pct"] == pytest.approx(100 - 101.5 * 0.91, rel=1e-9, abs=0)
+
+
+def test_figures_need_rows():
+    with pytest.raises(measure.MeasureError):
+        reference.figures([])
+    with pytest.raises(KeyError):
+        reference.figures([{"wire": "met1_w0.14", "r_err_pct": 1.0}])

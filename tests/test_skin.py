@@ -1,17 +1,19 @@
 import dataclasses
 import math
+import re
 
 import numpy as np
 import pytest
 
+from zirc import field
 from zirc.field import (
+    MAX_FILAMENTS,
     MU0,
     NETWORK_FREQUENCIES_HZ,
     NETWORK_TOP_HZ,
     FieldCheckError,
     FieldError,
     conductor_impedance,
-    filament_external_inductance,
     series_impedance,
     series_network,
     solve_line,
@@ -25,8 +27,12 @@ NINE = [(MET1, 0.14), (MET1, 0.28), (MET1, 1.0), (MET3, 0.3), (MET3, 0.6), (MET3
 
 
 def skin_frequency(resistivity, depth_um):
-    # frequency at which the skin depth is depth_um
     return resistivity / (math.pi * MU0 * (depth_um * 1e-6) ** 2)
+
+
+def external_part(width, thickness, height):
+    # 1e24 Hz lies far above every filament corner, so the current keeps to the outer filaments
+    return conductor_impedance(width, thickness, height, 1.0, [1e24])[1][0]
 
 
 def line_data(row, width):
@@ -35,7 +41,6 @@ def line_data(row, width):
 
 
 def network_impedance(network, frequencies):
-    # complex sum of the returned elements
     omega = 2.0 * math.pi * np.asarray(frequencies)
     impedance = network["resistance"] + 1j * omega * network["inductance"]
     for branch in network["branches"]:
@@ -84,7 +89,7 @@ def test_external_part_by_extrapolation():
     width, thickness, height, sheet = 20.0, 5.0, 5.0, 1.0
     frequency = skin_frequency(sheet * thickness * 1e-6, 0.5)
     resistance, inductance = conductor_impedance(width, thickness, height, sheet, [frequency, 4.0 * frequency])
-    external = filament_external_inductance(width, thickness, height)
+    external = external_part(width, thickness, height)
     assert 2.0 * inductance[1] - inductance[0] == pytest.approx(external, rel=0.002)
 
     # surface impedance (1 + j) R_s: internal reactance near the resistance, 0.97 of it
@@ -95,9 +100,9 @@ def test_external_part_by_extrapolation():
 @pytest.mark.parametrize("row, width", NINE, ids=[f"{row.name}-{width:g}" for row, width in NINE])
 def test_external_part_matches_field(row, width):
     # the filament limit bounds the exact value from above, the field solve from below; 0.16 to 0.23 % apart
-    external = filament_external_inductance(width, row.thickness_um, row.height_um)
-    field = solve_line(width, row.thickness_um, row.height_um).l_per_um
-    assert 0.0 < external / field - 1.0 < 0.01
+    external = external_part(width, row.thickness_um, row.height_um)
+    solved = solve_line(width, row.thickness_um, row.height_um).l_per_um
+    assert 0.0 < external / solved - 1.0 < 0.01
 
 
 def test_filament_doubling_converges():
@@ -117,12 +122,12 @@ def test_series_impedance_assembles_parts():
     frequencies = [0.0, 1e9, NETWORK_TOP_HZ]
     ratio, inductance = series_impedance(MET3, 0.3, frequencies)
     resistance, filament = conductor_impedance(0.3, 0.845, 2.7861, 0.047, frequencies)
-    external = filament_external_inductance(0.3, 0.845, 2.7861)
-    field = solve_line(0.3, 0.845, 2.7861).l_per_um
+    external = external_part(0.3, 0.845, 2.7861)
+    solved = solve_line(0.3, 0.845, 2.7861).l_per_um
     assert ratio[0] == pytest.approx(1.0, rel=1e-12)
     assert ratio == pytest.approx(resistance * 0.3 / 0.047, rel=1e-12)
-    assert inductance == pytest.approx(field + filament - external, rel=1e-12)
-    assert inductance[0] > inductance[-1] > field
+    assert inductance == pytest.approx(solved + filament - external, rel=1e-12)
+    assert inductance[0] > inductance[-1] > solved
 
 
 @pytest.mark.parametrize("row, width, count", [(MET1, 0.14, 0), (MET3, 0.3, 1), (MET5, 10.0, 3)])
@@ -145,10 +150,29 @@ def test_series_network_follows_line(row, width, count):
 
 
 def test_series_network_too_few_branches_raises():
-    # met5 1.6 um: one branch misses by 0.12 %, two follow within 0.007 %
+    # met5 1.6 um: one branch misses, two follow
     r, l = line_data(MET5, 1.6)
-    with pytest.raises(FieldCheckError, match="0.119 %"):
+    with pytest.raises(FieldCheckError, match="closest misses by") as raised:
         series_network(NETWORK_FREQUENCIES_HZ, r, l, branches=1)
+    reported = float(re.search(r"misses by (\S+) %", str(raised.value)).group(1)) / 100.0
+
+    # no branch by hand: R_a is R'(0), so R' misses by 1 - R'(0) / R'(35 GHz), 11.6 %
+    band = NETWORK_FREQUENCIES_HZ <= NETWORK_TOP_HZ
+    bare = 1.0 - r[0] / r[band].max()
+    assert 0.1 < bare < 0.13
+
+    # one branch: the fitted elements summed as complex impedances, L' at dc as L_a + L_1
+    omega = 2.0 * math.pi * NETWORK_FREQUENCIES_HZ
+    inductance, ((branch_r, branch_l),) = field._fit_branches(omega, r, l, 1)
+    network = {"resistance": r[0], "inductance": inductance,
+               "branches": [{"resistance": branch_r, "inductance": branch_l}]}
+    impedance = network_impedance(network, NETWORK_FREQUENCIES_HZ[band])
+    model_l = np.concatenate(([inductance + branch_l], impedance.imag[1:] / omega[band][1:]))
+    one = max(np.abs(impedance.real / r[band] - 1.0).max(), np.abs(model_l / l[band] - 1.0).max())
+
+    # the message gives the closer miss to three digits, and every miss lies past the 0.1 % tolerance
+    assert reported == pytest.approx(min(bare, one), rel=5e-3, abs=0)
+    assert 1e-3 < reported <= bare
     assert len(series_network(NETWORK_FREQUENCIES_HZ, r, l, branches=2)["branches"]) == 2
     r, l = line_data(MET3, 0.3)
     with pytest.raises(FieldCheckError):
@@ -227,8 +251,41 @@ def test_bad_conductor_inputs_raise(arguments):
 def test_bad_filament_counts_raise(filaments):
     with pytest.raises(FieldError):
         conductor_impedance(0.14, 0.36, 1.3761, 0.125, [0.0], filaments=filaments)
-    with pytest.raises(FieldError):
-        filament_external_inductance(0.14, 0.36, 1.3761, filaments=filaments)
+
+
+def test_filaments_just_past_limit():
+    # across must be even, so 2 x 2001 = 4002 is the least count past 4000
+    assert MAX_FILAMENTS == 4000
+    with pytest.raises(FieldError, match="2 x 2001 filaments exceed 4000"):
+        conductor_impedance(0.14, 0.36, 1.3761, 0.125, [0.0], filaments=(2, 2001))
+
+
+def test_filaments_at_limit(monkeypatch):
+    # 80 x 50 = 4000 is taken; the solve itself takes 27 s, so a stand-in gives one filament of 1 S/m and 1 ps
+    monkeypatch.setattr(field, "_admittance", lambda *arguments: (np.array([1.0]), np.array([1e-12])))
+    resistance, inductance = conductor_impedance(0.14, 0.36, 1.3761, 0.125, [0.0], filaments=(80, 50))
+    # 1e-6 / 1 S/m = 1e-6 ohm/um, and at dc L' = 1e-6 x 1 x 1e-12 / 1^2 H/um
+    assert resistance[0] == pytest.approx(1e-6, rel=1e-12)
+    assert inductance[0] == pytest.approx(1e-18, rel=1e-12)
+
+
+@pytest.mark.parametrize("misses", [
+    [(-3e-3, 1e-3), (1e-3, -2e-3)],
+    [(1e-3, -2e-3), (-3e-3, 1e-3)],
+])
+def test_series_network_reports_closest_miss_in_both_orders(monkeypatch, misses):
+    # the worse of R' and L' for each count, then the least of the counts: max(0.3, 0.1) and max(0.1, 0.2), 0.2 %
+    calls = iter(misses)
+
+    def errors(omega, *arguments):
+        error_r, error_l = next(calls)
+        return np.full(len(omega), error_r), np.full(len(omega), error_l)
+
+    monkeypatch.setattr(field, "_network_errors", errors)
+    monkeypatch.setattr(field, "_fit_branches", lambda omega, r, l, count: (5e-13, [(1e-3, 1e-13)] * count))
+    flat = np.ones(len(NETWORK_FREQUENCIES_HZ))
+    with pytest.raises(FieldCheckError, match=r"the closest misses by 0\.2 %"):
+        series_network(NETWORK_FREQUENCIES_HZ, 1e-3 * flat, 5e-13 * flat, branches=1)
 
 
 def test_bad_layer_rows_raise():

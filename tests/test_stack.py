@@ -10,7 +10,6 @@ KIT = stack.kit
 
 
 def fake_kit(tech):
-    # the sky130A kit record with a made-up tech file and an hrhc corner
     def kit(name):
         real = KIT(name)
         corners = {"tt": real.corner("tt"), "hrhc": stack.Corner("hrhc", "hrhc", "tt_025C_1v80", 1.80, 25.0)}
@@ -27,7 +26,6 @@ def garbled(tmp_path, monkeypatch, old, new):
 
 
 def calma(text, block):
-    # the calma line right below a cifoutput layer block, read by hand
     pattern = rf"^\s*layer\s+{block}\b[^\n]*\n(?:\s*labels[^\n]*\n)?\s*calma\s+(\d+)\s+(\d+)"
     hits = re.findall(pattern, text, re.M)
     assert len(hits) == 1
@@ -36,6 +34,7 @@ def calma(text, block):
 
 def test_sky130a_tt_gds_layers():
     table = stack.layer_table("sky130A", "tt")
+    # calma lines read by regular expression
     text = stack.kit("sky130A").magic_tech.read_text(errors="replace")
     for name in ("met1", "met3"):
         row = table[name]

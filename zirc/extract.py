@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import stack, tools
+from . import measure, stack, tools
 
 
 class ExtractError(tools.RunError):
@@ -39,7 +39,7 @@ def run_magic(gds, kit_name, corner_name, workdir, cell="wire"):
     corner = chosen.corner(corner_name)
     workdir = Path(workdir)
     script = workdir / "extract.tcl"
-    script.write_text(MAGIC_SCRIPT.format(gds=Path(gds).resolve(), cell=cell, style=magic_style(corner)))
+    script.write_text(MAGIC_SCRIPT.format(gds=tcl_word(Path(gds).resolve()), cell=cell, style=magic_style(corner)))
     ext = workdir / f"{cell}.ext"
     ext.unlink(missing_ok=True)
     done = tools.run(["magic", "-dnull", "-noconsole", "-rcfile", str(chosen.magicrc), script.name],
@@ -94,6 +94,7 @@ def parse_ext(text, style, ports=("A", "B")):
     if len(nodes) != 1:
         raise ExtractError(f".ext has {len(nodes)} nodes, a lone wire has one")
 
+    # the lone node
     number, words = nodes[0]
     if len(words) != 7 + 2 * len(classes):
         raise ExtractError(f".ext line {number}: node has {len(words)} fields, expected {7 + 2 * len(classes)}")
@@ -104,20 +105,20 @@ def parse_ext(text, style, ports=("A", "B")):
         raise ExtractError(f".ext line {number}: the node lies in {len(used)} resist classes, a lone wire in one")
     index, area, perimeter = used[0]
 
-    # a rectangle's sides from its area and perimeter, as Magic's lumped resistance assumes
+    # sides from area and perimeter
     half = perimeter / 2
-    disc = half * half - 4 * area
-    if disc < 0:
+    discriminant = half * half - 4 * area
+    if discriminant < 0:
         raise ExtractError(f".ext line {number}: area {area} and perimeter {perimeter} are no rectangle")
-    long_side = (half + math.sqrt(disc)) / 2
-    short_side = (half - math.sqrt(disc)) / 2
+    long_side = (half + math.sqrt(discriminant)) / 2
+    short_side = (half - math.sqrt(discriminant)) / 2
     sheet = classes[index]
 
-    rscale, cscale = scale[0], scale[1]
+    resistance_scale, capacitance_scale = scale[0], scale[1]
     return {
         "r_ohm": sheet / 1000 * long_side / short_side,
-        "r_node_ohm": r_node * rscale / 1000,
-        "c_farad": c_node * cscale * 1e-18,
+        "r_node_ohm": r_node * resistance_scale / 1000,
+        "c_farad": c_node * capacitance_scale * 1e-18,
         "sheet_mohm": sheet,
         "aspect": long_side / short_side,
     }
@@ -137,3 +138,16 @@ def extract_wire(gds, kit_name, corner_name, workdir, length_um, width_um):
         length_um=length_um,
         width_um=width_um,
     )
+
+
+TCL_SPECIAL = set(' \t"$[]{};#\\')
+
+
+def tcl_word(path):
+    # Magic reads its script as Tcl, which would split a bare path at a space
+    return "".join("\\n" if char == "\n" else "\\" + char if char in TCL_SPECIAL else char for char in str(path))
+
+
+def node_error_ohm(rows):
+    # lumped R against Magic's rounded node value, worst over (label, extraction) rows
+    return abs(measure.worst_abs([(label, found["r_ohm"] - found["r_node_ohm"]) for label, found in rows])[1])

@@ -17,7 +17,6 @@ DEFAULT_CELLS = 12
 DEFAULT_REACH = 400.0
 MAX_NODES = 500_000
 FAR_BOUNDARIES = ("ground", "open")
-INDUCTANCE_TOLERANCE = 0.10
 
 
 class FieldError(tools.RunError, ValueError):
@@ -67,7 +66,6 @@ def _geometry(width_um, thickness_um, height_um):
 
 
 def _slabs(layers):
-    # sorted (bottom, top, eps_r); uncovered heights are vacuum
     if layers is None:
         return []
     if isinstance(layers, (str, bytes)) or not hasattr(layers, "__iter__"):
@@ -95,7 +93,6 @@ def _slabs(layers):
 
 
 def _media(slabs, z):
-    # eps_r integrated over each node's face height, series eps_r of each cell
     top = z[-1]
     edges, values = [0.0], []
     for bottom, upper, eps_r in slabs:
@@ -125,7 +122,6 @@ def _media(slabs, z):
 
 
 def _graded(length, core, cells, fine_start, fine_end):
-    # offsets from the segment start, geometric away from each fine end
     if fine_start and fine_end:
         half = _graded(length / 2.0, core, cells, True, False)
         return np.concatenate((half, length - half[-2::-1]))
@@ -138,7 +134,6 @@ def _graded(length, core, cells, fine_start, fine_end):
 
 
 def _axis(marks, core, cells):
-    # marks: (position, fine) in ascending order
     pieces = [np.array([marks[0][0]])]
     for (start, fine_start), (end, fine_end) in zip(marks, marks[1:]):
         pieces.append(start + _graded(end - start, core, cells, fine_start, fine_end)[1:])
@@ -146,29 +141,28 @@ def _axis(marks, core, cells):
 
 
 def _capacitance(x, z, conductor, side, series, far):
-    # half-plane solve, mirror plane at x = 0; returns farads per um
-    nx, nz = len(x), len(z)
-    dx = np.diff(x)
-    index = np.arange(nx * nz).reshape(nx, nz)
+    count_x, count_z = len(x), len(z)
+    step_x = np.diff(x)
+    index = np.arange(count_x * count_z).reshape(count_x, count_z)
 
     # edge conductances
-    along_x = side[None, :] / dx[:, None]
-    span = np.zeros(nx)
-    span[:-1] += dx / 2.0
-    span[1:] += dx / 2.0
+    along_x = side[None, :] / step_x[:, None]
+    span = np.zeros(count_x)
+    span[:-1] += step_x / 2.0
+    span[1:] += step_x / 2.0
     along_z = span[:, None] * series[None, :]
 
     first = np.concatenate((index[:-1, :].ravel(), index[:, :-1].ravel()))
     second = np.concatenate((index[1:, :].ravel(), index[:, 1:].ravel()))
     weight = np.concatenate((along_x.ravel(), along_z.ravel()))
-    total = nx * nz
+    total = count_x * count_z
     adjacency = sparse.coo_matrix((weight, (first, second)), shape=(total, total))
     adjacency = (adjacency + adjacency.T).tocsr()
     laplacian = sparse.diags(np.asarray(adjacency.sum(axis=1)).ravel()) - adjacency
 
     # fixed nodes
-    potential = np.zeros((nx, nz))
-    fixed = np.zeros((nx, nz), dtype=bool)
+    potential = np.zeros((count_x, count_z))
+    fixed = np.zeros((count_x, count_z), dtype=bool)
     fixed[:, 0] = True
     if far == "ground":
         fixed[-1, :] = True
@@ -205,28 +199,6 @@ def _grid(width, thickness, height, cells, reach):
 
 
 def solve_line(width_um, thickness_um, height_um, *, layers=None, cells=DEFAULT_CELLS, reach=DEFAULT_REACH, far="ground"):
-    """Capacitance and inductance per um of one rectangular line over a ground plane.
-
-    The line of width width_um and thickness thickness_um has its bottom at
-    height_um above a perfect ground plane at z = 0, in open space above.
-    layers is a list of (z_bottom_um, z_top_um, eps_r) slabs (z_top_um may be
-    math.inf); heights no slab covers are vacuum; None means vacuum throughout.
-
-    Laplace's equation is solved by a five-point finite-volume scheme on half
-    the cross-section (mirror plane at the line centre) on a tensor grid that
-    grows geometrically away from the conductor corners: the first cell at a
-    corner is min(width/2, thickness, height)/(2 cells) and each cell is about
-    1/cells of its distance from the nearest corner. The far boundary lies
-    reach * (width/2 + height + thickness) beyond the conductor; far="ground"
-    holds it at 0 V, far="open" leaves it flux-free, and the two bracket the
-    open-space value from above and below. Flux along x sees eps_r
-    integrated over the face height and flux along z the series (harmonic)
-    mean over the cell, so a slab boundary need not fall on a grid line.
-
-    Capacitance comes from the field energy, C = 2 W / V^2; the conductor
-    charge by Gauss's law on the same solution must agree to 1e-6. L' follows
-    from the vacuum solve by L' C0' = mu0 eps0.
-    """
     width, thickness, height = _geometry(width_um, thickness_um, height_um)
     cells = _count("cells", cells, 2)
     reach = _positive("reach", reach)
@@ -237,9 +209,13 @@ def solve_line(width_um, thickness_um, height_um, *, layers=None, cells=DEFAULT_
     x, z = _grid(width, thickness, height, cells, reach)
     if len(x) * len(z) > MAX_NODES:
         raise FieldError(f"grid of {len(x)} x {len(z)} nodes exceeds {MAX_NODES}; lower cells or reach")
+
+    # conductor nodes
     conductor = (x[:, None] <= width / 2.0 * (1 + 1e-12)) & (z[None, :] >= height * (1 - 1e-12)) & (
         z[None, :] <= (height + thickness) * (1 + 1e-12)
     )
+
+    # vacuum and loaded solves
     vacuum = _capacitance(x, z, conductor, *_media([], z), far)
     if slabs:
         loaded = _capacitance(x, z, conductor, *_media(slabs, z), far)
@@ -249,24 +225,8 @@ def solve_line(width_um, thickness_um, height_um, *, layers=None, cells=DEFAULT_
     return LineSolution(loaded, vacuum, inductance_per_um, len(x), len(z))
 
 
-def inductance(layer_row, width_um, **options):
-    """L' in H/um of a line of width_um on the layer of a stack LayerRow."""
-    try:
-        thickness, height = layer_row.thickness_um, layer_row.height_um
-    except AttributeError:
-        raise FieldError(f"not a layer row: {layer_row!r}") from None
-    return solve_line(width_um, thickness, height, **options).l_per_um
-
-
 def hammerstad_jensen_inductance(width_um, thickness_um, height_um):
-    """L' in H/um of a microstrip in air by Hammerstad and Jensen.
-
-    From "Accurate Models for Microstrip Computer-Aided Design" (1980): the
-    air impedance eta0/(2 pi) ln(f(u)/u + sqrt(1 + (2/u)^2)) with
-    f(u) = 6 + (2 pi - 6) exp(-(30.666/u)^0.7528), evaluated at the width
-    widened for thickness, u + (t/h)/pi ln(1 + 4e/((t/h) coth^2 sqrt(6.517 u))),
-    then L' = Z0/c.
-    """
+    # Accurate Models for Microstrip Computer-Aided Design (Hammerstad and Jensen, 1980), in air
     width, thickness, height = _geometry(width_um, thickness_um, height_um)
     ratio = width / height
     relative = thickness / height
@@ -277,40 +237,10 @@ def hammerstad_jensen_inductance(width_um, thickness_um, height_um):
     return impedance / LIGHT * 1e-6
 
 
-SAKURAI_RANGE = (0.3, 30.0)
-
-
-def sakurai_tamaru_capacitance(width_um, thickness_um, height_um, eps_r):
-    """C' in F/um of a line over a plane by the Sakurai and Tamaru fit.
-
-    From "Simple Formulas for Two- and Three-Dimensional Capacitances" (1983):
-    C = eps (1.15 w/h + 2.80 (t/h)^0.222), fitted for 0.3 < w/h < 30 and
-    0.3 < t/h < 30; outside that range a FieldError (a ValueError) is raised.
-    """
-    width, thickness, height = _geometry(width_um, thickness_um, height_um)
-    eps_r = _positive("eps_r", eps_r)
-    low, high = SAKURAI_RANGE
-    for name, ratio in (("w/h", width / height), ("t/h", thickness / height)):
-        if not low < ratio < high:
-            raise FieldError(f"{name} = {ratio:g} is outside the Sakurai-Tamaru range {low} to {high}")
-    return eps_r * EPSILON0 * 1e-6 * (1.15 * width / height + 2.80 * (thickness / height) ** 0.222)
-
-
-def compare(value, reference, tolerance):
-    """Relative error of value against reference; FieldCheckError beyond tolerance."""
-    value = _positive("value", value)
-    reference = _positive("reference", reference)
-    tolerance = _positive("tolerance", tolerance)
-    error = value / reference - 1.0
-    if abs(error) > tolerance:
-        raise FieldCheckError(f"{value:.6g} differs from {reference:.6g} by {100 * error:+.2f} %, limit {100 * tolerance:g} %")
-    return error
-
-
-def inductance_check(width_um, thickness_um, height_um, tolerance=INDUCTANCE_TOLERANCE):
-    """Relative error of the field L' against Hammerstad and Jensen; FieldCheckError beyond tolerance."""
-    field = solve_line(width_um, thickness_um, height_um).l_per_um
-    return compare(field, hammerstad_jensen_inductance(width_um, thickness_um, height_um), tolerance)
+def inductance_error_pct(l_per_um, width_um, thickness_um, height_um):
+    field = _positive("l_per_um", l_per_um)
+    closed = hammerstad_jensen_inductance(width_um, thickness_um, height_um)
+    return (field / closed - 1.0) * 100.0
 
 
 DEFAULT_FILAMENTS = (48, 24)
@@ -349,8 +279,7 @@ def _filament_counts(filaments):
     return across, through
 
 
-def _corner(x, y):
-    # fourth antiderivative of ln r, twice in x and twice in y
+def _fourth_antiderivative(x, y):
     x, y = np.abs(x), np.abs(y)
     square = x * x + y * y
     log = 0.5 * np.log(np.where(square > 0.0, square, 1.0))
@@ -368,35 +297,33 @@ def _cosine_edges(start, length, count):
 
 
 def _moment_log(offset_x, offset_z, spread):
-    # mean ln distance of two rectangles far apart: centre distance plus the second moment
     distance = offset_x**2 + offset_z**2
     distance = np.where(distance > 0.0, distance, 1.0)
     return 0.5 * np.log(distance) + spread / 24.0 * (offset_z**2 - offset_x**2) / distance**2
 
 
 def _partial_inductance(x, z):
-    # H/m between the right-half filaments (rows) and all filaments (columns), ground plane as images
-    nx, nz = len(x) - 1, len(z) - 1
-    half = nx // 2
+    count_x, count_z = len(x) - 1, len(z) - 1
+    half = count_x // 2
     width = np.diff(x)
     height = np.diff(z)
     area = (width[:, None] * height[None, :]).ravel()
 
-    # exact mean ln distance of rectangle pairs
-    table = _corner(x[half:, None, None, None] - x[None, :, None, None], z[None, None, :, None] - z[None, None, None, :])
+    # exact mean log distance
+    table = _fourth_antiderivative(x[half:, None, None, None] - x[None, :, None, None], z[None, None, :, None] - z[None, None, None, :])
     table = table[1:] - table[:-1]
     table = table[:, 1:] - table[:, :-1]
     table = table[:, :, 1:] - table[:, :, :-1]
     table = table[:, :, :, 1:] - table[:, :, :, :-1]
-    direct = table.transpose(0, 2, 1, 3).reshape(half * nz, nx * nz)
-    direct /= area[half * nz :, None] * area[None, :]
+    direct = table.transpose(0, 2, 1, 3).reshape(half * count_z, count_x * count_z)
+    direct /= area[half * count_z :, None] * area[None, :]
 
     # pair offsets and sizes
-    centre_x = np.repeat((x[:-1] + x[1:]) / 2.0, nz)
-    centre_z = np.tile((z[:-1] + z[1:]) / 2.0, nx)
-    size_x = np.repeat(width, nz)
-    size_z = np.tile(height, nx)
-    rows = slice(half * nz, None)
+    centre_x = np.repeat((x[:-1] + x[1:]) / 2.0, count_z)
+    centre_z = np.tile((z[:-1] + z[1:]) / 2.0, count_x)
+    size_x = np.repeat(width, count_z)
+    size_z = np.tile(height, count_x)
+    rows = slice(half * count_z, None)
     offset_x = centre_x[rows, None] - centre_x[None, :]
     spread = (size_x[rows, None] ** 2 + size_x[None, :] ** 2) - (size_z[rows, None] ** 2 + size_z[None, :] ** 2)
 
@@ -411,7 +338,6 @@ def _partial_inductance(x, z):
 
 
 def _admittance(width, thickness, height, resistivity, filaments):
-    # Y'(omega) = sum weight / (1 + j omega tau), from L v = tau R v on the mirrored half
     across, through = filaments
     x = _cosine_edges(-width / 2.0, width, across)
     x[across // 2] = 0.0
@@ -440,7 +366,6 @@ def _line_admittance(width_um, thickness_um, height_um, sheet_ohm, filaments):
 
 
 def _sweep(weights, taus, frequencies_hz):
-    # R' in ohm/um and L' in H/um; at DC L' is the first order term of the reactance
     frequencies = _frequencies(frequencies_hz)
     omega = 2.0 * math.pi * frequencies
     admittance = (weights[None, :] / (1.0 + 1j * omega[:, None] * taus[None, :])).sum(axis=1)
@@ -448,62 +373,33 @@ def _sweep(weights, taus, frequencies_hz):
     inductance = np.empty(len(omega))
     moving = omega > 0.0
     inductance[moving] = impedance.imag[moving] / omega[moving]
+    # at dc the first order term of the reactance
     inductance[~moving] = 1e-6 * np.sum(weights * taus) / np.sum(weights) ** 2
     return impedance.real, inductance
 
 
 def conductor_impedance(width_um, thickness_um, height_um, sheet_ohm, frequencies_hz, *, filaments=DEFAULT_FILAMENTS):
-    """Series R' in ohm/um and L' in H/um of a rectangular conductor over a ground plane.
-
-    Magneto-quasi-static partial-element solution of the cross-section: the
-    width_um by thickness_um rectangle, bottom at height_um over a perfect
-    ground plane, is cut into filaments = (across, through) rectangles whose
-    edges follow a cosine map, so they are finest at the faces. Each carries
-    a uniform current; resistivity is sheet_ohm * thickness. The partial
-    inductance per unit length of two filaments and their images below the
-    plane is mu0/(2 pi) (ln d_image - ln d), with ln d the exact mean over the
-    two rectangles (the geometric mean distance) for near pairs and the
-    centre distance with its second moment for far pairs and images. All
-    filaments see one voltage drop, so Z' = 1 / (1' (R + j omega L)^-1 1).
-    The generalized eigenvalues of L against R turn this into a sum of series
-    RL admittances, one per mirrored filament pair, so a sweep costs one
-    eigen solve. At DC R' = sheet_ohm / width_um and L' includes the internal
-    inductance.
-    """
     weights, taus = _line_admittance(width_um, thickness_um, height_um, sheet_ohm, filaments)
     return _sweep(weights, taus, frequencies_hz)
 
 
-def filament_external_inductance(width_um, thickness_um, height_um, *, filaments=DEFAULT_FILAMENTS):
-    """L' in H/um of the filament model as a perfect conductor, 1 / (1' L^-1 1)."""
-    weights, taus = _line_admittance(width_um, thickness_um, height_um, 1.0, filaments)
-    return 1e-6 / np.sum(weights / taus)
-
-
 def series_impedance(layer_row, width_um, frequencies_hz, *, filaments=DEFAULT_FILAMENTS, **options):
-    """R'(omega)/R'dc and L'(omega) in H/um of a line on the layer of a stack LayerRow.
-
-    L'(omega) is the field stage's external L' (solve_line with options) plus
-    the internal inductance of the filament model, L_fil(omega) - L_fil_ext,
-    where L_fil_ext is filament_external_inductance of the same filaments.
-    """
     try:
         thickness, height, sheet = layer_row.thickness_um, layer_row.height_um, layer_row.sheet_mohm
     except AttributeError:
         raise FieldError(f"not a layer row: {layer_row!r}") from None
     sheet = _positive("sheet_mohm", sheet) / 1000.0
     weights, taus = _line_admittance(width_um, thickness, height, sheet, filaments)
-    resistance, inductance_fil = _sweep(weights, taus, frequencies_hz)
+    resistance, filament_inductance = _sweep(weights, taus, frequencies_hz)
 
-    # The external part is the exact omega -> infinity limit of the Foster sum, current in the outer
-    # filaments only; it lies a little above the true value, and doubling 48 x 24 lowers it 0.05 %.
+    # The external part is the high frequency limit of the filament model, a little above the true value;
+    # doubling 48 x 24 filaments lowers it 0.05 %.
     external = 1e-6 / np.sum(weights / taus)
     field_inductance = solve_line(width_um, thickness, height, **options).l_per_um
-    return resistance * np.sum(weights) / 1e-6, field_inductance + inductance_fil - external
+    return resistance * np.sum(weights) / 1e-6, field_inductance + filament_inductance - external
 
 
 def _network(omega, resistance, inductance, branches):
-    # R and L of R_a + j omega L_a + sum of (R_k parallel L_k)
     total_r = np.full_like(omega, resistance)
     total_l = np.full_like(omega, inductance)
     for branch_r, branch_l in branches:
@@ -520,12 +416,15 @@ def _network_errors(omega, r, l, resistance, inductance, branches):
 
 
 def _fit_branches(omega, r, l, count):
-    # fixed start: corners spread over the rise of R', amplitudes by non-negative least squares
     dc_r, dc_l = r[0], l[0]
     rise = r / dc_r - 1.0
     moving = omega > 0.0
+
+    # corners over the R' rise
     lowest = omega[moving][np.argmax(rise[moving] >= 0.01 * rise[-1])]
     corners = np.geomspace(lowest, 3.0 * omega[-1], count)
+
+    # amplitudes by non-negative least squares
     share = omega[:, None] ** 2 / (omega[:, None] ** 2 + corners[None, :] ** 2)
     system = np.vstack(
         (
@@ -541,6 +440,7 @@ def _fit_branches(omega, r, l, count):
     start_branch_l = start_r / corners
     guess = np.log(np.concatenate(([start_l / dc_l], start_r / dc_r, start_branch_l / dc_l)))
 
+    # refinement in log space
     def unpack(values):
         values = np.exp(values)
         return values[0] * dc_l, list(zip(values[1 : count + 1] * dc_r, values[count + 1 :] * dc_l))
@@ -555,19 +455,6 @@ def _fit_branches(omega, r, l, count):
 
 
 def series_network(frequencies_hz, r_per_um, l_per_um, branches=3):
-    """Series Foster network R_a + j omega L_a + sum (R_k parallel L_k) that follows Z'(omega).
-
-    The data must start at DC, where R_a = R'(0) exactly, and reach
-    NETWORK_REACH times NETWORK_TOP_HZ so the top of the band is no edge of
-    the fit. Networks of 0, 1, ... up to branches branches are fitted to the
-    relative errors of R' and L' at all frequencies, in log space so every
-    element stays positive, and the first whose worst errors up to
-    NETWORK_TOP_HZ are both below NETWORK_TOLERANCE is returned; if none is,
-    FieldCheckError is raised. With no branch L_a is the middle of the range
-    of L' up to NETWORK_TOP_HZ. Values are per um (ohm/um, H/um); the result
-    holds resistance, inductance, branches (a list of resistance and
-    inductance pairs) and the worst relative errors r_error and l_error.
-    """
     frequencies = _frequencies(frequencies_hz)
     branches = _count("branches", branches, 0)
     try:
@@ -589,6 +476,8 @@ def series_network(frequencies_hz, r_per_um, l_per_um, branches=3):
     omega = 2.0 * math.pi * frequencies
     band = frequencies <= NETWORK_TOP_HZ
     least = math.inf
+
+    # fewest branches first
     for count in range(branches + 1):
         if count == 0:
             inductance, fitted = (l[band].max() + l[band].min()) / 2.0, []

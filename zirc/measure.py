@@ -29,17 +29,17 @@ class Point:
         return f"rs{self.source_ohm:g}_tr{self.ramp_s * 1e12:g}_cl{self.load_f * 1e15:g}"
 
 
-GRID = tuple(Point(rs, tr, cl) for rs in SOURCE_OHM for tr in RAMP_S for cl in LOAD_F)
+GRID = tuple(Point(source, ramp, load) for source in SOURCE_OHM for ramp in RAMP_S for load in LOAD_F)
 
 
 def resistance(wire, subckt, workdir):
     text = decks.render("dc_resistance.sp", wire=wire, subckt=subckt)
     _, raw = decks.run(text, workdir, "dc_resistance", raw_file=True)
     plot = decks.read_raw(raw)
-    op = next((vectors for name, vectors in plot.items() if "operating point" in name.lower()), None)
-    if op is None or "v(near)" not in op:
+    operating = next((vectors for name, vectors in plot.items() if "operating point" in name.lower()), None)
+    if operating is None or "v(near)" not in operating:
         raise MeasureError("no operating point of v(near) in the raw file")
-    return float(op["v(near)"][0]) / 1e-3
+    return float(operating["v(near)"][0]) / 1e-3
 
 
 def impedance(wire, subckt, workdir, frequencies, far_end, name):
@@ -47,6 +47,8 @@ def impedance(wire, subckt, workdir, frequencies, far_end, name):
     ends = {"open": "* far end open", "short": "Vshort far 0 DC 0"}
     if far_end not in ends:
         raise MeasureError(f"far end must be open or short, not {far_end}")
+
+    # sweep card
     if frequencies.size == 1:
         sweep = f"lin 1 {frequencies[0]:.15g} {frequencies[0]:.15g}"
     else:
@@ -70,10 +72,10 @@ def capacitance(wire, subckt, workdir, frequency):
 
 
 def propagation(z_open, z_short, length_um, frequency):
-    # per-unit series impedance and shunt admittance of a line from its open and short input impedance
     z_open, z_short = complex(z_open), complex(z_short)
     gamma_l = cmath.atanh(cmath.sqrt(z_short / z_open))
     z0 = cmath.sqrt(z_open * z_short)
+    # decaying root
     if gamma_l.real < 0:
         gamma_l, z0 = -gamma_l, -z0
     omega = 2 * math.pi * frequency
@@ -105,6 +107,8 @@ def grid_points(points, total_r, total_c, total_l):
         ]
         saves += [f"v(src{index})", f"v(out{index})"]
         names += [f"delay_{index}", f"slew_{index}"]
+
+        # settle time
         tau = (point.source_ohm * (total_c + point.load_f) + total_r * total_c / 2
                + total_r * point.load_f + math.sqrt(total_l * (total_c + point.load_f)))
         slowest = max(slowest, start + full + 8 * tau)
@@ -112,11 +116,11 @@ def grid_points(points, total_r, total_c, total_l):
 
 
 def grid(wire, subckt, workdir, total_r, total_c, total_l, points=GRID, name="grid"):
-    lines, meas_lines, saves, names, stop = grid_points(points, total_r, total_c, total_l)
+    lines, measure_lines, saves, names, stop = grid_points(points, total_r, total_c, total_l)
     text = decks.render(
         "grid_tran.sp", wire=wire,
         points="\n".join(line.replace("{subckt}", subckt) for line in lines),
-        measures="\n".join(meas_lines), saves=" ".join(saves),
+        measures="\n".join(measure_lines), saves=" ".join(saves),
         tstep=f"{stop / 400:.6g}", tstop=f"{stop:.6g}", tmax=f"{stop / 400:.6g}",
     )
     log, _ = decks.run(text, workdir, name)
@@ -125,7 +129,6 @@ def grid(wire, subckt, workdir, total_r, total_c, total_l, points=GRID, name="gr
 
 
 def point_error(reference_s, model_s):
-    # points of 40 ps and more are judged in percent, the rest in picoseconds
     if not (math.isfinite(reference_s) and math.isfinite(model_s)) or reference_s <= 0:
         raise MeasureError(f"cannot judge {model_s} against {reference_s}")
     if reference_s >= PCT_FLOOR_S:
@@ -133,14 +136,21 @@ def point_error(reference_s, model_s):
     return "ps", abs(model_s - reference_s) * 1e12
 
 
-def within(kind, error, scale=1.0):
+def bound(kind):
     if kind not in ("pct", "ps"):
         raise MeasureError(f"no bound for errors in {kind}")
-    return error <= (BOUND_PCT if kind == "pct" else BOUND_S * 1e12) * scale
+    return BOUND_PCT if kind == "pct" else BOUND_S * 1e12
+
+
+def bound_ratio(kind, error):
+    return error / bound(kind)
+
+
+def within(kind, error, scale=1.0):
+    return error <= bound(kind) * scale
 
 
 def worst(rows):
-    # rows of (label, kind, error); the greatest error of each kind, with its label
     result = {}
     for label, kind, error in rows:
         if kind not in ("pct", "ps") or not math.isfinite(error) or error < 0:
@@ -148,6 +158,14 @@ def worst(rows):
         if kind not in result or error > result[kind][1]:
             result[kind] = (label, error)
     return result
+
+
+def worst_abs(rows):
+    # rows of (label, value); the row of greatest magnitude
+    rows = list(rows)
+    if not rows or any(not math.isfinite(value) for _, value in rows):
+        raise MeasureError("no finite values to pick the worst of")
+    return max(rows, key=lambda row: abs(row[1]))
 
 
 def compare_grids(reference, model):
@@ -162,7 +180,7 @@ def compare_grids(reference, model):
 
 
 def elmore(wire, subckt, workdir, total_r, total_c, total_l):
-    # long enough for the rc tail and for ringing of the lc part to die out
+    # long enough for the rc tail and the lc ringing to die out
     tau_estimate = total_r * total_c / 2
     stop = 30 * (tau_estimate + 2 * total_l / total_r + math.sqrt(total_l * total_c))
     text = decks.render("elmore.sp", wire=wire, subckt=subckt, rise=f"{tau_estimate / 1000:.6g}",

@@ -1,6 +1,8 @@
 from dataclasses import dataclass
 
-from . import stack, tools
+from . import measure, stack, tools
+
+KEYWORDS = ("RPERSQ", "CPERSQDIST", "EDGECAPACITANCE")
 
 
 class ReferenceFileError(tools.RunError):
@@ -13,6 +15,11 @@ class LefLayer:
     rpersq_ohm: float
     cpersqdist_pf_um2: float
     edge_pf_um: float
+
+    @property
+    def missing(self):
+        values = (self.rpersq_ohm, self.cpersqdist_pf_um2, self.edge_pf_um)
+        return [keyword for keyword, value in zip(KEYWORDS, values) if value is None]
 
 
 def _units(text):
@@ -28,30 +35,39 @@ def _units(text):
     raise ReferenceFileError("tech LEF has no UNITS block")
 
 
+def _value(words, keyword, layer):
+    try:
+        return float(words[0])
+    except (IndexError, ValueError):
+        raise ReferenceFileError(f"tech LEF layer {layer}: {keyword} {' '.join(words)} is no number") from None
+
+
 def lef_layers(text):
     units = _units(text)
     if units.get("CAPACITANCE") != ("PICOFARADS", 1.0) or units.get("RESISTANCE") != ("OHMS", 1.0):
         raise ReferenceFileError(f"tech LEF units {units} are not picofarads and ohms")
-    layers, name, values = {}, None, {}
+    layers, name, values, routing = {}, None, {}, False
     for line in text.splitlines():
         words = line.split("#")[0].replace(";", " ").split()
         if words[:1] == ["LAYER"] and len(words) == 2:
-            name, values = words[1], {}
+            name, values, routing = words[1], {}, False
         elif name and words[:2] == ["END", name]:
-            if {"RPERSQ", "CPERSQDIST", "EDGECAPACITANCE"} <= values.keys():
-                layers[name] = LefLayer(name, values["RPERSQ"], values["CPERSQDIST"], values["EDGECAPACITANCE"])
+            # a routing layer short of a value stays, so that asking for it names what it lacks
+            if routing or values:
+                layers[name] = LefLayer(name, *(values.get(keyword) for keyword in KEYWORDS))
             name = None
+        elif name and words[:2] == ["TYPE", "ROUTING"]:
+            routing = True
         elif name and words[:2] == ["RESISTANCE", "RPERSQ"]:
-            values["RPERSQ"] = float(words[2])
+            values["RPERSQ"] = _value(words[2:], "RESISTANCE RPERSQ", name)
         elif name and words[:2] == ["CAPACITANCE", "CPERSQDIST"]:
-            values["CPERSQDIST"] = float(words[2])
+            values["CPERSQDIST"] = _value(words[2:], "CAPACITANCE CPERSQDIST", name)
         elif name and words[:1] == ["EDGECAPACITANCE"]:
-            values["EDGECAPACITANCE"] = float(words[1])
+            values["EDGECAPACITANCE"] = _value(words[1:], "EDGECAPACITANCE", name)
     return layers
 
 
 def per_unit(kit_name, layer_name, width_um):
-    # R' in ohm/um and C' in F/um of a line by layer name
     if not width_um > 0:
         raise ValueError(f"width {width_um} um is not positive")
     path = stack.kit(kit_name).tech_lef
@@ -61,6 +77,8 @@ def per_unit(kit_name, layer_name, width_um):
     if layer_name not in layers:
         raise ReferenceFileError(f"tech LEF {path.name} has no routing layer {layer_name}")
     row = layers[layer_name]
+    if row.missing:
+        raise ReferenceFileError(f"tech LEF {path.name} layer {layer_name} has no {', '.join(row.missing)}")
     r = row.rpersq_ohm / width_um
     c = (row.cpersqdist_pf_um2 * width_um + 2 * row.edge_pf_um) * 1e-12
     return r, c
@@ -68,3 +86,18 @@ def per_unit(kit_name, layer_name, width_um):
 
 def error_pct(value, reference):
     return (value / reference - 1.0) * 100.0
+
+
+def compare(r, c, r_ref, c_ref):
+    return {"r_per_um": r, "r_ref_per_um": r_ref, "r_err_pct": error_pct(r, r_ref),
+            "c_per_um": c, "c_ref_per_um": c_ref, "c_err_pct": error_pct(c, c_ref),
+            "rc_err_pct": error_pct(r * c, r_ref * c_ref)}
+
+
+def figures(rows):
+    # worst of each error over rows that carry a wire name and the errors of compare
+    picks = {}
+    for figure, column in (("r_ref_err_pct", "r_err_pct"), ("c_ref_err_pct", "c_err_pct"),
+                           ("rc_ref_err_pct", "rc_err_pct")):
+        picks[figure] = abs(measure.worst_abs([(row["wire"], row[column]) for row in rows])[1])
+    return picks

@@ -63,13 +63,13 @@ def kit(name):
     root = pdk_root()
     if name == "sky130A":
         base = root / "sky130A"
-        hd = base / "libs.ref" / "sky130_fd_sc_hd"
+        library = base / "libs.ref" / "sky130_fd_sc_hd"
         return Kit(
             name=name,
             magic_tech=base / "libs.tech" / "magic" / "sky130A.tech",
             magicrc=base / "libs.tech" / "magic" / "sky130A.magicrc",
-            tech_lef=hd / "techlef" / "sky130_fd_sc_hd__nom.tlef",
-            liberty_dir=hd / "lib",
+            tech_lef=library / "techlef" / "sky130_fd_sc_hd__nom.tlef",
+            liberty_dir=library / "lib",
             corners={"tt": Corner("tt", "", "tt_025C_1v80", 1.80, 25.0)},
         )
     raise KitError(f"unknown kit {name!r}; zirc knows sky130A")
@@ -83,7 +83,6 @@ def _read(path):
 
 
 def _section(lines, keyword):
-    # a top-level section of a Magic tech file runs from its keyword to the matching 'end'
     start = None
     for number, line in enumerate(lines):
         word = line.split("#")[0].strip()
@@ -95,7 +94,6 @@ def _section(lines, keyword):
 
 
 def _style(lines, name):
-    # the lines of one style inside a section, up to the next style
     body, inside = [], False
     for line in lines:
         words = line.split("#")[0].split()
@@ -128,7 +126,6 @@ def cif_layers(tech_text):
 
 
 def extract_rows(tech_text, variant):
-    # (keyword, words) pairs of the ngspice extract style that apply to one variant
     lines = _style(_section(tech_text.splitlines(), "extract"), "ngspice")
     active = True
     rows = []
@@ -136,6 +133,7 @@ def extract_rows(tech_text, variant):
         words = line.split("#")[0].split()
         if not words:
             continue
+        # a variants line holds for the lines below it, up to the next variants line
         if words[0] == "variants":
             names = [item.strip("()") for item in words[1].split(",")]
             active = words[1] == "*" or variant in names
@@ -160,25 +158,27 @@ def layer_table(kit_name, corner_name):
     rows = extract_rows(text, corner.magic_variant)
     table = {}
     for name in ("met1", "met2", "met3", "met4", "met5"):
+        # gds layers
         key = name.upper()
         drawing, pin, label = cif.get(key), cif.get(key + "PIN"), cif.get(key + "TXT")
         if (not drawing or not pin or not label or not drawing["calma"] or not pin["calma"] or not label["calma"]
                 or not pin["labels"]):
             raise KitError(f"no GDS layers for {name} in {chosen.magic_tech}")
-        mtype = pin["labels"][0] if pin["labels"] else ""
-        if pin["labels"][1:] != ["port"] or mtype not in drawing["types"].split(","):
+        magic_type = pin["labels"][0] if pin["labels"] else ""
+        if pin["labels"][1:] != ["port"] or magic_type not in drawing["types"].split(","):
             raise KitError(f"{key}PIN is not the port layer of {drawing['types']}")
-        height = _one(rows, "height", lambda w: w[1] == mtype, name)
-        resist = _one(rows, "resist", lambda w: re.fullmatch(rf"\({mtype}\)/\w+", w[1]) is not None, name)
-        area = _one(rows, "defaultareacap", lambda w: w[1] == mtype, name)
-        perimeter = _one(rows, "defaultperimeter", lambda w: w[1] == mtype, name)
+        # extract lines
+        height = _one(rows, "height", lambda words: words[1] == magic_type, name)
+        resist = _one(rows, "resist", lambda words: re.fullmatch(rf"\({magic_type}\)/\w+", words[1]) is not None, name)
+        area = _one(rows, "defaultareacap", lambda words: words[1] == magic_type, name)
+        perimeter = _one(rows, "defaultperimeter", lambda words: words[1] == magic_type, name)
         table[name] = LayerRow(
             name=name,
             gds_layer=drawing["calma"][0],
             gds_datatype=drawing["calma"][1],
             pin_datatype=pin["calma"][1],
             label_datatype=label["calma"][1],
-            magic_type=mtype,
+            magic_type=magic_type,
             height_um=float(height[2]),
             thickness_um=float(height[3]),
             sheet_mohm=float(resist[2]),

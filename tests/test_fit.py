@@ -236,3 +236,60 @@ def test_element_errors_see_each_value(scale, column):
     errors = fit.element_errors(moved[column], network, 0.2, 85e-18, (1e6, 3e10))
     assert abs(errors[column]) > fit.ELEMENT_AGREEMENT * 100
     assert errors[column] * (scale - 1) > 0
+
+
+ELEMENTS = ("c1", "r_low", "r_high", "l_low", "l_high")
+
+
+@pytest.mark.parametrize("name", ELEMENTS)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_element_agreement_just_inside_and_past(name, sign):
+    errors = dict.fromkeys(ELEMENTS, 0.0)
+    assert fit.check_elements(dict(errors, **{name: sign * 0.0999})) == dict(errors, **{name: sign * 0.0999})
+    with pytest.raises(FitError, match=name):
+        fit.check_elements(dict(errors, **{name: sign * 0.1001}))
+    with pytest.raises(FitError):
+        fit.check_elements(dict(errors, **{name: math.nan}))
+
+
+@pytest.mark.parametrize("quantity", ["r", "c"])
+@pytest.mark.parametrize("rise, passes", [(1.01e-6, True), (0.99e-6, False)])
+def test_per_unit_rise_threshold(quantity, rise, passes):
+    # slope s over the span 3150 um against rise times the largest value s 3200 + 1e6
+    lengths = np.array(fit.FIT_LENGTHS_UM)
+    offset = 1e6
+    slope = rise * offset / (3150.0 - rise * 3200.0)
+    steep = 0.5 * lengths + 3.0 if quantity == "c" else 0.2e-15 * lengths + 5e-15
+    shallow = slope * lengths + offset
+    values = (shallow, steep) if quantity == "r" else (steep, shallow)
+    if passes:
+        fit.per_unit(lengths, *values)
+    else:
+        with pytest.raises(FitError, match="no real rise"):
+            fit.per_unit(lengths, *values)
+
+
+@pytest.mark.parametrize("which", ["open", "short"])
+def test_refine_refuses_nan_impedances(which):
+    cell = Cell(r1=KNOWN["r1"], l1=KNOWN["l1"], c1=KNOWN["c1"])
+    z_open, z_short = fit.line_impedance(cell, 0.0, 200.0, FREQUENCIES)
+    if which == "open":
+        z_open = np.where(FREQUENCIES > 5e8, complex(math.nan, 0.0), z_open)
+    else:
+        z_short = np.where(FREQUENCIES > 5e8, complex(math.nan, 0.0), z_short)
+    with pytest.raises(FitError, match="not all finite"):
+        fit.refine(cell, 0.0, [200.0], [z_open], [z_short], FREQUENCIES)
+
+
+def test_cell_length_fails_when_no_candidate_passes(tmp_path):
+    # a reference three times slower than any ladder of this cell
+    cell = Cell(r1=0.893, l1=0.61e-12, c1=84.7e-18)
+    r, l, c = 0.893 * 50.0, 0.61e-12 * 50.0, 84.7e-18 * 50.0 + 1e-17
+    folder = tmp_path / "reference"
+    folder.mkdir()
+    (folder / "trial.sp").write_text(fit.trial_ladder(cell, 1e-17, 50.0, 50.0 / 64))
+    grid = measure.grid("trial.sp", "trial", folder, r, c, l)
+    slow = {name: (3 * delay, 3 * slew) for name, (delay, slew) in grid.items()}
+    with pytest.raises(FitError, match="no candidate cell length meets a fifth of the bound"):
+        fit.cell_length(cell, 1e-17, {50.0: slow}, tmp_path / "search")
+    assert len(list((tmp_path / "search").iterdir())) == len(fit.CELL_DIVISIONS)

@@ -24,7 +24,8 @@ def test_clean_list_passes(tmp_path):
 @pytest.mark.parametrize("key", [
     "zirc_sky130:spec:unseen_delay_pct", "zirc_sky130:spec:r_ref", "zirc_sky130:spec:c_ref",
     "zirc_sky130:spec:path_delay_pct", "zirc_sky130:reference:sky130_fd_sc_hd__buf_8",
-    "zirc:figure:wire_delay_err_ps", "zirc:goals:kit_median_error_tt",
+    "zirc:figure:wire_delay_err_ps", "zirc:goals:kit_median_error_tt", "zirc_sky130:spec:elmore",
+    "zirc_sky130:spec:lowfreq_alpha_beta", "zirc_sky130:spec:rc_ref",
 ])
 def test_accuracy_rows_fail(tmp_path, key):
     _, problems = pending.check(*write(tmp_path, f"{key}  held open for a reason here\n", HEADER))

@@ -4,43 +4,6 @@ import pytest
 
 from zirc import measure, prove
 
-SPEF = """*SPEF "IEEE 1481-1998"
-*C_UNIT 1 FF
-*R_UNIT 1 OHM
-*D_NET wire 3.0
-*CONN
-*I u_drv:X O
-*I u_load:A I
-*CAP
-1 u_drv:X 1.0
-2 wire:1 1.0
-3 u_load:A 1.0
-*RES
-1 u_drv:X wire:1 10.0
-2 wire:1 u_load:A 20.0
-*END
-"""
-
-
-def test_spef_to_subckt_maps_pins_and_units():
-    text = prove.spef_to_subckt(SPEF, "net")
-    assert "C0 near 0 1e-15" in text
-    assert "R1 xwire_1 far 20" in text
-    assert prove.spef_to_subckt(SPEF.replace("*C_UNIT 1 FF", "*C_UNIT 1 PF"), "net").count("1e-12") == 3
-
-
-@pytest.mark.parametrize("change", [
-    ("2 wire:1 1.0", "2 wire:1"),
-    ("*R_UNIT 1 OHM", "*R_UNIT 1 MOHM"),
-    ("1 u_drv:X wire:1 10.0", "1 u_drv:X wire:1 ten"),
-    ("*D_NET wire 3.0", "*D_NET wire 3.0\n*D_NET other 1.0"),
-    ("2 wire:1 u_load:A 20.0", "2 wire:1 u_load:B 20.0"),
-    ("*END", "stray words\n*END"),
-])
-def test_garbled_spef_fails(change):
-    with pytest.raises((prove.ProofError, ValueError)):
-        prove.spef_to_subckt(SPEF.replace(*change), "net")
-
 
 def test_elmore_expected_by_hand():
     # 1 ohm/um, 1 fF/um, 100 um and 2 fF of end capacitance: 100 * 100e-15 / 2 + 100 * 1e-15
@@ -85,3 +48,59 @@ def test_written_errors_by_hand():
              "lowfreq_expected": 1.0}
     errors = prove.written_errors(proof, "subckt")
     assert errors == pytest.approx({"elmore": 1.0, "alpha": -2.0, "beta": 3.0}, rel=1e-9, abs=0)
+
+
+def proof(**changes):
+    grid = {point.name: (50e-12, 30e-12) for point in measure.GRID}
+    base = {"reference_grid": grid, "subckt_grid": dict(grid), "spef_grid": dict(grid), "elmore_expected_s": 1e-12,
+            "subckt_elmore_s": 1e-12, "spef_elmore_s": 1e-12, "lowfreq_expected": 1.0,
+            "subckt_alpha_beta": (1.0, 1.0), "spef_alpha_beta": (1.0, 1.0)}
+    base.update(changes)
+    return base
+
+
+POINT = measure.GRID[0].name
+
+
+def test_verdict_of_a_form_that_holds():
+    assert prove.verdict({100.0: proof(), 400.0: proof()}, "subckt") is None
+
+
+@pytest.mark.parametrize("changes, passes", [
+    ({"subckt_elmore_s": 1.0099e-12}, True), ({"subckt_elmore_s": 1.0101e-12}, False),
+    ({"subckt_elmore_s": 0.9901e-12}, True), ({"subckt_elmore_s": 0.9899e-12}, False),
+    ({"subckt_alpha_beta": (1.0099, 1.0)}, True), ({"subckt_alpha_beta": (1.0101, 1.0)}, False),
+    ({"subckt_alpha_beta": (1.0, 0.9901)}, True), ({"subckt_alpha_beta": (1.0, 0.9899)}, False),
+    # 5 % of 50 ps and 2 ps of 30 ps
+    ({"subckt_grid": {POINT: (52.45e-12, 30e-12)}}, True), ({"subckt_grid": {POINT: (52.55e-12, 30e-12)}}, False),
+    ({"subckt_grid": {POINT: (47.55e-12, 30e-12)}}, True), ({"subckt_grid": {POINT: (47.45e-12, 30e-12)}}, False),
+    ({"subckt_grid": {POINT: (50e-12, 31.99e-12)}}, True), ({"subckt_grid": {POINT: (50e-12, 32.01e-12)}}, False),
+    ({"subckt_grid": {POINT: (50e-12, 28.01e-12)}}, True), ({"subckt_grid": {POINT: (50e-12, 27.99e-12)}}, False),
+])
+def test_verdict_just_inside_and_past_each_bound(changes, passes):
+    if "subckt_grid" in changes:
+        changes = {"subckt_grid": dict(proof()["subckt_grid"], **changes["subckt_grid"])}
+    got = prove.verdict({400.0: proof(**changes)}, "subckt")
+    assert (got is None) == passes
+    assert prove.verdict({400.0: proof(**changes)}, "spef") is None
+
+
+@pytest.mark.parametrize("order", ["worst first", "worst last"])
+def test_verdict_picks_the_worst_against_its_bound_in_both_orders(order):
+    # 6 % of 50 ps is 1.2 times its bound, 3 ps of 30 ps 1.5 times, 1.3 % of Elmore 1.3 times
+    grid = dict(proof()["subckt_grid"])
+    slow = proof(subckt_grid=dict(grid, **{POINT: (53e-12, 30e-12)}))
+    slewed = proof(subckt_grid=dict(grid, **{POINT: (50e-12, 33e-12)}), subckt_elmore_s=1.013e-12)
+    proofs = {100.0: slewed, 5000.0: slow} if order == "worst first" else {100.0: slow, 5000.0: slewed}
+    got = prove.verdict(proofs, "subckt")
+    length = "l100" if order == "worst first" else "l5000"
+    assert got == {"misses": 3, "worst": f"{length} {POINT} slew", "error": pytest.approx(3.0, rel=1e-9), "unit": "ps"}
+
+
+def test_verdict_of_a_garbled_proof_fails():
+    grid = dict(proof()["subckt_grid"])
+    del grid[POINT]
+    with pytest.raises(measure.MeasureError):
+        prove.verdict({400.0: proof(subckt_grid=grid)}, "subckt")
+    with pytest.raises(KeyError):
+        prove.verdict({400.0: {"reference_grid": grid}}, "subckt")

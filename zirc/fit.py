@@ -9,7 +9,7 @@ from . import decks, measure, tools
 FIT_LENGTHS_UM = (50.0, 200.0, 800.0, 3200.0)
 UNSEEN_LENGTHS_UM = (100.0, 400.0, 1600.0, 5000.0)
 
-# one fit frequency band, 10 points per decade up to the knee of the fastest ramp
+# fit band
 BAND_START_HZ = 1e6
 BAND_POINTS_PER_DECADE = 10
 BAND = BAND_START_HZ * 10 ** (np.arange(int(math.log10(decks.HIGHEST_FREQUENCY_HZ / BAND_START_HZ) * BAND_POINTS_PER_DECADE) + 1)
@@ -71,12 +71,11 @@ def per_unit(lengths, resistances, capacitances):
 
 
 def usable(gamma_l):
-    # the principal branch of atanh holds below beta l of pi/2; keep |gamma| l under 1 and alpha l under 3
-    return abs(gamma_l) < 1 and gamma_l.real < 3 and gamma_l.imag < math.pi / 2
+    # |gamma| l below 1 keeps beta l below 1, inside the principal branch of atanh, and alpha l below 1
+    return abs(gamma_l) < 1
 
 
 def asymptote(lengths, z_open, z_short, frequency):
-    # per-unit R, L, G, C at one frequency from the fit lengths whose study line is short enough there
     rows = []
     for length, zo, zs in zip(lengths, z_open, z_short):
         values = measure.propagation(zo, zs, length, frequency)
@@ -89,7 +88,8 @@ def asymptote(lengths, z_open, z_short, frequency):
 
 
 def initial_cell(low, high, top_hz=None):
-    # asymptotic element values of the Type-I cell, equations 6.41 to 6.44 and 6.53 to 6.55
+    # asymptotic values (High Frequency Electrical Properties of Copper Interconnects Patterned by
+    # Resolution Enhanced Lithography, section 6.5)
     cell = Cell(r1=high["r"], l1=high["l"], c1=low["c"])
     if abs(high["r"] - low["r"]) <= PAIR_AGREEMENT * low["r"]:
         cell.dropped += ["r2", "l2"]
@@ -112,7 +112,6 @@ def initial_cell(low, high, top_hz=None):
 
 
 def line_impedance(cell, c_end, length, frequencies):
-    # open and short input impedance of the distributed Type-I line with end capacitance
     omega = 2 * math.pi * np.asarray(frequencies, dtype=float)
     series = 1j * omega * cell.l1 + (cell.r1 if cell.r2 is None
                                      else 1 / (1 / cell.r1 + 1 / (cell.r2 + 1j * omega * cell.l2)))
@@ -133,6 +132,8 @@ def line_impedance(cell, c_end, length, frequencies):
 
 
 def refine(cell, c_end, lengths, z_open, z_short, frequencies):
+    if not all(np.all(np.isfinite(values)) for values in list(z_open) + list(z_short)):
+        raise FitError("the fine-deck impedances to fit are not all finite")
     names = list(cell.kept())
     start = np.log([cell.kept()[name] for name in names])
 
@@ -143,8 +144,8 @@ def refine(cell, c_end, lengths, z_open, z_short, frequencies):
         trial = model(x)
         parts = []
         for length, zo, zs in zip(lengths, z_open, z_short):
-            mo, ms = line_impedance(trial, c_end, length, frequencies)
-            for got, want in ((mo, zo), (ms, zs)):
+            model_open, model_short = line_impedance(trial, c_end, length, frequencies)
+            for got, want in ((model_open, zo), (model_short, zs)):
                 error = (got - want) / np.abs(want)
                 parts += [error.real, error.imag]
         return np.concatenate(parts)
@@ -165,7 +166,6 @@ def cell_series(cell, frequency):
 
 
 def network_series(network, frequency):
-    # per-unit series impedance of the fine deck's Foster network
     omega = 2 * math.pi * frequency
     z = network["resistance"] + 1j * omega * network["inductance"]
     for branch_r, branch_l in network["branches"]:
@@ -174,7 +174,7 @@ def network_series(network, frequency):
 
 
 def element_errors(cell, network, r, c, frequencies):
-    # the cell against the fine deck's R and L at the band ends, with R' of the regression, and C1 against C'
+    # R and L at the band ends against the fine deck scaled to the regressed R', C1 against C'
     errors = {"c1": (cell.c1 / c - 1) * 100}
     scale = r / network["resistance"]
     for where, frequency in zip(("low", "high"), frequencies):
@@ -190,14 +190,23 @@ def cell_count(length_um, cell_length_um):
     return max(1, math.ceil(length_um / cell_length_um - 1e-9))
 
 
+def check_elements(errors):
+    # percent errors of the kept elements, each within the element agreement
+    missed = {name: value for name, value in errors.items() if not abs(value) <= ELEMENT_AGREEMENT * 100}
+    if missed:
+        raise FitError(f"fitted cell misses the fine deck by {missed} %, more than {ELEMENT_AGREEMENT * 100:g} %")
+    return errors
+
+
 def trial_ladder(cell, c_end, length_um, cell_length_um, name="trial"):
+    # the writer's ladder of zirc.writers.ladder, built apart so that a fault in the writer reaches only the models
     values = {key: value * length_um for key, value in cell.kept().items()}
     return decks.pi_ladder(name, cell_count(length_um, cell_length_um), values.pop("r1"), values.pop("l1"),
                            values.pop("c1"), c_end=c_end, **values)
 
 
 def cell_length(cell, c_end, fine_grids, workdir):
-    # the longest candidate whose ladder meets a fifth of the unseen bound at every fit length
+    # longest passing candidate
     longest = max(FIT_LENGTHS_UM)
     tried = []
     for division in CELL_DIVISIONS:
@@ -212,7 +221,7 @@ def cell_length(cell, c_end, fine_grids, workdir):
             rows = measure.compare_grids(fine_grids[length], got)
             misses = [row for row in rows if not measure.within(row[2], row[3], CELL_BOUND_SCALE)]
             if misses:
-                worst_row = max(misses, key=lambda row: row[3] / (measure.BOUND_PCT if row[2] == "pct" else 2.0))
+                worst_row = max(misses, key=lambda row: measure.bound_ratio(row[2], row[3]))
                 break
         tried.append({"cell_length_um": candidate, "passed": worst_row is None,
                       "worst": None if worst_row is None else [f"l{length:g}", *worst_row[:4]]})

@@ -1,9 +1,7 @@
 import math
-import re
 
-from . import tools, writers
+from . import measure, tools
 
-UNIT_SCALE = {"FF": 1e-15, "PF": 1e-12, "OHM": 1.0, "KOHM": 1e3}
 LOWFREQ_RATIO = 1e-3
 LOWFREQ_GAMMA_L = 0.5
 ELMORE_BOUND_PCT = 1.0
@@ -14,63 +12,9 @@ class ProofError(tools.RunError):
     pass
 
 
-def spef_to_subckt(text, name):
-    # the one *D_NET of a zirc SPEF as a SPICE subcircuit between the driver and the load pin
-    units, section, caps, resistors, nets = {}, None, [], [], 0
-    pins = {f"{writers.DRIVER[0]}:{writers.DRIVER[1]}": "near", f"{writers.LOAD[0]}:{writers.LOAD[1]}": "far"}
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("//"):
-            continue
-        key = words[0]
-        if key in ("*C_UNIT", "*R_UNIT"):
-            if len(words) != 3 or words[2] not in UNIT_SCALE:
-                raise ProofError(f"SPEF line {number}: unit {line.strip()} is not read")
-            units[key] = float(words[1]) * UNIT_SCALE[words[2]]
-        elif key == "*D_NET":
-            nets += 1
-            section = "net"
-        elif key in ("*CONN", "*CAP", "*RES"):
-            section = key
-        elif key == "*END":
-            section = None
-        elif section == "*CAP":
-            if len(words) != 3:
-                raise ProofError(f"SPEF line {number}: a ground capacitance has three fields")
-            caps.append((words[1], float(words[2])))
-        elif section == "*RES":
-            if len(words) != 4:
-                raise ProofError(f"SPEF line {number}: a resistor has four fields")
-            resistors.append((words[1], words[2], float(words[3])))
-        elif section in ("*CONN",) or key.startswith("*"):
-            continue
-        else:
-            raise ProofError(f"SPEF line {number} is not read: {line.strip()}")
-    if nets != 1 or set(units) != {"*C_UNIT", "*R_UNIT"} or not caps or not resistors:
-        raise ProofError("a zirc SPEF holds one *D_NET with its units, capacitors and resistors")
-
-    node = lambda pin: pins.get(pin, "x" + re.sub(r"\W", "_", pin))
-    lines = [f".subckt {name} near far"]
-    lines += [f"C{index} {node(pin)} 0 {value * units['*C_UNIT']:.15g}" for index, (pin, value) in enumerate(caps)]
-    lines += [f"R{index} {node(left)} {node(right)} {value * units['*R_UNIT']:.15g}"
-              for index, (left, right, value) in enumerate(resistors)]
-    # the resistors must join the driver to the load, and every capacitor must sit on them
-    joined, grown = {"near"}, True
-    while grown:
-        grown = False
-        for left, right, _ in resistors:
-            ends = {node(left), node(right)}
-            if ends & joined and not ends <= joined:
-                joined |= ends
-                grown = True
-    if "far" not in joined or any(node(pin) not in joined for pin, _ in caps):
-        raise ProofError("the SPEF resistors do not join the driver pin to the load pin and every capacitor")
-    lines.append(".ends")
-    return "\n".join(lines) + "\n"
-
-
 def elmore_expected(r_ref, c_ref, c_end, length_um):
-    # distributed RC delay of equation 1.1 with half the end capacitance at the far end
+    # distributed RC delay (High Frequency Electrical Properties of Copper Interconnects Patterned by
+    # Resolution Enhanced Lithography, section 1.2.1) with half the end capacitance at the far end
     return r_ref * c_ref * length_um ** 2 / 2 + r_ref * length_um * c_end / 2
 
 
@@ -86,7 +30,6 @@ def lowfreq_expected(r_ref, c_ref, frequency):
 
 
 def written_errors(proof, form):
-    # signed errors in percent of one written form's Elmore delay, alpha and beta against their targets
     alpha, beta = proof[f"{form}_alpha_beta"]
     return {"elmore": (proof[f"{form}_elmore_s"] / proof["elmore_expected_s"] - 1) * 100,
             "alpha": (alpha / proof["lowfreq_expected"] - 1) * 100,
@@ -103,3 +46,28 @@ def validity(r, l, c):
 
 def inside(point, valid):
     return point.source_ohm >= valid["source_min_ohm"] and point.ramp_s >= valid["ramp_min_s"]
+
+
+def misses(proofs, form):
+    # grid points, Elmore delay, alpha and beta of one written form at every unseen length
+    found = []
+    for length, proof in sorted(proofs.items()):
+        for name, quantity, kind, error, _, _ in measure.compare_grids(proof["reference_grid"], proof[f"{form}_grid"]):
+            if not measure.within(kind, error):
+                found.append({"what": f"l{length:g} {name} {quantity}", "error": error, "unit": kind,
+                              "bound": measure.bound(kind)})
+        errors = written_errors(proof, form)
+        for which, bound in (("elmore", ELMORE_BOUND_PCT), ("alpha", LOWFREQ_BOUND_PCT), ("beta", LOWFREQ_BOUND_PCT)):
+            if not abs(errors[which]) <= bound:
+                found.append({"what": f"l{length:g} {which}", "error": abs(errors[which]), "unit": "pct",
+                              "bound": bound})
+    return found
+
+
+def verdict(proofs, form):
+    # None where the form holds everywhere, else its count of misses and the worst against its bound
+    found = misses(proofs, form)
+    if not found:
+        return None
+    worst = max(found, key=lambda miss: miss["error"] / miss["bound"])
+    return {"misses": len(found), "worst": worst["what"], "error": worst["error"], "unit": worst["unit"]}

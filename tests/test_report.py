@@ -5,17 +5,6 @@ import pytest
 from zirc import report
 
 
-@pytest.mark.parametrize("rows", [[("a", 1.0), ("b", -3.0)], [("b", -3.0), ("a", 1.0)]])
-def test_worst_abs_in_both_orders(rows):
-    assert report.worst_abs(rows) == ("b", -3.0)
-
-
-@pytest.mark.parametrize("rows", [[], [("a", math.nan)], [("a", 1.0), ("b", math.inf)]])
-def test_worst_abs_needs_finite_rows(rows):
-    with pytest.raises(report.ReportError):
-        report.worst_abs(rows)
-
-
 def test_print_figures(capsys):
     report.print_figures({"b_pct": 1.5, "a_ps": 0.25})
     assert capsys.readouterr().out == "a_ps = 0.25\nb_pct = 1.5\n"
@@ -48,3 +37,10 @@ def test_summary_worst_in_both_orders(order):
 def test_outside_misses_just_past_the_bound():
     outside = rows([(100, 2.0), (400, 2.001)], inside=False)
     assert [row["error"] for row in report.outside_misses(outside)] == [2.001]
+
+
+def test_inductance_figure_is_the_field_check_at_its_point():
+    assert report.inductance_figure({report.INDUCTANCE_CHECK_POINT: {"inductance_error_pct": -2.5},
+                                     ("met3", 0.3): {"inductance_error_pct": 7.0}}) == 2.5
+    with pytest.raises(report.ReportError, match="was not run"):
+        report.inductance_figure({("met3", 0.3): {"inductance_error_pct": 1.0}})

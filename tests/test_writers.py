@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from zirc import fit, measure, prove, writers
+from zirc import fit, measure, prove, readers, writers
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -74,7 +74,7 @@ def test_spef_round_trip(tmp_path):
     text = path.read_text()
     assert text.startswith('*SPEF "IEEE 1481-1998"')
     assert "*I u_drv:X O *D sky130_fd_sc_hd__buf_8" in text
-    subckt = prove.spef_to_subckt(text, "spef")
+    subckt = readers.spef_to_subckt(text, "spef")
     resistors = [float(line.split()[3]) for line in subckt.splitlines() if line.startswith("R")]
     capacitors = [float(line.split()[3]) for line in subckt.splitlines() if line.startswith("C")]
     assert sum(resistors) == pytest.approx(0.893 * 1600.0, rel=1e-8, abs=0)

@@ -1,30 +1,38 @@
 import argparse
 import sys
 
-from . import flow, report
+from . import figures
+
+HELP = {
+    "kit": "process kit (default sky130A)",
+    "corner": "corner of the kit, named as in its Liberty files (default tt)",
+    "stage": "extract: draw, extract and compare with the references only; prove (default): the whole flow, "
+             "with fine decks, fit, writers, proofs and publishing into build/models",
+    "jobs": "worker processes, each running one job and one ngspice at a time (default: the usable cores)",
+    "layer": "run only the built widths of this layer",
+    "width": "run only the built layers of this width in um",
+}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m zirc", description="characterise straight wires")
+    parser = argparse.ArgumentParser(prog="python -m zirc", description="characterise straight on-chip wires")
     commands = parser.add_subparsers(dest="command", required=True)
-    run = commands.add_parser("run", help="run the flow on the built layers and widths")
-    run.add_argument("--kit", default="sky130A")
-    run.add_argument("--corner", default="tt")
-    run.add_argument("--stage", default="prove", choices=["extract", "prove"])
-    run.add_argument("--jobs", type=int, default=None, help="worker processes (default: the core count)")
+    run = commands.add_parser("run", help="run the flow on the built layers and widths",
+                              description="Run the flow on the built layers and widths of one kit and corner. "
+                                          "Jobs whose stamps match are not run again. Figures go to standard "
+                                          "output, progress to standard error.")
+    run.add_argument("--kit", default="sky130A", help=HELP["kit"])
+    run.add_argument("--corner", default="tt", help=HELP["corner"])
+    run.add_argument("--stage", default="prove", choices=["extract", "prove"], help=HELP["stage"])
+    run.add_argument("--jobs", type=int, default=None, help=HELP["jobs"])
+    run.add_argument("--layer", default=None, help=HELP["layer"])
+    run.add_argument("--width", type=float, default=None, help=HELP["width"])
     options = parser.parse_args(argv)
+    if options.jobs is not None and options.jobs < 1:
+        parser.error("--jobs must be 1 or more")
 
-    results = flow.run(options.kit, options.corner, options.stage, options.jobs)
-    figures, rows = report.extract_figures(results)
-    report.write_csv(flow.BUILD / "reports" / f"{options.kit}_{options.corner}_reference.csv", rows)
-    if options.stage == "prove":
-        more, _ = report.write_wires_reports(results, options.kit, options.corner)
-        figures.update(more)
-        for row in results["withheld"]:
-            print(f"withheld: {row['kit']}/{row['corner']}/{row['wire']}/{row['form']}: {row['misses']} misses, "
-                  f"worst {row['worst']} {row['error']:.3g} {row['unit']}")
-    report.print_figures(figures)
-    return 0
+    chosen = figures.extract if options.stage == "extract" else figures.full
+    return figures.emit(chosen, options.kit, options.corner, options.jobs, options.layer, options.width)
 
 
 if __name__ == "__main__":

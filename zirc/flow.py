@@ -1,18 +1,23 @@
+import contextlib
 import datetime
 import fcntl
 import functools
 import hashlib
+import importlib.metadata
 import json
 import math
+import multiprocessing
 import os
+import platform
 import shutil
 import subprocess
-from concurrent.futures import ProcessPoolExecutor
+import sys
+from concurrent.futures import ProcessPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
 
-from . import decks, draw, extract, field, fit, measure, prove, reference, stack, tools, writers
+from . import decks, draw, extract, field, fit, measure, prove, readers, reference, stack, tools, writers
 
 PACKAGE = Path(__file__).parent
 ROOT = PACKAGE.parent
@@ -21,9 +26,20 @@ BUILD = ROOT / "build"
 # the layers and widths built so far; signoff/pending holds the rest of the specification
 BUILT = {"sky130A": {"tt": [("met1", 0.14), ("met3", 0.30)]}}
 TOOLS = {"magic": ["magic", "--version"], "ngspice": ["ngspice", "-v"], "sta": ["sta", "-version"]}
+PACKAGES = ("numpy", "scipy", "klayout")
+STAGES = {"extract": "extraction and field", "fine": "fine decks", "fit": "fits", "write": "writers",
+          "prove": "proofs"}
 
 
 class FlowError(tools.RunError):
+    pass
+
+
+class JobError(tools.RunError):
+    pass
+
+
+class UsageError(tools.SetupError):
     pass
 
 
@@ -43,7 +59,7 @@ def kit_hash(kit_name, corner_name):
     digest = hashlib.sha256()
     for path in chosen.files() + [chosen.liberty(corner_name)]:
         if not path.is_file():
-            raise FlowError(f"kit file missing: {path}")
+            raise stack.KitError(f"kit file missing: {path}")
         digest.update(path.read_bytes())
     return digest.hexdigest()
 
@@ -52,10 +68,12 @@ def kit_hash(kit_name, corner_name):
 def tool_versions():
     versions = {}
     for name, command in TOOLS.items():
-        if shutil.which(command[0]) is None:
-            raise FlowError(f"{command[0]} is not on PATH")
+        tools.require(command[0])
         done = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
         versions[name] = (done.stdout + done.stderr).strip().splitlines()[:3]
+    versions["python"] = platform.python_version()
+    for name in PACKAGES:
+        versions[name] = importlib.metadata.version(name)
     return versions
 
 
@@ -84,22 +102,60 @@ def stamp_of(job, inputs):
     return hashlib.sha256(text.encode()).hexdigest()
 
 
+def file_hash(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def written_files(work, result):
+    # result.json in the run folder, and the files a job wrote elsewhere, relative to the project
+    return [work / "result.json"] + [ROOT / path for path in result.get("files", [])]
+
+
+def intact(record):
+    for path, digest in record.items():
+        try:
+            if file_hash(ROOT / path) != digest:
+                return False
+        except OSError:
+            return False
+    return True
+
+
+def reusable(work, stamp):
+    try:
+        record = json.loads((work / "stamp").read_text())
+        result = json.loads((work / "result.json").read_text())
+    except (OSError, ValueError):
+        return None
+    if not isinstance(record, dict) or record.get("stamp") != stamp or not intact(record.get("files", {})):
+        return None
+    return result
+
+
 def execute(job, inputs=None):
+    # the result of one job and whether it ran; a job whose stamp and written files match is not run again
     inputs = inputs or {}
     work = folder(job)
-    stamp_file, result_file = work / "stamp", work / "result.json"
     stamp = stamp_of(job, inputs)
-    if stamp_file.is_file() and result_file.is_file() and stamp_file.read_text() == stamp:
-        result = json.loads(result_file.read_text())
-        if all((ROOT / path).is_file() for path in result.get("files", [])):
-            return result
+    result = reusable(work, stamp)
+    if result is not None:
+        return result, False
+
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    result = JOBS[job["kind"]](job, inputs, work)
-    result_file.write_text(json.dumps(result, indent=1, sort_keys=True))
-    stamp_file.write_text(stamp)
-    return result
+    place = work.relative_to(ROOT) if work.is_relative_to(ROOT) else work
+    try:
+        result = JOBS[job["kind"]](job, inputs, work)
+    except tools.RunError as error:
+        raise JobError(f"{job['kind']} job failed in {place}: {error}") from None
+    except Exception as error:
+        error.add_note(f"in the {job['kind']} job of run folder {place}")
+        raise
+    (work / "result.json").write_text(json.dumps(result, indent=1, sort_keys=True))
+    record = {str(path.relative_to(ROOT)): file_hash(path) for path in written_files(work, result)}
+    (work / "stamp").write_text(json.dumps({"stamp": stamp, "files": record}, indent=1, sort_keys=True))
+    return result, True
 
 
 # jobs
@@ -115,12 +171,12 @@ def extract_job(job, inputs, work):
 def field_job(job, inputs, work):
     layer = stack.layer_table(job["kit"], job["corner"])[job["layer"]]
     solution = field.solve_line(job["width"], layer.thickness_um, layer.height_um)
-    closed = field.hammerstad_jensen_inductance(job["width"], layer.thickness_um, layer.height_um)
 
     # skin effect and internal inductance of the conductor, for the fine deck
     frequencies = field.NETWORK_FREQUENCIES_HZ
     ratio, inductance = field.series_impedance(layer, job["width"], frequencies)
-    return {"l_per_um": solution.l_per_um, "c0_per_um": solution.c0_per_um, "hj_l_per_um": closed,
+    check = field.inductance_error_pct(solution.l_per_um, job["width"], layer.thickness_um, layer.height_um)
+    return {"l_per_um": solution.l_per_um, "c0_per_um": solution.c0_per_um, "inductance_error_pct": check,
             "frequencies_hz": list(frequencies), "r_ratio": list(ratio), "l_series_per_um": list(inductance)}
 
 
@@ -142,12 +198,12 @@ def fine_job(job, inputs, work):
                                                   foster=foster))
 
     # the deck must give back the extraction it was built from
-    r_meas = measure.resistance("fine.sp", "fine", work)
-    c_meas = measure.capacitance("fine.sp", "fine", work, 1e-3 / (2 * math.pi * r_ref * c_ref * length ** 2))
-    if abs(r_meas / r - 1) > 1e-6 or abs(c_meas / c - 1) > 1e-4:
-        raise FlowError(f"fine deck of {length} um measures R {r_meas} C {c_meas}, built from R {r} C {c}")
+    measured_r = measure.resistance("fine.sp", "fine", work)
+    measured_c = measure.capacitance("fine.sp", "fine", work, 1e-3 / (2 * math.pi * r_ref * c_ref * length ** 2))
+    if abs(measured_r / r - 1) > 1e-6 or abs(measured_c / c - 1) > 1e-4:
+        raise FlowError(f"fine deck of {length} um measures R {measured_r} C {measured_c}, built from R {r} C {c}")
 
-    result = {"sections": sections, "r_ohm": r_meas, "c_farad": c_meas, "l_henry": l,
+    result = {"sections": sections, "r_ohm": measured_r, "c_farad": measured_c, "l_henry": l,
               "network": {"resistance": network["resistance"], "inductance": network["inductance"],
                           "branches": [list(pair) for pair in pairs]},
               "grid": measure.grid("fine.sp", "fine", work, r, c, l)}
@@ -162,7 +218,6 @@ def fit_job(job, inputs, work):
     lengths = list(fit.FIT_LENGTHS_UM)
     fines = [inputs["fine"][f"{length:g}"] for length in lengths]
     unit = fit.per_unit(lengths, [row["r_ohm"] for row in fines], [row["c_farad"] for row in fines])
-    l_field = inputs["field"]["l_per_um"]
     z_open = [np.array([complex(*value) for value in row["z_open"]]) for row in fines]
     z_short = [np.array([complex(*value) for value in row["z_short"]]) for row in fines]
 
@@ -171,9 +226,8 @@ def fit_job(job, inputs, work):
     high = fit.asymptote(lengths, [row[-1] for row in z_open], [row[-1] for row in z_short], fit.BAND[-1])
     start = fit.initial_cell(low, high, top_hz=fit.BAND[-1])
     cell, rms = fit.refine(start, unit.c_end, lengths, z_open, z_short, fit.BAND)
-    errors = fit.element_errors(cell, fines[-1]["network"], unit.r, unit.c, (fit.BAND[0], fit.BAND[-1]))
-    if any(abs(value) > fit.ELEMENT_AGREEMENT * 100 for value in errors.values()):
-        raise fit.FitError(f"fitted cell misses the fine deck's R, L and C by {errors} %")
+    errors = fit.check_elements(fit.element_errors(cell, fines[-1]["network"], unit.r, unit.c,
+                                                   (fit.BAND[0], fit.BAND[-1])))
 
     grids = {length: row["grid"] for length, row in zip(lengths, fines)}
     low_end = fit.cell_series(cell, fit.BAND[0])
@@ -216,7 +270,7 @@ def prove_job(job, inputs, work):
 
     # the written subcircuit, and the SPEF expanded to a subcircuit
     shutil.copy(target / f"l{length:g}.sp", work / "subckt.sp")
-    (work / "spef.sp").write_text(prove.spef_to_subckt((target / f"l{length:g}.spef").read_text(), "spef"))
+    (work / "spef.sp").write_text(readers.spef_to_subckt((target / f"l{length:g}.spef").read_text(), "spef"))
     total_r = model["cell"]["r1"] * length
     total_c = model["cell"]["c1"] * length + model["c_end_f"]
     total_l = model["cell"]["l1"] * length
@@ -240,51 +294,92 @@ JOBS = {"extract": extract_job, "field": field_job, "fine": fine_job, "fit": fit
         "write": write_job, "prove": prove_job}
 
 
+def _worker_start(parent):
+    tools.die_with_parent()
+    if os.getppid() != parent:
+        os._exit(1)
+
+
 def _run(item):
     job, inputs = item
     return execute(job, inputs)
 
 
-def run_stage(items, workers):
+def parallel(function, items, workers):
+    # spawned workers hold no handle on the lock, and die with the process that started them
+    context = multiprocessing.get_context("spawn")
+    with ProcessPoolExecutor(max_workers=workers, mp_context=context, initializer=_worker_start,
+                             initargs=(os.getpid(),)) as pool:
+        futures = [pool.submit(function, item) for item in items]
+        wait(futures)
+    return futures
+
+
+def run_stage(name, items, workers):
+    # a failed job names its run folder, and the other jobs of the stage still finish
     if workers <= 1 or len(items) <= 1:
-        return [execute(job, inputs) for job, inputs in items]
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(_run, items))
+        outcomes = [execute(job, inputs) for job, inputs in items]
+    else:
+        futures = parallel(_run, items, workers)
+        failed = [future.exception() for future in futures if future.exception() is not None]
+        for error in failed:
+            if not isinstance(error, JobError):
+                raise error
+        if failed:
+            raise JobError(f"{len(failed)} of {len(items)} {STAGES[name]} failed: "
+                           + "; ".join(str(error) for error in failed))
+        outcomes = [future.result() for future in futures]
+    ran = sum(fresh for _, fresh in outcomes)
+    print(f"zirc: {STAGES[name]}: {len(items)} of {len(items)} jobs done, {ran} rerun", file=sys.stderr)
+    return [result for result, _ in outcomes]
 
 
 def default_workers():
     return len(os.sched_getaffinity(0))
 
 
-def wires_of(kit_name, corner_name, only=None):
+def wires_of(kit_name, corner_name, layer=None, width=None):
     stack.kit(kit_name).corner(corner_name)
     built = BUILT.get(kit_name, {}).get(corner_name)
     if not built:
-        raise FlowError(f"nothing is built for {kit_name} {corner_name} yet")
-    chosen = built if only is None else [wire for wire in built if wire in only]
-    if only is not None and len(chosen) != len(only):
-        raise FlowError(f"not built: {sorted(set(only) - set(built))}")
+        raise UsageError(f"nothing is built for {kit_name} {corner_name} yet")
+    chosen = [(name, size) for name, size in built
+              if (layer is None or name == layer) and (width is None or math.isclose(size, width))]
+    if not chosen:
+        known = ", ".join(f"{name} {size:g} um" for name, size in built)
+        asked = " ".join(part for part in (layer, None if width is None else f"{width:g} um") if part)
+        raise UsageError(f"{asked} is not built for {kit_name} {corner_name}; built: {known}")
     return chosen
 
 
-def run(kit_name, corner_name, stage="prove", workers=None, only=None):
-    workers = workers or default_workers()
-    wires = wires_of(kit_name, corner_name, only)
-    lengths = [("fit", length) for length in fit.FIT_LENGTHS_UM] + [("unseen", length) for length in fit.UNSEEN_LENGTHS_UM]
-    base = {"kit": kit_name, "corner": corner_name}
-    results = {"build": str(BUILD), "wires": wires, "extract": {}, "field": {}, "reference": {}, "fine": {}, "fit": {}, "write": {}, "prove": {}}
-
+@contextlib.contextmanager
+def locked():
+    # one run of the flow at a time on one build folder
     BUILD.mkdir(exist_ok=True)
     with open(BUILD / ".flow.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
+        yield
 
+
+def run(kit_name, corner_name, stage="prove", workers=None, layer=None, width=None):
+    workers = workers or default_workers()
+    wires = wires_of(kit_name, corner_name, layer, width)
+    tool_versions()
+    kit_hash(kit_name, corner_name)
+    lengths = [("fit", length) for length in fit.FIT_LENGTHS_UM] + [("unseen", length) for length in fit.UNSEEN_LENGTHS_UM]
+    base = {"kit": kit_name, "corner": corner_name}
+    results = {"build": str(BUILD), "wires": wires, "extract": {}, "field": {}, "reference": {}, "fine": {},
+               "fit": {}, "write": {}, "prove": {}}
+
+    with locked():
         # draw, extract and solve the field
         items = []
-        for layer, width in wires:
-            results["reference"][(layer, width)] = reference.per_unit(kit_name, layer, width)
-            items.append((dict(base, kind="field", layer=layer, width=width), {}))
-            items += [(dict(base, kind="extract", layer=layer, width=width, length=length), {}) for _, length in lengths]
-        for (job, _), result in zip(items, run_stage(items, workers)):
+        for layer_name, size in wires:
+            results["reference"][(layer_name, size)] = reference.per_unit(kit_name, layer_name, size)
+            items.append((dict(base, kind="field", layer=layer_name, width=size), {}))
+            items += [(dict(base, kind="extract", layer=layer_name, width=size, length=length), {})
+                      for _, length in lengths]
+        for (job, _), result in zip(items, run_stage("extract", items, workers)):
             key = (job["layer"], job["width"])
             if job["kind"] == "field":
                 results["field"][key] = result
@@ -295,80 +390,67 @@ def run(kit_name, corner_name, stage="prove", workers=None, only=None):
 
         # fine decks
         items = []
-        for layer, width in wires:
-            key = (layer, width)
+        for key in wires:
             for name, length in lengths:
                 inputs = {"extract": results["extract"][key + (length,)], "field": results["field"][key],
                           "reference": results["reference"][key]}
-                items.append((dict(base, kind="fine", layer=layer, width=width, length=length, set=name), inputs))
-        for (job, _), result in zip(items, run_stage(items, workers)):
+                items.append((dict(base, kind="fine", layer=key[0], width=key[1], length=length, set=name), inputs))
+        for (job, _), result in zip(items, run_stage("fine", items, workers)):
             results["fine"][(job["layer"], job["width"], job["length"])] = result
 
         # fit and write, from the fit lengths alone
-        label = run_label()
-        items = []
-        for layer, width in wires:
-            key = (layer, width)
-            inputs = {"fine": {f"{length:g}": results["fine"][key + (length,)] for length in fit.FIT_LENGTHS_UM},
-                      "field": results["field"][key]}
-            items.append((dict(base, kind="fit", layer=layer, width=width), inputs))
-        for (job, _), result in zip(items, run_stage(items, workers)):
+        items = [(dict(base, kind="fit", layer=key[0], width=key[1]),
+                  {"fine": {f"{length:g}": results["fine"][key + (length,)] for length in fit.FIT_LENGTHS_UM}})
+                 for key in wires]
+        for (job, _), result in zip(items, run_stage("fit", items, workers)):
             results["fit"][(job["layer"], job["width"])] = result
-        for layer, width in wires:
-            job = dict(base, kind="write", layer=layer, width=width, run=label)
-            results["write"][(layer, width)] = execute(job, {"fit": results["fit"][(layer, width)]})
+        label = run_label()
+        items = [(dict(base, kind="write", layer=key[0], width=key[1], run=label), {"fit": results["fit"][key]})
+                 for key in wires]
+        for (job, _), result in zip(items, run_stage("write", items, 1)):
+            results["write"][(job["layer"], job["width"])] = result
 
         # proofs at the unseen lengths
         items = []
-        for layer, width in wires:
-            key = (layer, width)
+        for key in wires:
             for length in fit.UNSEEN_LENGTHS_UM:
                 inputs = {"write": results["write"][key], "fine": results["fine"][key + (length,)],
                           "reference": results["reference"][key], "field": results["field"][key]}
-                items.append((dict(base, kind="prove", layer=layer, width=width, length=length), inputs))
-        for (job, _), result in zip(items, run_stage(items, workers)):
+                items.append((dict(base, kind="prove", layer=key[0], width=key[1], length=length), inputs))
+        for (job, _), result in zip(items, run_stage("prove", items, workers)):
             results["prove"][(job["layer"], job["width"], job["length"])] = result
+
+        # the staged files must still be those the proofs read; a damaged one reruns its writer
+        for (job, inputs) in [(dict(base, kind="write", layer=key[0], width=key[1], run=label),
+                               {"fit": results["fit"][key]}) for key in wires]:
+            execute(job, inputs)
         results["withheld"] = publish(results, kit_name, corner_name)
     return results
 
 
-def format_misses(results, layer, width, form):
-    # every miss of one written format as (what, error, unit, bound): grid points, elmore, alpha and beta
-    misses = []
-    for length in fit.UNSEEN_LENGTHS_UM:
-        proof = results["prove"][(layer, width, length)]
-        for name, quantity, kind, error, _, _ in measure.compare_grids(proof["reference_grid"], proof[f"{form}_grid"]):
-            if not measure.within(kind, error):
-                misses.append((f"l{length:g} {name} {quantity}", error, kind,
-                               measure.BOUND_PCT if kind == "pct" else measure.BOUND_S * 1e12))
-        errors = prove.written_errors(proof, form)
-        if abs(errors["elmore"]) > prove.ELMORE_BOUND_PCT:
-            misses.append((f"l{length:g} elmore", abs(errors["elmore"]), "pct", prove.ELMORE_BOUND_PCT))
-        for which in ("alpha", "beta"):
-            if abs(errors[which]) > prove.LOWFREQ_BOUND_PCT:
-                misses.append((f"l{length:g} lowfreq {which}", abs(errors[which]), "pct", prove.LOWFREQ_BOUND_PCT))
-    return misses
-
-
 def publish(results, kit_name, corner_name):
-    # a format of a wire is published only where its proof holds at every point
-    published = BUILD / "models" / kit_name / corner_name
-    if published.exists():
-        shutil.rmtree(published)
+    # a format of a wire is copied into build/models only where its proof holds at every point
     withheld = []
     for layer, width in results["wires"]:
         written = results["write"][(layer, width)]
-        target = published / f"{layer}_w{width:g}"
+        record = json.loads((folder(dict(kit=kit_name, corner=corner_name, layer=layer, width=width,
+                                         kind="write")) / "stamp").read_text())["files"]
+        target = BUILD / "models" / kit_name / corner_name / f"{layer}_w{width:g}"
+        if target.exists():
+            shutil.rmtree(target)
         target.mkdir(parents=True)
-        shutil.copy(ROOT / written["folder"] / "model.json", target / "model.json")
+        proofs = {length: results["prove"][(layer, width, length)] for length in fit.UNSEEN_LENGTHS_UM}
+        chosen = [path for path in written["files"] if path.endswith("model.json")]
         for form, suffix in (("subckt", ".sp"), ("spef", ".spef")):
-            misses = format_misses(results, layer, width, form)
-            if misses:
-                worst = max(misses, key=lambda miss: miss[1] / miss[3])
-                withheld.append({"kit": kit_name, "corner": corner_name, "wire": f"{layer}_w{width:g}", "form": form,
-                                 "misses": len(misses), "worst": worst[0], "error": worst[1], "unit": worst[2]})
-                continue
-            for path in written["files"]:
-                if path.endswith(suffix):
-                    shutil.copy(ROOT / path, target / Path(path).name)
+            verdict = prove.verdict(proofs, form)
+            if verdict is None:
+                chosen += [path for path in written["files"] if path.endswith(suffix)]
+            else:
+                withheld.append(dict(kit=kit_name, corner=corner_name, wire=f"{layer}_w{width:g}", form=form,
+                                     **verdict))
+        for path in chosen:
+            copy = target / Path(path).name
+            shutil.copy(ROOT / path, copy)
+            if file_hash(copy) != record[path]:
+                raise FlowError(f"{path} changed after it was proved; run again")
     return withheld

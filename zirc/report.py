@@ -2,7 +2,7 @@ import csv
 import math
 from pathlib import Path
 
-from . import fit, measure, prove, reference, tools
+from . import extract, fit, measure, prove, reference, tools
 from .measure import GRID
 
 INDUCTANCE_CHECK_POINT = ("met1", 0.14)
@@ -17,38 +17,18 @@ def label(layer, width, length=None):
     return text if length is None else f"{text}_l{length:g}"
 
 
-def worst_abs(rows):
-    # rows of (label, value); the row of greatest magnitude
-    rows = list(rows)
-    if not rows or any(not math.isfinite(value) for _, value in rows):
-        raise ReportError("no finite values to pick the worst of")
-    return max(rows, key=lambda row: abs(row[1]))
-
-
 def extract_figures(results):
-    rows, r_rows, c_rows, rc_rows, node_rows = [], [], [], [], []
+    rows, nodes = [], []
     for layer, width in results["wires"]:
         lengths = list(fit.FIT_LENGTHS_UM)
         found = [results["extract"][(layer, width, length)] for length in lengths]
         unit = fit.per_unit(lengths, [row["r_ohm"] for row in found], [row["c_farad"] for row in found])
-        r_ref, c_ref = results["reference"][(layer, width)]
-        r_err, c_err = reference.error_pct(unit.r, r_ref), reference.error_pct(unit.c, c_ref)
-        rc_err = reference.error_pct(unit.r * unit.c, r_ref * c_ref)
-        r_rows.append((label(layer, width), r_err))
-        c_rows.append((label(layer, width), c_err))
-        rc_rows.append((label(layer, width), rc_err))
-        for length in fit.FIT_LENGTHS_UM + fit.UNSEEN_LENGTHS_UM:
-            row = results["extract"][(layer, width, length)]
-            node_rows.append((label(layer, width, length), row["r_ohm"] - row["r_node_ohm"]))
-        rows.append({"wire": label(layer, width), "r_per_um": unit.r, "r_ref_per_um": r_ref, "r_err_pct": r_err,
-                     "c_per_um": unit.c, "c_ref_per_um": c_ref, "c_err_pct": c_err, "rc_err_pct": rc_err,
-                     "r_end_ohm": unit.r_end, "c_end_f": unit.c_end})
-    figures = {
-        "r_ref_err_pct": abs(worst_abs(r_rows)[1]),
-        "c_ref_err_pct": abs(worst_abs(c_rows)[1]),
-        "rc_ref_err_pct": abs(worst_abs(rc_rows)[1]),
-        "r_node_err_ohm": abs(worst_abs(node_rows)[1]),
-    }
+        rows.append(dict(wire=label(layer, width), **reference.compare(unit.r, unit.c, *results["reference"][(layer, width)]),
+                         r_end_ohm=unit.r_end, c_end_f=unit.c_end))
+        nodes += [(label(layer, width, length), results["extract"][(layer, width, length)])
+                  for length in fit.FIT_LENGTHS_UM + fit.UNSEEN_LENGTHS_UM]
+    figures = reference.figures(rows)
+    figures["r_node_err_ohm"] = extract.node_error_ohm(nodes)
     return figures, rows
 
 
@@ -67,6 +47,12 @@ def unseen_rows(results):
     return judged, outside
 
 
+def inductance_figure(fields):
+    if INDUCTANCE_CHECK_POINT not in fields:
+        raise ReportError(f"the inductance check point {label(*INDUCTANCE_CHECK_POINT)} was not run")
+    return abs(fields[INDUCTANCE_CHECK_POINT]["inductance_error_pct"])
+
+
 def wires_figures(results):
     figures = {}
     elmore_rows, lowfreq_rows = [], []
@@ -76,14 +62,10 @@ def wires_figures(results):
             errors = prove.written_errors(proof, form)
             elmore_rows.append((f"{name} {form}", errors["elmore"]))
             lowfreq_rows += [(f"{name} {form} {which}", errors[which]) for which in ("alpha", "beta")]
-    figures["elmore_err_pct"] = abs(worst_abs(elmore_rows)[1])
-    figures["lowfreq_alpha_beta_err_pct"] = abs(worst_abs(lowfreq_rows)[1])
+    figures["elmore_err_pct"] = abs(measure.worst_abs(elmore_rows)[1])
+    figures["lowfreq_alpha_beta_err_pct"] = abs(measure.worst_abs(lowfreq_rows)[1])
 
-    key = INDUCTANCE_CHECK_POINT
-    if key not in results["field"]:
-        raise ReportError(f"the inductance check point {label(*key)} was not run")
-    field_row = results["field"][key]
-    figures["inductance_check_err_pct"] = abs((field_row["l_per_um"] / field_row["hj_l_per_um"] - 1) * 100)
+    figures["inductance_check_err_pct"] = inductance_figure(results["field"])
 
     judged, outside = unseen_rows(results)
     for quantity in ("delay", "slew"):

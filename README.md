@@ -11,7 +11,9 @@ Both commands run from the root of a clone.
 | `make run` | the main job on the default set (sky130A, corner tt, met1 at 0.14 um and met3 at 0.30 um) |
 | `make test` | pytest, then `signoff run signoff/zirc_sky130.toml` |
 
-Both create `.venv` inside the clone with the packages of `pyproject.toml`. The flow writes run folders under `build/runs/`, the written models under `build/staging/`, the published models under `build/models/KIT/CORNER/LAYER_wWIDTH/` and CSV tables and PNG histograms under `build/reports/`. `.ci/run` is the CI entry point. It installs the Debian package `patch`, runs `make test`, prints `signoff/pending` and fails when an accuracy row stands in it or when a withheld model has no row there.
+Both create `.venv` inside the clone with the packages of `pyproject.toml`. `make run` calls `python -m zirc run`, whose `--help` lists its options (kit, corner, stage, worker count, and `--layer` and `--width` to run one wire). It prints one line per stage with the count of jobs done and rerun, names the run folder of a job that fails, and ends a set-up error (an unknown kit or corner, a missing tool or kit file) in one line with exit code 2. A killed run leaves no worker behind, and the next run starts at once.
+
+The flow writes run folders under `build/runs/`, the written models under `build/staging/`, the published models under `build/models/KIT/CORNER/LAYER_wWIDTH/` and CSV tables and PNG histograms under `build/reports/`. A job is not run again while its stamp matches and every file it wrote still has the hash recorded with it. `.ci/run` is the CI entry point. It installs the Debian package `patch`, runs `make test`, prints `signoff/pending` and fails when an accuracy row stands in it or when a withheld model has no row there.
 
 ## Tools
 
@@ -31,4 +33,4 @@ Everything of the specification that is not built yet, and every written model t
 
 ## Models
 
-A subcircuit or SPEF of a wire is published only where it meets the unseen-length bound at every grid point and the Elmore and low-frequency checks. A SPEF carries no inductance, so it also carries a validity range (least source resistance and ramp) in `model.json`. The results of a run are described in `doc/results.rst`, and the method in `doc/method.rst`.
+A subcircuit or SPEF of a wire is published only where it meets the unseen-length bound at every grid point and the Elmore and low-frequency checks. A SPEF carries no inductance, so it also carries a validity range (least source resistance and ramp) in `model.json`. The reference manual has three pages in `doc/`: *Method* describes the stages and their checks, *Results* the figures of the last recorded run, and *Design review* the findings of the plan's reviews with the test or run that covers each.

@@ -52,8 +52,7 @@ def section_count(r_per_um, c_per_um, l_per_um, length_um,
 
 
 def pi_ladder(name, sections, r, l, c, c_end=0.0, r2=None, l2=None, c2=None, g2=None, foster=()):
-    # uniform ladder of Type-I cells as symmetric pi sections; values are totals of the whole wire,
-    # and foster holds (R, L) pairs in parallel, each in series with the line
+    # values are totals of the whole wire; each Foster pair is R parallel L, in series with the line
     values = {"r": r, "l": l, "c": c, "c_end": c_end, "r2": r2, "l2": l2, "c2": c2, "g2": g2}
     values.update({f"foster{index}{kind}": value for index, pair in enumerate(foster) for kind, value in zip("rl", pair)})
     if (sections < 1 or not r > 0 or not c > 0 or l < 0 or c_end < 0
@@ -64,7 +63,7 @@ def pi_ladder(name, sections, r, l, c, c_end=0.0, r2=None, l2=None, c2=None, g2=
     lines = [f".subckt {name} near far"]
     nodes = ["near"] + [f"n{index}" for index in range(1, sections)] + ["far"]
 
-    # series branch: R1 with the R2 L2 pair across it, the Foster pairs, then L1
+    # series branches
     for index in range(sections):
         stages = ["r1"] + [f"foster{branch}" for branch in range(len(foster))] + (["l1"] if l > 0 else [])
         joints = [nodes[index]] + [f"m{index}_{stage}" for stage in range(len(stages) - 1)] + [nodes[index + 1]]
@@ -81,7 +80,7 @@ def pi_ladder(name, sections, r, l, c, c_end=0.0, r2=None, l2=None, c2=None, g2=
                 lines.append(f"Rf{index}_{stage[6:]} {left} {right} {branch_r / sections:.15g}")
                 lines.append(f"Lf{index}_{stage[6:]} {left} {right} {branch_l / sections:.15g}")
 
-    # shunt branch: C1 in series with C2 parallel to G2, half a branch at each end
+    # shunt branches
     for index, node in enumerate(nodes):
         share = 1.0 if 0 < index < sections else 0.5
         if c2 is None:
@@ -135,7 +134,6 @@ def measures(log_text, names):
 
 
 def read_raw(path):
-    # the plots of an ngspice binary raw file, as {plot name: {vector: array}}
     data = Path(path).read_bytes() if Path(path).is_file() else None
     if not data:
         raise DeckError(f"no raw file {path}")

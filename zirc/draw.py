@@ -20,7 +20,7 @@ def draw_wire(path, layer, width_um, length_um, cell="wire"):
     width, length = round(width_um / DBU_UM), round(length_um / DBU_UM)
     top.shapes(metal).insert(db.Box(0, 0, length, width))
 
-    # a square pin and a label at each end
+    # pins and labels
     for name, x0 in (("A", 0), ("B", length - width)):
         top.shapes(pin).insert(db.Box(x0, 0, x0 + width, width))
         top.shapes(label).insert(db.Text(name, db.Trans(db.Vector(x0 + width // 2, width // 2))))

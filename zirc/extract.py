@@ -149,5 +149,4 @@ def tcl_word(path):
 
 
 def node_error_ohm(rows):
-    # lumped R against Magic's rounded node value, worst over (label, extraction) rows
     return abs(measure.worst_abs([(label, found["r_ohm"] - found["r_node_ohm"]) for label, found in rows])[1])

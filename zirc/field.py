@@ -373,7 +373,7 @@ def _sweep(weights, taus, frequencies_hz):
     inductance = np.empty(len(omega))
     moving = omega > 0.0
     inductance[moving] = impedance.imag[moving] / omega[moving]
-    # at dc the first order term of the reactance
+    # dc inductance
     inductance[~moving] = 1e-6 * np.sum(weights * taus) / np.sum(weights) ** 2
     return impedance.real, inductance
 

@@ -5,7 +5,6 @@ from . import readers, report, stack, tools
 
 
 def emit(produce, *arguments):
-    # figures to standard output, notes and a failure's one line to standard error
     try:
         values, notes = produce(*arguments)
     except tools.SetupError as error:
@@ -28,7 +27,6 @@ def extract(kit, corner, workers=None, layer=None, width=None):
 
 
 def proved(kit, corner, workers=None, layer=None, width=None):
-    # the reference and wire figures of the whole flow, with the reports written
     results = flow.run(kit, corner, "prove", workers, layer, width)
     reference_figures, rows = report.extract_figures(results)
     report.write_csv(flow.BUILD / "reports" / f"{kit}_{corner}_reference.csv", rows)

@@ -63,7 +63,7 @@ def per_unit(lengths, resistances, capacitances):
     r, r_end = regress(lengths, resistances)
     c, c_end = regress(lengths, capacitances)
 
-    # the rise over the fit lengths must stand clear of rounding
+    # rise clear of rounding
     span = max(lengths) - min(lengths)
     if not (r * span > 1e-6 * max(map(abs, resistances)) and c * span > 1e-6 * max(map(abs, capacitances))):
         raise FitError(f"regression gives R' {r} and C' {c}, no real rise with length")
@@ -77,8 +77,8 @@ def usable(gamma_l):
 
 def asymptote(lengths, z_open, z_short, frequency):
     rows = []
-    for length, zo, zs in zip(lengths, z_open, z_short):
-        values = measure.propagation(zo, zs, length, frequency)
+    for length, open_end, short_end in zip(lengths, z_open, z_short):
+        values = measure.propagation(open_end, short_end, length, frequency)
         if usable(values["gamma_l"]):
             rows.append((length, values))
     if len(rows) < 2:
@@ -123,7 +123,7 @@ def line_impedance(cell, c_end, length, frequencies):
     b = zc * np.sinh(gamma * length)
     c = np.sinh(gamma * length) / zc
     end = 1j * omega * c_end / 2
-    # end capacitance at both sides: [1 0; end 1] [a b; c a] [1 0; end 1]
+    # end capacitors as shunt matrices
     a_total = a + b * end
     b_total = b
     c_total = end * a + c + end * (a + b * end)
@@ -143,9 +143,9 @@ def refine(cell, c_end, lengths, z_open, z_short, frequencies):
     def residual(x):
         trial = model(x)
         parts = []
-        for length, zo, zs in zip(lengths, z_open, z_short):
+        for length, open_end, short_end in zip(lengths, z_open, z_short):
             model_open, model_short = line_impedance(trial, c_end, length, frequencies)
-            for got, want in ((model_open, zo), (model_short, zs)):
+            for got, want in ((model_open, open_end), (model_short, short_end)):
                 error = (got - want) / np.abs(want)
                 parts += [error.real, error.imag]
         return np.concatenate(parts)
@@ -174,7 +174,7 @@ def network_series(network, frequency):
 
 
 def element_errors(cell, network, r, c, frequencies):
-    # R and L at the band ends against the fine deck scaled to the regressed R', C1 against C'
+    # fine deck scaled to the regressed R'
     errors = {"c1": (cell.c1 / c - 1) * 100}
     scale = r / network["resistance"]
     for where, frequency in zip(("low", "high"), frequencies):
@@ -191,7 +191,6 @@ def cell_count(length_um, cell_length_um):
 
 
 def check_elements(errors):
-    # percent errors of the kept elements, each within the element agreement
     missed = {name: value for name, value in errors.items() if not abs(value) <= ELEMENT_AGREEMENT * 100}
     if missed:
         raise FitError(f"fitted cell misses the fine deck by {missed} %, more than {ELEMENT_AGREEMENT * 100:g} %")

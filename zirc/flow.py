@@ -23,7 +23,7 @@ PACKAGE = Path(__file__).parent
 ROOT = PACKAGE.parent
 BUILD = ROOT / "build"
 
-# the layers and widths built so far; signoff/pending holds the rest of the specification
+# built layers and widths
 BUILT = {"sky130A": {"tt": [("met1", 0.14), ("met3", 0.30)]}}
 TOOLS = {"magic": ["magic", "--version"], "ngspice": ["ngspice", "-v"], "sta": ["sta", "-version"]}
 PACKAGES = ("numpy", "scipy", "klayout")
@@ -107,7 +107,6 @@ def file_hash(path):
 
 
 def written_files(work, result):
-    # result.json in the run folder, and the files a job wrote elsewhere, relative to the project
     return [work / "result.json"] + [ROOT / path for path in result.get("files", [])]
 
 
@@ -133,7 +132,6 @@ def reusable(work, stamp):
 
 
 def execute(job, inputs=None):
-    # the result of one job and whether it ran; a job whose stamp and written files match is not run again
     inputs = inputs or {}
     work = folder(job)
     stamp = stamp_of(job, inputs)
@@ -172,7 +170,7 @@ def field_job(job, inputs, work):
     layer = stack.layer_table(job["kit"], job["corner"])[job["layer"]]
     solution = field.solve_line(job["width"], layer.thickness_um, layer.height_um)
 
-    # skin effect and internal inductance of the conductor, for the fine deck
+    # skin effect and internal inductance
     frequencies = field.NETWORK_FREQUENCIES_HZ
     ratio, inductance = field.series_impedance(layer, job["width"], frequencies)
     check = field.inductance_error_pct(solution.l_per_um, job["width"], layer.thickness_um, layer.height_um)
@@ -187,7 +185,7 @@ def fine_job(job, inputs, work):
     sections = decks.section_count(r_ref, c_ref, l_per_um, length)
     r, c = found["r_ohm"], found["c_farad"]
 
-    # series network of the extracted resistance with the skin effect and inductance of the field stage
+    # series Foster network
     network = field.series_network(np.array(inputs["field"]["frequencies_hz"]),
                                    r / length * np.array(inputs["field"]["r_ratio"]),
                                    np.array(inputs["field"]["l_series_per_um"]))
@@ -197,7 +195,7 @@ def fine_job(job, inputs, work):
     (work / "fine.sp").write_text(decks.pi_ladder("fine", sections, network["resistance"] * length, l, c,
                                                   foster=foster))
 
-    # the deck must give back the extraction it was built from
+    # deck gives back its extraction
     measured_r = measure.resistance("fine.sp", "fine", work)
     measured_c = measure.capacitance("fine.sp", "fine", work, 1e-3 / (2 * math.pi * r_ref * c_ref * length ** 2))
     if abs(measured_r / r - 1) > 1e-6 or abs(measured_c / c - 1) > 1e-4:
@@ -221,7 +219,7 @@ def fit_job(job, inputs, work):
     z_open = [np.array([complex(*value) for value in row["z_open"]]) for row in fines]
     z_short = [np.array([complex(*value) for value in row["z_short"]]) for row in fines]
 
-    # asymptotic start, then least squares over the band
+    # asymptotic start and refinement
     low = fit.asymptote(lengths, [row[0] for row in z_open], [row[0] for row in z_short], fit.BAND[0])
     high = fit.asymptote(lengths, [row[-1] for row in z_open], [row[-1] for row in z_short], fit.BAND[-1])
     start = fit.initial_cell(low, high, top_hz=fit.BAND[-1])
@@ -268,7 +266,7 @@ def prove_job(job, inputs, work):
     target = ROOT / inputs["write"]["folder"]
     subckt = writers.model_name(model) + f"_l{length:g}"
 
-    # the written subcircuit, and the SPEF expanded to a subcircuit
+    # subcircuit and expanded SPEF
     shutil.copy(target / f"l{length:g}.sp", work / "subckt.sp")
     (work / "spef.sp").write_text(readers.spef_to_subckt((target / f"l{length:g}.spef").read_text(), "spef"))
     total_r = model["cell"]["r1"] * length
@@ -316,7 +314,6 @@ def parallel(function, items, workers):
 
 
 def run_stage(name, items, workers):
-    # a failed job names its run folder, and the other jobs of the stage still finish
     if workers <= 1 or len(items) <= 1:
         outcomes = [execute(job, inputs) for job, inputs in items]
     else:
@@ -354,7 +351,6 @@ def wires_of(kit_name, corner_name, layer=None, width=None):
 
 @contextlib.contextmanager
 def locked():
-    # one run of the flow at a time on one build folder
     BUILD.mkdir(exist_ok=True)
     with open(BUILD / ".flow.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
@@ -372,7 +368,7 @@ def run(kit_name, corner_name, stage="prove", workers=None, layer=None, width=No
                "fit": {}, "write": {}, "prove": {}}
 
     with locked():
-        # draw, extract and solve the field
+        # extraction and field
         items = []
         for layer_name, size in wires:
             results["reference"][(layer_name, size)] = reference.per_unit(kit_name, layer_name, size)
@@ -398,7 +394,7 @@ def run(kit_name, corner_name, stage="prove", workers=None, layer=None, width=No
         for (job, _), result in zip(items, run_stage("fine", items, workers)):
             results["fine"][(job["layer"], job["width"], job["length"])] = result
 
-        # fit and write, from the fit lengths alone
+        # fit and write
         items = [(dict(base, kind="fit", layer=key[0], width=key[1]),
                   {"fine": {f"{length:g}": results["fine"][key + (length,)] for length in fit.FIT_LENGTHS_UM}})
                  for key in wires]
@@ -410,7 +406,7 @@ def run(kit_name, corner_name, stage="prove", workers=None, layer=None, width=No
         for (job, _), result in zip(items, run_stage("write", items, 1)):
             results["write"][(job["layer"], job["width"])] = result
 
-        # proofs at the unseen lengths
+        # proofs at unseen lengths
         items = []
         for key in wires:
             for length in fit.UNSEEN_LENGTHS_UM:
@@ -429,7 +425,6 @@ def run(kit_name, corner_name, stage="prove", workers=None, layer=None, width=No
 
 
 def publish(results, kit_name, corner_name):
-    # a format of a wire is copied into build/models only where its proof holds at every point
     withheld = []
     for layer, width in results["wires"]:
         written = results["write"][(layer, width)]

@@ -161,7 +161,6 @@ def worst(rows):
 
 
 def worst_abs(rows):
-    # rows of (label, value); the row of greatest magnitude
     rows = list(rows)
     if not rows or any(not math.isfinite(value) for _, value in rows):
         raise MeasureError("no finite values to pick the worst of")

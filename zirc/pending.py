@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-# accuracy rows of the specification, which a pending row may never hold
+# accuracy rows of the specification
 ACCURACY_ROWS = re.compile(
     r"^(r_ref|c_ref|rc_ref|r_corner_ratio|c_corner_ratio|unseen_\w+|path_\w+|wire_delay\w*|pin_slew\w*"
     r"|elmore|lowfreq_alpha_beta)$")

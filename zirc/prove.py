@@ -13,8 +13,7 @@ class ProofError(tools.RunError):
 
 
 def elmore_expected(r_ref, c_ref, c_end, length_um):
-    # distributed RC delay (High Frequency Electrical Properties of Copper Interconnects Patterned by
-    # Resolution Enhanced Lithography, section 1.2.1) with half the end capacitance at the far end
+    # distributed delay and end term
     return r_ref * c_ref * length_um ** 2 / 2 + r_ref * length_um * c_end / 2
 
 
@@ -49,7 +48,6 @@ def inside(point, valid):
 
 
 def misses(proofs, form):
-    # grid points, Elmore delay, alpha and beta of one written form at every unseen length
     found = []
     for length, proof in sorted(proofs.items()):
         for name, quantity, kind, error, _, _ in measure.compare_grids(proof["reference_grid"], proof[f"{form}_grid"]):
@@ -65,7 +63,6 @@ def misses(proofs, form):
 
 
 def verdict(proofs, form):
-    # None where the form holds everywhere, else its count of misses and the worst against its bound
     found = misses(proofs, form)
     if not found:
         return None

@@ -48,7 +48,7 @@ class StaResult:
 
     @property
     def message_count(self):
-        # an unannotated net counts as one message
+        # unannotated net counts once
         return len(self.messages) + sum(not carried for carried in self.annotated.values())
 
 
@@ -169,7 +169,7 @@ def parse_spef(text):
 
 
 def spef_to_subckt(text, name):
-    # driver pin near, load pin far
+    # pin nodes near and far
     spef = parse_spef(text)
     if len(spef.nets) != 1 or not spef.nets[0].caps or not spef.nets[0].resistors:
         raise SpefError("a zirc SPEF holds one *D_NET with its units, capacitors and resistors")
@@ -188,7 +188,7 @@ def spef_to_subckt(text, name):
     lines += [f"R{index} {node(left)} {node(right)} {value * spef.resistance_unit:.15g}"
               for index, (left, right, value) in enumerate(net.resistors)]
 
-    # the resistors must join the driver to the load, and every capacitor must sit on them
+    # connected ladder
     joined, grown = {"near"}, True
     while grown:
         grown = False
@@ -220,7 +220,7 @@ def log_messages(text):
 
 
 def read_queries(log):
-    # query lines, each once
+    # query lines
     log = Path(log)
     found = {}
     for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):

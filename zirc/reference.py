@@ -95,7 +95,6 @@ def compare(r, c, r_ref, c_ref):
 
 
 def figures(rows):
-    # worst of each error over rows that carry a wire name and the errors of compare
     picks = {}
     for figure, column in (("r_ref_err_pct", "r_err_pct"), ("c_ref_err_pct", "c_err_pct"),
                            ("rc_ref_err_pct", "rc_err_pct")):

@@ -33,7 +33,6 @@ def extract_figures(results):
 
 
 def unseen_rows(results):
-    # every judged point: the subcircuit everywhere, the SPEF inside its validity range
     judged, outside = [], []
     for (layer, width, length), proof in sorted(results["prove"].items()):
         valid = results["write"][(layer, width)]["model"]["validity"]
@@ -126,7 +125,6 @@ def write_wires_reports(results, kit, corner):
 
 
 def histograms(rows, prefix):
-    # error histograms of the judged unseen points, one picture per wire
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -154,7 +152,6 @@ def histograms(rows, prefix):
 
 
 def summary(rows):
-    # worst error per wire, form, quantity and kind: over the judged points and over all points
     import pandas
 
     table = pandas.DataFrame(rows)
@@ -166,5 +163,4 @@ def summary(rows):
 
 
 def outside_misses(outside):
-    # SPEF points outside the validity range that miss the bound, by name with their error
     return [row for row in outside if not measure.within(row["kind"], row["error"])]

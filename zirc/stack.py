@@ -133,7 +133,7 @@ def extract_rows(tech_text, variant):
         words = line.split("#")[0].split()
         if not words:
             continue
-        # a variants line holds for the lines below it, up to the next variants line
+        # variants hold until the next
         if words[0] == "variants":
             names = [item.strip("()") for item in words[1].split(",")]
             active = words[1] == "*" or variant in names

@@ -16,12 +16,11 @@ def cells_for(model, length_um):
 
 
 def ladder(model, length_um, inductance=True):
-    # elements as (kind, name, node, node, value)
     cells = cells_for(model, length_um)
     share = length_um / cells
     each = {key: value * share for key, value in model["cell"].items()}
     if not inductance:
-        # the RC ladder carries the dc resistance of the series branch and C1, the dc capacitance
+        # dc series resistance and C1
         if "r2" in each:
             each["r1"] = each["r1"] * each["r2"] / (each["r1"] + each["r2"])
             del each["r2"], each["l2"]
@@ -40,7 +39,7 @@ def ladder(model, length_um, inductance=True):
         if each["l1"] > 0:
             elements.append(("L", f"L1_{index}", middle, right, each["l1"]))
 
-    # half of each cell's shunt branch at each of its ends, and half the end capacitance at each end
+    # half shunts at ends
     for index, node in enumerate(nodes):
         weight = 1.0 if 0 < index < cells else 0.5
         end = 0.0 if 0 < index < cells else model["c_end_f"] / 2

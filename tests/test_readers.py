@@ -1,4 +1,5 @@
 import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -131,10 +132,11 @@ def test_each_spef_judged_alone(liberty, tmp_path):
 
 
 def test_doubled_query_line_from_sta_fails(liberty, tmp_path, monkeypatch):
-    script = written(tmp_path, f"source {readers.SCRIPT}\nputs \"zirc driver_count 1\"\n", "doubled.tcl")
+    (tmp_path / "scripts").mkdir()
+    script = written(tmp_path / "scripts", f"source {{{readers.SCRIPT}}}\nputs \"zirc driver_count 1\"\n", "doubled.tcl")
     monkeypatch.setattr(readers, "SCRIPT", script)
     with pytest.raises(StaError, match="driver_count given twice in log .*read_spef_000_clean3.spef.log"):
-        sta_read([case("clean3.spef")], liberty, tmp_path)
+        sta_read([case("clean3.spef")], liberty, tmp_path / "work")
 
 
 def test_missing_spef_raises(liberty, tmp_path):
@@ -419,3 +421,15 @@ def test_garbled_spef_fails(change):
 def test_spef_that_is_no_ladder_fails(old, new, message):
     with pytest.raises(SpefError, match=re.escape(message)):
         spef_to_subckt(SPEF.replace(old, new), "net")
+
+
+def test_paths_with_a_space_are_read(liberty, tmp_path, monkeypatch):
+    # a clone whose path has a space: the script, the netlist, the SPEF and the work folder
+    spaced = tmp_path / "clone with space"
+    spaced.mkdir()
+    for source in (readers.SCRIPT, readers.NETLIST, case("clean3.spef")):
+        shutil.copy(source, spaced / source.name)
+    monkeypatch.setattr(readers, "SCRIPT", spaced / readers.SCRIPT.name)
+    monkeypatch.setattr(readers, "NETLIST", spaced / readers.NETLIST.name)
+    result = sta_read([spaced / "clean3.spef"], liberty, tmp_path / "work folder")
+    assert result.messages == [] and result.annotated == {spaced / "clean3.spef": True}

@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -9,6 +10,7 @@ from . import tools, writers
 # read_spef.tcl fixes the dmp_ceff_elmore calculator: find_pi_elmore and find_elmore read the pi model it keeps
 # once the delays are found, and arnoldi keeps none. find_elmore gives 0 for a load that the model does not reach.
 SCRIPT = Path(__file__).parent / "sta" / "read_spef.tcl"
+NETLIST = Path(__file__).parent / "sta" / "wire_top.v"
 NET = writers.NET
 DRIVER = "/".join(writers.DRIVER[:2])
 LOAD = "/".join(writers.LOAD[:2])
@@ -283,12 +285,16 @@ def sta_read(spef_paths, liberty, workdir):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
 
+    # sta splits a script path with a space, so the script is run from the work folder by its name
+    shutil.copy(SCRIPT, workdir / SCRIPT.name)
+
     # one run per SPEF, since each file describes the same net and a later read would replace an earlier one
     result = StaResult()
     for index, spef in enumerate(spefs):
         log = workdir / f"read_spef_{index:03d}_{spef.name}.log"
-        environment = dict(os.environ, ZIRC_LIBERTY=str(liberty.resolve()), ZIRC_SPEF=str(spef.resolve()))
-        command = [binary, "-no_init", "-no_splash", "-threads", "1", "-exit", str(SCRIPT)]
+        environment = dict(os.environ, ZIRC_LIBERTY=str(liberty.resolve()), ZIRC_SPEF=str(spef.resolve()),
+                           ZIRC_NETLIST=str(NETLIST))
+        command = [binary, "-no_init", "-no_splash", "-threads", "1", "-exit", SCRIPT.name]
 
         # run
         done = tools.run(command, workdir, log, environment)

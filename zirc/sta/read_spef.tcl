@@ -2,7 +2,7 @@
 
 # design
 read_liberty $::env(ZIRC_LIBERTY)
-read_verilog [file join [file dirname [info script]] wire_top.v]
+read_verilog $::env(ZIRC_NETLIST)
 link_design wire_top
 
 # parasitics

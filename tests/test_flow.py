@@ -261,3 +261,12 @@ def test_one_wire_is_chosen_by_layer_and_width():
 def test_fit_reads_no_unseen_length():
     assert not set(flow.fit.FIT_LENGTHS_UM) & set(flow.fit.UNSEEN_LENGTHS_UM)
     assert max(flow.fit.UNSEEN_LENGTHS_UM) > max(flow.fit.FIT_LENGTHS_UM)
+
+
+def test_numerical_libraries_run_one_thread():
+    # the same figures on two cores and on eight need one BLAS thread in every process
+    script = "import os, zirc; print(' '.join(os.environ[name] for name in "
+    script += "('OMP_NUM_THREADS', 'OPENBLAS_NUM_THREADS', 'MKL_NUM_THREADS')))"
+    done = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True, check=True,
+                          env=dict(os.environ, OPENBLAS_NUM_THREADS="8"))
+    assert done.stdout.split() == ["1", "1", "1"]

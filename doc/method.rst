@@ -1,7 +1,14 @@
 Method
 ======
 
-zirc characterises one straight wire of a given kit, layer, width and corner at eight lengths. Four of them (50, 200, 800 and 3200 um) are the fit lengths, and four (100, 400, 1600 and 5000 um) are read only by the proofs. The stages below run in this order, each job in its own folder under ``build/runs``, and a job whose stamp matches is not run again.
+zirc characterises one straight wire of a given kit, layer, width and corner at eight lengths. Four of them (50, 200, 800 and 3200 um) are the fit lengths, and four (100, 400, 1600 and 5000 um) are read only by the proofs. The stages below run in this order, each job in its own folder under ``build/runs``.
+
+Runs
+----
+
+A job's stamp hashes the job, its inputs, every file of the zirc package, the kit files read, the versions of Magic, ngspice and OpenSTA, and the versions of Python, numpy, scipy and klayout. Beside the stamp each job records the hash of every file it wrote, its ``result.json`` included. A job is run again when its stamp differs, when a recorded file is missing or has another hash, or when its result does not parse. The staged models are checked against their record once more after the proofs, and a published copy must have the recorded hash.
+
+The jobs of a stage run in a pool of worker processes, one job and one ngspice run at a time each. The workers are spawned, so they hold no handle on the build folder's lock, and they and every tool they start are killed by the kernel when the process that started them dies. Every zirc process runs numpy's BLAS on one thread, so the results do not depend on the core count. The run prints one line per stage with the count of jobs done and rerun, and a failed job names its run folder. An unknown kit, corner, layer or width and a missing tool or kit file end the run with one line and exit code 2.
 
 Layer table
 -----------
@@ -31,7 +38,7 @@ The fine deck is a uniform ladder of N symmetric pi sections built from the extr
 Fit
 ---
 
-The per-unit values of the fine deck at the two band ends come from gamma l = atanh(sqrt(Zshort/Zopen)) and Z0 = sqrt(Zopen Zshort), regressed over the fit lengths whose \|gamma\| l is below 1, alpha l below 3 and beta l below pi/2. They give the asymptotic values of the Type-I cell of *High Frequency Electrical Properties of Copper Interconnects Patterned by Resolution Enhanced Lithography* (section 6.5, equations 6.41 to 6.44 and 6.53 to 6.55). A pair whose two asymptotes agree within 0.1 % is left out (R2 and L2, or C2 and G2). The kept values per unit length are refined by least squares against the input impedance of the fine decks at all fit lengths over the band, with the regression's end capacitance lumped at the two ends. The fitted cell must reproduce the fine deck's R and L at both band ends and C' within 0.1 %.
+The per-unit values of the fine deck at the two band ends come from gamma l = atanh(sqrt(Zshort/Zopen)) and Z0 = sqrt(Zopen Zshort), regressed over the fit lengths whose \|gamma\| l is below 1. That limit keeps beta l below 1, inside the principal branch of the atanh, and alpha l below 1. They give the asymptotic values of the Type-I cell of *High Frequency Electrical Properties of Copper Interconnects Patterned by Resolution Enhanced Lithography* (section 6.5, equations 6.41 to 6.44 and 6.53 to 6.55). A pair whose two asymptotes agree within 0.1 % is left out (R2 and L2, or C2 and G2). The kept values per unit length are refined by least squares against the input impedance of the fine decks at all fit lengths over the band, with the regression's end capacitance lumped at the two ends. The fitted cell must reproduce the fine deck's R and L at both band ends and C' within 0.1 %.
 
 The cell length is the longest of 3200 um divided by 1, 2, 3, 4, 5, 6, 8, 10, 12, 16, 20, 24, 32, 40, 48, 64, 80, 96 or 128 at which the ladder meets one fifth of the unseen bound (1 % or 0.4 ps) at every grid point of every fit length. A wire of length l has l divided by the cell length cells, rounded up.
 
@@ -61,9 +68,9 @@ The written subcircuit and the SPEF expanded back into a subcircuit are simulate
      - 3 sources (50, 500, 2000 ohm) by 2 ramps (10, 100 ps from 10 % to 90 %) by 3 loads (1, 10, 50 fF), one deck per form and length
      - the fine deck's delay (50 % of source to 50 % of far end) and slew (20 % to 80 %) within 5 % where the fine deck gives 40 ps or more, else within 2 ps
 
-The subcircuit is held at every point and the SPEF inside its validity range. A format is published into ``build/models`` only where it meets every bound at every point. A withheld format stands in ``signoff/pending`` by name with its worst error, and ``.ci/run`` fails when one is missing there.
+The subcircuit is held at every point and the SPEF inside its validity range. A format is published into ``build/models`` only where it meets every bound at every point, including the SPEF points outside its validity range. A withheld format stands in ``signoff/pending`` by name with its worst error, and ``.ci/run`` fails when one is missing there.
 
 Readers
 -------
 
-OpenSTA reads every SPEF written, one at a time, with the tt Liberty of sky130_fd_sc_hd, behind sky130_fd_sc_hd__buf_8 driving input A of sky130_fd_sc_hd__nand3_2 (B and C tied high). Any Error or Warning line, an unannotated driver or load pin, or a wire capacitance other than the SPEF's total counts as a message.
+OpenSTA reads every SPEF written, one at a time, with the tt Liberty of sky130_fd_sc_hd, behind sky130_fd_sc_hd__buf_8 driving input A of sky130_fd_sc_hd__nand3_2 (B and C tied high). After the delays are found with ``dmp_ceff_elmore``, the Tcl script queries OpenSTA's objects for the net's wire capacitance, its driver and load pins, the reduced pi model at the driver and the Elmore delay to the load, and prints each as a ``zirc`` name and value line. A missing, doubled or unparsed line fails the read. Any Error or Warning line, an unannotated driver or load pin, or a wire capacitance more than 0.1 % from the SPEF's total counts as a message.

@@ -1,7 +1,7 @@
 Results
 =======
 
-The figures on this page come from ``python -m zirc run`` of 2026-12-19 at commit 7ccdcbf, kit sky130A, corner tt, on the default set (met1 at 0.14 um and met3 at 0.30 um). The tables were copied from ``build/reports`` and the fit results of that run. The sample models in ``models/sky130A/tt`` were written by the same run.
+The figures on this page come from ``python -m zirc run`` of 2026-12-20 at commit 6adc31c, kit sky130A, corner tt, on the default set (met1 at 0.14 um and met3 at 0.30 um). The tables were copied from ``build/reports`` and the fit results of that run. The sample models in ``models/sky130A/tt`` were written by the same run. That run used eight cores. The wires bench of the CI run of the same commit on two cores (``taskset -c 0,1``) wrote the same models and reports to every printed digit, because every zirc process runs numpy's BLAS on one thread.
 
 Per-unit values
 ---------------
@@ -103,6 +103,6 @@ The worst errors at 100, 400, 1600 and 5000 um against the fine RLC deck. The SP
      - 0.84 (15.73)
      - none inside (6.60)
 
-The bound is 5 % for points whose fine-deck value is 40 ps or more and 2 ps for the rest. The met3 SPEF misses it at four points outside its validity range, all with the 50 ohm source and the 10 ps ramp at 1600 um, so it is withheld and stands in ``signoff/pending``. The met1 SPEF meets it at every point and is published.
+The bound is 5 % for points whose fine-deck value is 40 ps or more and 2 ps for the rest. The met3 SPEF misses it in slew at four points outside its validity range, all with the 50 ohm source and the 10 ps ramp: three at 1600 um (6.41 ps at 1 fF, 6.60 ps at 10 fF and 15.7 % at 50 fF) and one at 400 um (2.75 ps at 50 fF). It is therefore withheld and stands in ``signoff/pending``. The met1 SPEF meets it at every point and is published.
 
 The Elmore delay of the written ladders is within 0.11 % of R'C'l^2/2 with the end term, and the low-frequency alpha and beta are within 0.20 % of sqrt(omega R'C'/2), both with the tech LEF R' and C'.

@@ -1,6 +1,6 @@
 *SPEF "IEEE 1481-1998"
 *DESIGN "zirc_wire"
-*DATE "2026-12-19 7ccdcbf"
+*DATE "2026-12-20 6adc31c"
 *VENDOR "zirc"
 *PROGRAM "zirc.writers"
 *VERSION "0.1"
@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-// zirc_sky130A_tt_met1_w0p14 400 um, RC part of the zirc ladder of run 2026-12-19 7ccdcbf
+// zirc_sky130A_tt_met1_w0p14 400 um, RC part of the zirc ladder of run 2026-12-20 6adc31c
 
 *D_NET wire 33.9108131
 *CONN

@@ -401,9 +401,9 @@ def run(kit_name, corner_name, stage="prove", workers=None, layer=None, width=No
         for (job, _), result in zip(items, run_stage("fit", items, workers)):
             results["fit"][(job["layer"], job["width"])] = result
         label = run_label()
-        items = [(dict(base, kind="write", layer=key[0], width=key[1], run=label), {"fit": results["fit"][key]})
-                 for key in wires]
-        for (job, _), result in zip(items, run_stage("write", items, 1)):
+        writes = [(dict(base, kind="write", layer=key[0], width=key[1], run=label), {"fit": results["fit"][key]})
+                  for key in wires]
+        for (job, _), result in zip(writes, run_stage("write", writes, 1)):
             results["write"][(job["layer"], job["width"])] = result
 
         # proofs at unseen lengths
@@ -417,8 +417,7 @@ def run(kit_name, corner_name, stage="prove", workers=None, layer=None, width=No
             results["prove"][(job["layer"], job["width"], job["length"])] = result
 
         # the staged files must still be those the proofs read; a damaged one reruns its writer
-        for (job, inputs) in [(dict(base, kind="write", layer=key[0], width=key[1], run=label),
-                               {"fit": results["fit"][key]}) for key in wires]:
+        for job, inputs in writes:
             execute(job, inputs)
         results["withheld"] = publish(results, kit_name, corner_name)
     return results

@@ -1,7 +1,6 @@
 import sys
 
-from . import flow
-from . import readers, report, stack, tools
+from . import flow, readers, report, stack, tools
 
 
 def emit(produce, *arguments):
@@ -19,29 +18,30 @@ def emit(produce, *arguments):
     return 0
 
 
-def extract(kit, corner, workers=None, layer=None, width=None):
-    results = flow.run(kit, corner, "extract", workers, layer, width)
+def reference_figures(results, kit, corner):
     figures, rows = report.extract_figures(results)
     report.write_csv(flow.BUILD / "reports" / f"{kit}_{corner}_reference.csv", rows)
-    return figures, []
+    return figures
+
+
+def extract(kit, corner, workers=None, layer=None, width=None):
+    return reference_figures(flow.run(kit, corner, "extract", workers, layer, width), kit, corner), []
 
 
 def proved(kit, corner, workers=None, layer=None, width=None):
     results = flow.run(kit, corner, "prove", workers, layer, width)
-    reference_figures, rows = report.extract_figures(results)
-    report.write_csv(flow.BUILD / "reports" / f"{kit}_{corner}_reference.csv", rows)
     wire_figures, outside = report.write_wires_reports(results, kit, corner)
     notes = [f"{len(outside)} SPEF points lie outside their validity range; these miss the bound:"]
     notes += [f"  {row['wire']} {row['point']} {row['quantity']}: {row['error']:.3g} {row['kind']}"
               for row in report.outside_misses(outside)]
     notes += [f"withheld: {row['kit']}/{row['corner']}/{row['wire']}/{row['form']}: {row['misses']} misses, "
               f"worst {row['worst']} {row['error']:.3g} {row['unit']}" for row in results["withheld"]]
-    return reference_figures, wire_figures, notes
+    return reference_figures(results, kit, corner), wire_figures, notes
 
 
 def full(kit, corner, workers=None, layer=None, width=None):
-    reference_figures, wire_figures, notes = proved(kit, corner, workers, layer, width)
-    return dict(reference_figures, **wire_figures), notes
+    references, wire_figures, notes = proved(kit, corner, workers, layer, width)
+    return dict(references, **wire_figures), notes
 
 
 def wires(kit, corner, workers=None, layer=None, width=None):

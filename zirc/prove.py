@@ -1,15 +1,12 @@
 import math
 
-from . import measure, tools
+from . import measure
 
 LOWFREQ_RATIO = 1e-3
 LOWFREQ_GAMMA_L = 0.5
 ELMORE_BOUND_PCT = 1.0
 LOWFREQ_BOUND_PCT = 1.0
 
-
-class ProofError(tools.RunError):
-    pass
 
 
 def elmore_expected(r_ref, c_ref, c_end, length_um):

@@ -161,13 +161,13 @@ def test_refine_recovers_known_cell():
     known = Cell(**KNOWN)
     c_end = 5e-15
     lengths = fit.FIT_LENGTHS_UM
-    impedances = [fit.line_impedance(known, c_end, length, fit.BAND) for length in lengths]
+    impedances = [fit.line_impedance(known, c_end, length, measure.BAND) for length in lengths]
     z_open, z_short = [pair[0] for pair in impedances], [pair[1] for pair in impedances]
 
     # each element started 5 % away, alternately high and low
     factors = (1.05, 0.95) * 4
     start = Cell(**{name: value * factor for (name, value), factor in zip(KNOWN.items(), factors)})
-    refined, rms = fit.refine(start, c_end, lengths, z_open, z_short, fit.BAND)
+    refined, rms = fit.refine(start, c_end, lengths, z_open, z_short, measure.BAND)
     for name, value in KNOWN.items():
         assert getattr(refined, name) == pytest.approx(value, rel=1e-6, abs=0), name
     assert rms < 1e-9

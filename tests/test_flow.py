@@ -10,16 +10,17 @@ from pathlib import Path
 
 import pytest
 
-from zirc import flow, measure, stack, tools
+from zirc import claims, flow, measure, stack, tools
 
 ROOT = Path(__file__).resolve().parent.parent
 JOB = ("from zirc import flow; import json; "
        "job = dict(kind='extract', kit='sky130A', corner='tt', layer='met3', width=0.3, length=50.0); "
        "print(json.dumps(flow.execute(job)))")
-FIT = {"cell": {"r1": 0.893, "l1": 0.61e-12, "c1": 84.7e-18}, "per_unit": {"c_end": 1.1e-17},
-       "cell_length_um": 160.0, "validity": {"fsep_hz": 2e10, "z0_ohm": 88.0, "ramp_min_s": 1.7e-11,
-                                              "source_min_ohm": 88.0}}
+FIT = {"cell": {"r1": 0.893, "l1": 0.61e-12, "c1": 84.7e-18},
+       "per_unit": {"r": 0.893, "c": 84.7e-18, "r_end": 0.0, "c_end": 1.1e-17}, "cell_length_um": 160.0}
+CLAIMS = {form: claim.record() for form, claim in claims.DEFAULT.items()}
 WRITE = dict(kind="write", kit="sky130A", corner="tt", layer="met1", width=0.14, run="test")
+WRITING = {"fit": FIT, "claims": CLAIMS}
 
 
 def copy_project(target):
@@ -71,26 +72,26 @@ def test_stamp_covers_sources_kit_tools_and_packages():
 
 
 def test_damaged_staged_model_reruns_its_writer(build):
-    result, ran = flow.execute(WRITE, {"fit": FIT})
+    result, ran = flow.execute(WRITE, WRITING)
     staged = flow.ROOT / result["folder"] / "l100.sp"
     whole = staged.read_bytes()
     with open(staged, "r+b") as stream:
         stream.truncate(100)
-    again, ran_again = flow.execute(WRITE, {"fit": FIT})
+    again, ran_again = flow.execute(WRITE, WRITING)
     assert (ran, ran_again) == (True, True)
     assert staged.read_bytes() == whole and again["files"] == result["files"]
-    assert flow.execute(WRITE, {"fit": FIT})[1] is False
+    assert flow.execute(WRITE, WRITING)[1] is False
 
 
 def test_missing_staged_model_reruns_its_writer(build):
-    result, _ = flow.execute(WRITE, {"fit": FIT})
+    result, _ = flow.execute(WRITE, WRITING)
     (flow.ROOT / result["folder"] / "l5000.spef").unlink()
-    assert flow.execute(WRITE, {"fit": FIT})[1] is True
+    assert flow.execute(WRITE, WRITING)[1] is True
 
 
 @pytest.mark.parametrize("damage", ["truncate", "empty", "garble_stamp", "remove_stamp"])
 def test_damaged_result_or_stamp_reruns(build, damage):
-    flow.execute(WRITE, {"fit": FIT})
+    flow.execute(WRITE, WRITING)
     work = flow.folder(WRITE)
     if damage == "truncate":
         text = (work / "result.json").read_text()
@@ -101,29 +102,63 @@ def test_damaged_result_or_stamp_reruns(build, damage):
         (work / "stamp").write_text("not a stamp")
     else:
         (work / "stamp").unlink()
-    result, ran = flow.execute(WRITE, {"fit": FIT})
+    result, ran = flow.execute(WRITE, WRITING)
     assert ran and json.loads((work / "result.json").read_text()) == result
 
 
 def proofs_passing():
-    grid = {point.name: (50e-12, 30e-12) for point in measure.GRID}
+    grid = {point.name: (50e-12, 30e-12) for point in measure.POINTS}
     proof = {"reference_grid": grid, "subckt_grid": grid, "spef_grid": grid, "elmore_expected_s": 1e-12,
              "subckt_elmore_s": 1e-12, "spef_elmore_s": 1e-12, "lowfreq_expected": 1.0,
              "subckt_alpha_beta": (1.0, 1.0), "spef_alpha_beta": (1.0, 1.0)}
     return {length: proof for length in flow.fit.UNSEEN_LENGTHS_UM}
 
 
+def publishing(written, proofs):
+    return {"wires": [("met1", 0.14)], "write": {("met1", 0.14): written},
+            "prove": {("met1", 0.14, length): proof for length, proof in proofs.items()}}
+
+
 def test_publish_refuses_a_file_changed_after_its_proof(build):
-    written, _ = flow.execute(WRITE, {"fit": FIT})
-    results = {"wires": [("met1", 0.14)], "write": {("met1", 0.14): written},
-               "prove": {("met1", 0.14, length): proof for length, proof in proofs_passing().items()}}
-    assert flow.publish(results, "sky130A", "tt") == []
+    written, _ = flow.execute(WRITE, WRITING)
+    results = publishing(written, proofs_passing())
+    outcome = flow.publish(results, "sky130A", "tt")
+    assert outcome["missed"] == [] and outcome["left_out"] == []
+    assert [(row["wire"], row["form"]) for row in outcome["published"]] == [("met1_w0.14", "subckt"),
+                                                                           ("met1_w0.14", "spef")]
     published = build / "models/sky130A/tt/met1_w0.14"
     assert sorted(path.name for path in published.iterdir()) == sorted(Path(path).name for path in written["files"])
 
     (flow.ROOT / written["folder"] / "l400.spef").write_text("*SPEF\n")
     with pytest.raises(flow.FlowError, match="l400.spef changed after it was proved"):
         flow.publish(results, "sky130A", "tt")
+
+
+def test_publish_withholds_a_claimed_miss_and_names_it(build):
+    written, _ = flow.execute(WRITE, WRITING)
+    proofs = proofs_passing()
+    grid = dict(proofs[1600.0]["spef_grid"], rs400_tr15_cl10=(50e-12, 33e-12))
+    proofs[1600.0] = dict(proofs[1600.0], spef_grid=grid)
+    outcome = flow.publish(publishing(written, proofs), "sky130A", "tt")
+    assert outcome["missed"] == [dict(kit="sky130A", corner="tt", wire="met1_w0.14", form="spef", misses=1,
+                                      worst="l1600 rs400_tr15_cl10 slew", error=pytest.approx(3.0), unit="ps")]
+    published = sorted(path.name for path in (build / "models/sky130A/tt/met1_w0.14").iterdir())
+    assert not [name for name in published if name.endswith(".spef")] and "l5000.sp" in published
+
+
+def test_publish_keeps_to_a_narrowed_claim(build, monkeypatch):
+    short = claims.Claim("spef", 1600.0, claims.SPEF.least, reason="5000 um misses")
+    monkeypatch.setitem(claims.CLAIMS, ("sky130A", "tt", "met1", 0.14), {"subckt": claims.SUBCKT, "spef": short})
+    written, _ = flow.execute(WRITE, WRITING)
+    proofs = proofs_passing()
+    proofs[5000.0] = dict(proofs[5000.0], spef_grid=dict(proofs[5000.0]["spef_grid"], rs400_tr15_cl1=(60e-12, 30e-12)))
+    outcome = flow.publish(publishing(written, proofs), "sky130A", "tt")
+    assert outcome["missed"] == []
+    assert outcome["left_out"] == [dict(kit="sky130A", corner="tt", wire="met1_w0.14", form="spef",
+                                        reason="5000 um misses", points=120, worst="l5000 rs400_tr15_cl1 delay",
+                                        error=pytest.approx(20.0), unit="pct")]
+    published = {path.name for path in (build / "models/sky130A/tt/met1_w0.14").iterdir()}
+    assert {"l1600.spef", "l50.spef"} <= published and not {"l3200.spef", "l5000.spef"} & published
 
 
 def test_failed_job_names_its_run_folder(build):
@@ -136,7 +171,7 @@ def test_failed_job_names_its_run_folder(build):
 
 
 def test_stage_prints_jobs_done_and_rerun(build, capsys):
-    items = [(WRITE, {"fit": FIT})]
+    items = [(WRITE, WRITING)]
     flow.run_stage("write", items, 1)
     flow.run_stage("write", items, 1)
     assert capsys.readouterr().err.splitlines() == ["zirc: writers: 1 of 1 jobs done, 1 rerun",
@@ -270,3 +305,56 @@ def test_numerical_libraries_run_one_thread():
     done = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True, check=True,
                           env=dict(os.environ, OPENBLAS_NUM_THREADS="8"))
     assert done.stdout.split() == ["1", "1", "1"]
+
+
+STAGES = """
+import json
+from zirc import field, flow
+base = dict(kit="sky130A", corner="tt", layer="met1", width=0.14)
+frequencies = [float(value) for value in field.NETWORK_FREQUENCIES_HZ]
+# a conductor without skin effect
+conductor = {"l_per_um": 0.6e-12, "frequencies_hz": frequencies, "r_ratio": [1.0] * len(frequencies),
+             "l_series_per_um": [0.6e-12] * len(frequencies)}
+inputs = {"extract": {"r_ohm": 0.893 * 50.0, "c_farad": 84.7e-18 * 50.0 + 1.1e-17}, "field": conductor,
+          "reference": (0.893, 84.7e-18)}
+_, fine_ran = flow.execute(dict(base, kind="fine", length=50.0, set="fit"), inputs)
+_, extract_ran = flow.execute(dict(base, kind="extract", length=50.0))
+print(json.dumps([extract_ran, fine_ran]))
+"""
+
+
+def run_stages(project):
+    done = subprocess.run([sys.executable, "-c", STAGES], cwd=project, capture_output=True, text=True, check=True)
+    return json.loads(done.stdout)
+
+
+def test_patched_writer_keeps_fine_deck_stamps_and_patched_template_reruns_them(tmp_path):
+    project = copy_project(tmp_path)
+    assert run_stages(project) == [True, True]
+    assert run_stages(project) == [False, False]
+
+    # the planted writer fault reaches the write and prove jobs only
+    patch = (project / "tests/faults/far_end_capacitance.patch").read_text()
+    subprocess.run(["patch", "-p1", "--quiet"], input=patch, text=True, cwd=project, check=True)
+    assert run_stages(project) == [False, False]
+
+    # a changed deck template reruns the fine deck
+    template = project / "zirc/decks/grid_tran.sp"
+    template.write_text(template.read_text().replace(".options noinit klu", ".options noinit klu reltol=1e-3"))
+    assert run_stages(project)[1] is True
+
+
+def test_stamps_hash_the_modules_each_job_runs(tmp_path):
+    clean = tmp_path / "clean" / "zirc"
+    shutil.copytree(ROOT / "zirc", clean, ignore=shutil.ignore_patterns("__pycache__"))
+    before = {kind: flow.sources_hash(kind, clean) for kind in flow.JOBS}
+    for name, change, rerun in (("writers.py", "\n# changed\n", {"write", "prove"}),
+                                ("decks/grid_tran.sp", "\n* changed\n", {"extract", "fine", "fit", "write", "prove"}),
+                                ("stack.py", "\n# changed\n", {"extract", "field"}),
+                                ("field.py", "\n# changed\n", {"field", "fine"})):
+        copy = tmp_path / name.replace("/", "_") / "zirc"
+        shutil.copytree(clean, copy)
+        (copy / name).write_text((copy / name).read_text() + change)
+        assert {kind for kind in flow.JOBS if flow.sources_hash(kind, copy) != before[kind]} == rerun, name
+    assert flow.job_modules("fine") == ["__init__", "decks", "field", "measure", "tools"]
+    assert [kind for kind in flow.JOBS if flow.reads_kit(kind)] == ["extract", "field"]

@@ -97,11 +97,10 @@ def test_error_sign_in_both_orders():
 
 
 def test_compare_by_hand():
-    # R' 0.9 against 0.8 is +12.5 %, C' 76 against 80 aF/um is -5 %, the product +6.875 %
+    # R' 0.9 against 0.8 is +12.5 %, C' 76 against 80 aF/um is -5 %
     row = reference.compare(0.9, 76e-18, 0.8, 80e-18)
     assert row["r_err_pct"] == pytest.approx(12.5, rel=1e-12, abs=0)
     assert row["c_err_pct"] == pytest.approx(-5.0, rel=1e-12, abs=0)
-    assert row["rc_err_pct"] == pytest.approx(6.875, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -111,7 +110,7 @@ def test_figures_pick_the_worst_magnitude_in_both_orders(order):
     figures = reference.figures(rows)
     assert figures["r_ref_err_pct"] == pytest.approx(2.0, rel=1e-9, abs=0)
     assert figures["c_ref_err_pct"] == pytest.approx(9.0, rel=1e-9, abs=0)
-    assert figures["rc_ref_err_pct"] == pytest.approx(100 - 101.5 * 0.91, rel=1e-9, abs=0)
+    assert set(figures) == {"r_ref_err_pct", "c_ref_err_pct"}
 
 
 def test_figures_need_rows():

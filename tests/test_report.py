@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from zirc import report
+from zirc import claims, fit, report
+from test_prove import every_length
 
 
 def test_print_figures(capsys):
@@ -21,22 +22,22 @@ def test_label():
     assert report.label("met1", 0.14, 5000.0) == "met1_w0.14_l5000"
 
 
-def rows(errors, inside=True):
+def rows(errors, claimed=True):
     return [{"wire": f"met1_w0.14_l{length}", "form": "spef", "quantity": "slew", "kind": "ps", "error": error,
-             "inside": inside} for length, error in errors]
+             "claimed": claimed} for length, error in errors]
 
 
 @pytest.mark.parametrize("order", [[(100, 0.5), (5000, 1.5)], [(5000, 1.5), (100, 0.5)]])
 def test_summary_worst_in_both_orders(order):
-    table = report.summary(rows(order) + rows([(400, 3.0)], inside=False))
+    table = report.summary(rows(order) + rows([(400, 3.0)], claimed=False))
     line = table.iloc[0]
     assert (line["wire"], line["all_points"], line["worst_all"]) == ("met1_w0.14", 3, 3.0)
-    assert (line["judged_points"], line["worst_judged"]) == (2, 1.5)
+    assert (line["claimed_points"], line["worst_claimed"]) == (2, 1.5)
 
 
-def test_outside_misses_just_past_the_bound():
-    outside = rows([(100, 2.0), (400, 2.001)], inside=False)
-    assert [row["error"] for row in report.outside_misses(outside)] == [2.001]
+def test_unclaimed_misses_just_past_the_bound():
+    found = rows([(100, 2.0), (400, 2.001)], claimed=False) + rows([(1600, 2.5)])
+    assert [row["error"] for row in report.unclaimed_misses(found)] == [2.001]
 
 
 def test_inductance_figure_is_the_field_check_at_its_point():
@@ -44,3 +45,41 @@ def test_inductance_figure_is_the_field_check_at_its_point():
                                      ("met3", 0.3): {"inductance_error_pct": 7.0}}) == 2.5
     with pytest.raises(report.ReportError, match="was not run"):
         report.inductance_figure({("met3", 0.3): {"inductance_error_pct": 1.0}})
+
+
+def results_with(proofs, highfreq=0.1):
+    # one point with a delay under 40 ps and a slew over it, so that both kinds are judged
+    proofs = {length: dict(proof, **{key: dict(proof[key], rs3000_tr100_cl50=(30e-12, 50e-12))
+                                     for key in ("reference_grid", "subckt_grid", "spef_grid")})
+              for length, proof in proofs.items()}
+    fines = {("met1", 0.14, length): {"highfreq": {"length_um": length, "alpha_deck": 1.0, "alpha_line": 1.0,
+                                                    "error_pct": highfreq}}
+             for length in fit.FIT_LENGTHS_UM}
+    return {"kit": "sky130A", "corner": "tt", "wires": [("met1", 0.14)], "fine": fines,
+            "field": {("met1", 0.14): {"inductance_error_pct": 2.0}},
+            "prove": {("met1", 0.14, length): proof for length, proof in proofs.items()}}
+
+
+def test_figures_judge_claimed_points_only(monkeypatch):
+    proofs = every_length()
+    # 3 ps of slew at 50 ohm lies outside the SPEF claim; 1 ps at 400 ohm inside it
+    grid = dict(proofs[400.0]["spef_grid"], rs50_tr10_cl1=(50e-12, 33e-12), rs400_tr15_cl1=(50e-12, 31e-12))
+    proofs[400.0] = dict(proofs[400.0], spef_grid=grid)
+    figures = report.wires_figures(results_with(proofs))[0]
+    assert figures["unseen_slew_err_ps"] == pytest.approx(1.0, rel=1e-9)
+    assert figures["highfreq_alpha_err_pct"] == pytest.approx(0.1, rel=1e-12)
+
+    # a SPEF claim narrowed to 1600 um leaves the Elmore miss of its 5000 um ladder unjudged
+    proofs[5000.0] = dict(proofs[5000.0], spef_elmore_s=1.5e-12)
+    assert report.wires_figures(results_with(proofs))[0]["elmore_err_pct"] == pytest.approx(50.0, rel=1e-9)
+    short = claims.Claim("spef", 1600.0, claims.SPEF.least, reason="test")
+    monkeypatch.setitem(claims.CLAIMS, ("sky130A", "tt", "met1", 0.14), {"subckt": claims.SUBCKT, "spef": short})
+    assert report.wires_figures(results_with(proofs))[0]["elmore_err_pct"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_highfreq_figure_needs_a_short_enough_deck():
+    results = results_with(every_length())
+    for fine in results["fine"].values():
+        fine["highfreq"] = None
+    with pytest.raises(report.ReportError, match="short enough"):
+        report.wires_figures(results)

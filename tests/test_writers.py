@@ -8,12 +8,13 @@ from pathlib import Path
 
 import pytest
 
-from zirc import fit, measure, prove, readers, writers
+from zirc import claims, fit, measure, prove, readers, writers
 
 ROOT = Path(__file__).resolve().parent.parent
 
 MODEL = {"kit": "sky130A", "corner": "tt", "layer": "met1", "width_um": 0.14, "cell_length_um": 160.0,
-         "run": "test", "c_end_f": 1.1e-17, "cell": {"r1": 0.893, "l1": 0.61e-12, "c1": 84.7e-18}}
+         "run": "test", "c_end_f": 1.1e-17, "cell": {"r1": 0.893, "l1": 0.61e-12, "c1": 84.7e-18},
+         "claims": {form: claim.record() for form, claim in claims.DEFAULT.items()}}
 
 
 def totals(elements):
@@ -81,6 +82,20 @@ def test_spef_round_trip(tmp_path):
     assert sum(capacitors) == pytest.approx(84.7e-18 * 1600.0 + 1.1e-17, rel=1e-8, abs=0)
     total = float(next(line for line in text.splitlines() if line.startswith("*D_NET")).split()[2])
     assert total * 1e-15 == pytest.approx(sum(capacitors), rel=1e-8, abs=0)
+
+
+def test_claims_in_the_header_comments(tmp_path):
+    short = dict(MODEL, claims=dict(MODEL["claims"], spef=claims.Claim("spef", 1600.0, claims.SPEF.least,
+                                                                        reason="test").record()))
+    spef = writers.write_spef(tmp_path / "w.spef", short, 1600.0, "today").read_text()
+    assert f"// claim: {claims.SPEF.text().replace('5000', '1600')}; stronger drivers use the SPICE subcircuit" in spef
+    beyond = writers.write_spef(tmp_path / "x.spef", short, 3200.0, "today").read_text()
+    assert "// no claim at this length: the claim reaches 1600 um;" in beyond
+    writers.write_subckt(tmp_path / "w.sp", short, 3200.0)
+    assert f"* claim: {claims.SUBCKT.text()}\n" in (tmp_path / "w.sp").read_text()
+    empty = dict(MODEL, claims=dict(MODEL["claims"], spef=claims.Claim("spef", 5000.0, (), reason="misses").record()))
+    assert "// no claim: nothing is claimed: misses;" in writers.write_spef(tmp_path / "y.spef", empty, 400.0, "x").read_text()
+    readers.parse_spef(spef)
 
 
 def test_subckt_names_and_elements(tmp_path):

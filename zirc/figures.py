@@ -1,11 +1,11 @@
 import sys
 
-from . import flow, readers, report, stack, tools
+from . import flow, prove, readers, report, stack, tools
 
 
 def emit(produce, *arguments):
     try:
-        values, notes = produce(*arguments)
+        values, notes, failed = produce(*arguments)
     except tools.SetupError as error:
         print(f"zirc: {error}", file=sys.stderr)
         return 2
@@ -15,6 +15,9 @@ def emit(produce, *arguments):
     for line in notes:
         print(line, file=sys.stderr)
     report.print_figures(values)
+    if failed:
+        print(f"zirc: {failed}", file=sys.stderr)
+        return 1
     return 0
 
 
@@ -25,28 +28,39 @@ def reference_figures(results, kit, corner):
 
 
 def extract(kit, corner, workers=None, layer=None, width=None):
-    return reference_figures(flow.run(kit, corner, "extract", workers, layer, width), kit, corner), []
+    return reference_figures(flow.run(kit, corner, "extract", workers, layer, width), kit, corner), [], None
 
 
 def proved(kit, corner, workers=None, layer=None, width=None):
     results = flow.run(kit, corner, "prove", workers, layer, width)
-    wire_figures, outside = report.write_wires_reports(results, kit, corner)
-    notes = [f"{len(outside)} SPEF points lie outside their validity range; these miss the bound:"]
-    notes += [f"  {row['wire']} {row['point']} {row['quantity']}: {row['error']:.3g} {row['kind']}"
-              for row in report.outside_misses(outside)]
-    notes += [f"withheld: {row['kit']}/{row['corner']}/{row['wire']}/{row['form']}: {row['misses']} misses, "
-              f"worst {row['worst']} {row['error']:.3g} {row['unit']}" for row in results["withheld"]]
-    return reference_figures(results, kit, corner), wire_figures, notes
+    wire_figures, rows = report.write_wires_reports(results, kit, corner)
+    outside = report.unclaimed_misses(rows)
+    notes = [f"{sum(not row['claimed'] for row in rows)} simulated points lie outside their form's claim; "
+             f"{len(outside)} of them miss the bound"]
+    published = results["published"]
+    notes += [f"published: {row['kit']}/{row['corner']}/{row['wire']}/{row['form']} up to {row['longest_um']:g} um"
+              for row in published["published"]]
+    notes += [f"left out of the claims: {row['kit']}/{row['corner']}/{row['wire']}/{row['form']}: {row['reason']}; "
+              f"measured {row['worst']} {row['error']:.3g} {row['unit']}" for row in published["left_out"]]
+    misses = [f"{row['kit']}/{row['corner']}/{row['wire']}/{row['form']}: {row['misses']} misses, "
+              f"worst {row['worst']} {row['error']:.3g} {row['unit']}" for row in published["missed"]]
+    highs = prove.highfreq_misses(report.highfreq_rows(results))
+    misses += [f"fine deck {row['label']}: alpha at the top of the band {row['error_pct']:.3g} % from the conductor "
+               f"solution" for row in highs]
+    return reference_figures(results, kit, corner), wire_figures, notes, misses
 
 
 def full(kit, corner, workers=None, layer=None, width=None):
-    references, wire_figures, notes = proved(kit, corner, workers, layer, width)
-    return dict(references, **wire_figures), notes
+    # the main command fails when a claimed model or the fine decks' check misses
+    references, wire_figures, notes, misses = proved(kit, corner, workers, layer, width)
+    failed = "missed: " + "; ".join(misses) if misses else None
+    return dict(references, **wire_figures), notes, failed
 
 
 def wires(kit, corner, workers=None, layer=None, width=None):
-    _, wire_figures, notes = proved(kit, corner, workers, layer, width)
-    return wire_figures, notes
+    # the bench prints every figure, and the rows judge a claimed miss on value
+    _, wire_figures, notes, misses = proved(kit, corner, workers, layer, width)
+    return wire_figures, notes + [f"missed: {line}" for line in misses], None
 
 
 def sta_reads(kit, corner, workers=None):
@@ -55,4 +69,4 @@ def sta_reads(kit, corner, workers=None):
     read = readers.sta_read([flow.ROOT / path for path in spefs], stack.kit(kit).liberty(corner),
                             flow.BUILD / "readers" / kit / corner)
     notes = [f"sta: {line}" for line in read.messages] + [f"read {len(spefs)} SPEF files"]
-    return {"sta_read_messages": read.message_count}, notes
+    return {"sta_read_messages": read.message_count}, notes, None

@@ -9,12 +9,6 @@ from . import decks, measure, tools
 FIT_LENGTHS_UM = (50.0, 200.0, 800.0, 3200.0)
 UNSEEN_LENGTHS_UM = (100.0, 400.0, 1600.0, 5000.0)
 
-# fit band
-BAND_START_HZ = 1e6
-BAND_POINTS_PER_DECADE = 10
-BAND = BAND_START_HZ * 10 ** (np.arange(int(math.log10(decks.HIGHEST_FREQUENCY_HZ / BAND_START_HZ) * BAND_POINTS_PER_DECADE) + 1)
-                              / BAND_POINTS_PER_DECADE)
-
 PAIR_AGREEMENT = 1e-3
 ELEMENT_AGREEMENT = 1e-3
 MAX_EVALUATIONS = 200

@@ -4,11 +4,13 @@ import fcntl
 import functools
 import hashlib
 import importlib.metadata
+import inspect
 import json
 import math
 import multiprocessing
 import os
 import platform
+import re
 import shutil
 import subprocess
 import sys
@@ -17,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import decks, draw, extract, field, fit, measure, prove, readers, reference, stack, tools, writers
+from . import claims, decks, draw, extract, field, fit, measure, prove, readers, reference, stack, tools, writers
 
 PACKAGE = Path(__file__).parent
 ROOT = PACKAGE.parent
@@ -43,14 +45,50 @@ class UsageError(tools.SetupError):
     pass
 
 
+IMPORTS = re.compile(r"^from \. import ([\w, ]+)$", re.M)
+TEMPLATE = re.compile(r"[\"']([\w.]+\.(?:sp|tcl|v))[\"']")
+USED = re.compile(r"\b([a-z_]+)\.")
+
+
+def job_modules(kind, package=PACKAGE):
+    # the package modules that a job's function names, with every module they import in turn
+    modules = {path.stem: path for path in package.glob("*.py")}
+    todo = [name for name in USED.findall(inspect.getsource(JOBS[kind])) if name in modules]
+    found = {"__init__"}
+    while todo:
+        name = todo.pop()
+        if name not in found:
+            found.add(name)
+            for group in IMPORTS.findall(modules[name].read_text()):
+                todo += [part.strip() for part in group.split(",")]
+    unknown = found - set(modules)
+    if unknown:
+        raise FlowError(f"the {kind} job runs modules that are not in {package}: {sorted(unknown)}")
+    return sorted(found)
+
+
+def job_files(kind, package=PACKAGE):
+    # the job's modules and the deck templates and scripts that they name
+    modules = [package / f"{name}.py" for name in job_modules(kind, package)]
+    named = {name for path in modules for name in TEMPLATE.findall(path.read_text())}
+    templates = sorted(path for folder in ("decks", "sta") for path in (package / folder).glob("*")
+                       if path.name in named)
+    return modules + templates
+
+
 @functools.lru_cache(maxsize=None)
-def sources_hash():
+def sources_hash(kind, package=PACKAGE):
     digest = hashlib.sha256()
-    for path in sorted(PACKAGE.rglob("*")):
-        if path.is_file() and path.suffix in (".py", ".sp", ".tcl", ".v"):
-            digest.update(str(path.relative_to(PACKAGE)).encode())
-            digest.update(path.read_bytes())
+    digest.update(inspect.getsource(JOBS[kind]).encode())
+    for path in job_files(kind, package):
+        digest.update(str(path.relative_to(package)).encode())
+        digest.update(path.read_bytes())
     return digest.hexdigest()
+
+
+def reads_kit(kind):
+    # the stack module is the one that opens the kit's files
+    return "stack" in job_modules(kind)
 
 
 @functools.lru_cache(maxsize=None)
@@ -96,9 +134,9 @@ def folder(job):
 def stamp_of(job, inputs):
     # the run label only names the run in written files
     job = {key: value for key, value in job.items() if key != "run"}
-    text = json.dumps({"job": job, "inputs": inputs, "sources": sources_hash(),
-                       "kit": kit_hash(job["kit"], job["corner"]), "tools": tool_versions()},
-                      sort_keys=True, default=str)
+    kit = kit_hash(job["kit"], job["corner"]) if reads_kit(job["kind"]) else None
+    text = json.dumps({"job": job, "inputs": inputs, "sources": sources_hash(job["kind"]), "kit": kit,
+                       "tools": tool_versions()}, sort_keys=True, default=str)
     return hashlib.sha256(text.encode()).hexdigest()
 
 
@@ -201,14 +239,21 @@ def fine_job(job, inputs, work):
     if abs(measured_r / r - 1) > 1e-6 or abs(measured_c / c - 1) > 1e-4:
         raise FlowError(f"fine deck of {length} um measures R {measured_r} C {measured_c}, built from R {r} C {c}")
 
+    points = measure.POINTS if job["set"] == "unseen" else measure.GRID
     result = {"sections": sections, "r_ohm": measured_r, "c_farad": measured_c, "l_henry": l,
               "network": {"resistance": network["resistance"], "inductance": network["inductance"],
                           "branches": [list(pair) for pair in pairs]},
-              "grid": measure.grid("fine.sp", "fine", work, r, c, l)}
+              "grid": measure.grid("fine.sp", "fine", work, r, c, l, points)}
     if job["set"] == "fit":
         for end in ("open", "short"):
-            z = measure.impedance("fine.sp", "fine", work, fit.BAND, end, f"z_{end}")
+            z = measure.impedance("fine.sp", "fine", work, measure.BAND, end, f"z_{end}")
             result[f"z_{end}"] = [[value.real, value.imag] for value in z]
+
+        # alpha at the top of the network's band against the line equations of the conductor solution
+        top = field.NETWORK_TOP_HZ
+        ends = [measure.impedance("fine.sp", "fine", work, [top], end, f"top_{end}")[0] for end in ("open", "short")]
+        series = measure.conductor_series(inputs["field"], r / length, top)
+        result["highfreq"] = measure.highfreq_alpha(*ends, length, top, series, c / length)
     return result
 
 
@@ -220,21 +265,19 @@ def fit_job(job, inputs, work):
     z_short = [np.array([complex(*value) for value in row["z_short"]]) for row in fines]
 
     # asymptotic start and refinement
-    low = fit.asymptote(lengths, [row[0] for row in z_open], [row[0] for row in z_short], fit.BAND[0])
-    high = fit.asymptote(lengths, [row[-1] for row in z_open], [row[-1] for row in z_short], fit.BAND[-1])
-    start = fit.initial_cell(low, high, top_hz=fit.BAND[-1])
-    cell, rms = fit.refine(start, unit.c_end, lengths, z_open, z_short, fit.BAND)
+    low = fit.asymptote(lengths, [row[0] for row in z_open], [row[0] for row in z_short], measure.BAND[0])
+    high = fit.asymptote(lengths, [row[-1] for row in z_open], [row[-1] for row in z_short], measure.BAND[-1])
+    start = fit.initial_cell(low, high, top_hz=measure.BAND[-1])
+    cell, rms = fit.refine(start, unit.c_end, lengths, z_open, z_short, measure.BAND)
     errors = fit.check_elements(fit.element_errors(cell, fines[-1]["network"], unit.r, unit.c,
-                                                   (fit.BAND[0], fit.BAND[-1])))
+                                                   (measure.BAND[0], measure.BAND[-1])))
 
     grids = {length: row["grid"] for length, row in zip(lengths, fines)}
-    low_end = fit.cell_series(cell, fit.BAND[0])
     cell_length, tried = fit.cell_length(cell, unit.c_end, grids, work)
     return {
         "per_unit": unit.__dict__, "low": low, "high": high, "start": start.kept(), "dropped": cell.dropped,
         "cell": cell.kept(), "rms_residual": rms, "element_err_pct": errors,
         "cell_length_um": cell_length, "cell_search": tried,
-        "validity": prove.validity(low_end.real, low_end.imag / (2 * math.pi * fit.BAND[0]), cell.c1),
     }
 
 
@@ -242,12 +285,13 @@ def write_job(job, inputs, work):
     fitted = inputs["fit"]
     model = {"kit": job["kit"], "corner": job["corner"], "layer": job["layer"], "width_um": job["width"],
              "cell": fitted["cell"], "c_end_f": fitted["per_unit"]["c_end"],
-             "cell_length_um": fitted["cell_length_um"], "validity": fitted["validity"], "run": job["run"],
+             "per_unit": {"r_ohm_per_um": fitted["per_unit"]["r"], "c_f_per_um": fitted["per_unit"]["c"]},
+             "cell_length_um": fitted["cell_length_um"], "claims": inputs["claims"], "run": job["run"],
              "generator": "zirc.writers, by python -m zirc run"}
     target = BUILD / "staging" / job["kit"] / job["corner"] / f"{job['layer']}_w{job['width']:g}"
     target.mkdir(parents=True, exist_ok=True)
     files = []
-    for length in fit.FIT_LENGTHS_UM + fit.UNSEEN_LENGTHS_UM:
+    for length in sorted(fit.FIT_LENGTHS_UM + fit.UNSEEN_LENGTHS_UM):
         writers.write_subckt(target / f"l{length:g}.sp", model, length)
         writers.write_spef(target / f"l{length:g}.spef", model, length, job["run"])
         files += [f"l{length:g}.sp", f"l{length:g}.spef"]
@@ -260,7 +304,7 @@ def write_job(job, inputs, work):
 
 def prove_job(job, inputs, work):
     model, reference_grid = inputs["write"]["model"], inputs["fine"]["grid"]
-    r_ref, c_ref = inputs["reference"]
+    unit = inputs["fit"]["per_unit"]
     l_field = inputs["field"]["l_per_um"]
     length = job["length"]
     target = ROOT / inputs["write"]["folder"]
@@ -273,17 +317,21 @@ def prove_job(job, inputs, work):
     total_c = model["cell"]["c1"] * length + model["c_end_f"]
     total_l = model["cell"]["l1"] * length
 
-    result = {"elmore_expected_s": prove.elmore_expected(r_ref, c_ref, model["c_end_f"], length)}
-    frequency = prove.lowfreq_frequency(r_ref, c_ref, l_field, length)
+    # targets from the extracted R' and C'
+    result = {"elmore_expected_s": prove.elmore_expected(unit["r"], unit["c"], unit["c_end"], length)}
+    frequency = prove.lowfreq_frequency(unit["r"], unit["c"], l_field, length)
     result["lowfreq_hz"] = frequency
-    result["lowfreq_expected"] = prove.lowfreq_expected(r_ref, c_ref, frequency)
+    result["lowfreq_expected"] = prove.lowfreq_expected(unit["r"], unit["c"], frequency)
     for form, wire, name, inductance in (("subckt", "subckt.sp", subckt, total_l), ("spef", "spef.sp", "spef", 0.0)):
         place = work / form
         place.mkdir()
         shutil.copy(work / wire, place / wire)
-        result[f"{form}_grid"] = measure.grid(wire, name, place, total_r, total_c, inductance)
+        result[f"{form}_grid"] = measure.grid(wire, name, place, total_r, total_c, inductance, measure.POINTS)
         result[f"{form}_elmore_s"] = measure.elmore(wire, name, place, total_r, total_c, inductance)
-        result[f"{form}_alpha_beta"] = measure.lowfreq_alpha_beta(wire, name, place, frequency, length)
+
+        # alpha and beta of the cells without the end capacitors
+        (place / "cells.sp").write_text(f".include {wire}\n" + prove.without_end_capacitance(name, model["c_end_f"]))
+        result[f"{form}_alpha_beta"] = measure.lowfreq_alpha_beta("cells.sp", "cells", place, frequency, length)
     result["reference_grid"] = reference_grid
     return result
 
@@ -364,8 +412,8 @@ def run(kit_name, corner_name, stage="prove", workers=None, layer=None, width=No
     kit_hash(kit_name, corner_name)
     lengths = [("fit", length) for length in fit.FIT_LENGTHS_UM] + [("unseen", length) for length in fit.UNSEEN_LENGTHS_UM]
     base = {"kit": kit_name, "corner": corner_name}
-    results = {"build": str(BUILD), "wires": wires, "extract": {}, "field": {}, "reference": {}, "fine": {},
-               "fit": {}, "write": {}, "prove": {}}
+    results = {"build": str(BUILD), "kit": kit_name, "corner": corner_name, "wires": wires, "extract": {},
+               "field": {}, "reference": {}, "fine": {}, "fit": {}, "write": {}, "prove": {}}
 
     with locked():
         # extraction and field
@@ -401,7 +449,9 @@ def run(kit_name, corner_name, stage="prove", workers=None, layer=None, width=No
         for (job, _), result in zip(items, run_stage("fit", items, workers)):
             results["fit"][(job["layer"], job["width"])] = result
         label = run_label()
-        writes = [(dict(base, kind="write", layer=key[0], width=key[1], run=label), {"fit": results["fit"][key]})
+        writes = [(dict(base, kind="write", layer=key[0], width=key[1], run=label),
+                   {"fit": results["fit"][key], "claims": {form: claim.record() for form, claim in
+                                                           claims.of(kit_name, corner_name, *key).items()}})
                   for key in wires]
         for (job, _), result in zip(writes, run_stage("write", writes, 1)):
             results["write"][(job["layer"], job["width"])] = result
@@ -411,7 +461,7 @@ def run(kit_name, corner_name, stage="prove", workers=None, layer=None, width=No
         for key in wires:
             for length in fit.UNSEEN_LENGTHS_UM:
                 inputs = {"write": results["write"][key], "fine": results["fine"][key + (length,)],
-                          "reference": results["reference"][key], "field": results["field"][key]}
+                          "fit": {"per_unit": results["fit"][key]["per_unit"]}, "field": results["field"][key]}
                 items.append((dict(base, kind="prove", layer=key[0], width=key[1], length=length), inputs))
         for (job, _), result in zip(items, run_stage("prove", items, workers)):
             results["prove"][(job["layer"], job["width"], job["length"])] = result
@@ -419,12 +469,13 @@ def run(kit_name, corner_name, stage="prove", workers=None, layer=None, width=No
         # the staged files must still be those the proofs read; a damaged one reruns its writer
         for job, inputs in writes:
             execute(job, inputs)
-        results["withheld"] = publish(results, kit_name, corner_name)
+        results["published"] = publish(results, kit_name, corner_name)
     return results
 
 
 def publish(results, kit_name, corner_name):
-    withheld = []
+    # a claimed model is copied into build/models where its proof passes at every claimed point
+    outcome = {"published": [], "missed": [], "left_out": []}
     for layer, width in results["wires"]:
         written = results["write"][(layer, width)]
         record = json.loads((folder(dict(kit=kit_name, corner=corner_name, layer=layer, width=width,
@@ -434,17 +485,27 @@ def publish(results, kit_name, corner_name):
             shutil.rmtree(target)
         target.mkdir(parents=True)
         proofs = {length: results["prove"][(layer, width, length)] for length in fit.UNSEEN_LENGTHS_UM}
+        declared = claims.of(kit_name, corner_name, layer, width)
+        wire = f"{layer}_w{width:g}"
         chosen = [path for path in written["files"] if path.endswith("model.json")]
         for form, suffix in (("subckt", ".sp"), ("spef", ".spef")):
-            verdict = prove.verdict(proofs, form)
-            if verdict is None:
-                chosen += [path for path in written["files"] if path.endswith(suffix)]
-            else:
-                withheld.append(dict(kit=kit_name, corner=corner_name, wire=f"{layer}_w{width:g}", form=form,
-                                     **verdict))
+            for name, default, claim in claims.left_out(declared):
+                if name == form:
+                    outcome["left_out"].append(dict(kit=kit_name, corner=corner_name, wire=wire, form=form,
+                                                    reason=claim.reason, **prove.left_out_worst(proofs, default, claim)))
+            if declared[form].empty():
+                continue
+            verdict = prove.verdict(proofs, declared[form])
+            if verdict is not None:
+                outcome["missed"].append(dict(kit=kit_name, corner=corner_name, wire=wire, form=form, **verdict))
+                continue
+            lengths = {f"l{length:g}{suffix}" for length in declared[form].written_lengths()}
+            chosen += [path for path in written["files"] if Path(path).name in lengths]
+            outcome["published"].append(dict(kit=kit_name, corner=corner_name, wire=wire, form=form,
+                                             longest_um=declared[form].longest_um))
         for path in chosen:
             copy = target / Path(path).name
             shutil.copy(ROOT / path, copy)
             if file_hash(copy) != record[path]:
                 raise FlowError(f"{path} changed after it was proved; run again")
-    return withheld
+    return outcome

@@ -14,6 +14,12 @@ BOUND_PCT = 5.0
 BOUND_S = 2e-12
 
 
+# band of the input impedance that the fit reads
+BAND_START_HZ = 1e6
+BAND_POINTS_PER_DECADE = 10
+BAND = BAND_START_HZ * 10 ** (np.arange(int(math.log10(decks.HIGHEST_FREQUENCY_HZ / BAND_START_HZ) * BAND_POINTS_PER_DECADE) + 1)
+                              / BAND_POINTS_PER_DECADE)
+
 class MeasureError(tools.RunError):
     pass
 
@@ -30,6 +36,25 @@ class Point:
 
 
 GRID = tuple(Point(source, ramp, load) for source in SOURCE_OHM for ramp in RAMP_S for load in LOAD_F)
+
+# drivers that OpenSTA times with a SPEF: dense in source resistance, with the fast ramp of the weaker cells
+SPEF_SOURCE_OHM = (400, 500, 600, 700, 800, 900, 1000, 3000)
+SPEF_RAMP_S = (15e-12, 100e-12)
+SPEF_FAST_RAMP_S = 8e-12
+SPEF_FAST_FROM_OHM = 1000
+SPEF_GRID = tuple(Point(source, ramp, load) for source in SPEF_SOURCE_OHM
+                  for ramp in SPEF_RAMP_S + ((SPEF_FAST_RAMP_S,) if source >= SPEF_FAST_FROM_OHM else ())
+                  for load in LOAD_F)
+
+# every point simulated at an unseen length
+POINTS = GRID + tuple(point for point in SPEF_GRID if point not in GRID)
+BY_NAME = {point.name: point for point in POINTS}
+
+
+def point(name):
+    if name not in BY_NAME:
+        raise MeasureError(f"no grid point named {name}")
+    return BY_NAME[name]
 
 
 def resistance(wire, subckt, workdir):
@@ -199,3 +224,31 @@ def lowfreq_alpha_beta(wire, subckt, workdir, frequency, length_um):
     if not 0 < gamma_l.imag < math.pi / 2:
         raise MeasureError(f"beta l of {gamma_l.imag} is off the principal branch")
     return gamma_l.real / length_um, gamma_l.imag / length_um
+
+
+# alpha of a deck at one frequency against the line equations of the conductor solution
+
+def conductor_series(field_result, r_dc_per_um, frequency):
+    frequencies = list(field_result["frequencies_hz"])
+    matches = [index for index, value in enumerate(frequencies) if math.isclose(value, frequency, rel_tol=1e-12)]
+    if len(matches) != 1:
+        raise MeasureError(f"the conductor solution holds no single value at {frequency:.4g} Hz")
+    index = matches[0]
+    ratio, inductance = field_result["r_ratio"][index], field_result["l_series_per_um"][index]
+    if not (r_dc_per_um > 0 and ratio > 0 and inductance > 0 and math.isfinite(ratio * inductance)):
+        raise MeasureError(f"conductor solution at {frequency:.4g} Hz: R ratio {ratio}, L' {inductance}")
+    return r_dc_per_um * ratio + 2j * math.pi * frequency * inductance
+
+
+def line_alpha(series_per_um, c_per_um, frequency):
+    return cmath.sqrt(series_per_um * 2j * math.pi * frequency * c_per_um).real
+
+
+def highfreq_alpha(z_open, z_short, length_um, frequency, series_per_um, c_per_um):
+    # None where the deck's line is too long for the principal branch of the atanh
+    gamma_l = propagation(z_open, z_short, length_um, frequency)["gamma_l"]
+    if not abs(gamma_l) < 1:
+        return None
+    deck = gamma_l.real / length_um
+    line = line_alpha(series_per_um, c_per_um, frequency)
+    return {"length_um": length_um, "alpha_deck": deck, "alpha_line": line, "error_pct": (deck / line - 1) * 100}

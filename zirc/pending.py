@@ -5,8 +5,8 @@ from pathlib import Path
 
 # accuracy rows of the specification
 ACCURACY_ROWS = re.compile(
-    r"^(r_ref|c_ref|rc_ref|r_corner_ratio|c_corner_ratio|unseen_\w+|path_\w+|wire_delay\w*|pin_slew\w*"
-    r"|elmore|lowfreq_alpha_beta)$")
+    r"^(r_ref|c_ref|r_corner_ratio|c_corner_ratio|unseen_\w+|path_\w+|wire_delay\w*|pin_slew\w*"
+    r"|elmore|lowfreq_alpha_beta|highfreq_alpha)$")
 ACCURACY_FIGURE = re.compile(r"(^|[:/])\w*_err_(pct|ps)$|kit_median")
 
 
@@ -42,29 +42,33 @@ def accuracy_rows(rows):
     return found
 
 
-def withheld_models(reports):
-    files = sorted(Path(reports).glob("*_withheld.csv"))
+def report_rows(reports, suffix, columns):
+    files = sorted(Path(reports).glob(f"*_{suffix}.csv"))
     if not files:
-        raise PendingError(f"no withheld-model report in {reports}; the wires bench has not run")
+        raise PendingError(f"no {suffix} report in {reports}; the wires bench has not run")
     keys = {}
     for path in files:
         with open(path, newline="") as stream:
             reader = csv.DictReader(stream)
-            if reader.fieldnames is None or not {"kit", "corner", "wire", "form", "worst", "error", "unit"} <= set(reader.fieldnames):
+            if reader.fieldnames is None or not set(columns) <= set(reader.fieldnames):
                 raise PendingError(f"{path.name} lacks its columns")
             for row in reader:
-                keys[f"zirc:models:{row['kit']}/{row['corner']}/{row['wire']}/{row['form']}"] = row
+                keys[f"{row['kit']}/{row['corner']}/{row['wire']}/{row['form']}"] = row
     return keys
 
 
 def check(pending_path, reports):
     rows = read_rows(pending_path)
     problems = [f"accuracy row on the pending list: {key}" for key in accuracy_rows(rows)]
-    withheld = withheld_models(reports)
-    listed = {key for key, _ in rows if key.startswith("zirc:models:")}
-    problems += [f"withheld model without a pending row: {key} ({withheld[key]['worst']} "
-                 f"{float(withheld[key]['error']):.3g} {withheld[key]['unit']})" for key in sorted(set(withheld) - listed)]
-    problems += [f"pending row for a model that is not withheld: {key}" for key in sorted(listed - set(withheld))]
+    columns = ("kit", "corner", "wire", "form", "worst", "error", "unit")
+    missed = report_rows(reports, "missed", columns)
+    left_out = {f"zirc:left-out:{key}": row for key, row in report_rows(reports, "left_out", columns).items()}
+    problems += [f"claimed model missed: {key} ({row['worst']} {float(row['error']):.3g} {row['unit']})"
+                 for key, row in sorted(missed.items())]
+    listed = {key for key, _ in rows if key.startswith("zirc:left-out:")}
+    problems += [f"part left out of the claims without a pending row: {key} ({left_out[key]['worst']} "
+                 f"{float(left_out[key]['error']):.3g} {left_out[key]['unit']})" for key in sorted(set(left_out) - listed)]
+    problems += [f"pending row for a part that no claim leaves out: {key}" for key in sorted(listed - set(left_out))]
     return rows, problems
 
 

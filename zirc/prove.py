@@ -6,23 +6,54 @@ LOWFREQ_RATIO = 1e-3
 LOWFREQ_GAMMA_L = 0.5
 ELMORE_BOUND_PCT = 1.0
 LOWFREQ_BOUND_PCT = 1.0
+HIGHFREQ_BOUND_PCT = 1.0
 
 
+class ProofError(measure.MeasureError):
+    pass
 
-def elmore_expected(r_ref, c_ref, c_end, length_um):
+
+# targets from the per-unit R' and C' that the flow extracted from the fine decks
+
+def elmore_expected(r, c, c_end, length_um):
     # distributed delay and end term
-    return r_ref * c_ref * length_um ** 2 / 2 + r_ref * length_um * c_end / 2
+    return r * c * length_um ** 2 / 2 + r * length_um * c_end / 2
 
 
-def lowfreq_frequency(r_ref, c_ref, l_field, length_um):
+def lowfreq_frequency(r, c, l_field, length_um):
     # omega L'/R' well below 0.005, and a study line with |gamma| l of at most a half
-    by_ratio = LOWFREQ_RATIO * r_ref / (2 * math.pi * l_field)
-    by_length = LOWFREQ_GAMMA_L ** 2 / (2 * math.pi * r_ref * c_ref * length_um ** 2)
+    by_ratio = LOWFREQ_RATIO * r / (2 * math.pi * l_field)
+    by_length = LOWFREQ_GAMMA_L ** 2 / (2 * math.pi * r * c * length_um ** 2)
     return min(by_ratio, by_length)
 
 
-def lowfreq_expected(r_ref, c_ref, frequency):
-    return math.sqrt(2 * math.pi * frequency * r_ref * c_ref / 2)
+def lowfreq_expected(r, c, frequency):
+    return math.sqrt(2 * math.pi * frequency * r * c / 2)
+
+
+def without_end_capacitance(subckt, c_end_f):
+    # the written cells alone: minus half the end capacitance at each port cancels it exactly in an .ac run
+    return "\n".join([
+        ".subckt cells near far",
+        f"X1 near far {subckt}",
+        f"Cend_near near 0 {-c_end_f / 2:.15g}",
+        f"Cend_far far 0 {-c_end_f / 2:.15g}",
+        ".ends cells",
+    ]) + "\n"
+
+
+# high-frequency alpha of the fine deck against the line equations of the conductor solution
+
+def highfreq_misses(rows):
+    return [row for row in rows if not abs(row["error_pct"]) <= HIGHFREQ_BOUND_PCT]
+
+
+def highfreq_worst(rows):
+    rows = list(rows)
+    if not rows:
+        raise ProofError("no fine deck is short enough to measure alpha at the top of the band")
+    worst = measure.worst_abs([(row["label"], row["error_pct"]) for row in rows])
+    return worst[0], abs(worst[1])
 
 
 def written_errors(proof, form):
@@ -32,22 +63,20 @@ def written_errors(proof, form):
             "beta": (beta / proof["lowfreq_expected"] - 1) * 100}
 
 
-def validity(r, l, c):
-    # the RC ladder holds for ramps slower than the knee at the separation frequency,
-    # and for sources no stronger than the lossless characteristic impedance
-    fsep = 0.09545 * r / (2 * math.pi * l)
-    z0 = math.sqrt(l / c)
-    return {"fsep_hz": fsep, "z0_ohm": z0, "ramp_min_s": 0.35 / fsep, "source_min_ohm": z0}
+def judged_rows(proof, claim):
+    # every simulated point that the claim covers
+    return [row for row in measure.compare_grids(proof["reference_grid"], proof[f"{claim.form}_grid"])
+            if claim.covers(measure.point(row[0]))]
 
 
-def inside(point, valid):
-    return point.source_ohm >= valid["source_min_ohm"] and point.ramp_s >= valid["ramp_min_s"]
-
-
-def misses(proofs, form):
+def misses(proofs, claim):
     found = []
-    for length, proof in sorted(proofs.items()):
-        for name, quantity, kind, error, _, _ in measure.compare_grids(proof["reference_grid"], proof[f"{form}_grid"]):
+    form = claim.form
+    for length in claim.lengths():
+        if length not in proofs:
+            raise ProofError(f"no proof at the claimed length {length:g} um")
+        proof = proofs[length]
+        for name, quantity, kind, error, _, _ in judged_rows(proof, claim):
             if not measure.within(kind, error):
                 found.append({"what": f"l{length:g} {name} {quantity}", "error": error, "unit": kind,
                               "bound": measure.bound(kind)})
@@ -59,9 +88,24 @@ def misses(proofs, form):
     return found
 
 
-def verdict(proofs, form):
-    found = misses(proofs, form)
+def verdict(proofs, claim):
+    found = misses(proofs, claim)
     if not found:
         return None
     worst = max(found, key=lambda miss: miss["error"] / miss["bound"])
     return {"misses": len(found), "worst": worst["what"], "error": worst["error"], "unit": worst["unit"]}
+
+
+def left_out_worst(proofs, default, claim):
+    # the measured error of the points that a narrowed claim leaves out of its default
+    rows = []
+    for length in default.lengths():
+        if length not in proofs:
+            raise ProofError(f"no proof at {length:g} um")
+        for name, quantity, kind, error, _, _ in judged_rows(proofs[length], default):
+            if length not in claim.lengths() or not claim.covers(measure.point(name)):
+                rows.append((f"l{length:g} {name} {quantity}", kind, error))
+    if not rows:
+        raise ProofError(f"the narrowed {default.form} claim leaves no simulated point out")
+    worst = max(rows, key=lambda row: measure.bound_ratio(row[1], row[2]))
+    return {"points": len(rows), "worst": worst[0], "error": worst[2], "unit": worst[1]}

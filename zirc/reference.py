@@ -90,13 +90,11 @@ def error_pct(value, reference):
 
 def compare(r, c, r_ref, c_ref):
     return {"r_per_um": r, "r_ref_per_um": r_ref, "r_err_pct": error_pct(r, r_ref),
-            "c_per_um": c, "c_ref_per_um": c_ref, "c_err_pct": error_pct(c, c_ref),
-            "rc_err_pct": error_pct(r * c, r_ref * c_ref)}
+            "c_per_um": c, "c_ref_per_um": c_ref, "c_err_pct": error_pct(c, c_ref)}
 
 
 def figures(rows):
     picks = {}
-    for figure, column in (("r_ref_err_pct", "r_err_pct"), ("c_ref_err_pct", "c_err_pct"),
-                           ("rc_ref_err_pct", "rc_err_pct")):
+    for figure, column in (("r_ref_err_pct", "r_err_pct"), ("c_ref_err_pct", "c_err_pct")):
         picks[figure] = abs(measure.worst_abs([(row["wire"], row[column]) for row in rows])[1])
     return picks

@@ -2,8 +2,7 @@ import csv
 import math
 from pathlib import Path
 
-from . import extract, fit, measure, prove, reference, tools
-from .measure import GRID
+from . import claims, extract, field, fit, measure, prove, reference, tools
 
 INDUCTANCE_CHECK_POINT = ("met1", 0.14)
 
@@ -33,17 +32,30 @@ def extract_figures(results):
 
 
 def unseen_rows(results):
-    judged, outside = [], []
+    # every simulated point, marked claimed where the form's claim covers it
+    rows = []
     for (layer, width, length), proof in sorted(results["prove"].items()):
-        valid = results["write"][(layer, width)]["model"]["validity"]
-        for form in ("subckt", "spef"):
+        declared = claims.of(results["kit"], results["corner"], layer, width)
+        for form in claims.FORMATS:
+            claim = declared[form]
             for row in measure.compare_grids(proof["reference_grid"], proof[f"{form}_grid"]):
-                point = next(point for point in GRID if point.name == row[0])
-                entry = {"wire": label(layer, width, length), "form": form, "point": row[0], "quantity": row[1],
-                         "kind": row[2], "error": row[3], "reference_s": row[4], "model_s": row[5],
-                         "inside": form == "subckt" or prove.inside(point, valid)}
-                (judged if entry["inside"] else outside).append(entry)
-    return judged, outside
+                point = measure.point(row[0])
+                rows.append({"wire": label(layer, width, length), "form": form, "point": row[0], "quantity": row[1],
+                             "kind": row[2], "error": row[3], "reference_s": row[4], "model_s": row[5],
+                             "claimed": length in claim.lengths() and claim.covers(point)})
+    return rows
+
+
+def highfreq_rows(results):
+    rows = []
+    for layer, width in results["wires"]:
+        found = [dict(label=label(layer, width, length), **results["fine"][(layer, width, length)]["highfreq"])
+                 for length in fit.FIT_LENGTHS_UM if results["fine"][(layer, width, length)].get("highfreq")]
+        if not found:
+            raise ReportError(f"no fine deck of {label(layer, width)} is short enough to measure alpha "
+                              f"at {field.NETWORK_TOP_HZ / 1e9:g} GHz")
+        rows += found
+    return rows
 
 
 def inductance_figure(fields):
@@ -57,7 +69,8 @@ def wires_figures(results):
     elmore_rows, lowfreq_rows = [], []
     for (layer, width, length), proof in sorted(results["prove"].items()):
         name = label(layer, width, length)
-        for form in ("subckt", "spef"):
+        declared = claims.of(results["kit"], results["corner"], layer, width)
+        for form in [form for form in claims.FORMATS if length in declared[form].lengths()]:
             errors = prove.written_errors(proof, form)
             elmore_rows.append((f"{name} {form}", errors["elmore"]))
             lowfreq_rows += [(f"{name} {form} {which}", errors[which]) for which in ("alpha", "beta")]
@@ -66,14 +79,18 @@ def wires_figures(results):
 
     figures["inductance_check_err_pct"] = inductance_figure(results["field"])
 
-    judged, outside = unseen_rows(results)
+    highs = highfreq_rows(results)
+    figures["highfreq_alpha_err_pct"] = prove.highfreq_worst(highs)[1]
+
+    rows = unseen_rows(results)
     for quantity in ("delay", "slew"):
-        picked = measure.worst([(row["wire"], row["kind"], row["error"]) for row in judged if row["quantity"] == quantity])
+        picked = measure.worst([(row["wire"], row["kind"], row["error"]) for row in rows
+                                if row["claimed"] and row["quantity"] == quantity])
         for kind in ("pct", "ps"):
             if kind not in picked:
-                raise ReportError(f"no unseen {quantity} point is judged in {kind}")
+                raise ReportError(f"no claimed unseen {quantity} point is judged in {kind}")
             figures[f"unseen_{quantity}_err_{kind}"] = picked[kind][1]
-    return figures, judged, outside, elmore_rows, lowfreq_rows
+    return figures, rows, highs, elmore_rows, lowfreq_rows
 
 
 def write_csv(path, rows):
@@ -97,31 +114,43 @@ def print_figures(figures):
 
 
 def write_wires_reports(results, kit, corner):
-    figures, judged, outside, elmore_rows, lowfreq_rows = wires_figures(results)
+    figures, rows, highs, elmore_rows, lowfreq_rows = wires_figures(results)
     folder = Path(results["build"]) / "reports"
     prefix = folder / f"{kit}_{corner}"
-    write_csv(f"{prefix}_unseen.csv", judged + outside)
-    summary(judged + outside).to_csv(f"{prefix}_summary.csv", index=False)
+    write_csv(f"{prefix}_unseen.csv", rows)
+    summary(rows).to_csv(f"{prefix}_summary.csv", index=False)
     write_csv(f"{prefix}_proofs.csv", [{"case": name, "figure": "elmore", "error_pct": value} for name, value in elmore_rows]
-              + [{"case": name, "figure": "lowfreq", "error_pct": value} for name, value in lowfreq_rows])
-    models = []
+              + [{"case": name, "figure": "lowfreq", "error_pct": value} for name, value in lowfreq_rows]
+              + [{"case": row["label"], "figure": "highfreq_alpha", "error_pct": row["error_pct"]} for row in highs])
+    models, claim_rows = [], []
     for (layer, width), written in sorted(results["write"].items()):
         fitted = results["fit"][(layer, width)]
-        valid = written["model"]["validity"]
         models.append({"wire": label(layer, width), "cell_length_um": fitted["cell_length_um"],
                        "kept": " ".join(sorted(fitted["cell"])), "r1_ohm_um": fitted["cell"]["r1"],
                        "l1_h_um": fitted["cell"]["l1"], "c1_f_um": fitted["cell"]["c1"],
-                       "c_end_f": written["model"]["c_end_f"], "fsep_hz": valid["fsep_hz"], "z0_ohm": valid["z0_ohm"],
-                       "spef_source_min_ohm": valid["source_min_ohm"], "spef_ramp_min_s": valid["ramp_min_s"]})
+                       "c_end_f": written["model"]["c_end_f"], "r_extracted_ohm_um": fitted["per_unit"]["r"],
+                       "c_extracted_f_um": fitted["per_unit"]["c"]})
+        for form, claim in claims.of(kit, corner, layer, width).items():
+            claim_rows.append({"wire": label(layer, width), "form": form, "claim": claim.text(),
+                               "reason": claim.reason})
     write_csv(f"{prefix}_models.csv", models)
-    histograms(judged, prefix)
-    withheld = results.get("withheld", [])
-    path = Path(f"{prefix}_withheld.csv")
+    write_csv(f"{prefix}_claims.csv", claim_rows)
+    histograms([row for row in rows if row["claimed"]], prefix)
+    published = results.get("published", {"missed": [], "left_out": []})
+    write_rows(f"{prefix}_missed.csv", ["kit", "corner", "wire", "form", "misses", "worst", "error", "unit"],
+               published["missed"])
+    write_rows(f"{prefix}_left_out.csv", ["kit", "corner", "wire", "form", "reason", "points", "worst", "error", "unit"],
+               published["left_out"])
+    return figures, rows
+
+
+def write_rows(path, columns, rows):
+    # a table that may be empty
     with open(path, "w", newline="") as out:
-        writer = csv.DictWriter(out, fieldnames=["kit", "corner", "wire", "form", "misses", "worst", "error", "unit"])
+        writer = csv.DictWriter(out, fieldnames=columns)
         writer.writeheader()
-        writer.writerows(withheld)
-    return figures, outside
+        writer.writerows(rows)
+    return Path(path)
 
 
 def histograms(rows, prefix):
@@ -143,7 +172,7 @@ def histograms(rows, prefix):
             axis.set_xlabel(f"{quantity} error ({'%' if kind == 'pct' else 'ps'})")
             axis.set_ylabel("points")
             axis.legend(fontsize=7)
-        figure.suptitle(f"{Path(prefix).name} {wire}: unseen lengths against the fine RLC deck")
+        figure.suptitle(f"{Path(prefix).name} {wire}: claimed points at unseen lengths against the fine RLC deck")
         figure.tight_layout()
         paths.append(Path(f"{prefix}_{wire}_unseen.png"))
         figure.savefig(paths[-1], dpi=80)
@@ -158,9 +187,9 @@ def summary(rows):
     table["wire"] = table["wire"].str.rsplit("_l", n=1).str[0]
     keys = ["wire", "form", "quantity", "kind"]
     every = table.groupby(keys)["error"].agg(all_points="count", worst_all="max")
-    judged = table[table["inside"]].groupby(keys)["error"].agg(judged_points="count", worst_judged="max")
+    judged = table[table["claimed"]].groupby(keys)["error"].agg(claimed_points="count", worst_claimed="max")
     return every.join(judged).reset_index()
 
 
-def outside_misses(outside):
-    return [row for row in outside if not measure.within(row["kind"], row["error"])]
+def unclaimed_misses(rows):
+    return [row for row in rows if not row["claimed"] and not measure.within(row["kind"], row["error"])]

@@ -1,0 +1,89 @@
+import math
+from dataclasses import dataclass
+
+from . import fit, measure, tools
+
+# What each written model promises, declared before anything is measured. The gates judge every point of
+# every claim, and a claim is narrowed only by a commit that gives the measured reason and lists the part
+# left out in signoff/pending.
+
+FORMATS = ("subckt", "spef")
+
+
+class ClaimError(tools.SetupError):
+    pass
+
+
+@dataclass(frozen=True)
+class Claim:
+    form: str
+    # lengths judged at the unseen lengths up to the longest, and published at every written length up to it
+    longest_um: float
+    # a point is claimed when its source and ramp reach one of these pairs
+    least: tuple
+    loads_f: tuple = (min(measure.LOAD_F), max(measure.LOAD_F))
+    reason: str = ""
+
+    def empty(self):
+        return not self.least or not self.lengths()
+
+    def covers(self, point):
+        return (self.loads_f[0] <= point.load_f <= self.loads_f[1]
+                and any(point.source_ohm >= source and point.ramp_s >= ramp - 1e-18 for source, ramp in self.least))
+
+    def lengths(self):
+        return [length for length in fit.UNSEEN_LENGTHS_UM if length <= self.longest_um]
+
+    def written_lengths(self):
+        return [length for length in sorted(fit.FIT_LENGTHS_UM + fit.UNSEEN_LENGTHS_UM) if length <= self.longest_um]
+
+    def record(self):
+        return {"form": self.form, "longest_um": self.longest_um,
+                "least": [{"source_ohm": source, "ramp_s": ramp} for source, ramp in self.least],
+                "loads_f": list(self.loads_f), "judged_lengths_um": self.lengths(), "text": self.text(),
+                "reason": self.reason}
+
+    def text(self):
+        if self.empty():
+            return f"nothing is claimed: {self.reason}"
+        drives = " or ".join(f"sources of {source:g} ohm and more with ramps of {ramp * 1e12:g} ps and more"
+                             for source, ramp in self.least)
+        return (f"within {measure.BOUND_PCT:g} % or {measure.BOUND_S * 1e12:g} ps of the fine RLC deck in delay and "
+                f"slew for {drives} (10 % to 90 %), loads of {self.loads_f[0] * 1e15:g} to {self.loads_f[1] * 1e15:g} fF "
+                f"and lengths up to {self.longest_um:g} um")
+
+
+# the subcircuit on the whole proof grid, the SPEF on the drivers that OpenSTA times with it
+SUBCKT = Claim("subckt", max(fit.UNSEEN_LENGTHS_UM),
+               ((min(measure.SOURCE_OHM), min(measure.RAMP_S)),
+                (measure.SPEF_FAST_FROM_OHM, measure.SPEF_FAST_RAMP_S)))
+SPEF = Claim("spef", max(fit.UNSEEN_LENGTHS_UM),
+             ((min(measure.SPEF_SOURCE_OHM), min(measure.SPEF_RAMP_S)),
+              (measure.SPEF_FAST_FROM_OHM, measure.SPEF_FAST_RAMP_S)))
+DEFAULT = {"subckt": SUBCKT, "spef": SPEF}
+
+# claims of the built wires, by kit, corner, layer and width
+CLAIMS = {
+    ("sky130A", "tt", "met1", 0.14): DEFAULT,
+    ("sky130A", "tt", "met3", 0.30): DEFAULT,
+}
+
+
+def of(kit_name, corner_name, layer, width):
+    for (kit_key, corner_key, layer_key, width_key), claims in CLAIMS.items():
+        if (kit_key, corner_key, layer_key) == (kit_name, corner_name, layer) and math.isclose(width_key, width):
+            if set(claims) != set(FORMATS) or any(claim.form != form for form, claim in claims.items()):
+                raise ClaimError(f"claims of {layer} {width:g} um must name each of {', '.join(FORMATS)} once")
+            if any(not claim.reason for _, _, claim in left_out(claims)):
+                raise ClaimError(f"a narrowed claim of {layer} {width:g} um gives no measured reason")
+            return claims
+    raise ClaimError(f"no claim is declared for {kit_name} {corner_name} {layer} {width:g} um")
+
+
+def left_out(claims):
+    # formats whose claim is narrower than the default
+    return [(form, default, claims[form]) for form, default in DEFAULT.items() if claims[form] != default]
+
+
+def judged(claim, points):
+    return [point for point in points if claim.covers(point)]

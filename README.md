@@ -13,7 +13,7 @@ Both commands run from the root of a clone.
 
 Both create `.venv` inside the clone with the packages of `pyproject.toml`. `make run` calls `python -m zirc run`, whose `--help` lists its options (kit, corner, stage, worker count, and `--layer` and `--width` to run one wire). It prints one line per stage with the count of jobs done and rerun, names the run folder of a job that fails, and ends a set-up error (an unknown kit or corner, a missing tool or kit file) in one line with exit code 2. A killed run leaves no worker behind, and the next run starts at once.
 
-The flow writes run folders under `build/runs/`, the written models under `build/staging/`, the published models under `build/models/KIT/CORNER/LAYER_wWIDTH/` and CSV tables and PNG histograms under `build/reports/`. A job is not run again while its stamp matches and every file it wrote still has the hash recorded with it. `.ci/run` is the CI entry point. It installs the Debian package `patch`, runs `make test`, prints `signoff/pending` and fails when an accuracy row stands in it or when a withheld model has no row there.
+The flow writes run folders under `build/runs/`, the written models under `build/staging/`, the published models under `build/models/KIT/CORNER/LAYER_wWIDTH/` and CSV tables and PNG histograms under `build/reports/`. A job is not run again while its stamp matches and every file it wrote still has the hash recorded with it. A stamp hashes the job, its inputs, the zirc modules and deck templates that the job runs, the kit files where the job reads them, and the tool and package versions, so a change to the writer reruns only the write and prove jobs. `.ci/run` is the CI entry point. It installs the Debian package `patch`, runs `make test`, prints `signoff/pending` and fails when an accuracy row stands in it, when a claimed model missed, or when a part left out of a claim has no row there.
 
 ## Tools
 
@@ -21,16 +21,18 @@ The flow needs these tools on PATH: Magic with the sky130A kit under `$PDK_ROOT`
 
 ## Sign-off
 
-`signoff/zirc_sky130.toml` includes the locked limits of the specification and adds two rows of the project's own (`r_node` and `rc_ref`). Its three benches print the figures that the rows judge.
+`signoff/zirc_sky130.toml` includes the locked limits of the specification and adds two rows of the project's own (`r_node`, and `highfreq_alpha` for the fine decks). Its three benches print the figures that the rows judge.
 
 | Bench | Runs | Figures |
 | --- | --- | --- |
-| extract | draw, Magic extraction, reference comparison with the tech LEF | `r_ref_err_pct`, `c_ref_err_pct`, `rc_ref_err_pct`, `r_node_err_ohm` |
-| wires | field solution, fine decks, fit, writers, proofs of the written ladder, unseen-length proof | `elmore_err_pct`, `lowfreq_alpha_beta_err_pct`, `inductance_check_err_pct`, `unseen_delay_err_pct`, `unseen_delay_err_ps`, `unseen_slew_err_pct`, `unseen_slew_err_ps` |
+| extract | draw, Magic extraction, reference comparison with the tech LEF | `r_ref_err_pct`, `c_ref_err_pct`, `r_node_err_ohm` |
+| wires | field solution, fine decks, fit, writers, proofs of the written ladder, unseen-length proof | `elmore_err_pct`, `lowfreq_alpha_beta_err_pct`, `highfreq_alpha_err_pct`, `inductance_check_err_pct`, `unseen_delay_err_pct`, `unseen_delay_err_ps`, `unseen_slew_err_pct`, `unseen_slew_err_ps` |
 | readers | OpenSTA reads every SPEF written | `sta_read_messages` |
 
-Everything of the specification that is not built yet, and every written model that is withheld, stands in `signoff/pending` with its reason.
+Everything of the specification that is not built yet, and every part of a model that a narrowed claim leaves out, stands in `signoff/pending` with its reason.
 
 ## Models
 
-A subcircuit or SPEF of a wire is published only where it meets the unseen-length bound at every grid point and the Elmore and low-frequency checks. A SPEF carries no inductance, so it also carries a validity range (least source resistance and ramp) in `model.json`. The reference manual has three pages in `doc/`: *Method* describes the stages and their checks, *Results* the figures of the last recorded run, and *Design review* the findings of the plan's reviews with the test or run that covers each.
+What each model promises is declared in `zirc/claims.py` before anything is measured: per kit, corner, layer and width, the formats, the longest length and, for each format, the least source resistance and ramp. The subcircuit is claimed on the whole proof grid (50 ohm and 10 ps and up, 8 ps from 1000 ohm), the SPEF on the drivers that OpenSTA times with it (400 ohm and 15 ps and up, 8 ps from 1000 ohm), both for loads of 1 to 50 fF and lengths up to 5000 um. The claim is written into the header comment of each SPEF and subcircuit, into `model.json` and into the claims report. Stronger drivers than a SPEF's claim use the subcircuit.
+
+The unseen rows judge every claimed point of every built model, so a claimed model that misses fails its row on value. `make run` publishes into `build/models` only the claimed formats whose proof passes at every claimed point and the Elmore and low-frequency checks, and exits with code 1 naming any claimed model that missed. A claim is narrowed only by a commit that gives the measured reason, and the part left out stands in `signoff/pending` by name with its measured error. The reference manual has three pages in `doc/`: *Method* describes the stages and their checks, *Results* the figures of the last recorded run, and *Design review* the findings of the plan's reviews with the test or run that covers each.

@@ -30,6 +30,10 @@ def test_lengths_of_a_narrowed_claim():
     assert short.lengths() == [100.0, 400.0, 1600.0]
     assert short.written_lengths() == [50.0, 100.0, 200.0, 400.0, 800.0, 1600.0]
     assert claims.SPEF.lengths() == list(fit.UNSEEN_LENGTHS_UM)
+    assert short.holds(1600.0, "rs400_tr15_cl1") and not short.holds(5000.0, "rs400_tr15_cl1")
+    assert not short.holds(1600.0, "rs50_tr10_cl1") and not short.holds(800.0, "rs400_tr15_cl1")
+    with pytest.raises(measure.MeasureError):
+        short.holds(1600.0, "rs400_tr15_cl2")
     assert not short.empty() and claims.Claim("spef", 0.0, claims.SPEF.least, reason="test").empty()
     assert claims.Claim("spef", 5000.0, (), reason="test").empty()
 

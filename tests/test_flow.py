@@ -356,5 +356,5 @@ def test_stamps_hash_the_modules_each_job_runs(tmp_path):
         shutil.copytree(clean, copy)
         (copy / name).write_text((copy / name).read_text() + change)
         assert {kind for kind in flow.JOBS if flow.sources_hash(kind, copy) != before[kind]} == rerun, name
-    assert flow.job_modules("fine") == ["__init__", "decks", "field", "measure", "tools"]
+    assert flow.job_modules("fine") == ("__init__", "decks", "field", "measure", "tools")
     assert [kind for kind in flow.JOBS if flow.reads_kit(kind)] == ["extract", "field"]

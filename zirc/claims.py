@@ -31,6 +31,10 @@ class Claim:
         return (self.loads_f[0] <= point.load_f <= self.loads_f[1]
                 and any(point.source_ohm >= source and point.ramp_s >= ramp - 1e-18 for source, ramp in self.least))
 
+    def holds(self, length, name):
+        # the claim reaches this length and the grid point of this name
+        return length in self.lengths() and self.covers(measure.point(name))
+
     def lengths(self):
         return [length for length in fit.UNSEEN_LENGTHS_UM if length <= self.longest_um]
 
@@ -83,7 +87,3 @@ def of(kit_name, corner_name, layer, width):
 def left_out(claims):
     # formats whose claim is narrower than the default
     return [(form, default, claims[form]) for form, default in DEFAULT.items() if claims[form] != default]
-
-
-def judged(claim, points):
-    return [point for point in points if claim.covers(point)]

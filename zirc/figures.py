@@ -33,7 +33,7 @@ def extract(kit, corner, workers=None, layer=None, width=None):
 
 def proved(kit, corner, workers=None, layer=None, width=None):
     results = flow.run(kit, corner, "prove", workers, layer, width)
-    wire_figures, rows = report.write_wires_reports(results, kit, corner)
+    wire_figures, rows, highs = report.write_wires_reports(results, kit, corner)
     outside = report.unclaimed_misses(rows)
     notes = [f"{sum(not row['claimed'] for row in rows)} simulated points lie outside their form's claim; "
              f"{len(outside)} of them miss the bound"]
@@ -44,9 +44,8 @@ def proved(kit, corner, workers=None, layer=None, width=None):
               f"measured {row['worst']} {row['error']:.3g} {row['unit']}" for row in published["left_out"]]
     misses = [f"{row['kit']}/{row['corner']}/{row['wire']}/{row['form']}: {row['misses']} misses, "
               f"worst {row['worst']} {row['error']:.3g} {row['unit']}" for row in published["missed"]]
-    highs = prove.highfreq_misses(report.highfreq_rows(results))
     misses += [f"fine deck {row['label']}: alpha at the top of the band {row['error_pct']:.3g} % from the conductor "
-               f"solution" for row in highs]
+               f"solution" for row in prove.highfreq_misses(highs)]
     return reference_figures(results, kit, corner), wire_figures, notes, misses
 
 

@@ -50,6 +50,7 @@ TEMPLATE = re.compile(r"[\"']([\w.]+\.(?:sp|tcl|v))[\"']")
 USED = re.compile(r"\b([a-z_]+)\.")
 
 
+@functools.lru_cache(maxsize=None)
 def job_modules(kind, package=PACKAGE):
     # the package modules that a job's function names, with every module they import in turn
     modules = {path.stem: path for path in package.glob("*.py")}
@@ -64,7 +65,7 @@ def job_modules(kind, package=PACKAGE):
     unknown = found - set(modules)
     if unknown:
         raise FlowError(f"the {kind} job runs modules that are not in {package}: {sorted(unknown)}")
-    return sorted(found)
+    return tuple(sorted(found))
 
 
 def job_files(kind, package=PACKAGE):
@@ -487,12 +488,11 @@ def publish(results, kit_name, corner_name):
         proofs = {length: results["prove"][(layer, width, length)] for length in fit.UNSEEN_LENGTHS_UM}
         declared = claims.of(kit_name, corner_name, layer, width)
         wire = f"{layer}_w{width:g}"
+        for form, default, claim in claims.left_out(declared):
+            outcome["left_out"].append(dict(kit=kit_name, corner=corner_name, wire=wire, form=form,
+                                            reason=claim.reason, **prove.left_out_worst(proofs, default, claim)))
         chosen = [path for path in written["files"] if path.endswith("model.json")]
         for form, suffix in (("subckt", ".sp"), ("spef", ".spef")):
-            for name, default, claim in claims.left_out(declared):
-                if name == form:
-                    outcome["left_out"].append(dict(kit=kit_name, corner=corner_name, wire=wire, form=form,
-                                                    reason=claim.reason, **prove.left_out_worst(proofs, default, claim)))
             if declared[form].empty():
                 continue
             verdict = prove.verdict(proofs, declared[form])

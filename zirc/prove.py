@@ -63,10 +63,10 @@ def written_errors(proof, form):
             "beta": (beta / proof["lowfreq_expected"] - 1) * 100}
 
 
-def judged_rows(proof, claim):
-    # every simulated point that the claim covers
+def judged_rows(proof, claim, length):
+    # every simulated point that the claim holds at this length
     return [row for row in measure.compare_grids(proof["reference_grid"], proof[f"{claim.form}_grid"])
-            if claim.covers(measure.point(row[0]))]
+            if claim.holds(length, row[0])]
 
 
 def misses(proofs, claim):
@@ -76,7 +76,7 @@ def misses(proofs, claim):
         if length not in proofs:
             raise ProofError(f"no proof at the claimed length {length:g} um")
         proof = proofs[length]
-        for name, quantity, kind, error, _, _ in judged_rows(proof, claim):
+        for name, quantity, kind, error, _, _ in judged_rows(proof, claim, length):
             if not measure.within(kind, error):
                 found.append({"what": f"l{length:g} {name} {quantity}", "error": error, "unit": kind,
                               "bound": measure.bound(kind)})
@@ -102,8 +102,8 @@ def left_out_worst(proofs, default, claim):
     for length in default.lengths():
         if length not in proofs:
             raise ProofError(f"no proof at {length:g} um")
-        for name, quantity, kind, error, _, _ in judged_rows(proofs[length], default):
-            if length not in claim.lengths() or not claim.covers(measure.point(name)):
+        for name, quantity, kind, error, _, _ in judged_rows(proofs[length], default, length):
+            if not claim.holds(length, name):
                 rows.append((f"l{length:g} {name} {quantity}", kind, error))
     if not rows:
         raise ProofError(f"the narrowed {default.form} claim leaves no simulated point out")

@@ -39,10 +39,9 @@ def unseen_rows(results):
         for form in claims.FORMATS:
             claim = declared[form]
             for row in measure.compare_grids(proof["reference_grid"], proof[f"{form}_grid"]):
-                point = measure.point(row[0])
                 rows.append({"wire": label(layer, width, length), "form": form, "point": row[0], "quantity": row[1],
                              "kind": row[2], "error": row[3], "reference_s": row[4], "model_s": row[5],
-                             "claimed": length in claim.lengths() and claim.covers(point)})
+                             "claimed": claim.holds(length, row[0])})
     return rows
 
 
@@ -141,7 +140,7 @@ def write_wires_reports(results, kit, corner):
                published["missed"])
     write_rows(f"{prefix}_left_out.csv", ["kit", "corner", "wire", "form", "reason", "points", "worst", "error", "unit"],
                published["left_out"])
-    return figures, rows
+    return figures, rows, highs
 
 
 def write_rows(path, columns, rows):

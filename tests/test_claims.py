@@ -62,10 +62,20 @@ def test_built_wires_have_claims():
     {"subckt": claims.SUBCKT, "spef": claims.SPEF, "sdf": claims.SPEF},
     {"subckt": claims.SPEF, "spef": claims.SUBCKT},
     {"subckt": claims.SUBCKT, "spef": claims.Claim("spef", 1600.0, claims.SPEF.least)},
+    {"subckt": claims.SUBCKT, "spef": claims.Claim("spef", 5000.0, ((300, 15e-12),), reason="stronger drivers")},
+    {"subckt": claims.SUBCKT, "spef": claims.Claim("spef", 5000.0, ((400, 12e-12),), reason="faster ramps")},
 ])
 def test_bad_declarations_fail(monkeypatch, declared):
     monkeypatch.setitem(claims.CLAIMS, ("sky130A", "tt", "met3", 0.30), declared)
     with pytest.raises(claims.ClaimError):
+        claims.of("sky130A", "tt", "met3", 0.3)
+
+
+def test_claim_edges_must_be_simulated(monkeypatch):
+    narrowed = claims.Claim("spef", 5000.0, ((500, 15e-12), (2000, 8e-12)), reason="test")
+    assert not claims.simulated(2000, 8e-12) and claims.simulated(500, 15e-12)
+    monkeypatch.setitem(claims.CLAIMS, ("sky130A", "tt", "met3", 0.30), {"subckt": claims.SUBCKT, "spef": narrowed})
+    with pytest.raises(claims.ClaimError, match="no grid simulates"):
         claims.of("sky130A", "tt", "met3", 0.3)
 
 

@@ -80,10 +80,17 @@ def of(kit_name, corner_name, layer, width):
                 raise ClaimError(f"claims of {layer} {width:g} um must name each of {', '.join(FORMATS)} once")
             if any(not claim.reason for _, _, claim in left_out(claims)):
                 raise ClaimError(f"a narrowed claim of {layer} {width:g} um gives no measured reason")
+            if any(not simulated(source, ramp) for claim in claims.values() for source, ramp in claim.least):
+                raise ClaimError(f"a claim of {layer} {width:g} um starts at a source and ramp that no grid simulates")
             return claims
     raise ClaimError(f"no claim is declared for {kit_name} {corner_name} {layer} {width:g} um")
 
 
+def simulated(source, ramp):
+    # the edge of a claim is a simulated source and ramp
+    return any(point.source_ohm == source and point.ramp_s == ramp for point in measure.POINTS)
+
+
 def left_out(claims):
-    # formats whose claim is narrower than the default
+    # formats whose claim differs from the default
     return [(form, default, claims[form]) for form, default in DEFAULT.items() if claims[form] != default]

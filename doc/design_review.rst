@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times before and during the design work. The first review gave findings 1 to 11 and the second findings 12 to 20. Each finding is entered below with its failing case, its severity, what the project does about it and the test or run that covers it. A finding about a part that is not built yet names the row of ``signoff/pending`` that holds it. The figures of the failing cases come from the review's own trials with Magic, ngspice, klayout-pex and a field solution, not from a zirc run, unless a row names a zirc run. The findings of the third review (21 to 26) are not entered yet.
+The plan was reviewed three times before and during the design work. The first review gave findings 1 to 11, the second findings 12 to 20 and the third findings 21 to 26. Each finding is entered below with its failing case, its severity, what the project does about it and the test or run that covers it. A finding about a part that is not built yet names the row of ``signoff/pending`` that holds it. The figures of the failing cases come from the review's own trials with Magic, ngspice, klayout-pex and a field solution, not from a zirc run, unless a row names a zirc run.
 
 First review
 ------------
@@ -28,13 +28,13 @@ First review
    * - 3
      - An RC model proved against an RC reference where the wire is a transmission line. In the review's trial TopMetal2 and met5 at 10 um driven at 50 ohm and 10 ps were 37 % early as RC.
      - high
-     - The fine deck carries L' and is the reference of every proof. The subcircuit is held at every grid point. Each SPEF carries a validity range (least source resistance and ramp) from its separation frequency and characteristic impedance, written into ``model.json`` and the models report, and its points outside the range are listed with their error. A SPEF is published only where it meets the bound at every grid point (finding 12).
-     - wires bench (``unseen_*`` rows); ``build/reports/sky130A_tt_unseen.csv``; met5 at 10 um is held by ``zirc:layer:sky130A/met5``
+     - The fine deck carries L' and is the reference of every proof. The subcircuit is held at every grid point. The SPEF carries the claim of finding 23 (least source resistance and ramp) in its header comment, ``model.json`` and the claims report, and its points outside the claim are reported with their error. The validity range from the separation frequency and characteristic impedance comes with the propagation study.
+     - wires bench (``unseen_*`` rows); ``build/reports/sky130A_tt_unseen.csv`` (column ``claimed``); met5 at 10 um is held by ``zirc:layer:sky130A/met5``; pending row ``zirc:study:propagation``
    * - 4
      - Job stamps that hash only data let a planted fault reuse the clean build.
      - high
-     - Every stamp hashes the job, its inputs, every file of the zirc package (Python, deck templates, Tcl), the kit files, the versions of Magic, ngspice and OpenSTA, and the versions of Python, numpy, scipy and klayout. The hash of every file a job wrote is recorded with it, and a missing or changed file reruns the job.
-     - ``tests/test_flow.py`` (``test_patched_copy_reruns``, ``test_damaged_staged_model_reruns_its_writer``, ``test_damaged_result_or_stamp_reruns``); the three ``[[fault]]`` entries
+     - Every stamp hashes the job, its inputs, the zirc modules and deck templates that the job runs (finding 26), the kit files where the job reads them, the versions of Magic, ngspice and OpenSTA, and the versions of Python, numpy, scipy and klayout. The hash of every file a job wrote is recorded with it, and a missing or changed file reruns the job.
+     - ``tests/test_flow.py`` (``test_patched_copy_reruns``, ``test_patched_writer_keeps_fine_deck_stamps_and_patched_template_reruns_them``, ``test_damaged_staged_model_reruns_its_writer``, ``test_damaged_result_or_stamp_reruns``); the three ``[[fault]]`` entries
    * - 5
      - klayout-pex gives no resistance without pin shapes, and nothing on the SG13G2 side was looked up by layer name.
      - high
@@ -48,8 +48,8 @@ First review
    * - 7
      - Three wire rows could not fail, because the Elmore delay and alpha and beta were compared with formulas of the same values.
      - high
-     - The Elmore delay and the low-frequency alpha and beta are measured by ngspice on the written subcircuit and on the written SPEF expanded to a subcircuit, against R' and C' of the tech LEF. L' is compared with Hammerstad and Jensen at met1 0.14 um.
-     - ``elmore``, ``lowfreq_alpha_beta`` and ``inductance_check`` rows; the far-end capacitance fault, which the sign-off's fault run sees fail ``unseen_delay_pct`` (80.6 % against 5 % in the CI run of 2026-12-20 at commit 6adc31c)
+     - The Elmore delay and the low-frequency alpha and beta are measured by ngspice on the written subcircuit and on the written SPEF expanded to a subcircuit, against the per-unit R' and C' regressed on the fine decks (finding 13); alpha and beta on the cells without their end capacitors (finding 25). L' is compared with Hammerstad and Jensen at met1 0.14 um.
+     - ``elmore``, ``lowfreq_alpha_beta`` and ``inductance_check`` rows; the far-end capacitance fault, which the sign-off's fault run sees fail ``unseen_delay_pct`` (80.7 % against 5 %, and ``elmore`` 100 %, in the CI run of 2026-12-20 at commit 7e2af7d); ``tests/test_faults.py`` (the patched writer at 1600 um misses the Elmore delay by 100 % and the delay at 500 ohm, 100 ps, 10 fF by 39 %)
    * - 8
      - An OpenROAD ``set_layer_rc`` file was never read back.
      - medium
@@ -58,13 +58,13 @@ First review
    * - 9
      - The resistance fault makes the fine deck 32 times larger and the fault run takes an hour.
      - high
-     - The section count comes from the reference R' and C' and the field L', with a floor of 200 and a cap of 4000 beyond which the deck fails. ``signoff`` runs only the bench of the row that a fault names, so the resistance and layer faults (``r_ref``) run the light extract bench. Inside a fault's copy every job of that bench runs again, because every stamp hashes every zirc source, and the far-end capacitance fault reruns the whole wires bench with every fine deck. Stamps that hash only the modules a job runs are not built yet.
-     - ``tests/test_decks.py`` (4000 passes, 4001 fails); the fault runs of the sign-off (96 s for the three on two cores in the CI run of 2026-12-20 at commit 6adc31c)
+     - The section count comes from the reference R' and C' and the field L', with a floor of 200 and a cap of 4000 beyond which the deck fails. ``signoff`` runs only the bench of the row that a fault names, so the resistance and layer faults (``r_ref``) run the light extract bench. Inside a fault's copy only the jobs whose modules the patch changes run again (finding 26): the resistance fault reruns the extraction jobs, the layer fault the extraction and field jobs, and the far-end capacitance fault reruns the write and prove jobs of the wires bench, not its fine decks.
+     - ``tests/test_decks.py`` (4000 passes, 4001 fails); the fault runs of the sign-off (37 s for the three on two cores in the CI run of 2026-12-20 at commit 7e2af7d, where the far-end capacitance fault reran the 2 write and 8 prove jobs and no fine deck, and the resistance fault the 16 extraction jobs and no field job)
    * - 10
      - CI exceeded its budget.
      - high
-     - The benches are split (extract, wires, readers), the 18 grid points of one wire and length share one deck, and the fit and proofs run in a pool of workers. CI time on two cores is measured for each change of the flow.
-     - ``.ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1`` on 2026-12-20 at commit 6adc31c: 5 min 3 s in all, of which pytest took 63 s, the sign-off rows 90 s and the three faults 96 s
+     - The benches are split (extract, wires, readers), the grid points of one wire and length share one deck (69 at the unseen lengths, 18 at the fit lengths), and the jobs run in a pool of workers. CI time on two cores is measured for each change of the flow.
+     - ``.ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1`` on 2026-12-20 at commit 7e2af7d: 5 min 29 s in all, of which pytest took 87 s, the sign-off rows 144 s and the three faults 37 s
    * - 11
      - The kit-table median fails on extracted netlists.
      - medium
@@ -86,13 +86,13 @@ Second review
    * - 12
      - Publishing a SPEF only where it meets the bound at every point of the 50 ohm, 10 ps grid withholds every top-metal SPEF. In the review's trial TopMetal2 2 um at 1600 um was 43 % early in delay as RC, and met3 0.30 um was withheld for 6.6 ps of slew at 50 ohm.
      - high
-     - Not carried into the flow yet. The SPEF is still judged on every point of the 50, 500 and 2000 ohm proof grid and withheld where it misses, so the met3 0.30 um SPEF is withheld (6.60 ps of slew at 1600 um, 50 ohm, 10 ps and 10 fF in the run of 2026-12-20 at commit 6adc31c). The SPEF grid of the listed drivers (400 to 1000 ohm and 3000 ohm) and the claims of finding 23 come next.
-     - pending rows ``zirc:claims:sky130A`` and ``zirc:models:sky130A/tt/met3_w0.3/spef``
+     - The SPEF is claimed and judged on the SPEF grid (400 to 1000 ohm in steps of 100 and 3000 ohm; 15 and 100 ps, and 8 ps from 1000 ohm; 1, 10 and 50 fF; the unseen lengths) and at the proof-grid points inside that claim (2000 ohm at 10 and 100 ps); the subcircuit on every point of both grids. The met3 0.30 um SPEF holds its claim (worst claimed SPEF points 1.44 % of slew at 400 um, 400 ohm, 15 ps and 50 fF, and 0.48 % of delay at 1600 um, 500 ohm, 15 ps and 10 fF, in the run of 2026-12-20 at commit 2ee1bb1) and is published; its misses at 50 ohm lie outside the claim and are reported.
+     - wires bench (``unseen_*`` rows); ``tests/test_claims.py``, ``tests/test_prove.py``; ``build/reports/sky130A_tt_claims.csv``
    * - 13
      - A 1 % R'C' product row against the reference withholds every SG13G2 TopMetal2 wire, whose field-solution C' lies 1.5 to 6.4 % below klayout-pex in the review's trial.
      - high
-     - Not carried into the flow yet. The Elmore and alpha targets still use the tech LEF R' and C', and the project's own ``rc_ref`` row holds R'C' within 1 % of the tech LEF. On sky130A Magic and the tech LEF agree (``rc_ref`` 0.007 % in the run of 2026-12-20 at commit 6adc31c), so no sky130A wire is withheld by it.
-     - pending row ``zirc:targets:extracted``
+     - The Elmore and alpha targets use the per-unit R' and C' regressed on the fine decks, which give back the extracted R within 1e-6 and C within 1e-4 at every length, and ``r_ref`` (2 %) and ``c_ref`` (10 %) hold the extraction to the tech LEF. The project's ``rc_ref`` row is gone. TopMetal2 comes with the SG13G2 flow.
+     - ``elmore`` and ``lowfreq_alpha_beta`` rows; pending row ``zirc:kit:ihp-sg13g2``
    * - 14
      - The locked ``r_ref`` and ``c_ref`` rows hold at every corner, while the plan printed them at the typical corner only.
      - high
@@ -116,15 +116,58 @@ Second review
    * - 18
      - The fine deck had constant R/N and L/N, so R2 and L2 were never fitted and the high-frequency alpha of a wide top-metal line would be under half its value.
      - high
-     - The field stage solves the conductor cross-section by filaments over the ground plane and fits a series Foster network to R'(omega) and L'(omega) within 0.1 % up to 35 GHz. Every fine-deck section carries that network. met3 0.30 um keeps R2 and L2, and met1 0.14 um does not. The comparison of the fine deck's alpha at 35 GHz with the conductor solution is not built yet.
-     - ``tests/test_skin.py``; the fit job's element check (``tests/test_fit.py``); pending row ``zirc:check:highfreq-alpha``
+     - The field stage solves the conductor cross-section by filaments over the ground plane and fits a series Foster network to R'(omega) and L'(omega) within 0.1 % up to 35 GHz. Every fine-deck section carries that network. met3 0.30 um keeps R2 and L2, and met1 0.14 um does not. Every fine deck at a fit length whose \|gamma\| l is below 1 at 35 GHz measures alpha there, against the line equations of the conductor solution within 1 % (worst -0.0040 % on met1 0.14 um at 50 um in the run of 2026-12-20 at commit 2ee1bb1).
+     - ``tests/test_skin.py``; the fit job's element check (``tests/test_fit.py``); ``highfreq_alpha`` row; ``tests/test_highfreq.py`` (a conductor whose resistance doubles by 35 GHz: the deck with its Foster network within 2e-5 %, without it 13.6 % low)
    * - 19
      - Sign-off ran a sample, while the main command wrote every model before proving it.
      - high
-     - Models are written to ``build/staging``, every written model is proved, and a format is copied into ``build/models`` only where ``prove.verdict`` finds no miss. The staged files are checked against their recorded hashes after the proofs and again when copied. The main command builds the same set as CI, so every built model is judged by the sign-off.
+     - Models are written to ``build/staging``, every written model is proved, and a claimed format is copied into ``build/models`` only where ``prove.verdict`` finds no miss at its claimed points. The staged files are checked against their recorded hashes after the proofs and again when copied. The main command builds the same set as CI, so every built model is judged by the sign-off, and it exits with code 1 naming a claimed model that missed.
      - ``tests/test_prove.py`` (the verdict just past each bound, the worst pick in both orders); ``tests/test_flow.py`` (``test_publish_refuses_a_file_changed_after_its_proof``); the pending check of ``.ci/run`` (``tests/test_pending.py``)
    * - 20
      - ``signoff`` does not simulate ``three_state_disable`` entries.
      - medium
      - Not built yet. The project's Liberty of the six cells, with its own check of ebufn_4's disable arc, comes with the cells.
      - pending row ``zirc:liberty:six-cells``
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 31 30
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 21
+     - The wire-delay rows of the timed paths would fail on OpenSTA's delay calculators, not on the model: in the review's trial OpenSTA's driver-pin-to-load-pin delay was up to 26 % short at 5000 um, while the zirc SPEF behind a real buf_8 in ngspice matched the fine deck within 0.5 ps.
+     - high
+     - Not built yet. The paths bench will gate the whole-path delay, the load-pin arrival and the load-pin slew, and report the driver-pin-to-load-pin delay without a bound, for every calculator.
+     - pending row ``zirc:paths:timed``
+   * - 22
+     - A picosecond row of the load-pin arrival never gets a point, because every arrival at a load pin includes a cell delay above 20 ps at the typical corner.
+     - high
+     - Not built yet. The locked paths limits (``pin_arrival``, ``pin_slew`` as ratio rows) are copied into ``signoff/`` and stay unincluded until the paths bench exists.
+     - pending row ``zirc:paths:timed``
+   * - 23
+     - Publishing by measured error either fails correct models or hides faults: rows over every staged model fail a correct product, and rows over published models only let the far-end fault withhold every model and fail for want of a value.
+     - high
+     - ``zirc/claims.py`` declares the formats, the longest length and each format's least source resistance and ramp per kit, corner, layer and width before anything is measured. The unseen rows and the Elmore and alpha figures judge every claimed point of every built model, a narrowed claim needs a reason and its left-out points go to the pending list with their worst error, and the main command publishes only what passes and exits with code 1 naming a claimed model that missed. The OpenSTA length claim comes with the timed paths.
+     - ``tests/test_claims.py``, ``tests/test_prove.py``, ``tests/test_flow.py`` (``test_publish_withholds_a_claimed_miss_and_names_it``, ``test_publish_keeps_to_a_narrowed_claim``), ``tests/test_report.py``; the far-end capacitance fault fails ``unseen_delay_pct`` on value; pending row ``zirc:paths:timed``
+   * - 24
+     - With an NLDM Liberty, ``ccs_ceff`` and ``prima`` return the numbers of ``dmp_ceff_elmore``, and the load-pin slew is up to 20 % low at 1600 um, so the long routes would be claimed for OpenSTA only up to about 400 um.
+     - high
+     - Not built yet. The OpenSTA length becomes a measured claim per layer and width with the timed paths, and output-current tables in the project's Liberty are the next step to lift it.
+     - pending rows ``zirc:paths:timed`` and ``zirc:liberty:six-cells``
+   * - 25
+     - ``lowfreq_alpha_beta`` fails correct met5 ladders, because Magic gives met5 10 um an end capacitance of 777 aF that moves alpha and beta at 100 um by 2.7 and 2.8 %.
+     - high
+     - Alpha and beta are measured on the written cells with minus half the end capacitance at each port, which cancels the end capacitors exactly in the ``.ac`` run. On met1 0.14 um and met3 0.30 um the figure fell from 0.198 % to 0.055 % in the run of 2026-12-20 at commit 2ee1bb1. met5 is not built yet.
+     - ``lowfreq_alpha_beta`` row; ``tests/test_prove.py`` (``test_cells_without_end_capacitance_by_second_simulation``: the wrapped ladder against the same ladder built without end capacitors within 1e-9); pending row ``zirc:layer:sky130A/met5``
+   * - 26
+     - CI would exceed 60 minutes, because the reference grid costs 10.6 to 39.3 s per wire and length and a writer fault reran every reference deck when every stamp hashed every source.
+     - high
+     - A stamp hashes the job function, the zirc modules it names and those they import, the deck templates and scripts those modules name, the kit files only where the job runs the stack reader, and the tool and package versions. A writer change reruns only the write and prove jobs. The extract job also hashes the deck templates, because the extract module imports measure for its report figure. The CI sample at the other corners comes with the corners, and the reference grid's cost is a performance target (in ngspice's elapsed time of the run of 2026-12-20 at commit 2ee1bb1, eight jobs at a time: 14.1 to 16.3 s for met1 0.14 um and 26.1 to 28.3 s for met3 0.30 um per unseen length at 69 points, 3.9 and 6.5 s at a fit length's 18 points).
+     - ``tests/test_flow.py`` (``test_stamps_hash_the_modules_each_job_runs``, ``test_patched_writer_keeps_fine_deck_stamps_and_patched_template_reruns_them``); CI on two cores in 5 min 29 s at commit 7e2af7d (finding 10)

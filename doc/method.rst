@@ -6,7 +6,7 @@ zirc characterises one straight wire of a given kit, layer, width and corner at 
 Runs
 ----
 
-A job's stamp hashes the job, its inputs, every file of the zirc package, the kit files read, the versions of Magic, ngspice and OpenSTA, and the versions of Python, numpy, scipy and klayout. Beside the stamp each job records the hash of every file it wrote, its ``result.json`` included. A job is run again when its stamp differs, when a recorded file is missing or has another hash, or when its result does not parse. The staged models are checked against their record once more after the proofs, and a published copy must have the recorded hash.
+A job's stamp hashes the job, its inputs, the source of the job's function, the zirc modules that the function names and every zirc module that those import in turn, the deck templates and OpenSTA scripts that these modules name, the kit files where the job's modules include the stack reader (the extraction and field jobs), the versions of Magic, ngspice and OpenSTA, and the versions of Python, numpy, scipy and klayout. A change to the writer therefore reruns the write and prove jobs only, and a change to a deck template reruns every job whose modules name it. The extract job hashes the deck templates too, because the extract module imports measure for its report figure. Beside the stamp each job records the hash of every file it wrote, its ``result.json`` included. A job is run again when its stamp differs, when a recorded file is missing or has another hash, or when its result does not parse. The staged models are checked against their record once more after the proofs, and a published copy must have the recorded hash.
 
 The jobs of a stage run in a pool of worker processes, one job and one ngspice run at a time each. The workers are spawned, so they hold no handle on the build folder's lock, and they and every tool they start are killed by the kernel when the process that started them dies. Every zirc process runs numpy's BLAS on one thread, so the results do not depend on the core count. The run prints one line per stage with the count of jobs done and rerun, and a failed job names its run folder. An unknown kit, corner, layer or width and a missing tool or kit file end the run with one line and exit code 2.
 
@@ -23,7 +23,7 @@ Each wire is drawn with ``klayout.db`` as one rectangle in whole database units,
 References
 ----------
 
-R' and C' are regressed on the extracted totals over the fit lengths and compared with the tech LEF nom of sky130_fd_sc_hd by layer name: ``RESISTANCE RPERSQ`` over the width, and ``CAPACITANCE CPERSQDIST`` times the width plus twice ``EDGECAPACITANCE``. R' must agree within 2 %, C' within 10 % and the product R'C' within 1 %.
+R' and C' are regressed on the extracted totals over the fit lengths and compared with the tech LEF nom of sky130_fd_sc_hd by layer name: ``RESISTANCE RPERSQ`` over the width, and ``CAPACITANCE CPERSQDIST`` times the width plus twice ``EDGECAPACITANCE``. R' must agree within 2 % and C' within 10 %. The fine decks give back the extracted R within 1e-6 and C within 1e-4 at every length, so these rows hold the R' and C' that the Elmore and alpha targets below use.
 
 Field stage
 -----------
@@ -33,7 +33,7 @@ The field stage solves Laplace's equation on the cross-section of the isolated l
 Fine deck
 ---------
 
-The fine deck is a uniform ladder of N symmetric pi sections built from the extracted R and C of one wire. Each section carries the Foster network scaled to the extracted resistance. N is the larger of 200 and the counts that keep each section below a tenth of 1/\|gamma\| at 35 GHz and its RC and LC delays below a tenth of the 10 ps ramp, all from the reference R', C' and the field L'. A wire that needs more than 4000 sections fails. ngspice measures R by ``.op``, C by ``.ac`` where omega R C is 0.001, and the input impedance with the far end open and shorted over the band of 1 MHz to 31.6 GHz at ten points per decade. The deck must return its own R within 1e-6 and C within 1e-4.
+The fine deck is a uniform ladder of N symmetric pi sections built from the extracted R and C of one wire. Each section carries the Foster network scaled to the extracted resistance. N is the larger of 200 and the counts that keep each section below a tenth of 1/\|gamma\| at 35 GHz and its RC and LC delays below a tenth of the 10 ps ramp, all from the reference R', C' and the field L'. A wire that needs more than 4000 sections fails. ngspice measures R by ``.op``, C by ``.ac`` where omega R C is 0.001, and the input impedance with the far end open and shorted over the band of 1 MHz to 31.6 GHz at ten points per decade. The deck must return its own R within 1e-6 and C within 1e-4. Each fine deck at a fit length also gives its input impedance at 35 GHz with the far end open and shorted. Where its \|gamma\| l is below 1, its alpha is compared with Re sqrt((R'(omega) + j omega L'(omega)) j omega C') of the conductor solution, with the deck's own R' and C', within 1 % (``highfreq_alpha``). A deck whose sections lack the Foster network misses this by 13.6 % on a conductor whose resistance doubles by 35 GHz.
 
 Fit
 ---
@@ -45,12 +45,17 @@ The cell length is the longest of 3200 um divided by 1, 2, 3, 4, 5, 6, 8, 10, 12
 Written models
 --------------
 
-The subcircuit holds every kept element. The SPEF holds the RC part: the series branch's DC resistance and C1, with half of each cell's shunt and half of the end capacitance at each end, between ``u_drv:X`` and ``u_load:A``. Both are written for all eight lengths into ``build/staging``. Each SPEF also carries a validity range in ``model.json``: ramps of at least 0.35 over the separation frequency 0.09545 R'/(2 pi L') of the cell's low-frequency R' and L', and sources of at least the lossless characteristic impedance sqrt(L'/C').
+The subcircuit holds every kept element. The SPEF holds the RC part: the series branch's DC resistance and C1, with half of each cell's shunt and half of the end capacitance at each end, between ``u_drv:X`` and ``u_load:A``. Both are written for all eight lengths into ``build/staging``, with ``model.json`` holding the cell, the end capacitance, the regressed R' and C', the cell length and the claims.
+
+Claims
+------
+
+What each model promises is declared in ``zirc/claims.py`` before anything is measured, per kit, corner, layer and width: for each format the longest length and the least source resistance and ramp (10 % to 90 %), as pairs of which a point must reach one. By default the subcircuit is claimed for 50 ohm and 10 ps and more, and for 1000 ohm and 8 ps and more, and the SPEF for 400 ohm and 15 ps and more, and for 1000 ohm and 8 ps and more; both for loads of 1 to 50 fF and lengths up to 5000 um. The claim is written into the header comment of each SPEF and subcircuit (a length beyond the claim says so), into ``model.json`` and into ``build/reports/KIT_CORNER_claims.csv``. A claim narrower than the default must carry its measured reason, and the points it leaves out are reported with their worst error in ``KIT_CORNER_left_out.csv``, which ``signoff/pending`` must name.
 
 Proofs
 ------
 
-The written subcircuit and the SPEF expanded back into a subcircuit are simulated in ngspice at every unseen length.
+The written subcircuit and the SPEF expanded back into a subcircuit are simulated in ngspice at every unseen length. The targets use the R', C' and end capacitance regressed on the fine decks.
 
 .. list-table::
    :header-rows: 1
@@ -60,15 +65,15 @@ The written subcircuit and the SPEF expanded back into a subcircuit are simulate
      - Bound
    * - Elmore delay
      - step into the near end, ``INTEG`` of v(near) - v(far)
-     - R'C'l^2/2 plus R'l times half the end capacitance, with the tech LEF R' and C', within 1 %
+     - R'C'l^2/2 plus R'l times half the end capacitance, within 1 %
    * - alpha and beta
-     - ``.ac`` open and short where omega L'/R' is 0.001 or less and \|gamma\| l at most 0.5
-     - sqrt(omega R'C'/2) with the tech LEF R' and C', within 1 %
+     - ``.ac`` open and short where omega L'/R' is 0.001 or less and \|gamma\| l at most 0.5, on the written cells with a capacitor of minus half the end capacitance at each port, which cancels the end capacitors exactly
+     - sqrt(omega R'C'/2), within 1 %
    * - unseen grid
-     - 3 sources (50, 500, 2000 ohm) by 2 ramps (10, 100 ps from 10 % to 90 %) by 3 loads (1, 10, 50 fF), one deck per form and length
+     - the proof grid of 3 sources (50, 500, 2000 ohm) by 2 ramps (10, 100 ps) by 3 loads (1, 10, 50 fF), and the SPEF grid of 8 sources (400 to 1000 ohm in steps of 100, and 3000 ohm) by the ramps 15 and 100 ps (and 8 ps from 1000 ohm) by the same loads; 69 points in one deck per form and length, and the same points on the fine deck
      - the fine deck's delay (50 % of source to 50 % of far end) and slew (20 % to 80 %) within 5 % where the fine deck gives 40 ps or more, else within 2 ps
 
-The subcircuit is held at every point and the SPEF inside its validity range. A format is published into ``build/models`` only where it meets every bound at every point, including the SPEF points outside its validity range. A withheld format stands in ``signoff/pending`` by name with its worst error, and ``.ci/run`` fails when one is missing there.
+Each row and the publishing verdict judge every point that the form's claim covers, at every claimed length; the points outside a claim are reported with their errors and not judged. A claimed format is published into ``build/models`` only where it meets every bound at every claimed point, with the files of the lengths its claim reaches. The main command exits with code 1 and names every claimed model that missed and every fine deck whose alpha at 35 GHz missed; the wires bench prints its figures and leaves the verdict to the rows.
 
 Readers
 -------

@@ -1,7 +1,7 @@
 Results
 =======
 
-The figures on this page come from ``python -m zirc run`` of 2026-12-20 at commit 6adc31c, kit sky130A, corner tt, on the default set (met1 at 0.14 um and met3 at 0.30 um). The tables were copied from ``build/reports`` and the fit results of that run. The sample models in ``models/sky130A/tt`` were written by the same run. That run used eight cores. The wires bench of the CI run of the same commit on two cores (``taskset -c 0,1``) wrote the same models and reports to every printed digit, because every zirc process runs numpy's BLAS on one thread.
+The figures on this page come from ``python -m zirc run`` of 2026-12-20 at commit 2ee1bb1, kit sky130A, corner tt, on the default set (met1 at 0.14 um and met3 at 0.30 um), from an empty build folder on eight cores. The tables were copied from ``build/reports`` and the fit and fine-deck results of that run. The sample models in ``models/sky130A/tt`` were written by the same run.
 
 Per-unit values
 ---------------
@@ -49,30 +49,51 @@ Fitted cells
      - Kept elements
      - Cell length (um)
      - Worst element error at the band ends
-     - Separation frequency (GHz)
-     - Z0 (ohm)
-     - SPEF validity range
    * - met1 0.14 um
      - R1, L1, C1
      - 160
      - 0.015 % (L)
-     - 20.4
-     - 88.5
-     - source of 88.5 ohm or more, ramp of 17.1 ps or more
    * - met3 0.30 um
      - R1, L1, R2, L2, C1
      - 640
      - 0.014 % (L)
-     - 3.70
-     - 86.6
-     - source of 86.6 ohm or more, ramp of 94.6 ps or more
 
-met3 0.30 um keeps R2 and L2 because its resistance rises by 0.23 % up to 35 GHz in the conductor solution, past the 0.1 % agreement of the pair. The separation frequency here is the closed form 0.09545 R'/(2 pi L') of the cell's R' and L' at 1 MHz, with the substrate as the return, which gives the lowest separation frequency of realistic returns. Every fine deck of this run has 200 sections, except met1 at 5000 um with 206.
+met3 0.30 um keeps R2 and L2 because its resistance rises by 0.23 % up to 35 GHz in the conductor solution, past the 0.1 % agreement of the pair. Every fine deck of this run has 200 sections, except met1 at 5000 um with 206.
+
+Checks of the fine decks and the written ladders
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst
+     - Where
+     - Bound
+   * - alpha of the fine deck at 35 GHz against the line equations of the conductor solution
+     - -0.0040 %
+     - met1 0.14 um, 50 um (met3: -0.0008 %); 50 and 200 um are short enough on both wires
+     - 1 %
+   * - Elmore delay against R'C'l^2/2 with the end term
+     - -0.111 %
+     - met3 0.30 um subcircuit, 100 um
+     - 1 %
+   * - low-frequency alpha and beta of the cells without end capacitors against sqrt(omega R'C'/2)
+     - -0.055 %
+     - met3 0.30 um subcircuit, 100 um, alpha
+     - 1 %
+
+The Elmore and low-frequency targets use R' and C' regressed on the fine decks. With the end capacitors left on, the low-frequency figure was 0.198 % in the run of 6adc31c.
+
+Claims
+------
+
+Both wires carry the default claims of ``zirc/claims.py``. The subcircuit is claimed for sources of 50 ohm and more with ramps of 10 ps and more, and for 1000 ohm and more with 8 ps and more. The SPEF is claimed for 400 ohm and more with 15 ps and more, and for 1000 ohm and more with 8 ps and more. Both claims cover loads of 1 to 50 fF and lengths up to 5000 um. No claim is narrowed. Both forms of both wires hold their claims and are published.
 
 Unseen lengths
 --------------
 
-The worst errors at 100, 400, 1600 and 5000 um against the fine RLC deck. The SPEF columns give the points inside its validity range and, in parentheses, all 72 points of each wire.
+The worst errors at 100, 400, 1600 and 5000 um against the fine RLC deck, over the claimed points, with the point. Each length is simulated at 69 points: the proof grid of 18 and the SPEF grid of 54, which share 3. All 69 are claimed for the subcircuit and 60 for the SPEF. The SPEF columns give in parentheses the worst over all 69 points.
 
 .. list-table::
    :header-rows: 1
@@ -83,26 +104,26 @@ The worst errors at 100, 400, 1600 and 5000 um against the fine RLC deck. The SP
      - Slew (%)
      - Slew (ps)
    * - met1 0.14 um subcircuit
-     - 0.24
-     - 0.11
-     - 0.29
-     - 0.29
+     - 0.29 (1600 um, 50 ohm, 10 ps, 1 fF)
+     - 0.16 (400 um, 50 ohm, 10 ps, 50 fF)
+     - 0.61 (1600 um, 50 ohm, 10 ps, 1 fF)
+     - 0.31 (400 um, 50 ohm, 10 ps, 50 fF)
    * - met1 0.14 um SPEF
-     - 0.19 (0.30)
-     - 0.03 (0.29)
-     - 0.44 (1.09)
-     - none inside (1.35)
+     - 0.21 (400 um, 400 ohm, 100 ps, 50 fF); all 0.30
+     - 0.06 (400 um, 400 ohm, 15 ps, 1 fF); all 0.26
+     - 0.89 (400 um, 500 ohm, 15 ps, 10 fF); all 1.32
+     - 0.50 (400 um, 400 ohm, 15 ps, 10 fF); all 1.28
    * - met3 0.30 um subcircuit
-     - 0.17
-     - 0.54
-     - 1.21
-     - 0.98
+     - 0.28 (1600 um, 1000 ohm, 8 ps, 1 fF)
+     - 0.53 (1600 um, 50 ohm, 10 ps, 10 fF)
+     - 0.99 (400 um, 800 ohm, 15 ps, 1 fF)
+     - 0.68 (1600 um, 50 ohm, 10 ps, 1 fF)
    * - met3 0.30 um SPEF
-     - 0.19 (0.28)
-     - 0.02 (1.03)
-     - 0.84 (15.73)
-     - none inside (6.60)
+     - 0.48 (1600 um, 500 ohm, 15 ps, 10 fF); all 0.48
+     - 0.29 (400 um, 500 ohm, 15 ps, 1 fF); all 1.02
+     - 1.44 (400 um, 400 ohm, 15 ps, 50 fF); all 15.29
+     - 0.39 (400 um, 500 ohm, 15 ps, 10 fF); all 6.48
 
-The bound is 5 % for points whose fine-deck value is 40 ps or more and 2 ps for the rest. The met3 SPEF misses it in slew at four points outside its validity range, all with the 50 ohm source and the 10 ps ramp: three at 1600 um (6.41 ps at 1 fF, 6.60 ps at 10 fF and 15.7 % at 50 fF) and one at 400 um (2.75 ps at 50 fF). It is therefore withheld and stands in ``signoff/pending``. The met1 SPEF meets it at every point and is published.
+The bound is 5 % for points whose fine-deck value is 40 ps or more and 2 ps for the rest. Outside its claim the met3 SPEF misses the bound in slew at four points, all with the 50 ohm source and the 10 ps ramp: three at 1600 um (5.98 ps at 1 fF, 6.48 ps at 10 fF and 15.3 % at 50 fF) and one at 400 um (2.62 ps at 50 fF). These are reported and not judged; a driver that strong uses the subcircuit. In the run of 6adc31c the same points read 6.41, 6.60, 15.7 % and 2.75 ps, when the unseen decks held only the 18 points of the proof grid.
 
-The Elmore delay of the written ladders is within 0.11 % of R'C'l^2/2 with the end term, and the low-frequency alpha and beta are within 0.20 % of sqrt(omega R'C'/2), both with the tech LEF R' and C'.
+The transient step of a grid deck follows its slowest point, so the figures carry an error of their own. Eight points of met3 0.30 um at 1600 um were simulated each alone with 20000 steps, on the fine deck and the SPEF of this run. Their SPEF errors differ from those of the 69-point decks by up to 0.28 ps with the flow's settings, and by up to 0.20 ps with ``reltol`` 1e-4 (slew at 50 ohm, 10 ps and 1 fF: 6.01 ps alone, 5.98 ps in the flow's deck). This was a scratch run outside the flow, and no figure on this page is corrected for it.

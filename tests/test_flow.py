@@ -357,4 +357,11 @@ def test_stamps_hash_the_modules_each_job_runs(tmp_path):
         (copy / name).write_text((copy / name).read_text() + change)
         assert {kind for kind in flow.JOBS if flow.sources_hash(kind, copy) != before[kind]} == rerun, name
     assert flow.job_modules("fine") == ("__init__", "decks", "field", "measure", "tools")
+
+    # a module imported by name from the package counts as well
+    copy = tmp_path / "from_import" / "zirc"
+    shutil.copytree(clean, copy)
+    (copy / "field.py").write_text((copy / "field.py").read_text().replace(
+        "from . import tools", "from . import tools\nfrom .writers import ladder"))
+    assert "writers" in flow.job_modules("fine", copy) and "writers" not in flow.job_modules("fine", clean)
     assert [kind for kind in flow.JOBS if flow.reads_kit(kind)] == ["extract", "field"]

@@ -45,7 +45,7 @@ class UsageError(tools.SetupError):
     pass
 
 
-IMPORTS = re.compile(r"^from \. import ([\w, ]+)$", re.M)
+IMPORTS = re.compile(r"^from \.(\w*) import ([\w, ]+)$", re.M)
 TEMPLATE = re.compile(r"[\"']([\w.]+\.(?:sp|tcl|v))[\"']")
 USED = re.compile(r"\b([a-z_]+)\.")
 
@@ -60,8 +60,8 @@ def job_modules(kind, package=PACKAGE):
         name = todo.pop()
         if name not in found:
             found.add(name)
-            for group in IMPORTS.findall(modules[name].read_text()):
-                todo += [part.strip() for part in group.split(",")]
+            for module, names in IMPORTS.findall(modules[name].read_text()):
+                todo += [module] if module else [part.strip() for part in names.split(",")]
     unknown = found - set(modules)
     if unknown:
         raise FlowError(f"the {kind} job runs modules that are not in {package}: {sorted(unknown)}")

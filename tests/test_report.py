@@ -83,3 +83,10 @@ def test_highfreq_figure_needs_a_short_enough_deck():
         fine["highfreq"] = None
     with pytest.raises(report.ReportError, match="short enough"):
         report.wires_figures(results)
+
+
+def test_write_csv_of_an_empty_table_needs_its_columns(tmp_path):
+    path = report.write_csv(tmp_path / "t" / "empty.csv", [], ["kit", "wire"])
+    assert path.read_text() == "kit,wire\n"
+    with pytest.raises(report.ReportError):
+        report.write_csv(tmp_path / "none.csv", [])

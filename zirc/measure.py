@@ -20,6 +20,7 @@ BAND_POINTS_PER_DECADE = 10
 BAND = BAND_START_HZ * 10 ** (np.arange(int(math.log10(decks.HIGHEST_FREQUENCY_HZ / BAND_START_HZ) * BAND_POINTS_PER_DECADE) + 1)
                               / BAND_POINTS_PER_DECADE)
 
+
 class MeasureError(tools.RunError):
     pass
 

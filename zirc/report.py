@@ -92,13 +92,14 @@ def wires_figures(results):
     return figures, rows, highs, elmore_rows, lowfreq_rows
 
 
-def write_csv(path, rows):
+def write_csv(path, rows, columns=None):
+    # a table with its columns named may be empty
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    if not rows:
+    if not rows and columns is None:
         raise ReportError(f"nothing to write into {path.name}")
     with open(path, "w", newline="") as out:
-        writer = csv.DictWriter(out, fieldnames=list(rows[0]))
+        writer = csv.DictWriter(out, fieldnames=columns or list(rows[0]))
         writer.writeheader()
         writer.writerows(rows)
     return path
@@ -135,21 +136,12 @@ def write_wires_reports(results, kit, corner):
     write_csv(f"{prefix}_models.csv", models)
     write_csv(f"{prefix}_claims.csv", claim_rows)
     histograms([row for row in rows if row["claimed"]], prefix)
-    published = results.get("published", {"missed": [], "left_out": []})
-    write_rows(f"{prefix}_missed.csv", ["kit", "corner", "wire", "form", "misses", "worst", "error", "unit"],
-               published["missed"])
-    write_rows(f"{prefix}_left_out.csv", ["kit", "corner", "wire", "form", "reason", "points", "worst", "error", "unit"],
-               published["left_out"])
+    published = results["published"]
+    write_csv(f"{prefix}_missed.csv", published["missed"],
+              ["kit", "corner", "wire", "form", "misses", "worst", "error", "unit"])
+    write_csv(f"{prefix}_left_out.csv", published["left_out"],
+              ["kit", "corner", "wire", "form", "reason", "points", "worst", "error", "unit"])
     return figures, rows, highs
-
-
-def write_rows(path, columns, rows):
-    # a table that may be empty
-    with open(path, "w", newline="") as out:
-        writer = csv.DictWriter(out, fieldnames=columns)
-        writer.writeheader()
-        writer.writerows(rows)
-    return Path(path)
 
 
 def histograms(rows, prefix):

@@ -35,6 +35,28 @@ def test_accuracy_rows_fail(tmp_path, key):
     assert problems and "accuracy row" in problems[0]
 
 
+@pytest.mark.parametrize("key", [
+    "zirc_sg13g2_paths:spec:pin_arrival", "zirc:figure:pin_arrival_err_ratio", "zirc_sky130:spec",
+    "zirc_sky130:spec:*", "*:spec:r_ref", "zirc_sky1*:spec:unseen*", "zirc_sky130:spec:fsep_formula",
+    "zirc_sky130:spec:inductance_check", "zirc_sky130:spec:r_node", "zirc_sky130_cells:arcs",
+    "zirc_sky130_cells:reference", "zirc_sky130:*", "zirc_sky130:*:r_ref",
+])
+def test_bypass_keys_fail(tmp_path, key):
+    _, problems = pending.check(*write(tmp_path, f"{key}  tool: held open for a reason here\n"))
+    assert problems == [f"accuracy row on the pending list: {key}"]
+
+
+@pytest.mark.parametrize("key", ["zirc_sky130:spec:sta_read", "zirc_sky130_cells:liberty:buf_8/tt/present"])
+def test_signoff_rows_of_other_checks_may_stand(tmp_path, key):
+    _, problems = pending.check(*write(tmp_path, f"{key}  left out: held open for a reason here\n"))
+    assert problems == []
+
+
+def test_goals_are_not_accuracy_rows():
+    rows = [("zirc_sky130_paths:goals:wire_delay_err_pct", "tool: held open for a reason here")]
+    assert pending.accuracy_rows(rows) == []
+
+
 def test_left_out_part_must_be_listed(tmp_path):
     _, problems = pending.check(*write(tmp_path, "zirc:layer:sky130A/met5  not built: met5 is not characterised\n",
                                        LEFT + LEFT_ROW))
@@ -79,3 +101,10 @@ def test_main_exit_codes(tmp_path, capsys):
     assert "zirc:left-out:sky130A/tt/met3_w0.3/spef" in capsys.readouterr().out
     path.write_text(LISTED + "zirc_sky130:spec:unseen_slew_ps  held open for a reason here\n")
     assert pending.main([str(path), str(reports)]) == 1
+
+
+def test_main_prints_rows_without_reports(tmp_path, capsys):
+    (tmp_path / "pending").write_text(LISTED)
+    assert pending.main([str(tmp_path / "pending"), str(tmp_path / "absent")]) == 1
+    output = capsys.readouterr()
+    assert "zirc:left-out:sky130A/tt/met3_w0.3/spef" in output.out and "no missed report" in output.err

@@ -3,11 +3,9 @@ import re
 import sys
 from pathlib import Path
 
-# accuracy rows of the specification
-ACCURACY_ROWS = re.compile(
-    r"^(r_ref|c_ref|r_corner_ratio|c_corner_ratio|unseen_\w+|path_\w+|wire_delay\w*|pin_slew\w*"
-    r"|elmore|lowfreq_alpha_beta|highfreq_alpha)$")
-ACCURACY_FIGURE = re.compile(r"(^|[:/])\w*_err_(pct|ps)$|kit_median")
+# spec rows that count reader messages; every other spec row is an accuracy bound
+READER_ROWS = {"sta_read", "sdf_read", "yosys_map"}
+ACCURACY_FIGURE = re.compile(r"(^|[:/])\w*_err_(pct|ps|ratio)$|kit_median")
 
 
 class PendingError(RuntimeError):
@@ -29,15 +27,16 @@ def read_rows(path):
     return rows
 
 
+def signoff_rows(rows):
+    return [(key, reason) for key, reason in rows if key.split(":", 1)[0] != "zirc"]
+
+
 def accuracy_rows(rows):
-    found = []
-    for key, _ in rows:
-        parts = key.split(":")
-        if len(parts) >= 3 and parts[1] == "spec" and ACCURACY_ROWS.match(parts[2]):
-            found.append(key)
-        elif len(parts) >= 2 and parts[1] == "reference":
-            found.append(key)
-        elif ACCURACY_FIGURE.search(key):
+    found = [key for key, _ in rows if key.startswith("zirc:") and ACCURACY_FIGURE.search(key)]
+    for key, _ in signoff_rows(rows):
+        _, check, item = (key.split(":", 2) + [""])[:3]
+        # a missing or wildcard item would hold the accuracy rows of its check open too
+        if "*" in check or check in ("reference", "arcs") or check == "spec" and item not in READER_ROWS:
             found.append(key)
     return found
 
@@ -78,13 +77,15 @@ def main(argv=None):
         print("usage: python -m zirc.pending PENDING REPORTS", file=sys.stderr)
         return 2
     try:
-        rows, problems = check(argv[0], argv[1])
+        rows = read_rows(argv[0])
+        # the list is printed before the reports are read, so that CI always shows it
+        print(f"signoff/pending holds {len(rows)} rows:")
+        for key, reason in rows:
+            print(f"  {key}  {reason}")
+        problems = check(argv[0], argv[1])[1]
     except PendingError as error:
         print(f"pending: {error}", file=sys.stderr)
         return 1
-    print(f"signoff/pending holds {len(rows)} rows:")
-    for key, reason in rows:
-        print(f"  {key}  {reason}")
     for problem in problems:
         print(f"pending: {problem}", file=sys.stderr)
     return 1 if problems else 0

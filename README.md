@@ -13,7 +13,7 @@ Both commands run from the root of a clone.
 
 Both create `.venv` inside the clone with the packages of `pyproject.toml`. `make run` calls `python -m zirc run`, whose `--help` lists its options (kit, corner, stage, worker count, and `--layer` and `--width` to run one wire). It prints one line per stage with the count of jobs done and rerun, names the run folder of a job that fails, and ends a set-up error (an unknown kit or corner, a missing tool or kit file) in one line with exit code 2. A killed run leaves no worker behind, and the next run starts at once.
 
-The flow writes run folders under `build/runs/`, the written models under `build/staging/`, the published models under `build/models/KIT/CORNER/LAYER_wWIDTH/` and CSV tables and PNG histograms under `build/reports/`. A job is not run again while its stamp matches and every file it wrote still has the hash recorded with it. A stamp hashes the job, its inputs, the zirc modules and deck templates that the job runs, the kit files where the job reads them, and the tool and package versions, so a change to the writer reruns only the write and prove jobs. `.ci/run` is the CI entry point. It installs the Debian package `patch`, runs `make test`, prints `signoff/pending` and fails when an accuracy row stands in it, when a claimed model missed, or when a part left out of a claim has no row there.
+The flow writes run folders under `build/runs/`, the written models under `build/staging/`, the published models under `build/models/KIT/CORNER/LAYER_wWIDTH/` and CSV tables and PNG histograms under `build/reports/`. A job is not run again while its stamp matches and every file it wrote still has the hash recorded with it. A stamp hashes the job, its inputs, the zirc modules and deck templates that the job runs, the kit files where the job reads them, and the tool and package versions, so a change to the writer reruns only the write and prove jobs. `.ci/run` is the CI entry point. It downloads the Debian package `patch` with `apt-get download`, unpacks it into `.ci/apt` inside the clone and puts its `usr/bin` first on `PATH`, so that `signoff` applies the planted faults with that copy, then runs `make test`, prints `signoff/pending` and fails when an accuracy row stands in it, when a claimed model missed, or when a part left out of a claim has no row there.
 
 ## Tools
 

@@ -214,3 +214,24 @@ def test_read_raw_cut_in_the_header_fails(tmp_path):
     path = raw_cut(tmp_path, lambda data: data.index(b"Variables:"))
     with pytest.raises(DeckError):
         decks.read_raw(path)
+
+
+def test_ramps_and_band_follow_the_grids():
+    from zirc import field, measure
+    assert decks.FASTEST_RAMP_S == min(point.ramp_s for point in measure.POINTS)
+    assert decks.PROOF_RAMP_S == min(point.ramp_s for point in measure.GRID)
+    assert math.isclose(field.NETWORK_TOP_HZ, decks.HIGHEST_FREQUENCY_HZ, rel_tol=1e-12)
+    assert math.isclose(measure.BAND[-1], 35e9, rel_tol=1e-12) and measure.BAND[-2] < measure.BAND[-1]
+    assert list(measure.BAND[:-1]) == list(measure.SWEEP)
+
+
+def test_section_count_ramp_rule_by_hand():
+    # at 35 GHz the gamma count exceeds both ramp counts, so the ramp rule is shown at a low frequency:
+    # a tenth of the default 8 ps ramp per section gives l sqrt(R'C' 10 / 8 ps) sections
+    r_per_um, c_per_um, length = 1000.0, 1e-15, 1000.0
+    by_ramp = length * math.sqrt(r_per_um * c_per_um * 10 / 8e-12)
+    assert decks.section_count(r_per_um, c_per_um, 0.0, length, frequency_hz=1e6) == math.ceil(by_ramp) == 1119
+    # and a tenth of an LC section delay: 10 l sqrt(L'C') / 8 ps
+    l_per_um, length = 1e-12, 40000.0
+    by_lc = 10 * length * math.sqrt(l_per_um * c_per_um) / 8e-12
+    assert decks.section_count(1e-6, c_per_um, l_per_um, length, frequency_hz=1e6) == math.ceil(by_lc) == 1582

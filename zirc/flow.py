@@ -217,6 +217,16 @@ def field_job(job, inputs, work):
             "frequencies_hz": list(frequencies), "r_ratio": list(ratio), "l_series_per_um": list(inductance)}
 
 
+# a fine deck must give back the extracted R and C that it was built from
+GIVE_BACK_R = 1e-6
+GIVE_BACK_C = 1e-4
+
+
+def gives_back(length, measured_r, r, measured_c, c):
+    if not (r > 0 and c > 0 and abs(measured_r / r - 1) <= GIVE_BACK_R and abs(measured_c / c - 1) <= GIVE_BACK_C):
+        raise FlowError(f"fine deck of {length} um measures R {measured_r} C {measured_c}, built from R {r} C {c}")
+
+
 def fine_job(job, inputs, work):
     found, l_per_um = inputs["extract"], inputs["field"]["l_per_um"]
     r_ref, c_ref = inputs["reference"]
@@ -237,8 +247,7 @@ def fine_job(job, inputs, work):
     # deck gives back its extraction
     measured_r = measure.resistance("fine.sp", "fine", work)
     measured_c = measure.capacitance("fine.sp", "fine", work, 1e-3 / (2 * math.pi * r_ref * c_ref * length ** 2))
-    if abs(measured_r / r - 1) > 1e-6 or abs(measured_c / c - 1) > 1e-4:
-        raise FlowError(f"fine deck of {length} um measures R {measured_r} C {measured_c}, built from R {r} C {c}")
+    gives_back(length, measured_r, r, measured_c, c)
 
     points = measure.POINTS if job["set"] == "unseen" else measure.GRID
     result = {"sections": sections, "r_ohm": measured_r, "c_farad": measured_c, "l_henry": l,
@@ -246,13 +255,14 @@ def fine_job(job, inputs, work):
                           "branches": [list(pair) for pair in pairs]},
               "grid": measure.grid("fine.sp", "fine", work, r, c, l, points)}
     if job["set"] == "fit":
+        top = measure.BAND[-1]
+        ends = []
         for end in ("open", "short"):
-            z = measure.impedance("fine.sp", "fine", work, measure.BAND, end, f"z_{end}")
-            result[f"z_{end}"] = [[value.real, value.imag] for value in z]
+            z = measure.impedance("fine.sp", "fine", work, measure.SWEEP, end, f"z_{end}")
+            ends.append(measure.impedance("fine.sp", "fine", work, [top], end, f"top_{end}")[0])
+            result[f"z_{end}"] = [[value.real, value.imag] for value in list(z) + ends[-1:]]
 
-        # alpha at the top of the network's band against the line equations of the conductor solution
-        top = field.NETWORK_TOP_HZ
-        ends = [measure.impedance("fine.sp", "fine", work, [top], end, f"top_{end}")[0] for end in ("open", "short")]
+        # alpha at the top of the band against the line equations of the conductor solution
         series = measure.conductor_series(inputs["field"], r / length, top)
         result["highfreq"] = measure.highfreq_alpha(*ends, length, top, series, c / length)
     return result

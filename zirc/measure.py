@@ -14,11 +14,12 @@ BOUND_PCT = 5.0
 BOUND_S = 2e-12
 
 
-# band of the input impedance that the fit reads
+# band of the input impedance that the fit reads: a sweep of whole points per decade, and its top
 BAND_START_HZ = 1e6
 BAND_POINTS_PER_DECADE = 10
-BAND = BAND_START_HZ * 10 ** (np.arange(int(math.log10(decks.HIGHEST_FREQUENCY_HZ / BAND_START_HZ) * BAND_POINTS_PER_DECADE) + 1)
-                              / BAND_POINTS_PER_DECADE)
+SWEEP = BAND_START_HZ * 10 ** (np.arange(int(math.log10(decks.HIGHEST_FREQUENCY_HZ / BAND_START_HZ) * BAND_POINTS_PER_DECADE) + 1)
+                               / BAND_POINTS_PER_DECADE)
+BAND = np.append(SWEEP, decks.HIGHEST_FREQUENCY_HZ)
 
 
 class MeasureError(tools.RunError):

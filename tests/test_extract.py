@@ -33,6 +33,12 @@ def replaced(old, new):
     return text.replace(old, new)
 
 
+def line_set(number, new):
+    lines = wire_text().splitlines(keepends=True)
+    lines[number - 1] = new + "\n"
+    return "".join(lines)
+
+
 def without(prefix):
     lines = wire_text().splitlines(keepends=True)
     kept = [line for line in lines if not line.startswith(prefix)]
@@ -163,6 +169,48 @@ def test_missing_scale_or_classes_raises(prefix):
 def test_missing_port_raises():
     with pytest.raises(extract.ExtractError, match="ports"):
         extract.parse_ext(without('port "B"'), STYLE)
+
+
+def test_missing_node_raises():
+    with pytest.raises(extract.ExtractError, match="has 0 nodes"):
+        extract.parse_ext(without("node "), STYLE)
+
+
+@pytest.mark.parametrize("number, key", [(4, "style"), (5, "scale"), (6, "resistclasses"), (3, "tech")])
+def test_second_header_line_raises(number, key):
+    line = wire_text().splitlines()[number - 1]
+    with pytest.raises(extract.ExtractError, match=rf"a second {key} line"):
+        extract.parse_ext(wire_text() + line + "\n", STYLE)
+
+
+def test_port_twice_raises():
+    with pytest.raises(extract.ExtractError, match="port A twice"):
+        extract.parse_ext(replaced('port "B" 3', 'port "A" 3'), STYLE)
+
+
+# the case file holds one line of each kind, in the order Magic writes them
+KINDS = [(1, "timestamp"), (2, "version"), (3, "tech"), (4, "style"), (5, "scale"), (6, "resistclasses"),
+         (7, "port"), (8, "port"), (9, "node"), (10, "equiv"), (11, "substrate")]
+
+
+@pytest.mark.parametrize("number, key", KINDS)
+def test_bare_line_of_each_kind_raises(number, key):
+    assert wire_text().splitlines()[number - 1].split()[0] == key
+    with pytest.raises(extract.ExtractError, match=rf"^\.ext line {number}: {key} "):
+        extract.parse_ext(line_set(number, key), STYLE)
+
+
+@pytest.mark.parametrize("number, key", [kind for kind in KINDS if kind[1] != "resistclasses"])
+def test_extra_word_on_each_kind_raises(number, key):
+    line = wire_text().splitlines()[number - 1]
+    with pytest.raises(extract.ExtractError, match=rf"^\.ext line {number}: {key} has"):
+        extract.parse_ext(line_set(number, line + " 0"), STYLE)
+
+
+def test_extra_resist_class_leaves_the_node_short():
+    line = wire_text().splitlines()[5]
+    with pytest.raises(extract.ExtractError, match="line 9: node has 55 fields, expected 57"):
+        extract.parse_ext(line_set(6, line + " 5"), STYLE)
 
 
 def test_missing_gds_writes_no_ext(tmp_path):

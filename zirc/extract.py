@@ -29,6 +29,9 @@ quit -noprompt
 
 KNOWN_KEYS = {"timestamp", "version", "tech", "style", "scale", "resistclasses", "port", "node", "equiv", "substrate"}
 
+# words on each kind of line, its key among them; node and substrate lines carry 7 words and a pair per resist class
+LINE_WORDS = {"timestamp": 2, "version": 2, "tech": 2, "style": 2, "scale": 4, "port": 8, "equiv": 3}
+
 
 def magic_style(corner):
     return f"ngspice({corner.magic_variant})"
@@ -64,7 +67,7 @@ def read_resist_classes(words):
 
 def parse_ext(text, style, ports=("A", "B")):
     scale = classes = styled = None
-    nodes, seen_ports = [], set()
+    nodes, sized, seen_ports, seen_keys = [], [], set(), set()
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words:
@@ -72,23 +75,39 @@ def parse_ext(text, style, ports=("A", "B")):
         key = words[0]
         if key not in KNOWN_KEYS:
             raise ExtractError(f".ext line {number} is not expected for a lone wire: {line.strip()}")
+        # a second header line would leave the reader to pick one
+        if key in seen_keys and key not in ("port", "node", "equiv"):
+            raise ExtractError(f".ext line {number}: a second {key} line")
+        seen_keys.add(key)
+        if key in ("node", "substrate"):
+            sized.append((number, words))
+        elif key == "resistclasses":
+            if len(words) < 2:
+                raise ExtractError(f".ext line {number}: resistclasses names no class")
+        elif len(words) != LINE_WORDS[key]:
+            raise ExtractError(f".ext line {number}: {key} has {len(words)} fields, expected {LINE_WORDS[key]}")
         if key == "style":
             if words[1:] != [style]:
                 raise ExtractError(f".ext was extracted with style {' '.join(words[1:])}, expected {style}")
             styled = True
         elif key == "scale":
-            scale = _numbers(words[1:4], "scale")
-            if len(scale) != 3:
-                raise ExtractError(f".ext line {number}: scale needs three numbers")
+            scale = _numbers(words[1:], "scale")
         elif key == "resistclasses":
             classes = read_resist_classes(words[1:])
         elif key == "port":
-            seen_ports.add(words[1].strip('"'))
+            name = words[1].strip('"')
+            if name in seen_ports:
+                raise ExtractError(f".ext line {number}: port {name} twice")
+            seen_ports.add(name)
         elif key == "node":
             nodes.append((number, words))
 
     if scale is None or classes is None or styled is None:
         raise ExtractError(".ext has no style, scale or resistclasses line")
+    for number, words in sized:
+        expected = 7 + 2 * len(classes)
+        if len(words) != expected:
+            raise ExtractError(f".ext line {number}: {words[0]} has {len(words)} fields, expected {expected}")
     if seen_ports != set(ports):
         raise ExtractError(f".ext ports {sorted(seen_ports)} differ from {sorted(ports)}")
     if len(nodes) != 1:
@@ -96,8 +115,6 @@ def parse_ext(text, style, ports=("A", "B")):
 
     # the lone node
     number, words = nodes[0]
-    if len(words) != 7 + 2 * len(classes):
-        raise ExtractError(f".ext line {number}: node has {len(words)} fields, expected {7 + 2 * len(classes)}")
     r_node, c_node = _numbers(words[2:4], f"node line {number}")
     pairs = _numbers(words[7:], f"node line {number}")
     used = [(index, pairs[2 * index], pairs[2 * index + 1]) for index in range(len(classes)) if pairs[2 * index] > 0]

@@ -12,7 +12,7 @@ KIT = stack.kit
 def fake_kit(tech):
     def kit(name):
         real = KIT(name)
-        corners = {"tt": real.corner("tt"), "hrhc": stack.Corner("hrhc", "hrhc", "tt_025C_1v80", 1.80, 25.0)}
+        corners = {"tt": real.corner("tt"), "hrhc": stack.Corner("hrhc", "hrhc", "tt_025C_1v80")}
         return stack.Kit(real.name, tech, real.magicrc, real.tech_lef, real.liberty_dir, corners)
     return kit
 

@@ -15,8 +15,6 @@ class Corner:
     name: str
     magic_variant: str
     liberty: str
-    vdd: float
-    temp: float
 
 
 @dataclass(frozen=True)
@@ -70,7 +68,7 @@ def kit(name):
             magicrc=base / "libs.tech" / "magic" / "sky130A.magicrc",
             tech_lef=library / "techlef" / "sky130_fd_sc_hd__nom.tlef",
             liberty_dir=library / "lib",
-            corners={"tt": Corner("tt", "", "tt_025C_1v80", 1.80, 25.0)},
+            corners={"tt": Corner("tt", "", "tt_025C_1v80")},
         )
     raise KitError(f"unknown kit {name!r}; zirc knows sky130A")
 

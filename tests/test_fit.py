@@ -293,3 +293,46 @@ def test_cell_length_fails_when_no_candidate_passes(tmp_path):
     with pytest.raises(FitError, match="no candidate cell length meets a fifth of the bound"):
         fit.cell_length(cell, 1e-17, {50.0: slow}, tmp_path / "search")
     assert len(list((tmp_path / "search").iterdir())) == len(fit.CELL_DIVISIONS)
+
+
+CELL = Cell(r1=0.893, l1=0.61e-12, c1=84.7e-18)
+REFERENCE = {point.name: (50e-12, 30e-12) for point in measure.GRID}
+
+
+def missing_grid(order):
+    # 1.6 % of 50 ps delay is 0.32 times the full bound, 0.8 ps of 30 ps slew 0.4 times: the larger number is not the
+    # worst; both miss a fifth of the bound
+    first, last = "rs2000_tr100_cl50", "rs50_tr10_cl1"
+    slewed, slow = (first, last) if order == "worst first" else (last, first)
+    return dict(REFERENCE, **{slewed: (50e-12, 30.8e-12), slow: (50.8e-12, 30e-12)}), slewed
+
+
+@pytest.mark.parametrize("order", ["worst first", "worst last"])
+def test_cell_length_records_the_worst_and_returns_the_passing_candidate(tmp_path, monkeypatch, order):
+    # the first two candidates miss, the third passes
+    got, slewed = missing_grid(order)
+    calls = []
+
+    def grid(wire, subckt, workdir, *totals):
+        calls.append(workdir.relative_to(tmp_path).as_posix())
+        return dict(got) if workdir.parent.name in ("cell1", "cell2") else dict(REFERENCE)
+
+    monkeypatch.setattr(measure, "grid", grid)
+    length, tried = fit.cell_length(CELL, 1e-17, {3200.0: REFERENCE, 50.0: REFERENCE}, tmp_path)
+    assert length == 3200.0 / 3
+    assert tried == [
+        {"cell_length_um": 3200.0, "passed": False,
+         "worst": ["l3200", slewed, "slew", "ps", pytest.approx(0.8, rel=1e-9)]},
+        {"cell_length_um": 1600.0, "passed": False,
+         "worst": ["l3200", slewed, "slew", "ps", pytest.approx(0.8, rel=1e-9)]},
+        {"cell_length_um": 3200.0 / 3, "passed": True, "worst": None},
+    ]
+    # the longest wire first, and a miss ends the candidate
+    assert calls == ["cell1/l3200", "cell2/l3200", "cell3/l3200", "cell3/l50"]
+
+
+def test_cell_length_without_a_passing_candidate_names_the_shortest(tmp_path, monkeypatch):
+    got, slewed = missing_grid("worst first")
+    monkeypatch.setattr(measure, "grid", lambda *arguments: dict(got))
+    with pytest.raises(FitError, match=rf"the shortest, 25 um, misses at \['l3200', '{slewed}', 'slew', 'ps'"):
+        fit.cell_length(CELL, 1e-17, {3200.0: REFERENCE}, tmp_path)

@@ -95,6 +95,21 @@ def test_narrowed_length_is_not_judged():
         "points": 120, "worst": "l5000 rs400_tr15_cl1 slew", "error": pytest.approx(10.0, rel=1e-9), "unit": "ps"}
 
 
+@pytest.mark.parametrize("order", ["worst first", "worst last"])
+def test_left_out_worst_against_its_bound_in_both_orders(order):
+    # 8 % of 50 ps delay is 1.6 times its bound, 4 ps of 30 ps slew 2 times: the larger number is not the worst
+    short = claims.Claim("spef", 1600.0, claims.SPEF.least, reason="test")
+    # the rows come in name order
+    first, last = "rs3000_tr8_cl50", "rs400_tr15_cl1"
+    assert sorted([first, last]) == [first, last]
+    slewed, slow = (first, last) if order == "worst first" else (last, first)
+    grid = dict(proof()["spef_grid"], **{slewed: (50e-12, 34e-12), slow: (54e-12, 30e-12)})
+    proofs = every_length()
+    proofs[5000.0] = proof(spef_grid=grid)
+    assert prove.left_out_worst(proofs, claims.SPEF, short) == {
+        "points": 120, "worst": f"l5000 {slewed} slew", "error": pytest.approx(4.0, rel=1e-9), "unit": "ps"}
+
+
 def test_left_out_of_an_unchanged_claim_fails():
     with pytest.raises(prove.ProofError):
         prove.left_out_worst(every_length(), claims.SPEF, claims.SPEF)

@@ -16,8 +16,8 @@ CAP_SECTIONS = 4000
 # fastest 10 % to 90 % ramp of any simulated grid (the SPEF grid's 8 ps at 1000 ohm and more)
 FASTEST_RAMP_S = 8e-12
 # the band reaches 0.35 over the fastest ramp of the proof grid; the 8 ps points come through 1000 ohm
-# and more, and with a wire's own capacitance (4.3 fF at 50 um of met1 0.14 um) that source alone gives
-# an edge of 9.4 ps, so their near-end edge is slower than that of 10 ps through 50 ohm
+# and more, and with a wire's own capacitance (4.25 fF at 50 um of met1 0.14 um) that source alone gives
+# an edge of 9.3 ps, so their near-end edge is slower than that of 10 ps through 50 ohm
 PROOF_RAMP_S = 10e-12
 HIGHEST_FREQUENCY_HZ = 0.35 / PROOF_RAMP_S
 

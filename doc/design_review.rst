@@ -107,12 +107,12 @@ Second review
      - ``RESOVER`` of the SG13G2 OpenRCX rules holds no capacitance, so the slow and fast C' had no reference.
      - medium
      - Not built yet.
-     - pending row ``zirc:kit:ihp-sg13g2``
+     - pending rows ``zirc:corner:ihp-sg13g2/slow`` and ``zirc:corner:ihp-sg13g2/fast``
    * - 17
      - The SG13G2 corner reference came from the same process specification as the extraction's corner spreads.
      - high
      - Not built yet. The corner reference will come from the OpenRCX rules.
-     - pending row ``zirc:kit:ihp-sg13g2``
+     - pending rows ``zirc:corner:ihp-sg13g2/slow`` and ``zirc:corner:ihp-sg13g2/fast``
    * - 18
      - The fine deck had constant R/N and L/N, so R2 and L2 were never fitted and the high-frequency alpha of a wide top-metal line would be under half its value.
      - high
@@ -171,3 +171,43 @@ Third review
      - high
      - A stamp hashes the job function, the zirc modules it names and those they import, the deck templates and scripts those modules name, the kit files only where the job runs the stack reader, and the tool and package versions. A writer change reruns only the write and prove jobs. The extract job also hashes the deck templates, because the extract module imports measure for its report figure. The CI sample at the other corners comes with the corners, and the reference grid's cost is a performance target (in ngspice's elapsed time of the run of 2026-12-20 at commit 2ee1bb1, eight jobs at a time: 14.1 to 16.3 s for met1 0.14 um and 26.1 to 28.3 s for met3 0.30 um per unseen length at 69 points, 3.9 and 6.5 s at a fit length's 18 points).
      - ``tests/test_flow.py`` (``test_stamps_hash_the_modules_each_job_runs``, ``test_patched_writer_keeps_fine_deck_stamps_and_patched_template_reruns_them``); CI on two cores in 5 min 29 s at commit 7e2af7d (finding 10)
+
+Cases of a second reading
+-------------------------
+
+A second reading of the plan, with nothing simulated, raised five cases. Each held for the plan as it then stood, and each is one of the findings above, so the table gives the case in short, what the project does and the shortest run or test that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Case
+     - Failing case in short
+     - Finding
+     - Outcome
+     - Run or test that shows it
+   * - 1
+     - An RC SPEF of a hard-driven top-metal route (TopMetal2 10 um, 50 ohm, 10 ps) is 37 % early, outside its validity range, and is still written, while OpenSTA cannot read a range beside the file.
+     - 12, 23
+     - Handled by the claims, not by withholding the SPEF: the SPEF is claimed on the drivers that OpenSTA times with it, the subcircuit on the whole grid, and the claim stands in the SPEF's header comment, ``model.json`` and the claims report. OpenSTA still gives no message for a driver stronger than the claim; the timed paths will hold the SPEF behind the real drivers. TopMetal2 and met5 are not built.
+     - On the built wires the same case shows on met3 0.30 um: its SPEF at 50 ohm and 10 ps has 15.3 % of slew error at 1600 um and 50 fF, outside its claim, while the subcircuit holds there (run of 2026-12-20 at commit 2ee1bb1, ``build/reports/sky130A_tt_unseen.csv``); pending row ``zirc:layer:ihp-sg13g2/TopMetal2``
+   * - 2
+     - The SG13G2 corner-ratio reference came from the process specification that the extraction's corner spreads come from, so a swapped minimum and maximum column passes.
+     - 17
+     - Not built yet. The rule (corner R' reference from the OpenRCX rules, a test of the swap in both columns) stands in the pending rows.
+     - pending rows ``zirc:corner:ihp-sg13g2/slow`` and ``zirc:corner:ihp-sg13g2/fast``
+   * - 3
+     - The sign-off judged a sample, and the main command wrote every model before proving it.
+     - 19, 23
+     - Already handled: staging, a full proof of every written model, and publishing only what passes at its claimed points; the main command exits with code 1 naming a claimed miss.
+     - ``tests/test_flow.py`` (``test_publish_withholds_a_claimed_miss_and_names_it``); the pending check of ``.ci/run``
+   * - 4
+     - The fine deck had no skin effect, so R2 and L2 were never fitted and high-frequency alpha would be under half its value on wide top metal.
+     - 18
+     - Fixed: a Foster network in every fine-deck section, and ``highfreq_alpha`` at 35 GHz against the conductor solution within 1 %.
+     - ``tests/test_highfreq.py`` (a conductor whose resistance doubles by 35 GHz: without the network the deck is 13.6 % low and fails); met3 0.30 um keeps R2 and L2
+   * - 5
+     - With the reference as the Elmore and alpha target, a 6 % gap between the field C' and klayout-pex fails a correct SG13G2 ladder, and a 1 % R'C' row is the suggested cure.
+     - 13
+     - Handled otherwise, as the plan and the locked rows now say: the targets are the R' and C' regressed on the fine decks, and ``r_ref`` and ``c_ref`` hold those to the references; the suggested R'C' row would withhold every TopMetal2 wire. The written ladder is fitted apart from the regression, so the target is not the model itself: the far-end capacitance fault fails ``elmore`` by 100 %. On the built sky130A wires R'C' lies within 0.0074 % of the tech LEF product.
+     - ``elmore`` and ``lowfreq_alpha_beta`` rows; the far-end capacitance fault; pending row ``zirc:kit:ihp-sg13g2``

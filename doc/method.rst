@@ -33,7 +33,7 @@ The field stage solves Laplace's equation on the cross-section of the isolated l
 Fine deck
 ---------
 
-The fine deck is a uniform ladder of N symmetric pi sections built from the extracted R and C of one wire. Each section carries the Foster network scaled to the extracted resistance. N is the larger of 200 and the counts that keep each section below a tenth of 1/\|gamma\| at 35 GHz and its RC and LC delays below a tenth of the 10 ps ramp, all from the reference R', C' and the field L'. A wire that needs more than 4000 sections fails. ngspice measures R by ``.op``, C by ``.ac`` where omega R C is 0.001, and the input impedance with the far end open and shorted over the band of 1 MHz to 31.6 GHz at ten points per decade. The deck must return its own R within 1e-6 and C within 1e-4. Each fine deck at a fit length also gives its input impedance at 35 GHz with the far end open and shorted. Where its \|gamma\| l is below 1, its alpha is compared with Re sqrt((R'(omega) + j omega L'(omega)) j omega C') of the conductor solution, with the deck's own R' and C', within 1 % (``highfreq_alpha``). A deck whose sections lack the Foster network misses this by 13.6 % on a conductor whose resistance doubles by 35 GHz.
+The fine deck is a uniform ladder of N symmetric pi sections built from the extracted R and C of one wire. Each section carries the Foster network scaled to the extracted resistance. N is the larger of 200 and the counts that keep each section below a tenth of 1/\|gamma\| at 35 GHz and its RC and LC delays below a tenth of the fastest simulated ramp (8 ps, on the SPEF grid from 1000 ohm), all from the reference R', C' and the field L'. At 35 GHz the gamma count is the larger of the three on every line. A wire that needs more than 4000 sections fails. ngspice measures R by ``.op``, C by ``.ac`` where omega R C is 0.001, and the input impedance with the far end open and shorted over the band of 1 MHz to 35 GHz: ten points per decade up to 31.6 GHz and the band's top, 0.35 over the 10 ps ramp of the proof grid. The 8 ps points come through 1000 ohm or more, which with the wire's own capacitance (4.25 fF at 50 um of met1 0.14 um) gives a 10 % to 90 % edge of 9.3 ps by itself, so they excite less of the band than 10 ps through 50 ohm. The deck must return its own R within 1e-6 and C within 1e-4. At the band's top, 35 GHz, the fine deck at a fit length also gives alpha. Where its \|gamma\| l is below 1, its alpha is compared with Re sqrt((R'(omega) + j omega L'(omega)) j omega C') of the conductor solution, with the deck's own R' and C', within 1 % (``highfreq_alpha``). A deck whose sections lack the Foster network misses this by 13.6 % on a conductor whose resistance doubles by 35 GHz.
 
 Fit
 ---

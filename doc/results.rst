@@ -1,7 +1,7 @@
 Results
 =======
 
-The figures on this page come from ``python -m zirc run`` of 2026-12-20 at commit 2ee1bb1, kit sky130A, corner tt, on the default set (met1 at 0.14 um and met3 at 0.30 um), from an empty build folder on eight cores. The tables were copied from ``build/reports`` and the fit and fine-deck results of that run. The sample models in ``models/sky130A/tt`` were written by the same run.
+The figures on this page come from ``python -m zirc run`` of 2026-12-20 at commit bc251eb, kit sky130A, corner tt, on the default set (met1 at 0.14 um and met3 at 0.30 um), from an empty build folder in a fresh clone on eight cores. The tables were copied from ``build/reports`` and the fit and fine-deck results of that run. The sample models in ``models/sky130A/tt`` were written by the same run.
 
 Per-unit values
 ---------------
@@ -52,13 +52,13 @@ Fitted cells
    * - met1 0.14 um
      - R1, L1, C1
      - 160
-     - 0.015 % (L)
+     - 0.010 % (L)
    * - met3 0.30 um
      - R1, L1, R2, L2, C1
      - 640
-     - 0.014 % (L)
+     - 0.013 % (L)
 
-met3 0.30 um keeps R2 and L2 because its resistance rises by 0.23 % up to 35 GHz in the conductor solution, past the 0.1 % agreement of the pair. Every fine deck of this run has 200 sections, except met1 at 5000 um with 206.
+met3 0.30 um keeps R2 and L2 because its resistance rises by 0.23 % up to 35 GHz in the conductor solution, past the 0.1 % agreement of the pair. Every fine deck of this run has 200 sections, except met1 at 5000 um with 206. The fit reads the input impedance from 1 MHz to 31.6 GHz at ten points per decade and at 35 GHz, the top of the band; in the run of 2ee1bb1 the band ended at 31.6 GHz. Between the two runs the percent rows moved by 0.002 percentage points or less (Elmore 0.111 to 0.112 %, unseen delay 0.477 to 0.479 %), and the picosecond rows by less than 0.01 ps.
 
 Checks of the fine decks and the written ladders
 ------------------------------------------------
@@ -75,7 +75,7 @@ Checks of the fine decks and the written ladders
      - met1 0.14 um, 50 um (met3: -0.0008 %); 50 and 200 um are short enough on both wires
      - 1 %
    * - Elmore delay against R'C'l^2/2 with the end term
-     - -0.111 %
+     - -0.112 %
      - met3 0.30 um subcircuit, 100 um
      - 1 %
    * - low-frequency alpha and beta of the cells without end capacitors against sqrt(omega R'C'/2)
@@ -121,9 +121,9 @@ The worst errors at 100, 400, 1600 and 5000 um against the fine RLC deck, over t
    * - met3 0.30 um SPEF
      - 0.48 (1600 um, 500 ohm, 15 ps, 10 fF); all 0.48
      - 0.29 (400 um, 500 ohm, 15 ps, 1 fF); all 1.02
-     - 1.44 (400 um, 400 ohm, 15 ps, 50 fF); all 15.29
+     - 1.44 (400 um, 400 ohm, 15 ps, 50 fF); all 15.31
      - 0.39 (400 um, 500 ohm, 15 ps, 10 fF); all 6.48
 
 The bound is 5 % for points whose fine-deck value is 40 ps or more and 2 ps for the rest. Outside its claim the met3 SPEF misses the bound in slew at four points, all with the 50 ohm source and the 10 ps ramp: three at 1600 um (5.98 ps at 1 fF, 6.48 ps at 10 fF and 15.3 % at 50 fF) and one at 400 um (2.62 ps at 50 fF). These are reported and not judged; a driver that strong uses the subcircuit. In the run of 6adc31c the same points read 6.41, 6.60, 15.7 % and 2.75 ps, when the unseen decks held only the 18 points of the proof grid.
 
-The transient step of a grid deck follows its slowest point, so the figures carry an error of their own. Eight points of met3 0.30 um at 1600 um were simulated each alone with 20000 steps, on the fine deck and the SPEF of this run. Their SPEF errors differ from those of the 69-point decks by up to 0.28 ps with the flow's settings, and by up to 0.20 ps with ``reltol`` 1e-4 (slew at 50 ohm, 10 ps and 1 fF: 6.01 ps alone, 5.98 ps in the flow's deck). This was a scratch run outside the flow, and no figure on this page is corrected for it.
+The transient step of a grid deck follows its slowest point, so the figures carry an error of their own. Eight points of met3 0.30 um at 1600 um were simulated each alone with 20000 steps, on the fine deck and the SPEF of this run. Their SPEF errors differ from those of the 69-point decks by up to 0.28 ps with the flow's settings, and by up to 0.20 ps with ``reltol`` 1e-4 (slew at 50 ohm, 10 ps and 1 fF: 6.01 ps alone, 5.98 ps in the flow's deck). This was a scratch run outside the flow, on the models of the run of 2026-12-20 at commit 2ee1bb1, and no figure on this page is corrected for it.

@@ -70,10 +70,10 @@ The written subcircuit and the SPEF expanded back into a subcircuit are simulate
      - ``.ac`` open and short where omega L'/R' is 0.001 or less and \|gamma\| l at most 0.5, on the written cells with a capacitor of minus half the end capacitance at each port, which cancels the end capacitors exactly
      - sqrt(omega R'C'/2), within 1 %
    * - unseen grid
-     - the proof grid of 3 sources (50, 500, 2000 ohm) by 2 ramps (10, 100 ps) by 3 loads (1, 10, 50 fF), and the SPEF grid of 8 sources (400 to 1000 ohm in steps of 100, and 3000 ohm) by the ramps 15 and 100 ps (and 8 ps from 1000 ohm) by the same loads; 69 points in one deck per form and length, and the same points on the fine deck
+     - the proof grid of 3 sources (50, 500, 2000 ohm) by 2 ramps (10, 100 ps) by 3 loads (1, 10, 50 fF), and the SPEF grid of 8 sources (400 to 1000 ohm in steps of 100, and 3000 ohm) by the ramps 15 and 100 ps (and 8 ps from 1000 ohm) by the same loads; 69 points in one deck per form and length, and the same points on the fine deck. The deck holds one testbench, and its control block sets each point's source, ramp and load with ``alterparam`` and runs one transient for that point to its own settle time (10 ps, the ramp, and eight of its time constants) in at most 1000 steps, so that a fast point is not stepped at the pace of the slowest
      - the fine deck's delay (50 % of source to 50 % of far end) and slew (20 % to 80 %) within 5 % where the fine deck gives 40 ps or more, else within 2 ps
 
-Each row and the publishing verdict judge every point that the form's claim covers, at every claimed length; the points outside a claim are reported with their errors and not judged. A claimed format is published into ``build/models`` only where it meets every bound at every claimed point, with the files of the lengths its claim reaches. The main command exits with code 1 and names every claimed model that missed and every fine deck whose alpha at 35 GHz missed; the wires bench prints its figures and leaves the verdict to the rows.
+Each row and the publishing verdict judge every point that the form's claim covers, at every claimed length; the points outside a claim are reported with their errors and not judged. A claimed format is published into ``build/models`` only where it meets every bound at every claimed point, with the files of the lengths its claim reaches. Each fine deck at an unseen length also runs the fastest point of each source class (50 ohm and 10 ps, 400 ohm and 15 ps, 1000 ohm and 8 ps, each at 1 fF) again at ten times the steps, and its grid values must hold a tenth of the unseen bound against that run (``grid_step_pct`` 0.5 % and ``grid_step_ps`` 0.2 ps, the project's own rows). The main command exits with code 1 and names every claimed model that missed and every fine deck whose alpha at 35 GHz or whose step check missed; the wires bench prints its figures and leaves the verdict to the rows.
 
 Readers
 -------

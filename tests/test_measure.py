@@ -268,16 +268,23 @@ def test_elmore_settle_limit(tmp_path, deficit, settled):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_grid_points_stop_at_slowest_point(order):
+def test_grid_points_stop_each_at_its_own_settle_time(order):
     # 500 ohm, 100 fF, no inductance; stop = 10 ps + ramp / 0.8 + 8 tau,
     # tau = Rs (C + Cl) + R C / 2 + R Cl
     slow, fast = Point(2000, 100e-12, 50e-15), Point(50, 10e-12, 1e-15)
     # slow: 300 + 25 + 25 = 350 ps, stop 10 + 125 + 2800 = 2935 ps
     # fast: 5.05 + 25 + 0.5 = 30.55 ps, stop 10 + 12.5 + 244.4 = 266.9 ps
-    lines, _, _, names, stop = measure.grid_points((slow, fast)[::order], 500.0, 100e-15, 0.0)
-    assert stop == pytest.approx(2935e-12, rel=1e-12, abs=0)
-    assert len(names) == 4 and names[0] == "delay_0"
-    assert lines[0] == f"* {(slow, fast)[::order][0].name}"
+    assert measure.settle_time(slow, 500.0, 100e-15, 0.0) == pytest.approx(2935e-12, rel=1e-12, abs=0)
+    assert measure.settle_time(fast, 500.0, 100e-15, 0.0) == pytest.approx(266.9e-12, rel=1e-12, abs=0)
+    points = (slow, fast)[::order]
+    lines, names = measure.grid_points(points, 500.0, 100e-15, 0.0)
+    assert names == ["delay_0", "slew_0", "delay_1", "slew_1"]
+    assert lines[0] == f"* {points[0].name}"
+    stops = [float(line.split()[2]) for line in lines if line.startswith("tran ")]
+    steps = [float(line.split()[4]) for line in lines if line.startswith("tran ")]
+    expected = [2935e-12 if point is slow else 266.9e-12 for point in points]
+    assert stops == pytest.approx(expected, rel=1e-5)
+    assert steps == pytest.approx([stop / measure.GRID_DIVISIONS for stop in expected], rel=1e-5)
 
 
 def test_grid_of_lumped_rc(tmp_path):
@@ -309,3 +316,46 @@ def test_worst_abs_in_both_orders(rows):
 def test_worst_abs_needs_finite_rows(rows):
     with pytest.raises(measure.MeasureError):
         measure.worst_abs(rows)
+
+
+def test_step_check_of_lumped_rc_by_hand(tmp_path):
+    # one pole, so the finer run is the analytic ramp response; values 0.1 ps and 1 % off give those errors.
+    # Delays 19.7, 32.1 and 53.1 ps and slews 38.9, 63.6 and 106 ps, each clear of 40 ps
+    r, c = 500.0, 50e-15
+    wire = write_wire(tmp_path, f".subckt lump near far\nR1 near far {r:g}\nC1 far 0 {c:g}\n.ends\n")
+    exact = {}
+    for name in measure.STEP_CHECK_POINTS:
+        point = measure.point(name)
+        exact[name] = ramp_response((point.source_ohm + r) * (c + point.load_f), point.ramp_s)
+    values = {name: (delay + 0.1e-12 if delay < 40e-12 else delay * 1.01, slew)
+              for name, (delay, slew) in exact.items()}
+    rows = measure.step_check(wire, "lump", tmp_path, r, c, 0.0, values)
+    assert [row[:2] for row in rows] == [[name, quantity] for name in measure.STEP_CHECK_POINTS
+                                         for quantity in ("delay", "slew")]
+    for name, quantity, kind, error in rows:
+        reference = exact[name][0 if quantity == "delay" else 1]
+        assert kind == ("pct" if reference >= 40e-12 else "ps")
+        expected = 0.0 if quantity == "slew" else (1.0 if kind == "pct" else 0.1)
+        assert error == pytest.approx(expected, abs=0.005)
+
+
+def test_step_check_needs_each_point(tmp_path):
+    wire = write_wire(tmp_path, ".subckt lump near far\nR1 near far 500\nC1 far 0 100f\n.ends\n")
+    with pytest.raises(MeasureError, match="no value at rs400_tr15_cl1"):
+        measure.step_check(wire, "lump", tmp_path, 500.0, 100e-15, 0.0,
+                           {"rs50_tr10_cl1": (1e-11, 1e-11), "rs1000_tr8_cl1": (1e-11, 1e-11)})
+
+
+def test_step_check_catches_a_coarse_grid(tmp_path):
+    # the lumped RC stepped 20 times a point misses a tenth of the bound at four of the six figures
+    # (0.21 and 0.50 ps, 1.76 and 0.52 % in a scratch run); stepped 1000 times it holds at all six
+    wire = write_wire(tmp_path, ".subckt lump near far\nR1 near far 500\nC1 far 0 50f\n.ends\n")
+    points = [measure.point(name) for name in measure.STEP_CHECK_POINTS]
+    coarse = measure.grid(wire, "lump", tmp_path, 500.0, 50e-15, 0.0, points, "coarse", 20)
+    rows = measure.step_check(wire, "lump", tmp_path, 500.0, 50e-15, 0.0, coarse)
+    assert [row[:2] for row in rows if not measure.within(row[2], row[3], measure.STEP_CHECK_SCALE)] == [
+        ["rs50_tr10_cl1", "delay"], ["rs400_tr15_cl1", "delay"], ["rs1000_tr8_cl1", "delay"],
+        ["rs1000_tr8_cl1", "slew"]]
+    held = measure.grid(wire, "lump", tmp_path, 500.0, 50e-15, 0.0, points)
+    rows = measure.step_check(wire, "lump", tmp_path, 500.0, 50e-15, 0.0, held)
+    assert all(measure.within(row[2], row[3], measure.STEP_CHECK_SCALE) for row in rows)

@@ -55,6 +55,9 @@ def results_with(proofs, highfreq=0.1):
     fines = {("met1", 0.14, length): {"highfreq": {"length_um": length, "alpha_deck": 1.0, "alpha_line": 1.0,
                                                     "error_pct": highfreq}}
              for length in fit.FIT_LENGTHS_UM}
+    fines.update({("met1", 0.14, length): {"step_check": [["rs50_tr10_cl1", "delay", "ps", 0.01],
+                                                           ["rs1000_tr8_cl1", "slew", "pct", 0.02]]}
+                  for length in fit.UNSEEN_LENGTHS_UM})
     return {"kit": "sky130A", "corner": "tt", "wires": [("met1", 0.14)], "fine": fines,
             "field": {("met1", 0.14): {"inductance_error_pct": 2.0}},
             "prove": {("met1", 0.14, length): proof for length, proof in proofs.items()}}
@@ -90,3 +93,31 @@ def test_write_csv_of_an_empty_table_needs_its_columns(tmp_path):
     assert path.read_text() == "kit,wire\n"
     with pytest.raises(report.ReportError):
         report.write_csv(tmp_path / "none.csv", [])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_step_figures_pick_the_worst_of_each_kind_in_both_orders(order):
+    results = results_with(every_length())
+    rows = [["rs50_tr10_cl1", "delay", "ps", 0.05], ["rs400_tr15_cl1", "slew", "ps", 0.15],
+            ["rs1000_tr8_cl1", "slew", "pct", 0.3], ["rs1000_tr8_cl1", "delay", "pct", 0.1]]
+    results["fine"][("met1", 0.14, 1600.0)]["step_check"] = rows[::order]
+    figures = report.wires_figures(results)[0]
+    assert (figures["grid_step_err_ps"], figures["grid_step_err_pct"]) == (0.15, 0.3)
+
+
+def test_step_figures_need_every_unseen_deck_and_both_kinds():
+    results = results_with(every_length())
+    del results["fine"][("met1", 0.14, 5000.0)]["step_check"]
+    with pytest.raises(report.ReportError, match="met1_w0.14_l5000 has no step check"):
+        report.wires_figures(results)
+    results = results_with(every_length())
+    for length in fit.UNSEEN_LENGTHS_UM:
+        results["fine"][("met1", 0.14, length)]["step_check"] = [["rs50_tr10_cl1", "delay", "ps", 0.01]]
+    with pytest.raises(report.ReportError, match="judged in pct"):
+        report.wires_figures(results)
+
+
+def test_step_misses_just_past_a_tenth_of_the_bound():
+    rows = [{"label": "a", "point": "p", "quantity": "delay", "kind": kind, "error": error}
+            for kind, error in (("ps", 0.2), ("ps", 0.2001), ("pct", 0.5), ("pct", 0.5001))]
+    assert [(row["kind"], row["error"]) for row in report.step_misses(rows)] == [("ps", 0.2001), ("pct", 0.5001)]

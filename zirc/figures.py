@@ -33,7 +33,7 @@ def extract(kit, corner, workers=None, layer=None, width=None):
 
 def proved(kit, corner, workers=None, layer=None, width=None):
     results = flow.run(kit, corner, "prove", workers, layer, width)
-    wire_figures, rows, highs = report.write_wires_reports(results, kit, corner)
+    wire_figures, rows, highs, steps = report.write_wires_reports(results, kit, corner)
     outside = report.unclaimed_misses(rows)
     notes = [f"{sum(not row['claimed'] for row in rows)} simulated points lie outside their form's claim; "
              f"{len(outside)} of them miss the bound"]
@@ -46,11 +46,13 @@ def proved(kit, corner, workers=None, layer=None, width=None):
               f"worst {row['worst']} {row['error']:.3g} {row['unit']}" for row in published["missed"]]
     misses += [f"fine deck {row['label']}: alpha at the top of the band {row['error_pct']:.3g} % from the conductor "
                f"solution" for row in prove.highfreq_misses(highs)]
+    misses += [f"fine deck {row['label']}: {row['point']} {row['quantity']} moves by {row['error']:.3g} {row['kind']} "
+               f"at ten times the steps" for row in report.step_misses(steps)]
     return reference_figures(results, kit, corner), wire_figures, notes, misses
 
 
 def full(kit, corner, workers=None, layer=None, width=None):
-    # the main command fails when a claimed model or the fine decks' check misses
+    # the main command fails when a claimed model or a check of the fine decks misses
     references, wire_figures, notes, misses = proved(kit, corner, workers, layer, width)
     failed = "missed: " + "; ".join(misses) if misses else None
     return dict(references, **wire_figures), notes, failed

@@ -254,6 +254,8 @@ def fine_job(job, inputs, work):
               "network": {"resistance": network["resistance"], "inductance": network["inductance"],
                           "branches": [list(pair) for pair in pairs]},
               "grid": measure.grid("fine.sp", "fine", work, r, c, l, points)}
+    if job["set"] == "unseen":
+        result["step_check"] = measure.step_check("fine.sp", "fine", work, r, c, l, result["grid"])
     if job["set"] == "fit":
         top = measure.BAND[-1]
         ends = []

@@ -115,44 +115,63 @@ def propagation(z_open, z_short, length_um, frequency):
     }
 
 
-def grid_points(points, total_r, total_c, total_l):
-    lines, measures, saves, names = [], [], [], []
-    slowest = 0.0
+# each point's transient runs to its own settle time in this many steps at most
+GRID_DIVISIONS = 1000
+# the step check reruns the fastest point of each source class at ten times the steps
+STEP_CHECK_POINTS = ("rs50_tr10_cl1", "rs400_tr15_cl1", "rs1000_tr8_cl1")
+STEP_CHECK_DIVISIONS = 10 * GRID_DIVISIONS
+# and the grid deck must hold a tenth of the unseen bound against it
+STEP_CHECK_SCALE = 0.1
+GRID_START_S = 10e-12
+
+
+def settle_time(point, total_r, total_c, total_l):
+    tau = (point.source_ohm * (total_c + point.load_f) + total_r * total_c / 2
+           + total_r * point.load_f + math.sqrt(total_l * (total_c + point.load_f)))
+    return GRID_START_S + point.ramp_s / 0.8 + 8 * tau
+
+
+def grid_points(points, total_r, total_c, total_l, divisions=GRID_DIVISIONS):
+    # one transient a point, so that a fast point is not stepped at the pace of the slowest
+    lines, names = [], []
     for index, point in enumerate(points):
-        start = 10e-12
-        full = point.ramp_s / 0.8
+        stop = settle_time(point, total_r, total_c, total_l)
+        step = stop / divisions
         lines += [
             f"* {point.name}",
-            f"V{index} src{index} 0 PWL(0 0 {start:.6g} 0 {start + full:.6g} 1)",
-            f"Rs{index} src{index} in{index} {point.source_ohm:.15g}",
-            f"X{index} in{index} out{index} {{subckt}}",
-            f"Cl{index} out{index} 0 {point.load_f:.15g}",
+            f"alterparam rs={point.source_ohm:.15g}",
+            f"alterparam full={point.ramp_s / 0.8:.15g}",
+            f"alterparam cl={point.load_f:.15g}",
+            "reset",
+            f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+            f"meas tran delay_{index} TRIG v(src) VAL=0.5 RISE=1 TARG v(out) VAL=0.5 RISE=1",
+            f"meas tran slew_{index} TRIG v(out) VAL=0.2 RISE=1 TARG v(out) VAL=0.8 RISE=1",
+            "destroy all",
         ]
-        measures += [
-            f".meas tran delay_{index} TRIG v(src{index}) VAL=0.5 RISE=1 TARG v(out{index}) VAL=0.5 RISE=1",
-            f".meas tran slew_{index} TRIG v(out{index}) VAL=0.2 RISE=1 TARG v(out{index}) VAL=0.8 RISE=1",
-        ]
-        saves += [f"v(src{index})", f"v(out{index})"]
         names += [f"delay_{index}", f"slew_{index}"]
-
-        # settle time
-        tau = (point.source_ohm * (total_c + point.load_f) + total_r * total_c / 2
-               + total_r * point.load_f + math.sqrt(total_l * (total_c + point.load_f)))
-        slowest = max(slowest, start + full + 8 * tau)
-    return lines, measures, saves, names, slowest
+    return lines, names
 
 
-def grid(wire, subckt, workdir, total_r, total_c, total_l, points=GRID, name="grid"):
-    lines, measure_lines, saves, names, stop = grid_points(points, total_r, total_c, total_l)
-    text = decks.render(
-        "grid_tran.sp", wire=wire,
-        points="\n".join(line.replace("{subckt}", subckt) for line in lines),
-        measures="\n".join(measure_lines), saves=" ".join(saves),
-        tstep=f"{stop / 400:.6g}", tstop=f"{stop:.6g}", tmax=f"{stop / 400:.6g}",
-    )
+def grid(wire, subckt, workdir, total_r, total_c, total_l, points=GRID, name="grid", divisions=GRID_DIVISIONS):
+    lines, names = grid_points(points, total_r, total_c, total_l, divisions)
+    text = decks.render("grid_tran.sp", wire=wire, subckt=subckt, start=f"{GRID_START_S:.6g}",
+                        points="\n".join(lines))
     log, _ = decks.run(text, workdir, name)
     found = decks.measures(log, names)
     return {point.name: (found[f"delay_{index}"], found[f"slew_{index}"]) for index, point in enumerate(points)}
+
+
+def step_check(wire, subckt, workdir, total_r, total_c, total_l, values):
+    # the grid deck's values against the same points at ten times the steps, judged as the unseen rows judge
+    points = [point(name) for name in STEP_CHECK_POINTS]
+    finer = grid(wire, subckt, workdir, total_r, total_c, total_l, points, "step_check", STEP_CHECK_DIVISIONS)
+    rows = []
+    for name in STEP_CHECK_POINTS:
+        if name not in values:
+            raise MeasureError(f"the grid holds no value at {name}")
+        for quantity, reference, got in zip(("delay", "slew"), finer[name], values[name]):
+            rows.append([name, quantity, *point_error(reference, got)])
+    return rows
 
 
 def point_error(reference_s, model_s):

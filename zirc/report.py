@@ -57,6 +57,22 @@ def highfreq_rows(results):
     return rows
 
 
+def step_rows(results):
+    rows = []
+    for layer, width in results["wires"]:
+        for length in fit.UNSEEN_LENGTHS_UM:
+            fine = results["fine"][(layer, width, length)]
+            if "step_check" not in fine:
+                raise ReportError(f"the fine deck of {label(layer, width, length)} has no step check")
+            rows += [{"label": label(layer, width, length), "point": point, "quantity": quantity, "kind": kind,
+                      "error": error} for point, quantity, kind, error in fine["step_check"]]
+    return rows
+
+
+def step_misses(rows):
+    return [row for row in rows if not measure.within(row["kind"], row["error"], measure.STEP_CHECK_SCALE)]
+
+
 def inductance_figure(fields):
     if INDUCTANCE_CHECK_POINT not in fields:
         raise ReportError(f"the inductance check point {label(*INDUCTANCE_CHECK_POINT)} was not run")
@@ -81,6 +97,14 @@ def wires_figures(results):
     highs = highfreq_rows(results)
     figures["highfreq_alpha_err_pct"] = prove.highfreq_worst(highs)[1]
 
+    steps = step_rows(results)
+    picked = measure.worst([(f"{row['label']} {row['point']} {row['quantity']}", row["kind"], row["error"])
+                            for row in steps])
+    for kind in ("pct", "ps"):
+        if kind not in picked:
+            raise ReportError(f"no step-check point is judged in {kind}")
+        figures[f"grid_step_err_{kind}"] = picked[kind][1]
+
     rows = unseen_rows(results)
     for quantity in ("delay", "slew"):
         picked = measure.worst([(row["wire"], row["kind"], row["error"]) for row in rows
@@ -89,7 +113,7 @@ def wires_figures(results):
             if kind not in picked:
                 raise ReportError(f"no claimed unseen {quantity} point is judged in {kind}")
             figures[f"unseen_{quantity}_err_{kind}"] = picked[kind][1]
-    return figures, rows, highs, elmore_rows, lowfreq_rows
+    return figures, rows, highs, elmore_rows, lowfreq_rows, steps
 
 
 def write_csv(path, rows, columns=None):
@@ -114,7 +138,7 @@ def print_figures(figures):
 
 
 def write_wires_reports(results, kit, corner):
-    figures, rows, highs, elmore_rows, lowfreq_rows = wires_figures(results)
+    figures, rows, highs, elmore_rows, lowfreq_rows, steps = wires_figures(results)
     folder = Path(results["build"]) / "reports"
     prefix = folder / f"{kit}_{corner}"
     write_csv(f"{prefix}_unseen.csv", rows)
@@ -122,6 +146,7 @@ def write_wires_reports(results, kit, corner):
     write_csv(f"{prefix}_proofs.csv", [{"case": name, "figure": "elmore", "error_pct": value} for name, value in elmore_rows]
               + [{"case": name, "figure": "lowfreq", "error_pct": value} for name, value in lowfreq_rows]
               + [{"case": row["label"], "figure": "highfreq_alpha", "error_pct": row["error_pct"]} for row in highs])
+    write_csv(f"{prefix}_step_check.csv", steps)
     models, claim_rows = [], []
     for (layer, width), written in sorted(results["write"].items()):
         fitted = results["fit"][(layer, width)]
@@ -141,7 +166,7 @@ def write_wires_reports(results, kit, corner):
               ["kit", "corner", "wire", "form", "misses", "worst", "error", "unit"])
     write_csv(f"{prefix}_left_out.csv", published["left_out"],
               ["kit", "corner", "wire", "form", "reason", "points", "worst", "error", "unit"])
-    return figures, rows, highs
+    return figures, rows, highs, steps
 
 
 def histograms(rows, prefix):

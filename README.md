@@ -21,12 +21,12 @@ The flow needs these tools on PATH: Magic with the sky130A kit under `$PDK_ROOT`
 
 ## Sign-off
 
-`signoff/zirc_sky130.toml` includes the locked limits of the specification and adds two rows of the project's own (`r_node`, and `highfreq_alpha` for the fine decks). Its three benches print the figures that the rows judge.
+`signoff/zirc_sky130.toml` includes the locked limits of the specification and adds rows of the project's own: `r_node`, and for the fine decks `highfreq_alpha` and the step check `grid_step_pct` and `grid_step_ps`. Its three benches print the figures that the rows judge.
 
 | Bench | Runs | Figures |
 | --- | --- | --- |
 | extract | draw, Magic extraction, reference comparison with the tech LEF | `r_ref_err_pct`, `c_ref_err_pct`, `r_node_err_ohm` |
-| wires | field solution, fine decks, fit, writers, proofs of the written ladder, unseen-length proof | `elmore_err_pct`, `lowfreq_alpha_beta_err_pct`, `highfreq_alpha_err_pct`, `inductance_check_err_pct`, `unseen_delay_err_pct`, `unseen_delay_err_ps`, `unseen_slew_err_pct`, `unseen_slew_err_ps` |
+| wires | field solution, fine decks, fit, writers, proofs of the written ladder, unseen-length proof | `elmore_err_pct`, `lowfreq_alpha_beta_err_pct`, `highfreq_alpha_err_pct`, `grid_step_err_pct`, `grid_step_err_ps`, `inductance_check_err_pct`, `unseen_delay_err_pct`, `unseen_delay_err_ps`, `unseen_slew_err_pct`, `unseen_slew_err_ps` |
 | readers | OpenSTA reads every SPEF written | `sta_read_messages` |
 
 Everything of the specification that is not built yet, and every part of a model that a narrowed claim leaves out, stands in `signoff/pending` with its reason.

@@ -256,7 +256,7 @@ def fine_job(job, inputs, work):
               "grid": measure.grid("fine.sp", "fine", work, r, c, l, points)}
     if job["set"] == "unseen":
         result["step_check"] = measure.step_check("fine.sp", "fine", work, r, c, l, result["grid"])
-    if job["set"] == "fit":
+    else:
         top = measure.BAND[-1]
         ends = []
         for end in ("open", "short"):

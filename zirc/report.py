@@ -98,22 +98,25 @@ def wires_figures(results):
     figures["highfreq_alpha_err_pct"] = prove.highfreq_worst(highs)[1]
 
     steps = step_rows(results)
-    picked = measure.worst([(f"{row['label']} {row['point']} {row['quantity']}", row["kind"], row["error"])
-                            for row in steps])
-    for kind in ("pct", "ps"):
-        if kind not in picked:
-            raise ReportError(f"no step-check point is judged in {kind}")
-        figures[f"grid_step_err_{kind}"] = picked[kind][1]
+    figures.update(worst_of_each_kind(
+        [(f"{row['label']} {row['point']} {row['quantity']}", row["kind"], row["error"]) for row in steps],
+        "grid_step_err", "step-check point"))
 
     rows = unseen_rows(results)
     for quantity in ("delay", "slew"):
-        picked = measure.worst([(row["wire"], row["kind"], row["error"]) for row in rows
-                                if row["claimed"] and row["quantity"] == quantity])
-        for kind in ("pct", "ps"):
-            if kind not in picked:
-                raise ReportError(f"no claimed unseen {quantity} point is judged in {kind}")
-            figures[f"unseen_{quantity}_err_{kind}"] = picked[kind][1]
+        figures.update(worst_of_each_kind([(row["wire"], row["kind"], row["error"]) for row in rows
+                                           if row["claimed"] and row["quantity"] == quantity],
+                                          f"unseen_{quantity}_err", f"claimed unseen {quantity} point"))
     return figures, rows, highs, elmore_rows, lowfreq_rows, steps
+
+
+def worst_of_each_kind(rows, prefix, what):
+    # a figure in percent and one in picoseconds, each of which must have a point to judge
+    picked = measure.worst(rows)
+    for kind in ("pct", "ps"):
+        if kind not in picked:
+            raise ReportError(f"no {what} is judged in {kind}")
+    return {f"{prefix}_{kind}": picked[kind][1] for kind in ("pct", "ps")}
 
 
 def write_csv(path, rows, columns=None):

@@ -169,7 +169,7 @@ Third review
    * - 26
      - CI would exceed 60 minutes, because the reference grid costs 10.6 to 39.3 s per wire and length and a writer fault reran every reference deck when every stamp hashed every source.
      - high
-     - A stamp hashes the job function, the zirc modules it names and those they import, the deck templates and scripts those modules name, the kit files only where the job runs the stack reader, and the tool and package versions. A writer change reruns only the write and prove jobs. The extract job also hashes the deck templates, because the extract module imports measure for its report figure. The CI sample at the other corners comes with the corners, and the reference grid's cost is a performance target (in ngspice's elapsed time of the run of 2026-12-20 at commit 2ee1bb1, eight jobs at a time: 14.1 to 16.3 s for met1 0.14 um and 26.1 to 28.3 s for met3 0.30 um per unseen length at 69 points, 3.9 and 6.5 s at a fit length's 18 points).
+     - A stamp hashes the job function, the zirc modules it names and those they import, the deck templates and scripts those modules name, the kit files only where the job runs the stack reader, and the tool and package versions. A writer change reruns only the write and prove jobs. The extract job also hashes the deck templates, because the extract module imports measure for its report figure. The CI sample at the other corners comes with the corners, and the reference grid's cost is a performance target. Each grid deck now runs one transient for each point to the point's own settle time, in place of all points stepped at the pace of the slowest, which is both faster and ten times finer for the fast points. In the run of 2026-12-20 at commit d4a6b02, eight jobs at a time, a fine deck's grid took 10 to 15 s for met1 0.14 um and 16 to 18 s for met3 0.30 um per unseen length at 69 points, and 3 and 5 s at a fit length's 18 points, by the whole-second times of its deck and log files (14.1 to 16.3 s, 26.1 to 28.3 s, 3.9 and 6.5 s in ngspice's elapsed time at commit 2ee1bb1).
      - ``tests/test_flow.py`` (``test_stamps_hash_the_modules_each_job_runs``, ``test_patched_writer_keeps_fine_deck_stamps_and_patched_template_reruns_them``); CI on two cores in 5 min 29 s at commit 7e2af7d (finding 10)
 
 Cases of a second reading

@@ -1,7 +1,7 @@
 Results
 =======
 
-The figures on this page come from ``python -m zirc run`` of 2026-12-20 at commit bc251eb, kit sky130A, corner tt, on the default set (met1 at 0.14 um and met3 at 0.30 um), from an empty build folder in a fresh clone on eight cores. The tables were copied from ``build/reports`` and the fit and fine-deck results of that run. The sample models in ``models/sky130A/tt`` were written by the same run.
+The figures on this page come from ``python -m zirc run`` of 2026-12-20 at commit d4a6b02, kit sky130A, corner tt, on the default set (met1 at 0.14 um and met3 at 0.30 um), from an empty build folder in a fresh clone on eight cores. The tables were copied from ``build/reports`` and the fit and fine-deck results of that run. The sample models in ``models/sky130A/tt`` were written by the same run.
 
 Per-unit values
 ---------------
@@ -58,7 +58,7 @@ Fitted cells
      - 640
      - 0.013 % (L)
 
-met3 0.30 um keeps R2 and L2 because its resistance rises by 0.23 % up to 35 GHz in the conductor solution, past the 0.1 % agreement of the pair. Every fine deck of this run has 200 sections, except met1 at 5000 um with 206. The fit reads the input impedance from 1 MHz to 31.6 GHz at ten points per decade and at 35 GHz, the top of the band; in the run of 2ee1bb1 the band ended at 31.6 GHz. Between the two runs the percent rows moved by 0.002 percentage points or less (Elmore 0.111 to 0.112 %, unseen delay 0.477 to 0.479 %), and the picosecond rows by less than 0.01 ps.
+met3 0.30 um keeps R2 and L2 because its resistance rises by 0.23 % up to 35 GHz in the conductor solution, past the 0.1 % agreement of the pair. Every fine deck of this run has 200 sections, except met1 at 5000 um with 206. The fit reads the input impedance from 1 MHz to 31.6 GHz at ten points per decade and at 35 GHz, the top of the band; in the run of 2ee1bb1 the band ended at 31.6 GHz, and in the run of bc251eb, the first with the band's top, the Elmore figure moved from 0.111 to 0.112 % and the unseen rows by 0.002 percentage points or less and under 0.01 ps.
 
 Checks of the fine decks and the written ladders
 ------------------------------------------------
@@ -82,6 +82,10 @@ Checks of the fine decks and the written ladders
      - -0.055 %
      - met3 0.30 um subcircuit, 100 um, alpha
      - 1 %
+   * - grid values of the fine deck against ten times the steps, fastest point of each source class
+     - 0.062 % and 0.031 ps
+     - met3 0.30 um, 1600 um (see below)
+     - 0.5 % and 0.2 ps
 
 The Elmore and low-frequency targets use R' and C' regressed on the fine decks. With the end capacitors left on, the low-frequency figure was 0.198 % in the run of 6adc31c.
 
@@ -104,26 +108,31 @@ The worst errors at 100, 400, 1600 and 5000 um against the fine RLC deck, over t
      - Slew (%)
      - Slew (ps)
    * - met1 0.14 um subcircuit
-     - 0.29 (1600 um, 50 ohm, 10 ps, 1 fF)
-     - 0.16 (400 um, 50 ohm, 10 ps, 50 fF)
-     - 0.61 (1600 um, 50 ohm, 10 ps, 1 fF)
-     - 0.31 (400 um, 50 ohm, 10 ps, 50 fF)
+     - 0.06 (400 um, 2000 ohm, 10 ps, 1 fF)
+     - 0.04 (400 um, 50 ohm, 10 ps, 50 fF)
+     - 0.21 (400 um, 1000 ohm, 8 ps, 1 fF)
+     - 0.25 (400 um, 50 ohm, 10 ps, 50 fF)
    * - met1 0.14 um SPEF
-     - 0.21 (400 um, 400 ohm, 100 ps, 50 fF); all 0.30
-     - 0.06 (400 um, 400 ohm, 15 ps, 1 fF); all 0.26
-     - 0.89 (400 um, 500 ohm, 15 ps, 10 fF); all 1.32
-     - 0.50 (400 um, 400 ohm, 15 ps, 10 fF); all 1.28
+     - 0.22 (400 um, 400 ohm, 100 ps, 50 fF); all 0.28
+     - 0.04 (400 um, 800 ohm, 15 ps, 1 fF); all 0.27
+     - 0.97 (400 um, 500 ohm, 15 ps, 10 fF); all 1.22
+     - 0.46 (400 um, 400 ohm, 15 ps, 10 fF); all 1.25
    * - met3 0.30 um subcircuit
-     - 0.28 (1600 um, 1000 ohm, 8 ps, 1 fF)
-     - 0.53 (1600 um, 50 ohm, 10 ps, 10 fF)
-     - 0.99 (400 um, 800 ohm, 15 ps, 1 fF)
-     - 0.68 (1600 um, 50 ohm, 10 ps, 1 fF)
+     - 0.18 (1600 um, 500 ohm, 100 ps, 10 fF)
+     - 0.57 (1600 um, 50 ohm, 10 ps, 1 fF)
+     - 1.09 (1600 um, 50 ohm, 10 ps, 50 fF)
+     - 0.30 (400 um, 50 ohm, 10 ps, 50 fF)
    * - met3 0.30 um SPEF
-     - 0.48 (1600 um, 500 ohm, 15 ps, 10 fF); all 0.48
-     - 0.29 (400 um, 500 ohm, 15 ps, 1 fF); all 1.02
-     - 1.44 (400 um, 400 ohm, 15 ps, 50 fF); all 15.31
-     - 0.39 (400 um, 500 ohm, 15 ps, 10 fF); all 6.48
+     - 0.50 (1600 um, 400 ohm, 100 ps, 10 fF); all 0.50
+     - 0.16 (400 um, 400 ohm, 15 ps, 10 fF); all 1.01
+     - 1.37 (400 um, 400 ohm, 15 ps, 50 fF); all 15.74
+     - 0.41 (400 um, 400 ohm, 15 ps, 10 fF); all 6.28
 
-The bound is 5 % for points whose fine-deck value is 40 ps or more and 2 ps for the rest. Outside its claim the met3 SPEF misses the bound in slew at four points, all with the 50 ohm source and the 10 ps ramp: three at 1600 um (5.98 ps at 1 fF, 6.48 ps at 10 fF and 15.3 % at 50 fF) and one at 400 um (2.62 ps at 50 fF). These are reported and not judged; a driver that strong uses the subcircuit. In the run of 6adc31c the same points read 6.41, 6.60, 15.7 % and 2.75 ps, when the unseen decks held only the 18 points of the proof grid.
+The bound is 5 % for points whose fine-deck value is 40 ps or more and 2 ps for the rest. Outside its claim the met3 SPEF misses the bound in slew at four points, all with the 50 ohm source and the 10 ps ramp: three at 1600 um (6.01 ps at 1 fF, 6.28 ps at 10 fF and 15.7 % at 50 fF) and one at 400 um (2.55 ps at 50 fF). These are reported and not judged; a driver that strong uses the subcircuit.
 
-The transient step of a grid deck follows its slowest point, so the figures carry an error of their own. Eight points of met3 0.30 um at 1600 um were simulated each alone with 20000 steps, on the fine deck and the SPEF of this run. Their SPEF errors differ from those of the 69-point decks by up to 0.28 ps with the flow's settings, and by up to 0.20 ps with ``reltol`` 1e-4 (slew at 50 ohm, 10 ps and 1 fF: 6.01 ps alone, 5.98 ps in the flow's deck). This was a scratch run outside the flow, on the models of the run of 2026-12-20 at commit 2ee1bb1, and no figure on this page is corrected for it.
+Step of the grid decks
+----------------------
+
+Each grid deck runs one transient for each point, to the point's own settle time in at most 1000 steps. Each fine deck at an unseen length runs the fastest point of each source class again at ten times the steps. The worst movement in this run was 0.062 % (met3 0.30 um, 1600 um, slew at 400 ohm, 15 ps and 1 fF) and 0.031 ps (met3 0.30 um, 1600 um, delay at 50 ohm, 10 ps and 1 fF), against the project's bounds of 0.5 % and 0.2 ps.
+
+Before this change all 69 points of a deck shared one transient stepped at the pace of the slowest point (400 steps to its settle time). In a scratch run on the fine deck of met3 0.30 um at 1600 um of the run of bc251eb, twelve fast points of that deck moved by up to 0.35 ps (0.37 % of slew at 400 ohm, 15 ps and 1 fF) against each point simulated alone with 20000 steps, close to the worst claimed SPEF error in picoseconds of that run (0.50 ps). With one transient a point in at most 1000 steps the same twelve points moved by at most 0.03 ps and 0.06 %, and the deck ran in 18 s against 25 s. The unseen figures of the subcircuit of met1 0.14 um fell most: delay from 0.29 to 0.06 % and slew from 0.61 to 0.21 % between the runs of bc251eb and d4a6b02.

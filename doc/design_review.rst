@@ -49,7 +49,7 @@ First review
      - Three wire rows could not fail, because the Elmore delay and alpha and beta were compared with formulas of the same values.
      - high
      - The Elmore delay and the low-frequency alpha and beta are measured by ngspice on the written subcircuit and on the written SPEF expanded to a subcircuit, against the per-unit R' and C' regressed on the fine decks (finding 13); alpha and beta on the cells without their end capacitors (finding 25). L' is compared with Hammerstad and Jensen at met1 0.14 um.
-     - ``elmore``, ``lowfreq_alpha_beta`` and ``inductance_check`` rows; the far-end capacitance fault, which the sign-off's fault run sees fail ``unseen_delay_pct`` (80.7 % against 5 %, and ``elmore`` 100 %, in the CI run of 2026-12-20 at commit 7e2af7d); ``tests/test_faults.py`` (the patched writer at 1600 um misses the Elmore delay by 100 % and the delay at 500 ohm, 100 ps, 10 fF by 39 %)
+     - ``elmore``, ``lowfreq_alpha_beta`` and ``inductance_check`` rows; the far-end capacitance fault, which the sign-off's fault run sees fail ``unseen_delay_pct`` (80.6 % against 5 %, and ``elmore`` 100 %, in the CI run of 2026-12-20 at commit d4a6b02); ``tests/test_faults.py`` (the patched writer at 1600 um misses the Elmore delay by 100 % and the delay at 500 ohm, 100 ps, 10 fF by 39 %)
    * - 8
      - An OpenROAD ``set_layer_rc`` file was never read back.
      - medium
@@ -59,12 +59,12 @@ First review
      - The resistance fault makes the fine deck 32 times larger and the fault run takes an hour.
      - high
      - The section count comes from the reference R' and C' and the field L', with a floor of 200 and a cap of 4000 beyond which the deck fails. ``signoff`` runs only the bench of the row that a fault names, so the resistance and layer faults (``r_ref``) run the light extract bench. Inside a fault's copy only the jobs whose modules the patch changes run again (finding 26): the resistance fault reruns the extraction jobs, the layer fault the extraction and field jobs, and the far-end capacitance fault reruns the write and prove jobs of the wires bench, not its fine decks.
-     - ``tests/test_decks.py`` (4000 passes, 4001 fails); the fault runs of the sign-off (37 s for the three on two cores in the CI run of 2026-12-20 at commit 7e2af7d, where the far-end capacitance fault reran the 2 write and 8 prove jobs and no fine deck, and the resistance fault the 16 extraction jobs and no field job)
+     - ``tests/test_decks.py`` (4000 passes, 4001 fails); the fault runs of the sign-off (39 s for the three on two cores in the CI run of 2026-12-20 at commit d4a6b02, where the far-end capacitance fault reran the 2 write and 8 prove jobs and no fine deck, and the resistance fault the 16 extraction jobs and no field job)
    * - 10
      - CI exceeded its budget.
      - high
      - The benches are split (extract, wires, readers), the grid points of one wire and length share one deck (69 at the unseen lengths, 18 at the fit lengths), and the jobs run in a pool of workers. CI time on two cores is measured for each change of the flow.
-     - ``.ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1`` on 2026-12-20 at commit 7e2af7d: 5 min 29 s in all, of which pytest took 87 s, the sign-off rows 144 s and the three faults 37 s
+     - ``.ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1`` on 2026-12-20 at commit d4a6b02: 5 min 27 s in all, of which pytest took 89 s, the sign-off rows 152 s and the three faults 39 s
    * - 11
      - The kit-table median fails on extracted netlists.
      - medium
@@ -170,7 +170,7 @@ Third review
      - CI would exceed 60 minutes, because the reference grid costs 10.6 to 39.3 s per wire and length and a writer fault reran every reference deck when every stamp hashed every source.
      - high
      - A stamp hashes the job function, the zirc modules it names and those they import, the deck templates and scripts those modules name, the kit files only where the job runs the stack reader, and the tool and package versions. A writer change reruns only the write and prove jobs. The extract job also hashes the deck templates, because the extract module imports measure for its report figure. The CI sample at the other corners comes with the corners, and the reference grid's cost is a performance target. Each grid deck now runs one transient for each point to the point's own settle time, in place of all points stepped at the pace of the slowest, which is both faster and ten times finer for the fast points. In the run of 2026-12-20 at commit d4a6b02, eight jobs at a time, a fine deck's grid took 10 to 15 s for met1 0.14 um and 16 to 18 s for met3 0.30 um per unseen length at 69 points, and 3 and 5 s at a fit length's 18 points, by the whole-second times of its deck and log files (14.1 to 16.3 s, 26.1 to 28.3 s, 3.9 and 6.5 s in ngspice's elapsed time at commit 2ee1bb1).
-     - ``tests/test_flow.py`` (``test_stamps_hash_the_modules_each_job_runs``, ``test_patched_writer_keeps_fine_deck_stamps_and_patched_template_reruns_them``); CI on two cores in 5 min 29 s at commit 7e2af7d (finding 10)
+     - ``tests/test_flow.py`` (``test_stamps_hash_the_modules_each_job_runs``, ``test_patched_writer_keeps_fine_deck_stamps_and_patched_template_reruns_them``); CI on two cores in 5 min 27 s at commit d4a6b02 (finding 10)
 
 Cases of a second reading
 -------------------------

@@ -183,6 +183,11 @@ def test_second_header_line_raises(number, key):
         extract.parse_ext(wire_text() + line + "\n", STYLE)
 
 
+def test_port_with_garbled_coordinates_raises():
+    with pytest.raises(extract.ExtractError, match="unreadable number in port line 7"):
+        extract.parse_ext(replaced('port "B" 3 9940 -30', 'port "B" 3 99x0 -30'), STYLE)
+
+
 def test_port_twice_raises():
     with pytest.raises(extract.ExtractError, match="port A twice"):
         extract.parse_ext(replaced('port "B" 3', 'port "A" 3'), STYLE)

@@ -95,6 +95,7 @@ def parse_ext(text, style, ports=("A", "B")):
         elif key == "resistclasses":
             classes = read_resist_classes(words[1:])
         elif key == "port":
+            _numbers(words[2:7], f"port line {number}")
             name = words[1].strip('"')
             if name in seen_ports:
                 raise ExtractError(f".ext line {number}: port {name} twice")

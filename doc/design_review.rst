@@ -86,7 +86,7 @@ Second review
    * - 12
      - Publishing a SPEF only where it meets the bound at every point of the 50 ohm, 10 ps grid withholds every top-metal SPEF. In the review's trial TopMetal2 2 um at 1600 um was 43 % early in delay as RC, and met3 0.30 um was withheld for 6.6 ps of slew at 50 ohm.
      - high
-     - The SPEF is claimed and judged on the SPEF grid (400 to 1000 ohm in steps of 100 and 3000 ohm; 15 and 100 ps, and 8 ps from 1000 ohm; 1, 10 and 50 fF; the unseen lengths) and at the proof-grid points inside that claim (2000 ohm at 10 and 100 ps); the subcircuit on every point of both grids. The met3 0.30 um SPEF holds its claim (worst claimed SPEF points 1.44 % of slew at 400 um, 400 ohm, 15 ps and 50 fF, and 0.48 % of delay at 1600 um, 500 ohm, 15 ps and 10 fF, in the run of 2026-12-20 at commit 2ee1bb1) and is published; its misses at 50 ohm lie outside the claim and are reported.
+     - The SPEF is claimed and judged on the SPEF grid (400 to 1000 ohm in steps of 100 and 3000 ohm; 15 and 100 ps, and 8 ps from 1000 ohm; 1, 10 and 50 fF; the unseen lengths) and at the proof-grid points inside that claim (2000 ohm at 10 and 100 ps); the subcircuit on every point of both grids. The met3 0.30 um SPEF holds its claim (worst claimed SPEF points 1.37 % of slew at 400 um, 400 ohm, 15 ps and 50 fF, and 0.50 % of delay at 1600 um, 400 ohm, 100 ps and 10 fF, in the run of 2026-12-20 at commit d4a6b02) and is published; its misses at 50 ohm lie outside the claim and are reported.
      - wires bench (``unseen_*`` rows); ``tests/test_claims.py``, ``tests/test_prove.py``; ``build/reports/sky130A_tt_claims.csv``
    * - 13
      - A 1 % R'C' product row against the reference withholds every SG13G2 TopMetal2 wire, whose field-solution C' lies 1.5 to 6.4 % below klayout-pex in the review's trial.
@@ -190,7 +190,7 @@ A second reading of the plan, with nothing simulated, raised five cases. Each he
      - An RC SPEF of a hard-driven top-metal route (TopMetal2 10 um, 50 ohm, 10 ps) is 37 % early, outside its validity range, and is still written, while OpenSTA cannot read a range beside the file.
      - 12, 23
      - Handled by the claims, not by withholding the SPEF: the SPEF is claimed on the drivers that OpenSTA times with it, the subcircuit on the whole grid, and the claim stands in the SPEF's header comment, ``model.json`` and the claims report. OpenSTA still gives no message for a driver stronger than the claim; the timed paths will hold the SPEF behind the real drivers. TopMetal2 and met5 are not built.
-     - On the built wires the same case shows on met3 0.30 um: its SPEF at 50 ohm and 10 ps has 15.3 % of slew error at 1600 um and 50 fF, outside its claim, while the subcircuit holds there (run of 2026-12-20 at commit 2ee1bb1, ``build/reports/sky130A_tt_unseen.csv``); pending row ``zirc:layer:ihp-sg13g2/TopMetal2``
+     - On the built wires the same case shows on met3 0.30 um: its SPEF at 50 ohm and 10 ps has 15.7 % of slew error at 1600 um and 50 fF, outside its claim, while the subcircuit holds there (run of 2026-12-20 at commit d4a6b02, ``build/reports/sky130A_tt_unseen.csv``); pending row ``zirc:layer:ihp-sg13g2/TopMetal2``
    * - 2
      - The SG13G2 corner-ratio reference came from the process specification that the extraction's corner spreads come from, so a swapped minimum and maximum column passes.
      - 17

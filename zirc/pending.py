@@ -27,16 +27,15 @@ def read_rows(path):
     return rows
 
 
-def signoff_rows(rows):
-    return [(key, reason) for key, reason in rows if key.split(":", 1)[0] != "zirc"]
-
-
 def accuracy_rows(rows):
-    found = [key for key, _ in rows if key.startswith("zirc:") and ACCURACY_FIGURE.search(key)]
-    for key, _ in signoff_rows(rows):
-        _, check, item = (key.split(":", 2) + [""])[:3]
-        # a missing or wildcard item would hold the accuracy rows of its check open too
-        if "*" in check or check in ("reference", "arcs") or check == "spec" and item not in READER_ROWS:
+    found = []
+    for key, _ in rows:
+        name, check, item = (key.split(":", 2) + ["", ""])[:3]
+        if name == "zirc":
+            if ACCURACY_FIGURE.search(key):
+                found.append(key)
+        # a row keyed for signoff: a missing or wildcard item would hold the accuracy rows of its check open too
+        elif "*" in check or check in ("reference", "arcs") or check == "spec" and item not in READER_ROWS:
             found.append(key)
     return found
 
@@ -58,17 +57,21 @@ def report_rows(reports, suffix, columns):
 
 def check(pending_path, reports):
     rows = read_rows(pending_path)
-    problems = [f"accuracy row on the pending list: {key}" for key in accuracy_rows(rows)]
+    return rows, problems(rows, reports)
+
+
+def problems(rows, reports):
+    found = [f"accuracy row on the pending list: {key}" for key in accuracy_rows(rows)]
     columns = ("kit", "corner", "wire", "form", "worst", "error", "unit")
     missed = report_rows(reports, "missed", columns)
     left_out = {f"zirc:left-out:{key}": row for key, row in report_rows(reports, "left_out", columns).items()}
-    problems += [f"claimed model missed: {key} ({row['worst']} {float(row['error']):.3g} {row['unit']})"
-                 for key, row in sorted(missed.items())]
+    found += [f"claimed model missed: {key} ({row['worst']} {float(row['error']):.3g} {row['unit']})"
+             for key, row in sorted(missed.items())]
     listed = {key for key, _ in rows if key.startswith("zirc:left-out:")}
-    problems += [f"part left out of the claims without a pending row: {key} ({left_out[key]['worst']} "
-                 f"{float(left_out[key]['error']):.3g} {left_out[key]['unit']})" for key in sorted(set(left_out) - listed)]
-    problems += [f"pending row for a part that no claim leaves out: {key}" for key in sorted(listed - set(left_out))]
-    return rows, problems
+    found += [f"part left out of the claims without a pending row: {key} ({left_out[key]['worst']} "
+             f"{float(left_out[key]['error']):.3g} {left_out[key]['unit']})" for key in sorted(set(left_out) - listed)]
+    found += [f"pending row for a part that no claim leaves out: {key}" for key in sorted(listed - set(left_out))]
+    return found
 
 
 def main(argv=None):
@@ -82,13 +85,13 @@ def main(argv=None):
         print(f"signoff/pending holds {len(rows)} rows:")
         for key, reason in rows:
             print(f"  {key}  {reason}")
-        problems = check(argv[0], argv[1])[1]
+        found = problems(rows, argv[1])
     except PendingError as error:
         print(f"pending: {error}", file=sys.stderr)
         return 1
-    for problem in problems:
+    for problem in found:
         print(f"pending: {problem}", file=sys.stderr)
-    return 1 if problems else 0
+    return 1 if found else 0
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -6,6 +7,7 @@ from zirc import draw, extract, stack, tools
 
 # written by zirc.draw.draw_wire (sky130A tt met3, 0.30 um by 50 um) and zirc.extract.run_magic
 WIRE = Path(__file__).parent / "cases" / "extract" / "met3_w0p30_l50.ext"
+TECH = "sky130A"
 STYLE = "ngspice()"
 WIDTH, LENGTH = 0.30, 50.0
 
@@ -47,7 +49,7 @@ def without(prefix):
 
 
 def test_case_against_hand_calculation():
-    values = extract.parse_ext(wire_text(), STYLE)
+    values = extract.parse_ext(wire_text(), TECH, STYLE)
     assert R_HAND == pytest.approx(7.8333, abs=1e-4)
     assert values["r_ohm"] == pytest.approx(R_HAND, rel=1e-9, abs=0)
     assert values["sheet_mohm"] == 47.0
@@ -56,7 +58,7 @@ def test_case_against_hand_calculation():
 
 
 def test_node_resistance_is_rounded_lumped():
-    values = extract.parse_ext(wire_text(), STYLE)
+    values = extract.parse_ext(wire_text(), TECH, STYLE)
     assert values["r_node_ohm"] == 8.0
     assert abs(values["r_node_ohm"] - values["r_ohm"]) <= 0.5
 
@@ -76,19 +78,19 @@ def test_live_extraction_against_layer_table(tmp_path):
 def test_node_missing_field_raises():
     words = node_words()
     with pytest.raises(extract.ExtractError, match="node has 54 fields, expected 55"):
-        extract.parse_ext(replaced(" ".join(words), " ".join(words[:-1])), STYLE)
+        extract.parse_ext(replaced(" ".join(words), " ".join(words[:-1])), TECH, STYLE)
 
 
 def test_node_extra_field_raises():
     words = node_words()
     with pytest.raises(extract.ExtractError, match="node has 56 fields, expected 55"):
-        extract.parse_ext(replaced(" ".join(words), " ".join(words + ["0"])), STYLE)
+        extract.parse_ext(replaced(" ".join(words), " ".join(words + ["0"])), TECH, STYLE)
 
 
 def test_node_in_no_resist_class_raises():
     # met3 area and perimeter set to zero leave the node in no class
     with pytest.raises(extract.ExtractError, match="0 resist classes"):
-        extract.parse_ext(replaced(" 600000 20120 ", " 0 0 "), STYLE)
+        extract.parse_ext(replaced(" 600000 20120 ", " 0 0 "), TECH, STYLE)
 
 
 @pytest.mark.parametrize("share, inside", [(1.01e-6, False), (0.99e-6, True), (-0.99e-6, True), (-1.01e-6, False)])
@@ -125,19 +127,19 @@ def test_tcl_word_escapes_by_hand():
 
 def test_non_numeric_value_raises():
     with pytest.raises(extract.ExtractError, match="unreadable number"):
-        extract.parse_ext(replaced(" 4309.14 ", " 4309.l4 "), STYLE)
+        extract.parse_ext(replaced(" 4309.14 ", " 4309.l4 "), TECH, STYLE)
 
 
 def test_unknown_line_kind_raises():
     with pytest.raises(extract.ExtractError, match="not expected"):
-        extract.parse_ext(wire_text() + 'cap "A" "B" 12.5\n', STYLE)
+        extract.parse_ext(wire_text() + 'cap "A" "B" 12.5\n', TECH, STYLE)
 
 
 def test_two_nodes_raise():
     words = node_words()
     second = " ".join(["node", '"A"'] + words[2:])
     with pytest.raises(extract.ExtractError, match="2 nodes"):
-        extract.parse_ext(wire_text() + second + "\n", STYLE)
+        extract.parse_ext(wire_text() + second + "\n", TECH, STYLE)
 
 
 def test_node_in_two_resist_classes_raises():
@@ -147,50 +149,74 @@ def test_node_in_two_resist_classes_raises():
     assert words[met3 + 2:met3 + 4] == ["0", "0"]
     words[met3 + 2:met3 + 4] = ["100", "40"]
     with pytest.raises(extract.ExtractError, match="2 resist classes"):
-        extract.parse_ext(replaced(" ".join(node_words()), " ".join(words)), STYLE)
+        extract.parse_ext(replaced(" ".join(node_words()), " ".join(words)), TECH, STYLE)
 
 
 def test_wrong_style_raises():
     with pytest.raises(extract.ExtractError, match=r"style ngspice\(\), expected ngspice\(hrhc\)"):
-        extract.parse_ext(wire_text(), "ngspice(hrhc)")
+        extract.parse_ext(wire_text(), TECH, "ngspice(hrhc)")
+
+
+@pytest.mark.parametrize("found, expected", [("nokit", "sky130A"), ("sky130A", "nokit")])
+def test_wrong_tech_raises(found, expected):
+    text = replaced("tech sky130A\n", f"tech {found}\n")
+    message = f"^.ext was extracted with tech {found}, expected {expected}$"
+    with pytest.raises(extract.ExtractError, match=message):
+        extract.parse_ext(text, expected, STYLE)
+
+
+def test_missing_tech_raises():
+    with pytest.raises(extract.ExtractError, match="^.ext has no tech line$"):
+        extract.parse_ext(without("tech "), TECH, STYLE)
+
+
+def test_wire_is_read_with_the_tech_name_of_the_kit_tech_file(tmp_path, monkeypatch):
+    # a kit whose Magic tech file names nokit refuses the case extracted with sky130A
+    tech = tmp_path / "nokit.tech"
+    tech.write_text("tech\n  format 35\n  nokit\nend\n")
+    real = stack.kit("sky130A")
+    monkeypatch.setattr(stack, "kit", lambda name: dataclasses.replace(real, magic_tech=tech))
+    monkeypatch.setattr(extract, "run_magic", lambda *arguments: WIRE)
+    with pytest.raises(extract.ExtractError, match="tech sky130A, expected nokit"):
+        extract.extract_wire(tmp_path / "wire.gds", "sky130A", "tt", tmp_path, LENGTH, WIDTH)
 
 
 def test_missing_style_raises():
     with pytest.raises(extract.ExtractError):
-        extract.parse_ext(without("style "), STYLE)
+        extract.parse_ext(without("style "), TECH, STYLE)
 
 
 @pytest.mark.parametrize("prefix", ["scale ", "resistclasses "])
 def test_missing_scale_or_classes_raises(prefix):
     with pytest.raises(extract.ExtractError, match="scale or resistclasses"):
-        extract.parse_ext(without(prefix), STYLE)
+        extract.parse_ext(without(prefix), TECH, STYLE)
 
 
 def test_missing_port_raises():
     with pytest.raises(extract.ExtractError, match="ports"):
-        extract.parse_ext(without('port "B"'), STYLE)
+        extract.parse_ext(without('port "B"'), TECH, STYLE)
 
 
 def test_missing_node_raises():
     with pytest.raises(extract.ExtractError, match="has 0 nodes"):
-        extract.parse_ext(without("node "), STYLE)
+        extract.parse_ext(without("node "), TECH, STYLE)
 
 
 @pytest.mark.parametrize("number, key", [(4, "style"), (5, "scale"), (6, "resistclasses"), (3, "tech")])
 def test_second_header_line_raises(number, key):
     line = wire_text().splitlines()[number - 1]
     with pytest.raises(extract.ExtractError, match=rf"a second {key} line"):
-        extract.parse_ext(wire_text() + line + "\n", STYLE)
+        extract.parse_ext(wire_text() + line + "\n", TECH, STYLE)
 
 
 def test_port_with_garbled_coordinates_raises():
     with pytest.raises(extract.ExtractError, match="unreadable number in port line 7"):
-        extract.parse_ext(replaced('port "B" 3 9940 -30', 'port "B" 3 99x0 -30'), STYLE)
+        extract.parse_ext(replaced('port "B" 3 9940 -30', 'port "B" 3 99x0 -30'), TECH, STYLE)
 
 
 def test_port_twice_raises():
     with pytest.raises(extract.ExtractError, match="port A twice"):
-        extract.parse_ext(replaced('port "B" 3', 'port "A" 3'), STYLE)
+        extract.parse_ext(replaced('port "B" 3', 'port "A" 3'), TECH, STYLE)
 
 
 # the case file holds one line of each kind, in the order Magic writes them
@@ -202,20 +228,20 @@ KINDS = [(1, "timestamp"), (2, "version"), (3, "tech"), (4, "style"), (5, "scale
 def test_bare_line_of_each_kind_raises(number, key):
     assert wire_text().splitlines()[number - 1].split()[0] == key
     with pytest.raises(extract.ExtractError, match=rf"^\.ext line {number}: {key} "):
-        extract.parse_ext(line_set(number, key), STYLE)
+        extract.parse_ext(line_set(number, key), TECH, STYLE)
 
 
 @pytest.mark.parametrize("number, key", [kind for kind in KINDS if kind[1] != "resistclasses"])
 def test_extra_word_on_each_kind_raises(number, key):
     line = wire_text().splitlines()[number - 1]
     with pytest.raises(extract.ExtractError, match=rf"^\.ext line {number}: {key} has"):
-        extract.parse_ext(line_set(number, line + " 0"), STYLE)
+        extract.parse_ext(line_set(number, line + " 0"), TECH, STYLE)
 
 
 def test_extra_resist_class_leaves_the_node_short():
     line = wire_text().splitlines()[5]
     with pytest.raises(extract.ExtractError, match="line 9: node has 55 fields, expected 57"):
-        extract.parse_ext(line_set(6, line + " 5"), STYLE)
+        extract.parse_ext(line_set(6, line + " 5"), TECH, STYLE)
 
 
 def test_missing_gds_writes_no_ext(tmp_path):

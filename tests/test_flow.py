@@ -266,10 +266,24 @@ def test_user_errors_end_in_one_line(arguments, environment, message):
     assert done.stderr.splitlines() == [message] and done.stdout == ""
 
 
-def test_missing_kit_file_ends_in_one_line(tmp_path):
+def test_root_without_the_kit_ends_in_one_line(tmp_path):
     done = zirc_run([], PDK_ROOT=str(tmp_path))
     assert done.returncode == 2
-    assert len(done.stderr.splitlines()) == 1 and done.stderr.startswith("zirc: kit file missing: ")
+    assert done.stderr.splitlines() == [f"zirc: PDK_ROOT {tmp_path} does not hold sky130A "
+                                        f"(no {tmp_path}/sky130A/libs.tech/magic/sky130A.tech)"]
+    assert done.stdout == ""
+
+
+def test_extraction_without_pdk_root_uses_the_default_root(tmp_path):
+    # an empty HOME leaves the kit's start-up file no kit of its own to fall back on
+    project = copy_project(tmp_path)
+    home = tmp_path / "home"
+    home.mkdir()
+    environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    command = [sys.executable, "-m", "zirc", "run", "--layer", "met1", "--width", "0.14", "--stage", "extract"]
+    done = subprocess.run(command, cwd=project, capture_output=True, text=True, env=dict(environment, HOME=str(home)))
+    assert done.returncode == 0, done.stderr
+    assert done.stderr.splitlines() == ["zirc: extraction and field: 9 of 9 jobs done, 9 rerun"]
 
 
 def test_help_explains_every_option():

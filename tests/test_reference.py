@@ -48,6 +48,10 @@ def test_missing_layer_raises():
 
 
 def test_missing_lef_raises(tmp_path, monkeypatch):
+    # a kit root with the Magic tech file and no tech LEF
+    magic = tmp_path / "sky130A" / "libs.tech" / "magic"
+    magic.mkdir(parents=True)
+    (magic / "sky130A.tech").symlink_to(stack.kit("sky130A").magic_tech)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(reference.ReferenceFileError, match="tech LEF missing"):
         reference.per_unit("sky130A", "met1", 0.14)

@@ -13,7 +13,7 @@ def fake_kit(tech):
     def kit(name):
         real = KIT(name)
         corners = {"tt": real.corner("tt"), "hrhc": stack.Corner("hrhc", "hrhc", "tt_025C_1v80")}
-        return stack.Kit(real.name, tech, real.magicrc, real.tech_lef, real.liberty_dir, corners)
+        return stack.Kit(real.name, real.root, tech, real.magicrc, real.tech_lef, real.liberty_dir, corners)
     return kit
 
 
@@ -87,8 +87,83 @@ def test_pin_layer_without_labels_raises(tmp_path, monkeypatch):
 
 def test_missing_tech_file_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(stack.KitError, match=f"^PDK_ROOT {re.escape(str(tmp_path))} does not hold sky130A "):
+        stack.layer_table("sky130A", "tt")
+
+
+def test_tech_file_gone_after_the_root_check_raises(tmp_path, monkeypatch):
+    monkeypatch.setattr(stack, "kit", fake_kit(tmp_path / "absent.tech"))
     with pytest.raises(stack.KitError, match="kit file missing"):
         stack.layer_table("sky130A", "tt")
+
+
+def test_root_defaults_to_opt_pdk(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert stack.pdk_root() == Path("/opt/pdk")
+    monkeypatch.setenv("PDK_ROOT", "")
+    assert stack.pdk_root() == Path("/opt/pdk")
+
+
+def test_root_is_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert stack.pdk_root() == tmp_path
+
+    # a relative root is taken from where zirc starts, since Magic runs in another folder
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", "kits")
+    assert stack.pdk_root() == tmp_path / "kits"
+
+
+def kit_root(tmp_path, tech):
+    magic = tmp_path / "sky130A" / "libs.tech" / "magic"
+    magic.mkdir(parents=True)
+    if tech:
+        (magic / "sky130A.tech").symlink_to(KIT("sky130A").magic_tech)
+    return magic / "sky130A.tech"
+
+
+@pytest.mark.parametrize("tech", [False, True])
+def test_root_must_hold_the_magic_tech_file(tmp_path, monkeypatch, tech):
+    # the kit's folder without and with its Magic tech file
+    path = kit_root(tmp_path, tech)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    if tech:
+        chosen = stack.kit("sky130A")
+        assert (chosen.root, chosen.magic_tech) == (tmp_path, path)
+    else:
+        with pytest.raises(stack.KitError) as raised:
+            stack.kit("sky130A")
+        assert str(raised.value) == f"PDK_ROOT {tmp_path} does not hold sky130A (no {path})"
+
+
+def test_empty_root_names_the_missing_tech_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(stack.KitError) as raised:
+        stack.kit("sky130A")
+    assert str(raised.value) == (f"PDK_ROOT {tmp_path} does not hold sky130A "
+                                 f"(no {tmp_path}/sky130A/libs.tech/magic/sky130A.tech)")
+
+
+def test_tech_name_is_read_from_the_tech_section():
+    assert stack.magic_tech_name("sky130A") == "sky130A"
+    assert stack.tech_name(VARIANTS.read_text()) == "variants"
+    assert stack.tech_name("# a comment\ntech\n  sky130A  # no format line\nend\n") == "sky130A"
+
+
+TECH_SECTION = "tech\n  format 35\n  variants\nend\n"
+
+
+@pytest.mark.parametrize("section, message", [
+    ("", "no 'tech' section"),
+    ("tech\n  format 35\nend\n", "names no tech"),
+    ("tech\n  format 35\n  variants nokit\nend\n", "more than one tech: variants nokit"),
+    ("tech\n  format 35\n  variants\n  nokit\nend\n", "more than one tech: variants nokit"),
+])
+def test_tech_section_without_one_name_raises(section, message):
+    text = VARIANTS.read_text()
+    assert text.count(TECH_SECTION) == 1
+    with pytest.raises(stack.KitError, match=message):
+        stack.tech_name(text.replace(TECH_SECTION, section))
 
 
 def test_unknown_kit_raises():

@@ -1,4 +1,5 @@
 import math
+import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -29,7 +30,7 @@ quit -noprompt
 
 KNOWN_KEYS = {"timestamp", "version", "tech", "style", "scale", "resistclasses", "port", "node", "equiv", "substrate"}
 
-# words on each kind of line, its key among them; node and substrate lines carry 7 words and a pair per resist class
+# words per kind of line
 LINE_WORDS = {"timestamp": 2, "version": 2, "tech": 2, "style": 2, "scale": 4, "port": 8, "equiv": 3}
 
 
@@ -45,8 +46,10 @@ def run_magic(gds, kit_name, corner_name, workdir, cell="wire"):
     script.write_text(MAGIC_SCRIPT.format(gds=tcl_word(Path(gds).resolve()), cell=cell, style=magic_style(corner)))
     ext = workdir / f"{cell}.ext"
     ext.unlink(missing_ok=True)
+    # the kit's start-up file looks for its tech file under HOME when PDK_ROOT is unset
+    environment = dict(os.environ, PDK_ROOT=str(chosen.root))
     done = tools.run(["magic", "-dnull", "-noconsole", "-rcfile", str(chosen.magicrc), script.name],
-                     workdir, workdir / "magic.log")
+                     workdir, workdir / "magic.log", environment)
     if done.returncode != 0:
         raise ExtractError(f"magic exited with {done.returncode}, see {workdir / 'magic.log'}")
     if not ext.is_file():
@@ -65,8 +68,8 @@ def read_resist_classes(words):
     return _numbers(words, "resistclasses")
 
 
-def parse_ext(text, style, ports=("A", "B")):
-    scale = classes = styled = None
+def parse_ext(text, tech, style, ports=("A", "B")):
+    scale = classes = named = styled = None
     nodes, sized, seen_ports, seen_keys = [], [], set(), set()
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
@@ -75,7 +78,6 @@ def parse_ext(text, style, ports=("A", "B")):
         key = words[0]
         if key not in KNOWN_KEYS:
             raise ExtractError(f".ext line {number} is not expected for a lone wire: {line.strip()}")
-        # a second header line would leave the reader to pick one
         if key in seen_keys and key not in ("port", "node", "equiv"):
             raise ExtractError(f".ext line {number}: a second {key} line")
         seen_keys.add(key)
@@ -86,7 +88,11 @@ def parse_ext(text, style, ports=("A", "B")):
                 raise ExtractError(f".ext line {number}: resistclasses names no class")
         elif len(words) != LINE_WORDS[key]:
             raise ExtractError(f".ext line {number}: {key} has {len(words)} fields, expected {LINE_WORDS[key]}")
-        if key == "style":
+        if key == "tech":
+            if words[1:] != [tech]:
+                raise ExtractError(f".ext was extracted with tech {' '.join(words[1:])}, expected {tech}")
+            named = True
+        elif key == "style":
             if words[1:] != [style]:
                 raise ExtractError(f".ext was extracted with style {' '.join(words[1:])}, expected {style}")
             styled = True
@@ -103,6 +109,8 @@ def parse_ext(text, style, ports=("A", "B")):
         elif key == "node":
             nodes.append((number, words))
 
+    if named is None:
+        raise ExtractError(".ext has no tech line")
     if scale is None or classes is None or styled is None:
         raise ExtractError(".ext has no style, scale or resistclasses line")
     for number, words in sized:
@@ -144,8 +152,9 @@ def parse_ext(text, style, ports=("A", "B")):
 
 def extract_wire(gds, kit_name, corner_name, workdir, length_um, width_um):
     corner = stack.kit(kit_name).corner(corner_name)
+    tech = stack.magic_tech_name(kit_name)
     ext = run_magic(gds, kit_name, corner_name, workdir)
-    values = parse_ext(ext.read_text(errors="replace"), magic_style(corner))
+    values = parse_ext(ext.read_text(errors="replace"), tech, magic_style(corner))
     if abs(values["aspect"] - length_um / width_um) > 1e-6 * length_um / width_um:
         raise ExtractError(f"extracted aspect {values['aspect']:.6f} differs from the drawn {length_um / width_um:.6f}")
     return Extraction(

@@ -20,6 +20,7 @@ class Corner:
 @dataclass(frozen=True)
 class Kit:
     name: str
+    root: Path
     magic_tech: Path
     magicrc: Path
     tech_lef: Path
@@ -53,24 +54,32 @@ class LayerRow:
     perimeter_cap_af_um: float
 
 
+DEFAULT_ROOT = Path("/opt/pdk")
+
+
 def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    # absolute, since Magic runs in the job's folder and is given this same root
+    return Path(os.environ.get("PDK_ROOT") or DEFAULT_ROOT).absolute()
 
 
 def kit(name):
+    if name != "sky130A":
+        raise KitError(f"unknown kit {name!r}; zirc knows sky130A")
     root = pdk_root()
-    if name == "sky130A":
-        base = root / "sky130A"
-        library = base / "libs.ref" / "sky130_fd_sc_hd"
-        return Kit(
-            name=name,
-            magic_tech=base / "libs.tech" / "magic" / "sky130A.tech",
-            magicrc=base / "libs.tech" / "magic" / "sky130A.magicrc",
-            tech_lef=library / "techlef" / "sky130_fd_sc_hd__nom.tlef",
-            liberty_dir=library / "lib",
-            corners={"tt": Corner("tt", "", "tt_025C_1v80")},
-        )
-    raise KitError(f"unknown kit {name!r}; zirc knows sky130A")
+    base = root / name
+    library = base / "libs.ref" / "sky130_fd_sc_hd"
+    chosen = Kit(
+        name=name,
+        root=root,
+        magic_tech=base / "libs.tech" / "magic" / "sky130A.tech",
+        magicrc=base / "libs.tech" / "magic" / "sky130A.magicrc",
+        tech_lef=library / "techlef" / "sky130_fd_sc_hd__nom.tlef",
+        liberty_dir=library / "lib",
+        corners={"tt": Corner("tt", "", "tt_025C_1v80")},
+    )
+    if not chosen.magic_tech.is_file():
+        raise KitError(f"PDK_ROOT {root} does not hold {name} (no {chosen.magic_tech})")
+    return chosen
 
 
 def _read(path):
@@ -103,6 +112,21 @@ def _style(lines, name):
     if not body:
         raise KitError(f"Magic tech file has no style '{name}'")
     return body
+
+
+def tech_name(tech_text):
+    lines = [line.split("#")[0].split() for line in _section(tech_text.splitlines(), "tech")]
+    names = [words for words in lines if words and words[0] != "format"]
+    if not names:
+        raise KitError("the tech section of the Magic tech file names no tech")
+    if len(names) > 1 or len(names[0]) > 1:
+        raise KitError(f"the tech section of the Magic tech file names more than one tech: "
+                       f"{' '.join(' '.join(words) for words in names)}")
+    return names[0][0]
+
+
+def magic_tech_name(kit_name):
+    return tech_name(_read(kit(kit_name).magic_tech))
 
 
 def cif_layers(tech_text):

@@ -1,5 +1,9 @@
 import cmath
+import json
 import math
+import re
+import warnings
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,6 +13,10 @@ from zirc.fit import Cell, FitError
 
 KNOWN = dict(r1=0.5, l1=0.4e-12, c1=0.2e-15, r2=2.0, l2=20e-12, c2=0.5e-15, g2=4.4e-6)
 FREQUENCIES = np.array([1e8, 1e9, 1e10])
+MET3_FIT_INPUTS = Path(__file__).parent / "cases" / "fit" / "met3_w0p30_fit_inputs.json"
+# R2 and L2 of met3 0.30 um trade along a flat valley of the residual, where the bounded search ends 7e-4 from the
+# unbounded one of the run
+SAME_MINIMUM = 2e-3
 
 
 def asymptotes(r1, l1, c1, r2, l2, c2, g2):
@@ -143,6 +151,16 @@ def test_line_impedance_against_closed_form(c_end):
     assert relative(got[1], want[1]) < 1e-10
 
 
+def test_line_impedance_stays_finite_on_a_long_line():
+    # alpha l near 3000 at the top of the band, far past the overflow of cosh and sinh
+    r, l, c, c_end, length = KNOWN["r1"], KNOWN["l1"], KNOWN["c1"], 30e-15, 1e6
+    with np.errstate(over="raise", invalid="raise", divide="raise"):
+        got = fit.line_impedance(Cell(r1=r, l1=l, c1=c), c_end, length, measure.BAND)
+        want = closed_form(r, l, c, c_end, length, measure.BAND)
+    assert relative(got[0], want[0]) < 1e-10
+    assert relative(got[1], want[1]) < 1e-10
+
+
 @pytest.mark.parametrize("cell", [
     Cell(r1=KNOWN["r1"], l1=KNOWN["l1"], c1=KNOWN["c1"]),
     Cell(**KNOWN),
@@ -171,6 +189,73 @@ def test_refine_recovers_known_cell():
     for name, value in KNOWN.items():
         assert getattr(refined, name) == pytest.approx(value, rel=1e-6, abs=0), name
     assert rms < 1e-9
+
+
+def known_impedances():
+    impedances = [fit.line_impedance(Cell(**KNOWN), 5e-15, length, measure.BAND) for length in fit.FIT_LENGTHS_UM]
+    return [pair[0] for pair in impedances], [pair[1] for pair in impedances]
+
+
+def test_refine_met3_fit_inputs_without_warning():
+    data = json.loads(MET3_FIT_INPUTS.read_text())
+    lengths = data["lengths_um"]
+    z_open, z_short = ([np.array([complex(*value) for value in data[end][f"{length:g}"]]) for length in lengths]
+                       for end in ("z_open", "z_short"))
+    with warnings.catch_warnings(record=True) as caught:
+        warnings.simplefilter("always")
+        refined, rms = fit.refine(Cell(**data["start"]), data["c_end"], lengths, z_open, z_short,
+                                  data["frequencies_hz"])
+    assert [str(warning.message) for warning in caught] == []
+    assert refined.kept() == pytest.approx(data["cell"], rel=SAME_MINIMUM, abs=0)
+    assert rms == pytest.approx(data["rms_residual"], rel=1e-4, abs=0)
+
+
+@pytest.mark.parametrize("fault", ["nan", "overflow"])
+def test_refine_fails_on_a_trial_without_finite_impedances(monkeypatch, fault):
+    z_open, z_short = known_impedances()
+    line_impedance = fit.line_impedance
+    calls = []
+
+    # the start is evaluated whole, every trial after it fails
+    def faulty(cell, c_end, length, frequencies):
+        calls.append(length)
+        z = line_impedance(cell, c_end, length, frequencies)
+        if len(calls) <= len(fit.FIT_LENGTHS_UM):
+            return z
+        if fault == "nan":
+            return z[0] * math.nan, z[1]
+        return z[0] * np.exp(np.full(len(frequencies), 1000.0)), z[1]
+
+    monkeypatch.setattr(fit, "line_impedance", faulty)
+    start = Cell(**dict(KNOWN, r1=KNOWN["r1"] * 1.05))
+    with pytest.raises(FitError, match=r"the trial cell \(r1 [^)]*g2 [^)]*\) gives no finite residual"):
+        fit.refine(start, 5e-15, fit.FIT_LENGTHS_UM, z_open, z_short, measure.BAND)
+    assert len(calls) > len(fit.FIT_LENGTHS_UM)
+
+
+@pytest.mark.parametrize("direction", [1, -1], ids=["start_high", "start_low"])
+@pytest.mark.parametrize("beyond, inside", [(-0.02, True), (0.02, False)], ids=["just_inside", "just_past"])
+def test_refine_just_inside_and_past_the_search_range(direction, beyond, inside):
+    # R2 started away from the known cell by the search span and a little less or more
+    z_open, z_short = known_impedances()
+    start = Cell(**dict(KNOWN, r2=KNOWN["r2"] * math.exp(direction * (fit.SEARCH_SPAN + beyond))))
+    if inside:
+        refined, rms = fit.refine(start, 5e-15, fit.FIT_LENGTHS_UM, z_open, z_short, measure.BAND)
+        assert refined.r2 == pytest.approx(KNOWN["r2"], rel=1e-6, abs=0)
+        assert rms < 1e-9
+        return
+    with pytest.raises(FitError, match=rf"ended at the edge of its range: r2 from \S+ to \S+ "
+                                       rf"\(ln {re.escape(f'{-direction * fit.SEARCH_SPAN:+.3f}')}\)$"):
+        fit.refine(start, 5e-15, fit.FIT_LENGTHS_UM, z_open, z_short, measure.BAND)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_check_inside_just_inside_and_past_the_edge(sign):
+    start = np.log([0.157, 68.5])
+    edge = fit.SEARCH_SPAN - fit.EDGE_MARGIN
+    fit.check_inside(["r1", "r2"], start, start + [0.28, sign * (edge - 1e-9)])
+    with pytest.raises(FitError, match=rf"r2 from 68.5 to \S+ \(ln {re.escape(f'{sign * edge:+.3f}')}\)$"):
+        fit.check_inside(["r1", "r2"], start, start + [0.28, sign * (edge + 1e-9)])
 
 
 @pytest.mark.parametrize("length, cell_length, count", [

@@ -14,6 +14,10 @@ ELEMENT_AGREEMENT = 1e-3
 MAX_EVALUATIONS = 200
 CELL_DIVISIONS = (1, 2, 3, 4, 5, 6, 8, 10, 12, 16, 20, 24, 32, 40, 48, 64, 80, 96, 128)
 CELL_BOUND_SCALE = 0.2
+# a factor of 1e4 each way, twice in ln the largest move of the real fits (met3 0.30 um's R2 by ln -4.67)
+SEARCH_SPAN = math.log(1e4)
+# trf keeps its steps strictly inside the bounds, so a value held by a bound ends this close to it in ln
+EDGE_MARGIN = 1e-3
 
 
 class FitError(tools.RunError):
@@ -65,7 +69,7 @@ def per_unit(lengths, resistances, capacitances):
 
 
 def usable(gamma_l):
-    # |gamma| l below 1 keeps beta l below 1, inside the principal branch of atanh, and alpha l below 1
+    # principal branch of atanh
     return abs(gamma_l) < 1
 
 
@@ -113,16 +117,14 @@ def line_impedance(cell, c_end, length, frequencies):
              else 1 / (1 / (1j * omega * cell.c1) + 1 / (cell.g2 + 1j * omega * cell.c2)))
     gamma = np.sqrt(series * shunt)
     zc = np.sqrt(series / shunt)
-    a = np.cosh(gamma * length)
-    b = zc * np.sinh(gamma * length)
-    c = np.sinh(gamma * length) / zc
+    tangent = np.tanh(gamma * length)
     end = 1j * omega * c_end / 2
-    # end capacitors as shunt matrices
-    a_total = a + b * end
-    b_total = b
-    c_total = end * a + c + end * (a + b * end)
-    d_total = a + end * b
-    return a_total / c_total, b_total / d_total
+
+    # end shunt, line and end shunt as ABCD matrices, divided through by cosh(gamma l), which overflows on long lines
+    a = 1 + end * zc * tangent
+    b = zc * tangent
+    c = 2 * end + tangent / zc + end ** 2 * zc * tangent
+    return a / c, b / a
 
 
 def refine(cell, c_end, lengths, z_open, z_short, frequencies):
@@ -135,22 +137,42 @@ def refine(cell, c_end, lengths, z_open, z_short, frequencies):
         return Cell(**dict(zip(names, np.exp(x))))
 
     def residual(x):
-        trial = model(x)
-        parts = []
-        for length, open_end, short_end in zip(lengths, z_open, z_short):
-            model_open, model_short = line_impedance(trial, c_end, length, frequencies)
-            for got, want in ((model_open, open_end), (model_short, short_end)):
-                error = (got - want) / np.abs(want)
-                parts += [error.real, error.imag]
-        return np.concatenate(parts)
+        try:
+            with np.errstate(over="raise", invalid="raise", divide="raise"):
+                trial = model(x)
+                parts = []
+                for length, open_end, short_end in zip(lengths, z_open, z_short):
+                    model_open, model_short = line_impedance(trial, c_end, length, frequencies)
+                    for got, want in ((model_open, open_end), (model_short, short_end)):
+                        error = (got - want) / np.abs(want)
+                        parts += [error.real, error.imag]
+                parts = np.concatenate(parts)
+            if not np.all(np.isfinite(parts)):
+                raise FloatingPointError("a value is not finite")
+        except FloatingPointError as error:
+            with np.errstate(over="ignore"):
+                values = ", ".join(f"{name} {value:.4g}" for name, value in zip(names, np.exp(x)))
+            raise FitError(f"the trial cell ({values}) gives no finite residual: {error}") from None
+        return parts
 
-    result = least_squares(residual, start, method="lm", max_nfev=MAX_EVALUATIONS * (len(names) + 1),
-                           xtol=1e-12, ftol=1e-12)
+    result = least_squares(residual, start, method="trf", bounds=(start - SEARCH_SPAN, start + SEARCH_SPAN),
+                           max_nfev=MAX_EVALUATIONS * (len(names) + 1), xtol=1e-12, ftol=1e-12)
     if not result.success:
         raise FitError(f"least squares stopped without converging: {result.message}")
+    check_inside(names, start, result.x)
     refined = model(result.x)
     refined.dropped = list(cell.dropped)
     return refined, float(np.sqrt(np.mean(result.fun ** 2)))
+
+
+def check_inside(names, start, end):
+    held = [(name, first, last) for name, first, last in zip(names, start, end)
+            if not abs(last - first) < SEARCH_SPAN - EDGE_MARGIN]
+    if held:
+        moves = ", ".join(f"{name} from {math.exp(first):.4g} to {math.exp(last):.4g} (ln {last - first:+.3f})"
+                          for name, first, last in held)
+        raise FitError(f"least squares found no minimum within a factor of {math.exp(SEARCH_SPAN):.0f} of the "
+                       f"asymptotic start and ended at the edge of its range: {moves}")
 
 
 def cell_series(cell, frequency):
@@ -168,7 +190,7 @@ def network_series(network, frequency):
 
 
 def element_errors(cell, network, r, c, frequencies):
-    # fine deck scaled to the regressed R'
+    # scaled to the regressed R'
     errors = {"c1": (cell.c1 / c - 1) * 100}
     scale = r / network["resistance"]
     for where, frequency in zip(("low", "high"), frequencies):

@@ -8,7 +8,7 @@ Runs
 
 A job's stamp hashes the job, its inputs, the source of the job's function, the zirc modules that the function names and every zirc module that those import in turn, the deck templates and OpenSTA scripts that these modules name, the kit files where the job's modules include the stack reader (the extraction and field jobs), the versions of Magic, ngspice and OpenSTA, and the versions of Python, numpy, scipy and klayout. A change to the writer therefore reruns the write and prove jobs only, and a change to a deck template reruns every job whose modules name it. The extract job hashes the deck templates too, because the extract module imports measure for its report figure. Beside the stamp each job records the hash of every file it wrote, its ``result.json`` included. A job is run again when its stamp differs, when a recorded file is missing or has another hash, or when its result does not parse. The staged models are checked against their record once more after the proofs, and a published copy must have the recorded hash.
 
-The jobs of a stage run in a pool of worker processes, one job and one ngspice run at a time each. The workers are spawned, so they hold no handle on the build folder's lock, and they and every tool they start are killed by the kernel when the process that started them dies. Every zirc process runs numpy's BLAS on one thread, so the results do not depend on the core count. The run prints one line per stage with the count of jobs done and rerun, and a failed job names its run folder. An unknown kit, corner, layer or width and a missing tool or kit file end the run with one line and exit code 2.
+The jobs of a stage run in a pool of worker processes, one job and one ngspice run at a time each. The workers are spawned, so they hold no handle on the build folder's lock, and they and every tool they start are killed by the kernel when the process that started them dies. Every zirc process runs numpy's BLAS on one thread, so the results do not depend on the core count. The run prints one line per stage with the count of jobs done and rerun, and a failed job names its run folder. An unknown kit, corner, layer or width, a missing tool or kit file and a kit root that does not hold the kit's Magic tech file end the run with one line and exit code 2. The kit root is ``$PDK_ROOT``, or ``/opt/pdk`` when it is unset, and Magic is started with that same root as its ``PDK_ROOT``, because the kit's Magic start-up file otherwise looks for its tech file under the home folder. A run limited to some wires reports the checks of those wires and names each check whose point it did not run (the inductance check on met1 at 0.14 um), while a run of the whole set fails when a check point is missing.
 
 Layer table
 -----------
@@ -18,7 +18,7 @@ The layer table is read from the kit's Magic tech file at run time. The GDS laye
 Drawing and extraction
 ----------------------
 
-Each wire is drawn with ``klayout.db`` as one rectangle in whole database units, with a pin square on the pin datatype and a label at each end. Magic reads the GDS with the kit's magicrc and extracts it with the corner's style. The ``.ext`` file gives the node's total capacitance and its area and perimeter in its resistance class. The lumped resistance is computed from that area and perimeter and the class's resistance per square, because Magic's own node value is rounded to whole ohms. The difference from Magic's node value is the ``r_node`` row. A ``.ext`` with any line other than those of a lone wire, a node in more than one class, a wrong style or missing ports fails.
+Each wire is drawn with ``klayout.db`` as one rectangle in whole database units, with a pin square on the pin datatype and a label at each end. Magic reads the GDS with the kit's magicrc and extracts it with the corner's style. The ``.ext`` file gives the node's total capacitance and its area and perimeter in its resistance class. The lumped resistance is computed from that area and perimeter and the class's resistance per square, because Magic's own node value is rounded to whole ohms. The difference from Magic's node value is the ``r_node`` row. A ``.ext`` with any line other than those of a lone wire, a node in more than one class, a tech line that does not name the tech of the kit's Magic tech file (read from its ``tech`` section), a wrong style or missing ports fails.
 
 References
 ----------
@@ -38,7 +38,7 @@ The fine deck is a uniform ladder of N symmetric pi sections built from the extr
 Fit
 ---
 
-The per-unit values of the fine deck at the two band ends come from gamma l = atanh(sqrt(Zshort/Zopen)) and Z0 = sqrt(Zopen Zshort), regressed over the fit lengths whose \|gamma\| l is below 1. That limit keeps beta l below 1, inside the principal branch of the atanh, and alpha l below 1. They give the asymptotic values of the Type-I cell of *High Frequency Electrical Properties of Copper Interconnects Patterned by Resolution Enhanced Lithography* (section 6.5, equations 6.41 to 6.44 and 6.53 to 6.55). A pair whose two asymptotes agree within 0.1 % is left out (R2 and L2, or C2 and G2). The kept values per unit length are refined by least squares against the input impedance of the fine decks at all fit lengths over the band, with the regression's end capacitance lumped at the two ends. The fitted cell must reproduce the fine deck's R and L at both band ends and C' within 0.1 %.
+The per-unit values of the fine deck at the two band ends come from gamma l = atanh(sqrt(Zshort/Zopen)) and Z0 = sqrt(Zopen Zshort), regressed over the fit lengths whose \|gamma\| l is below 1. That limit keeps beta l below 1, inside the principal branch of the atanh, and alpha l below 1. They give the asymptotic values of the Type-I cell of *High Frequency Electrical Properties of Copper Interconnects Patterned by Resolution Enhanced Lithography* (section 6.5, equations 6.41 to 6.44 and 6.53 to 6.55). A pair whose two asymptotes agree within 0.1 % is left out (R2 and L2, or C2 and G2). The kept values per unit length are refined by least squares (trust-region reflective, on the logarithms of the values) against the input impedance of the fine decks at all fit lengths over the band, with the regression's end capacitance lumped at the two ends. The search is bounded to a factor of 1e4 either way of the asymptotic start, and a value that ends at that edge fails the fit, as does a trial whose impedance is not finite. The model's input impedance is written with tanh(gamma l), which stays finite on long lines where cosh and sinh overflow. The fitted cell must reproduce the fine deck's R and L at both band ends and C' within 0.1 %.
 
 The cell length is the longest of 3200 um divided by 1, 2, 3, 4, 5, 6, 8, 10, 12, 16, 20, 24, 32, 40, 48, 64, 80, 96 or 128 at which the ladder meets one fifth of the unseen bound (1 % or 0.4 ps) at every grid point of every fit length. A wire of length l has l divided by the cell length cells, rounded up.
 
@@ -50,7 +50,7 @@ The subcircuit holds every kept element. The SPEF holds the RC part: the series 
 Claims
 ------
 
-What each model promises is declared in ``zirc/claims.py`` before anything is measured, per kit, corner, layer and width: for each format the longest length and the least source resistance and ramp (10 % to 90 %), as pairs of which a point must reach one. By default the subcircuit is claimed for 50 ohm and 10 ps and more, and for 1000 ohm and 8 ps and more, and the SPEF for 400 ohm and 15 ps and more, and for 1000 ohm and 8 ps and more; both for loads of 1 to 50 fF and lengths up to 5000 um. The claim is written into the header comment of each SPEF and subcircuit (a length beyond the claim says so), into ``model.json`` and into ``build/reports/KIT_CORNER_claims.csv``. A claim narrower than the default must carry its measured reason, and the points it leaves out are reported with their worst error in ``KIT_CORNER_left_out.csv``, which ``signoff/pending`` must name.
+What each model promises is declared in ``zirc/claims.py`` before anything is measured, per kit, corner, layer and width: for each format the longest length, the least source resistance and ramp (10 % to 90 %), as pairs of which a point must reach one, and the slowest ramp. By default the subcircuit is claimed for 50 ohm and 10 ps and more, and for 1000 ohm and 8 ps and more, and the SPEF for 400 ohm and 15 ps and more, and for 1000 ohm and 8 ps and more; both for ramps up to 2 ns, loads of 1 to 50 fF and lengths up to 5000 um. The slowest ramp, 2 ns from 10 % to 90 %, is a slew of 1.5 ns from 20 % to 80 %, the ``max_transition`` of the sky130_fd_sc_hd Liberty. Every edge of a claim (its least sources and ramps and its slowest ramp at each least source) must be a simulated point. The claim is written into the header comment of each SPEF and subcircuit (a length beyond the claim says so), into ``model.json`` and into ``build/reports/KIT_CORNER_claims.csv``. A claim narrower than the default must carry its measured reason, and the points it leaves out are reported with their worst error in ``KIT_CORNER_left_out.csv``, which ``signoff/pending`` must name.
 
 Proofs
 ------
@@ -70,10 +70,10 @@ The written subcircuit and the SPEF expanded back into a subcircuit are simulate
      - ``.ac`` open and short where omega L'/R' is 0.001 or less and \|gamma\| l at most 0.5, on the written cells with a capacitor of minus half the end capacitance at each port, which cancels the end capacitors exactly
      - sqrt(omega R'C'/2), within 1 %
    * - unseen grid
-     - the proof grid of 3 sources (50, 500, 2000 ohm) by 2 ramps (10, 100 ps) by 3 loads (1, 10, 50 fF), and the SPEF grid of 8 sources (400 to 1000 ohm in steps of 100, and 3000 ohm) by the ramps 15 and 100 ps (and 8 ps from 1000 ohm) by the same loads; 69 points in one deck per form and length, and the same points on the fine deck. The deck holds one testbench, and its control block sets each point's source, ramp and load with ``alterparam`` and runs one transient for that point to its own settle time (10 ps, the ramp, and eight of its time constants) in at most 1000 steps, so that a fast point is not stepped at the pace of the slowest
+     - the proof grid of 3 sources (50, 500, 2000 ohm) by 3 ramps (10 ps, 100 ps, 2 ns) by 3 loads (1, 10, 50 fF), and the SPEF grid of 8 sources (400 to 1000 ohm in steps of 100, and 3000 ohm) by the ramps 15 ps, 100 ps and 2 ns (and 8 ps from 1000 ohm) by the same loads; 99 points in one deck per form and length, and the same points on the fine deck. The deck holds one testbench, and its control block sets each point's source, ramp and load with ``alterparam`` and runs one transient for that point to its own settle time (10 ps, the ramp, and eight of its time constants) in at most 1000 steps, so that a fast point is not stepped at the pace of the slowest
      - the fine deck's delay (50 % of source to 50 % of far end) and slew (20 % to 80 %) within 5 % where the fine deck gives 40 ps or more, else within 2 ps
 
-Each row and the publishing verdict judge every point that the form's claim covers, at every claimed length; the points outside a claim are reported with their errors and not judged. A claimed format is published into ``build/models`` only where it meets every bound at every claimed point, with the files of the lengths its claim reaches. Each fine deck at an unseen length also runs the fastest point of each source class (50 ohm and 10 ps, 400 ohm and 15 ps, 1000 ohm and 8 ps, each at 1 fF) again at ten times the steps, and its grid values must hold a tenth of the unseen bound against that run (``grid_step_pct`` 0.5 % and ``grid_step_ps`` 0.2 ps, the project's own rows). The main command exits with code 1 and names every claimed model that missed and every fine deck whose alpha at 35 GHz or whose step check missed; the wires bench prints its figures and leaves the verdict to the rows.
+Each row and the publishing verdict judge every point that the form's claim covers, at every claimed length; the points outside a claim are reported with their errors and not judged. A claimed format is published into ``build/models`` only where it meets every bound at every claimed point, with the files of the lengths its claim reaches. Each fine deck, subcircuit and expanded SPEF at an unseen length also runs the fastest point of each source class (50 ohm and 10 ps, 400 ohm and 15 ps, 1000 ohm and 8 ps, each at 1 fF) again at ten times the steps, and its grid values must hold a tenth of the unseen bound against that run (``grid_step_pct`` 0.5 % and ``grid_step_ps`` 0.2 ps, the project's own rows). The main command exits with code 1 and names every claimed model that missed and every fine deck whose alpha at 35 GHz missed and every deck whose step check missed; the wires bench prints its figures and leaves the verdict to the rows.
 
 Readers
 -------

@@ -24,3 +24,47 @@ def test_wires_bench_prints_its_figures_and_leaves_the_verdict_to_the_rows(monke
     printed = capsys.readouterr()
     assert printed.out == "elmore_err_pct = 0.2\n"
     assert f"missed: {MISS}" in printed.err.splitlines()
+
+
+def results_of(wires, field_wires, build):
+    # a proved run in which every model agrees with its fine deck
+    from test_report import results_with
+    from test_prove import every_length
+
+    one = results_with(every_length())
+    results = {"kit": "sky130A", "corner": "tt", "wires": wires, "build": str(build), "fine": {}, "prove": {},
+               "field": {wire: {"inductance_error_pct": 2.0} for wire in field_wires}, "write": {}, "fit": {},
+               "published": {"published": [], "missed": [], "left_out": []}}
+    for layer, width in wires:
+        results["fine"].update({(layer, width, key[2]): value for key, value in one["fine"].items()})
+        results["prove"].update({(layer, width, key[2]): value for key, value in one["prove"].items()})
+        results["write"][(layer, width)] = {"model": {"c_end_f": 1e-17}}
+        results["fit"][(layer, width)] = {"cell_length_um": 160.0, "cell": {"r1": 0.9, "l1": 6e-13, "c1": 8.5e-17},
+                                          "per_unit": {"r": 0.9, "c": 8.5e-17}}
+    return results
+
+
+BUILT = [("met1", 0.14), ("met3", 0.3)]
+
+
+@pytest.mark.parametrize("wires, field_wires, code", [
+    ([("met3", 0.3)], [("met3", 0.3)], 0),
+    (BUILT, [("met3", 0.3)], 1),
+    (BUILT, BUILT, 0),
+])
+def test_part_of_the_set_names_the_checks_it_did_not_run(monkeypatch, capsys, tmp_path, wires, field_wires, code):
+    monkeypatch.setattr(figures.flow, "BUILD", tmp_path)
+    monkeypatch.setattr(figures.flow, "BUILT", {"sky130A": {"tt": BUILT}})
+    monkeypatch.setattr(figures.flow, "run", lambda *arguments: results_of(wires, field_wires, tmp_path))
+    monkeypatch.setattr(figures, "reference_figures", lambda *arguments: {"r_ref_err_pct": 0.1})
+    assert figures.emit(figures.full, "sky130A", "tt", None, "met3" if len(wires) == 1 else None) == code
+    printed = capsys.readouterr()
+    skipped = [line for line in printed.err.splitlines() if line.startswith("not run in this part of the set")]
+    if wires == BUILT and code:
+        assert printed.err.splitlines()[-1] == "zirc: the inductance check point met1_w0.14 was not run"
+    elif len(wires) == 1:
+        assert skipped == ["not run in this part of the set: inductance_check_err_pct, whose point met1_w0.14 is "
+                           "not among the wires run"]
+        assert "inductance_check_err_pct" not in printed.out and "unseen_delay_err_pct = " in printed.out
+    else:
+        assert skipped == [] and "inductance_check_err_pct = 2\n" in printed.out

@@ -155,7 +155,7 @@ def test_publish_keeps_to_a_narrowed_claim(build, monkeypatch):
     outcome = flow.publish(publishing(written, proofs), "sky130A", "tt")
     assert outcome["missed"] == []
     assert outcome["left_out"] == [dict(kit="sky130A", corner="tt", wire="met1_w0.14", form="spef",
-                                        reason="5000 um misses", points=120, worst="l5000 rs400_tr15_cl1 delay",
+                                        reason="5000 um misses", points=174, worst="l5000 rs400_tr15_cl1 delay",
                                         error=pytest.approx(20.0), unit="pct")]
     published = {path.name for path in (build / "models/sky130A/tt/met1_w0.14").iterdir()}
     assert {"l1600.spef", "l50.spef"} <= published and not {"l3200.spef", "l5000.spef"} & published

@@ -36,7 +36,9 @@ def proof(**changes):
     grid = {point.name: (50e-12, 30e-12) for point in measure.POINTS}
     base = {"reference_grid": grid, "subckt_grid": dict(grid), "spef_grid": dict(grid), "elmore_expected_s": 1e-12,
             "subckt_elmore_s": 1e-12, "spef_elmore_s": 1e-12, "lowfreq_expected": 1.0,
-            "subckt_alpha_beta": (1.0, 1.0), "spef_alpha_beta": (1.0, 1.0)}
+            "subckt_alpha_beta": (1.0, 1.0), "spef_alpha_beta": (1.0, 1.0),
+            "subckt_step_check": [["rs50_tr10_cl1", "delay", "ps", 0.01], ["rs1000_tr8_cl1", "slew", "pct", 0.02]],
+            "spef_step_check": [["rs400_tr15_cl1", "delay", "ps", 0.01], ["rs1000_tr8_cl1", "slew", "pct", 0.02]]}
     base.update(changes)
     return base
 
@@ -92,7 +94,7 @@ def test_narrowed_length_is_not_judged():
     assert prove.verdict(proofs, short) is None
     assert prove.verdict(proofs, claims.SPEF)["worst"] == "l5000 rs400_tr15_cl1 slew"
     assert prove.left_out_worst(proofs, claims.SPEF, short) == {
-        "points": 120, "worst": "l5000 rs400_tr15_cl1 slew", "error": pytest.approx(10.0, rel=1e-9), "unit": "ps"}
+        "points": 174, "worst": "l5000 rs400_tr15_cl1 slew", "error": pytest.approx(10.0, rel=1e-9), "unit": "ps"}
 
 
 @pytest.mark.parametrize("order", ["worst first", "worst last"])
@@ -107,7 +109,7 @@ def test_left_out_worst_against_its_bound_in_both_orders(order):
     proofs = every_length()
     proofs[5000.0] = proof(spef_grid=grid)
     assert prove.left_out_worst(proofs, claims.SPEF, short) == {
-        "points": 120, "worst": f"l5000 {slewed} slew", "error": pytest.approx(4.0, rel=1e-9), "unit": "ps"}
+        "points": 174, "worst": f"l5000 {slewed} slew", "error": pytest.approx(4.0, rel=1e-9), "unit": "ps"}
 
 
 def test_left_out_of_an_unchanged_claim_fails():

@@ -105,14 +105,40 @@ def test_step_figures_pick_the_worst_of_each_kind_in_both_orders(order):
     assert (figures["grid_step_err_ps"], figures["grid_step_err_pct"]) == (0.15, 0.3)
 
 
-def test_step_figures_need_every_unseen_deck_and_both_kinds():
+@pytest.mark.parametrize("order", [1, -1])
+def test_step_figures_take_the_model_decks_in_both_orders(order):
+    # the worst movement in ps lies in the SPEF deck, that in percent in the fine deck
     results = results_with(every_length())
-    del results["fine"][("met1", 0.14, 5000.0)]["step_check"]
-    with pytest.raises(report.ReportError, match="met1_w0.14_l5000 has no step check"):
+    fine = [["rs1000_tr8_cl1", "slew", "pct", 0.3], ["rs50_tr10_cl1", "delay", "ps", 0.05]]
+    spef = [["rs400_tr15_cl1", "delay", "ps", 0.17], ["rs1000_tr8_cl1", "slew", "pct", 0.2]]
+    results["fine"][("met1", 0.14, 400.0)]["step_check"] = fine[::order]
+    results["prove"][("met1", 0.14, 1600.0)]["spef_step_check"] = spef[::order]
+    figures = report.wires_figures(results)[0]
+    assert (figures["grid_step_err_ps"], figures["grid_step_err_pct"]) == (0.17, 0.3)
+    worst = report.step_worst(report.step_rows(results))
+    assert worst == [("fine decks", "pct", "met1_w0.14_l400 fine rs1000_tr8_cl1 slew", 0.3),
+                     ("fine decks", "ps", "met1_w0.14_l400 fine rs50_tr10_cl1 delay", 0.05),
+                     ("model decks", "pct", "met1_w0.14_l1600 spef rs1000_tr8_cl1 slew", 0.2),
+                     ("model decks", "ps", "met1_w0.14_l1600 spef rs400_tr15_cl1 delay", 0.17)]
+
+
+@pytest.mark.parametrize("deck", ["fine", "subckt", "spef"])
+def test_step_figures_need_every_unseen_deck(deck):
+    results = results_with(every_length())
+    if deck == "fine":
+        del results["fine"][("met1", 0.14, 5000.0)]["step_check"]
+    else:
+        del results["prove"][("met1", 0.14, 5000.0)][f"{deck}_step_check"]
+    with pytest.raises(report.ReportError, match=f"the {deck} deck of met1_w0.14_l5000 has no step check"):
         report.wires_figures(results)
+
+
+def test_step_figures_need_both_kinds():
     results = results_with(every_length())
     for length in fit.UNSEEN_LENGTHS_UM:
         results["fine"][("met1", 0.14, length)]["step_check"] = [["rs50_tr10_cl1", "delay", "ps", 0.01]]
+        for form in claims.FORMATS:
+            results["prove"][("met1", 0.14, length)][f"{form}_step_check"] = [["rs50_tr10_cl1", "delay", "ps", 0.01]]
     with pytest.raises(report.ReportError, match="judged in pct"):
         report.wires_figures(results)
 

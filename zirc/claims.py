@@ -3,10 +3,6 @@ from dataclasses import dataclass
 
 from . import fit, measure, tools
 
-# What each written model promises, declared before anything is measured. The gates judge every point of
-# every claim, and a claim is narrowed only by a commit that gives the measured reason and lists the part
-# left out in signoff/pending.
-
 FORMATS = ("subckt", "spef")
 
 
@@ -17,22 +13,21 @@ class ClaimError(tools.SetupError):
 @dataclass(frozen=True)
 class Claim:
     form: str
-    # lengths judged at the unseen lengths up to the longest, and published at every written length up to it
     longest_um: float
-    # a point is claimed when its source and ramp reach one of these pairs
+    # least source and ramp pairs
     least: tuple
     loads_f: tuple = (min(measure.LOAD_F), max(measure.LOAD_F))
+    slowest_ramp_s: float = measure.SLOW_RAMP_S
     reason: str = ""
 
     def empty(self):
         return not self.least or not self.lengths()
 
     def covers(self, point):
-        return (self.loads_f[0] <= point.load_f <= self.loads_f[1]
+        return (self.loads_f[0] <= point.load_f <= self.loads_f[1] and point.ramp_s <= self.slowest_ramp_s + 1e-18
                 and any(point.source_ohm >= source and point.ramp_s >= ramp - 1e-18 for source, ramp in self.least))
 
     def holds(self, length, name):
-        # the claim reaches this length and the grid point of this name
         return length in self.lengths() and self.covers(measure.point(name))
 
     def lengths(self):
@@ -44,20 +39,20 @@ class Claim:
     def record(self):
         return {"form": self.form, "longest_um": self.longest_um,
                 "least": [{"source_ohm": source, "ramp_s": ramp} for source, ramp in self.least],
-                "loads_f": list(self.loads_f), "judged_lengths_um": self.lengths(), "text": self.text(),
-                "reason": self.reason}
+                "loads_f": list(self.loads_f), "slowest_ramp_s": self.slowest_ramp_s,
+                "judged_lengths_um": self.lengths(), "text": self.text(), "reason": self.reason}
 
     def text(self):
         if self.empty():
             return f"nothing is claimed: {self.reason}"
-        drives = " or ".join(f"sources of {source:g} ohm and more with ramps of {ramp * 1e12:g} ps and more"
-                             for source, ramp in self.least)
+        drives = " or ".join(f"sources of {source:g} ohm and more with ramps of {ramp * 1e12:g} to "
+                             f"{self.slowest_ramp_s * 1e12:g} ps" for source, ramp in self.least)
         return (f"within {measure.BOUND_PCT:g} % or {measure.BOUND_S * 1e12:g} ps of the fine RLC deck in delay and "
                 f"slew for {drives} (10 % to 90 %), loads of {self.loads_f[0] * 1e15:g} to {self.loads_f[1] * 1e15:g} fF "
                 f"and lengths up to {self.longest_um:g} um")
 
 
-# the subcircuit on the whole proof grid, the SPEF on the drivers that OpenSTA times with it
+# default claims of each form
 SUBCKT = Claim("subckt", max(fit.UNSEEN_LENGTHS_UM),
                ((min(measure.SOURCE_OHM), min(measure.RAMP_S)),
                 (measure.SPEF_FAST_FROM_OHM, measure.SPEF_FAST_RAMP_S)))
@@ -66,7 +61,7 @@ SPEF = Claim("spef", max(fit.UNSEEN_LENGTHS_UM),
               (measure.SPEF_FAST_FROM_OHM, measure.SPEF_FAST_RAMP_S)))
 DEFAULT = {"subckt": SUBCKT, "spef": SPEF}
 
-# claims of the built wires, by kit, corner, layer and width
+# claims of the built wires
 CLAIMS = {
     ("sky130A", "tt", "met1", 0.14): DEFAULT,
     ("sky130A", "tt", "met3", 0.30): DEFAULT,
@@ -82,15 +77,16 @@ def of(kit_name, corner_name, layer, width):
                 raise ClaimError(f"a narrowed claim of {layer} {width:g} um gives no measured reason")
             if any(not simulated(source, ramp) for claim in claims.values() for source, ramp in claim.least):
                 raise ClaimError(f"a claim of {layer} {width:g} um starts at a source and ramp that no grid simulates")
+            if any(not simulated(source, claim.slowest_ramp_s) for claim in claims.values() for source, _ in claim.least):
+                raise ClaimError(f"a claim of {layer} {width:g} um ends at a ramp that no grid simulates at its sources")
             return claims
     raise ClaimError(f"no claim is declared for {kit_name} {corner_name} {layer} {width:g} um")
 
 
 def simulated(source, ramp):
-    # the edge of a claim is a simulated source and ramp
     return any(point.source_ohm == source and point.ramp_s == ramp for point in measure.POINTS)
 
 
 def left_out(claims):
-    # formats whose claim differs from the default
+    # narrowed formats
     return [(form, default, claims[form]) for form, default in DEFAULT.items() if claims[form] != default]

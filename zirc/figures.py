@@ -33,10 +33,12 @@ def extract(kit, corner, workers=None, layer=None, width=None):
 
 def proved(kit, corner, workers=None, layer=None, width=None):
     results = flow.run(kit, corner, "prove", workers, layer, width)
-    wire_figures, rows, highs, steps = report.write_wires_reports(results, kit, corner)
+    built = flow.wires_of(kit, corner)
+    wire_figures, rows, highs, steps = report.write_wires_reports(results, kit, corner, built)
     outside = report.unclaimed_misses(rows)
     notes = [f"{sum(not row['claimed'] for row in rows)} simulated points lie outside their form's claim; "
              f"{len(outside)} of them miss the bound"]
+    notes += [f"not run in this part of the set: {line}" for line in report.not_run(results, built)]
     published = results["published"]
     notes += [f"published: {row['kit']}/{row['corner']}/{row['wire']}/{row['form']} up to {row['longest_um']:g} um"
               for row in published["published"]]
@@ -46,20 +48,21 @@ def proved(kit, corner, workers=None, layer=None, width=None):
               f"worst {row['worst']} {row['error']:.3g} {row['unit']}" for row in published["missed"]]
     misses += [f"fine deck {row['label']}: alpha at the top of the band {row['error_pct']:.3g} % from the conductor "
                f"solution" for row in prove.highfreq_misses(highs)]
-    misses += [f"fine deck {row['label']}: {row['point']} {row['quantity']} moves by {row['error']:.3g} {row['kind']} "
-               f"at ten times the steps" for row in report.step_misses(steps)]
+    notes += [f"step check of the {what}: worst {error:.3g} {kind} at {where}"
+              for what, kind, where, error in report.step_worst(steps)]
+    misses += [f"{row['deck']} deck {row['label']}: {row['point']} {row['quantity']} moves by {row['error']:.3g} "
+               f"{row['kind']} at ten times the steps" for row in report.step_misses(steps)]
     return reference_figures(results, kit, corner), wire_figures, notes, misses
 
 
 def full(kit, corner, workers=None, layer=None, width=None):
-    # the main command fails when a claimed model or a check of the fine decks misses
     references, wire_figures, notes, misses = proved(kit, corner, workers, layer, width)
     failed = "missed: " + "; ".join(misses) if misses else None
     return dict(references, **wire_figures), notes, failed
 
 
 def wires(kit, corner, workers=None, layer=None, width=None):
-    # the bench prints every figure, and the rows judge a claimed miss on value
+    # rows judge misses on value
     _, wire_figures, notes, misses = proved(kit, corner, workers, layer, width)
     return wire_figures, notes + [f"missed: {line}" for line in misses], None
 

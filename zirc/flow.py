@@ -52,7 +52,7 @@ USED = re.compile(r"\b([a-z_]+)\.")
 
 @functools.lru_cache(maxsize=None)
 def job_modules(kind, package=PACKAGE):
-    # the package modules that a job's function names, with every module they import in turn
+    # modules a job runs
     modules = {path.stem: path for path in package.glob("*.py")}
     todo = [name for name in USED.findall(inspect.getsource(JOBS[kind])) if name in modules]
     found = {"__init__"}
@@ -69,7 +69,7 @@ def job_modules(kind, package=PACKAGE):
 
 
 def job_files(kind, package=PACKAGE):
-    # the job's modules and the deck templates and scripts that they name
+    # modules and their templates
     modules = [package / f"{name}.py" for name in job_modules(kind, package)]
     named = {name for path in modules for name in TEMPLATE.findall(path.read_text())}
     templates = sorted(path for folder in ("decks", "sta") for path in (package / folder).glob("*")
@@ -88,7 +88,6 @@ def sources_hash(kind, package=PACKAGE):
 
 
 def reads_kit(kind):
-    # the stack module is the one that opens the kit's files
     return "stack" in job_modules(kind)
 
 
@@ -195,7 +194,7 @@ def execute(job, inputs=None):
     return result, True
 
 
-# jobs
+# job functions
 
 def extract_job(job, inputs, work):
     layer = stack.layer_table(job["kit"], job["corner"])[job["layer"]]
@@ -217,7 +216,7 @@ def field_job(job, inputs, work):
             "frequencies_hz": list(frequencies), "r_ratio": list(ratio), "l_series_per_um": list(inductance)}
 
 
-# a fine deck must give back the extracted R and C that it was built from
+# fine deck give-back tolerances
 GIVE_BACK_R = 1e-6
 GIVE_BACK_C = 1e-4
 
@@ -264,7 +263,7 @@ def fine_job(job, inputs, work):
             ends.append(measure.impedance("fine.sp", "fine", work, [top], end, f"top_{end}")[0])
             result[f"z_{end}"] = [[value.real, value.imag] for value in list(z) + ends[-1:]]
 
-        # alpha at the top of the band against the line equations of the conductor solution
+        # high-frequency alpha check
         series = measure.conductor_series(inputs["field"], r / length, top)
         result["highfreq"] = measure.highfreq_alpha(*ends, length, top, series, c / length)
     return result
@@ -330,7 +329,7 @@ def prove_job(job, inputs, work):
     total_c = model["cell"]["c1"] * length + model["c_end_f"]
     total_l = model["cell"]["l1"] * length
 
-    # targets from the extracted R' and C'
+    # targets from extracted values
     result = {"elmore_expected_s": prove.elmore_expected(unit["r"], unit["c"], unit["c_end"], length)}
     frequency = prove.lowfreq_frequency(unit["r"], unit["c"], l_field, length)
     result["lowfreq_hz"] = frequency
@@ -340,9 +339,11 @@ def prove_job(job, inputs, work):
         place.mkdir()
         shutil.copy(work / wire, place / wire)
         result[f"{form}_grid"] = measure.grid(wire, name, place, total_r, total_c, inductance, measure.POINTS)
+        result[f"{form}_step_check"] = measure.step_check(wire, name, place, total_r, total_c, inductance,
+                                                          result[f"{form}_grid"])
         result[f"{form}_elmore_s"] = measure.elmore(wire, name, place, total_r, total_c, inductance)
 
-        # alpha and beta of the cells without the end capacitors
+        # cells without end capacitors
         (place / "cells.sp").write_text(f".include {wire}\n" + prove.without_end_capacitance(name, model["c_end_f"]))
         result[f"{form}_alpha_beta"] = measure.lowfreq_alpha_beta("cells.sp", "cells", place, frequency, length)
     result["reference_grid"] = reference_grid
@@ -487,7 +488,6 @@ def run(kit_name, corner_name, stage="prove", workers=None, layer=None, width=No
 
 
 def publish(results, kit_name, corner_name):
-    # a claimed model is copied into build/models where its proof passes at every claimed point
     outcome = {"published": [], "missed": [], "left_out": []}
     for layer, width in results["wires"]:
         written = results["write"][(layer, width)]

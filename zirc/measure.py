@@ -7,14 +7,17 @@ import numpy as np
 from . import decks, tools
 
 SOURCE_OHM = (50, 500, 2000)
-RAMP_S = (10e-12, 100e-12)
+# 2 ns from 10 % to 90 % is a slew of 1.5 ns from 20 % to 80 %, the max_transition of the sky130_fd_sc_hd
+# Liberty, so that every slew OpenSTA may carry into a long route lies at or below a simulated ramp
+SLOW_RAMP_S = 2e-9
+RAMP_S = (10e-12, 100e-12, SLOW_RAMP_S)
 LOAD_F = (1e-15, 10e-15, 50e-15)
 PCT_FLOOR_S = 40e-12
 BOUND_PCT = 5.0
 BOUND_S = 2e-12
 
 
-# band of the input impedance that the fit reads: a sweep of whole points per decade, and its top
+# fit band
 BAND_START_HZ = 1e6
 BAND_POINTS_PER_DECADE = 10
 SWEEP = BAND_START_HZ * 10 ** (np.arange(int(math.log10(decks.HIGHEST_FREQUENCY_HZ / BAND_START_HZ) * BAND_POINTS_PER_DECADE) + 1)
@@ -39,16 +42,16 @@ class Point:
 
 GRID = tuple(Point(source, ramp, load) for source in SOURCE_OHM for ramp in RAMP_S for load in LOAD_F)
 
-# drivers that OpenSTA times with a SPEF: dense in source resistance, with the fast ramp of the weaker cells
+# drivers that OpenSTA times
 SPEF_SOURCE_OHM = (400, 500, 600, 700, 800, 900, 1000, 3000)
-SPEF_RAMP_S = (15e-12, 100e-12)
+SPEF_RAMP_S = (15e-12, 100e-12, SLOW_RAMP_S)
 SPEF_FAST_RAMP_S = 8e-12
 SPEF_FAST_FROM_OHM = 1000
 SPEF_GRID = tuple(Point(source, ramp, load) for source in SPEF_SOURCE_OHM
                   for ramp in SPEF_RAMP_S + ((SPEF_FAST_RAMP_S,) if source >= SPEF_FAST_FROM_OHM else ())
                   for load in LOAD_F)
 
-# every point simulated at an unseen length
+# points at unseen lengths
 POINTS = GRID + tuple(point for point in SPEF_GRID if point not in GRID)
 BY_NAME = {point.name: point for point in POINTS}
 
@@ -115,12 +118,11 @@ def propagation(z_open, z_short, length_um, frequency):
     }
 
 
-# each point's transient runs to its own settle time in this many steps at most
+# steps per point at most
 GRID_DIVISIONS = 1000
-# the step check reruns the fastest point of each source class at ten times the steps
+# fastest point of each source
 STEP_CHECK_POINTS = ("rs50_tr10_cl1", "rs400_tr15_cl1", "rs1000_tr8_cl1")
 STEP_CHECK_DIVISIONS = 10 * GRID_DIVISIONS
-# and the grid deck must hold a tenth of the unseen bound against it
 STEP_CHECK_SCALE = 0.1
 GRID_START_S = 10e-12
 
@@ -132,7 +134,7 @@ def settle_time(point, total_r, total_c, total_l):
 
 
 def grid_points(points, total_r, total_c, total_l, divisions=GRID_DIVISIONS):
-    # one transient a point, so that a fast point is not stepped at the pace of the slowest
+    # one transient per point
     lines, names = [], []
     for index, point in enumerate(points):
         stop = settle_time(point, total_r, total_c, total_l)
@@ -162,7 +164,6 @@ def grid(wire, subckt, workdir, total_r, total_c, total_l, points=GRID, name="gr
 
 
 def step_check(wire, subckt, workdir, total_r, total_c, total_l, values):
-    # the grid deck's values against the same points at ten times the steps, judged as the unseen rows judge
     points = [point(name) for name in STEP_CHECK_POINTS]
     finer = grid(wire, subckt, workdir, total_r, total_c, total_l, points, "step_check", STEP_CHECK_DIVISIONS)
     rows = []
@@ -225,7 +226,7 @@ def compare_grids(reference, model):
 
 
 def elmore(wire, subckt, workdir, total_r, total_c, total_l):
-    # long enough for the rc tail and the lc ringing to die out
+    # rc tail and lc ringing settle
     tau_estimate = total_r * total_c / 2
     stop = 30 * (tau_estimate + 2 * total_l / total_r + math.sqrt(total_l * total_c))
     text = decks.render("elmore.sp", wire=wire, subckt=subckt, rise=f"{tau_estimate / 1000:.6g}",
@@ -247,7 +248,7 @@ def lowfreq_alpha_beta(wire, subckt, workdir, frequency, length_um):
     return gamma_l.real / length_um, gamma_l.imag / length_um
 
 
-# alpha of a deck at one frequency against the line equations of the conductor solution
+# alpha against the conductor solution
 
 def conductor_series(field_result, r_dc_per_um, frequency):
     frequencies = list(field_result["frequencies_hz"])

@@ -32,7 +32,6 @@ def extract_figures(results):
 
 
 def unseen_rows(results):
-    # every simulated point, marked claimed where the form's claim covers it
     rows = []
     for (layer, width, length), proof in sorted(results["prove"].items()):
         declared = claims.of(results["kit"], results["corner"], layer, width)
@@ -57,16 +56,31 @@ def highfreq_rows(results):
     return rows
 
 
+STEP_DECKS = ("fine",) + claims.FORMATS
+
+
 def step_rows(results):
     rows = []
     for layer, width in results["wires"]:
         for length in fit.UNSEEN_LENGTHS_UM:
-            fine = results["fine"][(layer, width, length)]
-            if "step_check" not in fine:
-                raise ReportError(f"the fine deck of {label(layer, width, length)} has no step check")
-            rows += [{"label": label(layer, width, length), "point": point, "quantity": quantity, "kind": kind,
-                      "error": error} for point, quantity, kind, error in fine["step_check"]]
+            checks = {"fine": results["fine"][(layer, width, length)].get("step_check")}
+            proof = results["prove"].get((layer, width, length), {})
+            checks.update({form: proof.get(f"{form}_step_check") for form in claims.FORMATS})
+            for deck in STEP_DECKS:
+                if checks[deck] is None:
+                    raise ReportError(f"the {deck} deck of {label(layer, width, length)} has no step check")
+                rows += [{"label": label(layer, width, length), "deck": deck, "point": point, "quantity": quantity,
+                          "kind": kind, "error": error} for point, quantity, kind, error in checks[deck]]
     return rows
+
+
+def step_worst(rows):
+    found = []
+    for decks, what in ((("fine",), "fine decks"), (claims.FORMATS, "model decks")):
+        picked = measure.worst([(f"{row['label']} {row['deck']} {row['point']} {row['quantity']}", row["kind"],
+                                 row["error"]) for row in rows if row["deck"] in decks])
+        found += [(what, kind, *picked[kind]) for kind in ("pct", "ps") if kind in picked]
+    return found
 
 
 def step_misses(rows):
@@ -79,7 +93,14 @@ def inductance_figure(fields):
     return abs(fields[INDUCTANCE_CHECK_POINT]["inductance_error_pct"])
 
 
-def wires_figures(results):
+def not_run(results, built):
+    # checks outside a partial run
+    if INDUCTANCE_CHECK_POINT in results["field"] or set(results["wires"]) == set(built):
+        return []
+    return [f"inductance_check_err_pct, whose point {label(*INDUCTANCE_CHECK_POINT)} is not among the wires run"]
+
+
+def wires_figures(results, built=None):
     figures = {}
     elmore_rows, lowfreq_rows = [], []
     for (layer, width, length), proof in sorted(results["prove"].items()):
@@ -92,14 +113,15 @@ def wires_figures(results):
     figures["elmore_err_pct"] = abs(measure.worst_abs(elmore_rows)[1])
     figures["lowfreq_alpha_beta_err_pct"] = abs(measure.worst_abs(lowfreq_rows)[1])
 
-    figures["inductance_check_err_pct"] = inductance_figure(results["field"])
+    if not not_run(results, results["wires"] if built is None else built):
+        figures["inductance_check_err_pct"] = inductance_figure(results["field"])
 
     highs = highfreq_rows(results)
     figures["highfreq_alpha_err_pct"] = prove.highfreq_worst(highs)[1]
 
     steps = step_rows(results)
     figures.update(worst_of_each_kind(
-        [(f"{row['label']} {row['point']} {row['quantity']}", row["kind"], row["error"]) for row in steps],
+        [(f"{row['label']} {row['deck']} {row['point']} {row['quantity']}", row["kind"], row["error"]) for row in steps],
         "grid_step_err", "step-check point"))
 
     rows = unseen_rows(results)
@@ -111,7 +133,7 @@ def wires_figures(results):
 
 
 def worst_of_each_kind(rows, prefix, what):
-    # a figure in percent and one in picoseconds, each of which must have a point to judge
+    # both kinds must be judged
     picked = measure.worst(rows)
     for kind in ("pct", "ps"):
         if kind not in picked:
@@ -120,7 +142,6 @@ def worst_of_each_kind(rows, prefix, what):
 
 
 def write_csv(path, rows, columns=None):
-    # a table with its columns named may be empty
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     if not rows and columns is None:
@@ -140,8 +161,8 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}")
 
 
-def write_wires_reports(results, kit, corner):
-    figures, rows, highs, elmore_rows, lowfreq_rows, steps = wires_figures(results)
+def write_wires_reports(results, kit, corner, built=None):
+    figures, rows, highs, elmore_rows, lowfreq_rows, steps = wires_figures(results, built)
     folder = Path(results["build"]) / "reports"
     prefix = folder / f"{kit}_{corner}"
     write_csv(f"{prefix}_unseen.csv", rows)

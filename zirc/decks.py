@@ -13,11 +13,10 @@ PLACEHOLDER = re.compile(r"\{([a-z_]+)\}")
 
 FLOOR_SECTIONS = 200
 CAP_SECTIONS = 4000
-# fastest 10 % to 90 % ramp of any simulated grid (the SPEF grid's 8 ps at 1000 ohm and more)
+# fastest simulated ramp
 FASTEST_RAMP_S = 8e-12
-# the band reaches 0.35 over the fastest ramp of the proof grid; the 8 ps points come through 1000 ohm
-# and more, and with a wire's own capacitance (4.25 fF at 50 um of met1 0.14 um) that source alone gives
-# an edge of 9.3 ps, so their near-end edge is slower than that of 10 ps through 50 ohm
+# The band ends at 0.35 over 10 ps, not 8 ps, because the 8 ps points come through 1000 ohm or more and
+# that source alone slows the near end to 9.3 ps at 50 um of met1 0.14 um.
 PROOF_RAMP_S = 10e-12
 HIGHEST_FREQUENCY_HZ = 0.35 / PROOF_RAMP_S
 
@@ -45,7 +44,7 @@ def section_count(r_per_um, c_per_um, l_per_um, length_um,
     omega = 2 * math.pi * frequency_hz
     gamma = cmath.sqrt(1j * omega * c_per_um * (r_per_um + 1j * omega * l_per_um))
 
-    # a tenth of 1/|gamma| per section, and a tenth of the ramp per section delay
+    # section length and delay limits
     by_gamma = 10 * abs(gamma) * length_um
     by_rc = length_um * math.sqrt(r_per_um * c_per_um * 10 / ramp_s)
     by_lc = 10 * length_um * math.sqrt(l_per_um * c_per_um) / ramp_s
@@ -56,7 +55,7 @@ def section_count(r_per_um, c_per_um, l_per_um, length_um,
 
 
 def pi_ladder(name, sections, r, l, c, c_end=0.0, r2=None, l2=None, c2=None, g2=None, foster=()):
-    # values are totals of the whole wire; each Foster pair is R parallel L, in series with the line
+    # totals of the whole wire
     values = {"r": r, "l": l, "c": c, "c_end": c_end, "r2": r2, "l2": l2, "c2": c2, "g2": g2}
     values.update({f"foster{index}{kind}": value for index, pair in enumerate(foster) for kind, value in zip("rl", pair)})
     if (sections < 1 or not r > 0 or not c > 0 or l < 0 or c_end < 0

@@ -246,7 +246,7 @@ def inductance_error_pct(l_per_um, width_um, thickness_um, height_um):
 DEFAULT_FILAMENTS = (48, 24)
 MAX_FILAMENTS = 4000
 FAR_SPAN = 4.0
-# the top of the fit band (decks.HIGHEST_FREQUENCY_HZ, held equal by a test)
+# top of the fit band
 NETWORK_TOP_HZ = 35e9
 NETWORK_REACH = 2.0
 NETWORK_TOLERANCE = 1e-3

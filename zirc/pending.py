@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-# spec rows that count reader messages; every other spec row is an accuracy bound
+# rows that count messages
 READER_ROWS = {"sta_read", "sdf_read", "yosys_map"}
 ACCURACY_FIGURE = re.compile(r"(^|[:/])\w*_err_(pct|ps|ratio)$|kit_median")
 

@@ -13,7 +13,7 @@ class ProofError(measure.MeasureError):
     pass
 
 
-# targets from the per-unit R' and C' that the flow extracted from the fine decks
+# targets from extracted values
 
 def elmore_expected(r, c, c_end, length_um):
     # distributed delay and end term
@@ -21,7 +21,7 @@ def elmore_expected(r, c, c_end, length_um):
 
 
 def lowfreq_frequency(r, c, l_field, length_um):
-    # omega L'/R' well below 0.005, and a study line with |gamma| l of at most a half
+    # two limits on the frequency
     by_ratio = LOWFREQ_RATIO * r / (2 * math.pi * l_field)
     by_length = LOWFREQ_GAMMA_L ** 2 / (2 * math.pi * r * c * length_um ** 2)
     return min(by_ratio, by_length)
@@ -42,7 +42,7 @@ def without_end_capacitance(subckt, c_end_f):
     ]) + "\n"
 
 
-# high-frequency alpha of the fine deck against the line equations of the conductor solution
+# high-frequency alpha check
 
 def highfreq_misses(rows):
     return [row for row in rows if not abs(row["error_pct"]) <= HIGHFREQ_BOUND_PCT]
@@ -64,7 +64,6 @@ def written_errors(proof, form):
 
 
 def judged_rows(proof, claim, length):
-    # every simulated point that the claim holds at this length
     return [row for row in measure.compare_grids(proof["reference_grid"], proof[f"{claim.form}_grid"])
             if claim.holds(length, row[0])]
 
@@ -97,7 +96,7 @@ def verdict(proofs, claim):
 
 
 def left_out_worst(proofs, default, claim):
-    # the measured error of the points that a narrowed claim leaves out of its default
+    # points a narrowed claim leaves
     rows = []
     for length in default.lengths():
         if length not in proofs:

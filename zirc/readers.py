@@ -119,7 +119,7 @@ def parse_spef(text):
             continue
         key, shown = words[0], line.strip()
 
-        # header
+        # header lines
         if key in HEADER:
             if nets:
                 raise SpefError(f"SPEF line {number}: header line after the first *D_NET: {shown}")
@@ -147,7 +147,7 @@ def parse_spef(text):
             if key == "*END":
                 net, section = None, None
 
-        # entries
+        # net entries
         elif section == "*CONN" and key in ("*I", "*P"):
             _connection(words, number, net.pins)
         elif section == "*CAP" and not key.startswith("*"):
@@ -237,7 +237,7 @@ def read_queries(log):
             raise StaError(f"query {key} given twice in log {log}, line {found[key][0]} and line {number}")
         found[key] = (number, words[-1])
 
-    # presence
+    # every query present
     pins = (DRIVER, LOAD)
     wanted = COUNTS + CAPACITANCES + tuple(f"{ANNOTATED} {pin}" for pin in pins)
     for key in wanted:
@@ -248,7 +248,7 @@ def read_queries(log):
             number, _ = found[key]
             raise StaError(f"unexpected query {key} on line {number} of log {log}")
 
-    # values
+    # query values
     def value(key, pattern):
         number, word = found[key]
         if not re.fullmatch(pattern, word):
@@ -271,7 +271,7 @@ def wire_annotated(queries, total_ff):
 
 
 def sta_read(spef_paths, liberty, workdir):
-    # inputs
+    # input files
     binary = tools.require("sta")
     liberty = Path(liberty)
     if not liberty.is_file():
@@ -296,14 +296,14 @@ def sta_read(spef_paths, liberty, workdir):
                            ZIRC_NETLIST=str(NETLIST))
         command = [binary, "-no_init", "-no_splash", "-threads", "1", "-exit", SCRIPT.name]
 
-        # run
+        # one sta run
         done = tools.run(command, workdir, log, environment)
         text = log.read_text(errors="replace")
         if done.returncode != 0:
             shown = "; ".join(log_messages(text)) or "no message"
             raise StaError(f"sta exited with {done.returncode} reading {spef} ({shown}); log {log}")
 
-        # judge
+        # messages and annotation
         result.messages += log_messages(text)
         result.annotated[spef] = wire_annotated(read_queries(log), net_total_ff(spef))
         result.logs[spef] = log

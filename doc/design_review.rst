@@ -211,3 +211,56 @@ A second reading of the plan, with nothing simulated, raised five cases. Each he
      - 13
      - Handled otherwise, as the plan and the locked rows now say: the targets are the R' and C' regressed on the fine decks, and ``r_ref`` and ``c_ref`` hold those to the references; the suggested R'C' row would withhold every TopMetal2 wire. The written ladder is fitted apart from the regression, so the target is not the model itself: the far-end capacitance fault fails ``elmore`` by 100 %. On the built sky130A wires R'C' lies within 0.0074 % of the tech LEF product.
      - ``elmore`` and ``lowfreq_alpha_beta`` rows; the far-end capacitance fault; pending row ``zirc:kit:ihp-sg13g2``
+
+Changes of the method and their measured effect
+-----------------------------------------------
+
+The figures of earlier runs that a change of the method moved are kept here, and ``doc/results.rst`` gives only the figures of the run that it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Change
+     - Before
+     - After
+   * - The fit band gained its top point of 35 GHz.
+     - Run of 2ee1bb1, band ending at 31.6 GHz: Elmore figure 0.111 %.
+     - Run of bc251eb: Elmore figure 0.112 %, and the unseen rows moved by 0.002 percentage points or less and under 0.01 ps.
+   * - Alpha and beta at low frequency measured on the cells without the end capacitors (finding 25).
+     - Run of 6adc31c: 0.198 %.
+     - Run of 2ee1bb1: 0.055 %.
+   * - Each grid deck runs one transient for each point in at most 1000 steps, in place of all 69 points stepped at the pace of the slowest point (400 steps to its settle time).
+     - Scratch run on the fine deck of met3 0.30 um at 1600 um of the run of bc251eb: twelve fast points moved by up to 0.35 ps (0.37 % of slew at 400 ohm, 15 ps and 1 fF) against each point simulated alone with 20000 steps, close to the worst claimed SPEF error in picoseconds of that run (0.50 ps). The deck ran in 25 s.
+     - The same twelve points moved by at most 0.03 ps and 0.06 %, and the deck ran in 18 s. Between the runs of bc251eb and d4a6b02 the unseen figures of the met1 0.14 um subcircuit fell most: delay from 0.29 to 0.06 % and slew from 0.61 to 0.21 %.
+   * - The least squares search of the fit runs trust-region reflective within a factor of 1e4 either way of the asymptotic start, in place of an unbounded Levenberg-Marquardt search whose trials overflowed and printed numpy warnings during ``make run``.
+     - Run of d4a6b02: met3 0.30 um R1 0.2074383 ohm/um, R2 0.6400953 ohm/um, L2 0.3213685 pH/um, RMS residual 2.448244552e-5; Elmore figure 0.112 %.
+     - Run of 41abe40: R1 0.2074743, R2 0.6397533, L2 0.3211383, RMS residual 2.448244535e-5 (R2 and L2 trade along a flat valley of the residual); Elmore figure 0.105 %, the other rows unchanged in their printed digits; met1 0.14 um unchanged within 3e-13. The run printed no warning.
+   * - The claims end at the slowest simulated ramp, and both grids gained a 2 ns ramp at every source, from 69 to 99 points a deck.
+     - The claims reached every ramp of 15 ps (SPEF) or 10 ps (subcircuit) and more, while the slowest simulated ramp was 100 ps. ``make run`` from an empty build at 0ffa6c5 took 82 s on eight cores.
+     - Run of 41abe40: worst claimed errors at 2 ns of 0.028 % in delay and 0.058 % in slew. ``make run`` of the same sources took 100 s on eight cores.
+   * - The subcircuit and the expanded SPEF of every unseen length rerun the fastest point of each source class at ten times the steps under the rows ``grid_step_pct`` and ``grid_step_ps``, as the fine decks do.
+     - Only the fine decks were step-checked.
+     - Run of 41abe40: worst 0.0081 % and 0.0016 ps, both on the met3 0.30 um subcircuit at 1600 um.
+
+Repairs from fresh clones
+-------------------------
+
+Running ``make run`` and ``.ci/run`` in fresh clones at 0ffa6c5 and trying the command line as a new user would found these faults outside the plan's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Fault
+     - Repair
+     - Test
+   * - With ``PDK_ROOT`` unset, the layer table came from the default kit folder while Magic was started without ``PDK_ROOT``, and the kit's Magic start-up file looked for the tech file under the home folder, so every extraction failed.
+     - The kit root is resolved once (``$PDK_ROOT``, or ``/opt/pdk``) and Magic is started with it as its ``PDK_ROOT``. A root that does not hold the kit's Magic tech file ends the run in one line with exit code 2.
+     - ``tests/test_flow.py`` (``test_extraction_without_pdk_root_uses_the_default_root`` with an empty HOME, ``test_root_without_the_kit_ends_in_one_line``), ``tests/test_stack.py``
+   * - ``python -m zirc run --layer met3`` published its models and then failed because the inductance check point lies on met1.
+     - A run of part of the set names each check whose point it did not run and passes, and the whole set fails without the point.
+     - ``tests/test_figures.py`` (``test_part_of_the_set_names_the_checks_it_did_not_run``)
+   * - The ``.ext`` reader did not read the ``tech`` line, so an extraction made with another kit's tech file would be read as sky130A.
+     - The tech line must name the tech of the kit's Magic tech file, read from its ``tech`` section.
+     - ``tests/test_extract.py`` (a tech line naming nokit, a missing tech line), ``tests/test_stack.py``

@@ -1,7 +1,7 @@
 Results
 =======
 
-The figures on this page come from ``python -m zirc run`` of 2026-12-20 at commit d4a6b02, kit sky130A, corner tt, on the default set (met1 at 0.14 um and met3 at 0.30 um), from an empty build folder in a fresh clone on eight cores. The tables were copied from ``build/reports`` and the fit and fine-deck results of that run. The sample models in ``models/sky130A/tt`` were written by the same run.
+The figures on this page come from ``make run`` (``python -m zirc run``) of 2026-12-20 at commit 41abe40, kit sky130A, corner tt, on the default set (met1 at 0.14 um and met3 at 0.30 um), from an empty build folder in a fresh clone on six cores. The tables were copied from ``build/reports`` and the fit and fine-deck results of that run. The sample models in ``models/sky130A/tt`` were written by the same run.
 
 Per-unit values
 ---------------
@@ -49,16 +49,19 @@ Fitted cells
      - Kept elements
      - Cell length (um)
      - Worst element error at the band ends
+     - RMS residual of the fit
    * - met1 0.14 um
      - R1, L1, C1
      - 160
      - 0.010 % (L)
+     - 4.15e-5
    * - met3 0.30 um
      - R1, L1, R2, L2, C1
      - 640
      - 0.013 % (L)
+     - 2.45e-5
 
-met3 0.30 um keeps R2 and L2 because its resistance rises by 0.23 % up to 35 GHz in the conductor solution, past the 0.1 % agreement of the pair. Every fine deck of this run has 200 sections, except met1 at 5000 um with 206. The fit reads the input impedance from 1 MHz to 31.6 GHz at ten points per decade and at 35 GHz, the top of the band; in the run of 2ee1bb1 the band ended at 31.6 GHz, and in the run of bc251eb, the first with the band's top, the Elmore figure moved from 0.111 to 0.112 % and the unseen rows by 0.002 percentage points or less and under 0.01 ps.
+met3 0.30 um keeps R2 and L2 because its resistance rises by 0.23 % up to 35 GHz in the conductor solution, past the 0.1 % agreement of the pair. Its fit moves R2 from the asymptotic start of 68.5 to 0.640 ohm/um, a factor of 107 inside the search range of 1e4 either way. Every fine deck of this run has 200 sections, except met1 at 5000 um with 206. The fit reads the input impedance from 1 MHz to 31.6 GHz at ten points per decade and at 35 GHz, the top of the band. The run printed no warning.
 
 Checks of the fine decks and the written ladders
 ------------------------------------------------
@@ -72,32 +75,36 @@ Checks of the fine decks and the written ladders
      - Bound
    * - alpha of the fine deck at 35 GHz against the line equations of the conductor solution
      - -0.0040 %
-     - met1 0.14 um, 50 um (met3: -0.0008 %); 50 and 200 um are short enough on both wires
+     - met1 0.14 um, 50 um; 50 and 200 um are short enough on both wires
      - 1 %
    * - Elmore delay against R'C'l^2/2 with the end term
-     - -0.112 %
+     - -0.105 %
      - met3 0.30 um subcircuit, 100 um
      - 1 %
    * - low-frequency alpha and beta of the cells without end capacitors against sqrt(omega R'C'/2)
      - -0.055 %
      - met3 0.30 um subcircuit, 100 um, alpha
      - 1 %
-   * - grid values of the fine deck against ten times the steps, fastest point of each source class
+   * - grid values of the fine decks against ten times the steps, fastest point of each source class
      - 0.062 % and 0.031 ps
-     - met3 0.30 um, 1600 um (see below)
+     - met3 0.30 um, 1600 um (slew at 400 ohm, 15 ps and 1 fF; delay at 50 ohm, 10 ps and 1 fF)
+     - 0.5 % and 0.2 ps
+   * - grid values of the subcircuits and expanded SPEFs against ten times the steps, the same points
+     - 0.0081 % and 0.0016 ps
+     - met3 0.30 um subcircuit, 1600 um (the same two points)
      - 0.5 % and 0.2 ps
 
-The Elmore and low-frequency targets use R' and C' regressed on the fine decks. With the end capacitors left on, the low-frequency figure was 0.198 % in the run of 6adc31c.
+The Elmore and low-frequency targets use R' and C' regressed on the fine decks. A pi ladder's Elmore delay is exact, and the written cells' DC resistance and C1 agree with the regressed values within 1e-5, so the Elmore figure comes mostly from the ``INTEG`` measurement itself.
 
 Claims
 ------
 
-Both wires carry the default claims of ``zirc/claims.py``. The subcircuit is claimed for sources of 50 ohm and more with ramps of 10 ps and more, and for 1000 ohm and more with 8 ps and more. The SPEF is claimed for 400 ohm and more with 15 ps and more, and for 1000 ohm and more with 8 ps and more. Both claims cover loads of 1 to 50 fF and lengths up to 5000 um. No claim is narrowed. Both forms of both wires hold their claims and are published.
+Both wires carry the default claims of ``zirc/claims.py``. The subcircuit is claimed for sources of 50 ohm and more with ramps of 10 ps to 2 ns, and for 1000 ohm and more with 8 ps to 2 ns. The SPEF is claimed for 400 ohm and more with 15 ps to 2 ns, and for 1000 ohm and more with 8 ps to 2 ns. Both claims cover loads of 1 to 50 fF and lengths up to 5000 um. No claim is narrowed. Both forms of both wires hold their claims and are published.
 
 Unseen lengths
 --------------
 
-The worst errors at 100, 400, 1600 and 5000 um against the fine RLC deck, over the claimed points, with the point. Each length is simulated at 69 points: the proof grid of 18 and the SPEF grid of 54, which share 3. All 69 are claimed for the subcircuit and 60 for the SPEF. The SPEF columns give in parentheses the worst over all 69 points.
+The worst errors at 100, 400, 1600 and 5000 um against the fine RLC deck, over the claimed points, with the point. Each length is simulated at 99 points: the proof grid of 27 and the SPEF grid of 78, which share 6. All 99 are claimed for the subcircuit and 87 for the SPEF. The SPEF columns give in parentheses the worst over all 99 points.
 
 .. list-table::
    :header-rows: 1
@@ -128,11 +135,11 @@ The worst errors at 100, 400, 1600 and 5000 um against the fine RLC deck, over t
      - 1.37 (400 um, 400 ohm, 15 ps, 50 fF); all 15.74
      - 0.41 (400 um, 400 ohm, 15 ps, 10 fF); all 6.28
 
-The bound is 5 % for points whose fine-deck value is 40 ps or more and 2 ps for the rest. Outside its claim the met3 SPEF misses the bound in slew at four points, all with the 50 ohm source and the 10 ps ramp: three at 1600 um (6.01 ps at 1 fF, 6.28 ps at 10 fF and 15.7 % at 50 fF) and one at 400 um (2.55 ps at 50 fF). These are reported and not judged; a driver that strong uses the subcircuit.
+The bound is 5 % for points whose fine-deck value is 40 ps or more and 2 ps for the rest. Outside its claim the met3 SPEF misses the bound in slew at four points, all with the 50 ohm source and the 10 ps ramp: three at 1600 um (6.01 ps at 1 fF, 6.28 ps at 10 fF and 15.7 % at 50 fF) and one at 400 um (2.55 ps at 50 fF). These are reported and not judged, because a driver that strong uses the subcircuit.
+
+At the 2 ns ramp, the slowest that the claims reach, the worst claimed errors were 0.028 % in delay (met3 0.30 um SPEF, 5000 um, 700 ohm, 50 fF) and 0.058 % in slew (met3 0.30 um SPEF, 5000 um, 1000 ohm, 50 fF), and under 0.001 ps at points under 40 ps.
 
 Step of the grid decks
 ----------------------
 
-Each grid deck runs one transient for each point, to the point's own settle time in at most 1000 steps. Each fine deck at an unseen length runs the fastest point of each source class again at ten times the steps. The worst movement in this run was 0.062 % (met3 0.30 um, 1600 um, slew at 400 ohm, 15 ps and 1 fF) and 0.031 ps (met3 0.30 um, 1600 um, delay at 50 ohm, 10 ps and 1 fF), against the project's bounds of 0.5 % and 0.2 ps.
-
-Before this change all 69 points of a deck shared one transient stepped at the pace of the slowest point (400 steps to its settle time). In a scratch run on the fine deck of met3 0.30 um at 1600 um of the run of bc251eb, twelve fast points of that deck moved by up to 0.35 ps (0.37 % of slew at 400 ohm, 15 ps and 1 fF) against each point simulated alone with 20000 steps, close to the worst claimed SPEF error in picoseconds of that run (0.50 ps). With one transient a point in at most 1000 steps the same twelve points moved by at most 0.03 ps and 0.06 %, and the deck ran in 18 s against 25 s. The unseen figures of the subcircuit of met1 0.14 um fell most: delay from 0.29 to 0.06 % and slew from 0.61 to 0.21 % between the runs of bc251eb and d4a6b02.
+Each grid deck runs one transient for each point, to the point's own settle time in at most 1000 steps. Each fine deck, subcircuit and expanded SPEF at an unseen length runs the fastest point of each source class again at ten times the steps, 144 rows in all. The worst movements are those of the table above, against the project's bounds of 0.5 % and 0.2 ps. A scratch run on the fine decks of an earlier run of the same sources reran the 2 ns points at 50, 400 and 3000 ohm on the fine decks of met1 0.14 um at 100 and 5000 um and met3 0.30 um at 100 um at ten times the steps, and none moved by more than 0.001 % or 0.0001 ps.

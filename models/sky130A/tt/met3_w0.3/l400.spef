@@ -1,6 +1,6 @@
 *SPEF "IEEE 1481-1998"
 *DESIGN "zirc_wire"
-*DATE "2026-12-20 d4a6b02"
+*DATE "2026-12-20 41abe40"
 *VENDOR "zirc"
 *PROGRAM "zirc.writers"
 *VERSION "0.1"
@@ -13,8 +13,8 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-// zirc_sky130A_tt_met3_w0p3 400 um, RC part of the zirc ladder of run 2026-12-20 d4a6b02
-// claim: within 5 % or 2 ps of the fine RLC deck in delay and slew for sources of 400 ohm and more with ramps of 15 ps and more or sources of 1000 ohm and more with ramps of 8 ps and more (10 % to 90 %), loads of 1 to 50 fF and lengths up to 5000 um; stronger drivers use the SPICE subcircuit
+// zirc_sky130A_tt_met3_w0p3 400 um, RC part of the zirc ladder of run 2026-12-20 41abe40
+// claim: within 5 % or 2 ps of the fine RLC deck in delay and slew for sources of 400 ohm and more with ramps of 15 to 2000 ps or sources of 1000 ohm and more with ramps of 8 to 2000 ps (10 % to 90 %), loads of 1 to 50 fF and lengths up to 5000 um; stronger drivers use the SPICE subcircuit
 
 *D_NET wire 34.3008072
 *CONN

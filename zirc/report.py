@@ -74,11 +74,15 @@ def step_rows(results):
     return rows
 
 
+def step_cases(rows):
+    return [(f"{row['label']} {row['deck']} {row['point']} {row['quantity']}", row["kind"], row["error"])
+            for row in rows]
+
+
 def step_worst(rows):
     found = []
     for decks, what in ((("fine",), "fine decks"), (claims.FORMATS, "model decks")):
-        picked = measure.worst([(f"{row['label']} {row['deck']} {row['point']} {row['quantity']}", row["kind"],
-                                 row["error"]) for row in rows if row["deck"] in decks])
+        picked = measure.worst(step_cases(row for row in rows if row["deck"] in decks))
         found += [(what, kind, *picked[kind]) for kind in ("pct", "ps") if kind in picked]
     return found
 
@@ -120,9 +124,7 @@ def wires_figures(results, built=None):
     figures["highfreq_alpha_err_pct"] = prove.highfreq_worst(highs)[1]
 
     steps = step_rows(results)
-    figures.update(worst_of_each_kind(
-        [(f"{row['label']} {row['deck']} {row['point']} {row['quantity']}", row["kind"], row["error"]) for row in steps],
-        "grid_step_err", "step-check point"))
+    figures.update(worst_of_each_kind(step_cases(steps), "grid_step_err", "step-check point"))
 
     rows = unseen_rows(results)
     for quantity in ("delay", "slew"):

@@ -33,7 +33,9 @@ The field stage solves Laplace's equation on the cross-section of the isolated l
 Fine deck
 ---------
 
-The fine deck is a uniform ladder of N symmetric pi sections built from the extracted R and C of one wire. Each section carries the Foster network scaled to the extracted resistance. N is the larger of 200 and the counts that keep each section below a tenth of 1/\|gamma\| at 35 GHz and its RC and LC delays below a tenth of the fastest simulated ramp (8 ps, on the SPEF grid from 1000 ohm), all from the reference R', C' and the field L'. At 35 GHz the gamma count is the larger of the three on every line. A wire that needs more than 4000 sections fails. ngspice measures R by ``.op``, C by ``.ac`` where omega R C is 0.001, and the input impedance with the far end open and shorted over the band of 1 MHz to 35 GHz: ten points per decade up to 31.6 GHz and the band's top, 0.35 over the 10 ps ramp of the proof grid. The 8 ps points come through 1000 ohm or more, which with the wire's own capacitance (4.25 fF at 50 um of met1 0.14 um) gives a 10 % to 90 % edge of 9.3 ps by itself, so they excite less of the band than 10 ps through 50 ohm. The deck must return its own R within 1e-6 and C within 1e-4. At the band's top, 35 GHz, the fine deck at a fit length also gives alpha. Where its \|gamma\| l is below 1, its alpha is compared with Re sqrt((R'(omega) + j omega L'(omega)) j omega C') of the conductor solution, with the deck's own R' and C', within 1 % (``highfreq_alpha``). A deck whose sections lack the Foster network misses this by 13.6 % on a conductor whose resistance doubles by 35 GHz.
+The fine deck is a uniform ladder of N symmetric pi sections built from the extracted R and C of one wire. Each section carries the Foster network scaled to the extracted resistance. N is the larger of 200 and the counts that keep each section below a tenth of 1/\|gamma\| at 35 GHz and its RC and LC delays below a tenth of the fastest simulated ramp (8 ps, on the SPEF grid from 1000 ohm), all from the reference R', C' and the field L'. At 35 GHz the gamma count is the larger of the three on every line. A wire that needs more than 4000 sections fails. ngspice measures R by ``.op``, C by ``.ac`` at the frequency where the larger of omega R C and omega sqrt(L C) of the whole wire is 0.001, and the input impedance with the far end open and shorted over the band of 1 MHz to 35 GHz: ten points per decade up to 31.6 GHz and the band's top, 0.35 over the 10 ps ramp of the proof grid. The 8 ps points come through 1000 ohm or more, which with the wire's own capacitance (4.25 fF at 50 um of met1 0.14 um) gives a 10 % to 90 % edge of 9.3 ps by itself, so they excite less of the band than 10 ps through 50 ohm. The deck must return its own R within 1e-6 and C within 1e-4. At the band's top, 35 GHz, the fine deck at a fit length also gives alpha. Where its \|gamma\| l is below 1, its alpha is compared with Re sqrt((R'(omega) + j omega L'(omega)) j omega C') of the conductor solution, with the deck's own R' and C', within 1 % (``highfreq_alpha``). A deck whose sections lack the Foster network misses this by 13.6 % on a conductor whose resistance doubles by 35 GHz.
+
+The capacitance frequency is held by both products, because the inductance alone adds omega^2 L C / 3 to Im(Y)/omega, and a frequency set by omega R C alone lies near 140 GHz on 50 um of met5 10 um, where the deck gives back 4 % too much capacitance.
 
 Fit
 ---
@@ -41,6 +43,18 @@ Fit
 The per-unit values of the fine deck at the two band ends come from gamma l = atanh(sqrt(Zshort/Zopen)) and Z0 = sqrt(Zopen Zshort), regressed over the fit lengths whose \|gamma\| l is below 1. That limit keeps beta l below 1, inside the principal branch of the atanh, and alpha l below 1. They give the asymptotic values of the Type-I cell of *High Frequency Electrical Properties of Copper Interconnects Patterned by Resolution Enhanced Lithography* (section 6.5, equations 6.41 to 6.44 and 6.53 to 6.55). A pair whose two asymptotes agree within 0.1 % is left out (R2 and L2, or C2 and G2). The kept values per unit length are refined by least squares (trust-region reflective, on the logarithms of the values) against the input impedance of the fine decks at all fit lengths over the band, with the regression's end capacitance lumped at the two ends. The search is bounded to a factor of 1e4 either way of the asymptotic start, and a value that ends at that edge fails the fit, as does a trial whose impedance is not finite. The model's input impedance is written with tanh(gamma l), which stays finite on long lines where cosh and sinh overflow. The fitted cell must reproduce the fine deck's R and L at both band ends and C' within 0.1 %.
 
 The cell length is the longest of 3200 um divided by 1, 2, 3, 4, 5, 6, 8, 10, 12, 16, 20, 24, 32, 40, 48, 64, 80, 96 or 128 at which the ladder meets one fifth of the unseen bound (1 % or 0.4 ps) at every grid point of every fit length. A wire of length l has l divided by the cell length cells, rounded up.
+
+Propagation study
+-----------------
+
+The propagation study measures gamma, alpha and beta of the fine RLC deck per unit length from 1 MHz to 100 GHz, as in section 6.4.2 of *High Frequency Electrical Properties of Copper Interconnects Patterned by Resolution Enhanced Lithography*. Its study lines are uniform ladders of 200 pi sections built from the regressed R' and C' without end terms and the Foster network of the conductor solution fitted to that R'. Each decade is one band with its own line, whose length puts \|gamma\| l at 0.5 at the top of the band by the network's own impedance. ngspice sweeps the band at 50 points per decade with the far end open and shorted, and gamma l = atanh(sqrt(Zshort/Zopen)) and Z0 = sqrt(Zopen Zshort) give alpha, beta, R', L', G' and C' at each point. A point whose \|gamma\| l is not below 1 fails the study, which keeps beta l inside the principal branch of the atanh and alpha l below 1, well inside the plan's limit of 3. The bands meet at each decade, where both lines are measured, and their gamma must agree within 0.01 % (``study_continuity``, a row of the project's own). The Foster network is fitted within 0.1 % up to 35 GHz on data reaching 100 GHz, and its worst error against the conductor solution up to 100 GHz is reported with the study.
+
+The separation frequency is the lowest frequency at which beta/alpha reaches 1.10, found between the two sweep points that bracket it by a straight line on log axes. On a line of constant R', L' and C' it lies where omega L'/R' = (1.1^2 - 1)/(2 x 1.1) = 0.09545. The project's own row ``fsep_formula`` holds it within 2 % of 0.09545 R'/(2 pi L'), with R' from the tech LEF and L' the low-frequency inductance of the conductor solution, which is the field L' plus the conductor's internal inductance (8 % more on met1 0.14 um). A doubled L' of the field stage is caught by the inductance check, not by this row, because the deck and the closed form would move together. The frequency where omega L' equals R' is read from the study lines where it lies below 100 GHz, and otherwise from the conductor solution up to 10 THz. Both frequencies are ``[[goal]]`` figures without bounds. Every reported frequency assumes the return at the substrate under the line, which gives the largest L' of realistic return paths and so the lowest separation frequency.
+
+Validity range of the SPEF
+--------------------------
+
+An RC model holds where the wire's inductance does not shape the response. Two conditions are derived from the study. A ramp excites frequencies up to about 0.35 over its 10 % to 90 % time (the rule of section 1.4 of the same thesis), so a ramp of 0.35/fsep or slower stays below the separation frequency. A weak source launches a first wave of 2 Z0/(Rs + Z0) of the swing, which reaches the open far end and stays under the 20 % slew threshold when Rs is at least 9 Z0, so the line charges in many small steps as an RC line does. Z0 is sqrt(L'/C') of the study at 100 GHz. A point is inside the validity range when it meets either condition. The range is written into ``model.json`` and the SPEF header and reported in ``build/reports/KIT_CORNER_propagation.csv``. Every simulated SPEF point of the unseen grid is compared with it in ``KIT_CORNER_validity.csv``: the worst error over the unseen bound among the points inside must be at most 1 (``spef_validity``, a row of the project's own), and the points outside are counted and the worst miss of each wire is printed. The range is a statement of where the RC form can be trusted, not the claim: the SPEF claim of 400 ohm and 15 ps reaches below the range of most wires, and is held there by simulation.
 
 Written models
 --------------

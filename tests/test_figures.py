@@ -6,7 +6,7 @@ MISS = "sky130A/tt/met1_w0.14/spef: 1 misses, worst l400 rs400_tr15_cl1 slew 2.5
 
 
 def proved_with(misses):
-    return lambda *arguments: ({"r_ref_err_pct": 0.1}, {"elmore_err_pct": 0.2}, ["a note"], misses)
+    return lambda *arguments, **options: ({"r_ref_err_pct": 0.1}, {"elmore_err_pct": 0.2}, ["a note"], misses)
 
 
 @pytest.mark.parametrize("misses, code", [([], 0), ([MISS], 1)])
@@ -28,12 +28,13 @@ def test_wires_bench_prints_its_figures_and_leaves_the_verdict_to_the_rows(monke
 
 def results_of(wires, field_wires, build):
     # a proved run in which every model agrees with its fine deck
-    from test_report import results_with
+    from test_report import results_with, study
     from test_prove import every_length
 
     one = results_with(every_length())
     results = {"kit": "sky130A", "corner": "tt", "wires": wires, "build": str(build), "fine": {}, "prove": {},
                "field": {wire: {"inductance_error_pct": 2.0} for wire in field_wires}, "write": {}, "fit": {},
+               "study": {wire: dict(study(), rows=study_rows()) for wire in wires},
                "published": {"published": [], "missed": [], "left_out": []}}
     for layer, width in wires:
         results["fine"].update({(layer, width, key[2]): value for key, value in one["fine"].items()})
@@ -42,6 +43,10 @@ def results_of(wires, field_wires, build):
         results["fit"][(layer, width)] = {"cell_length_um": 160.0, "cell": {"r1": 0.9, "l1": 6e-13, "c1": 8.5e-17},
                                           "per_unit": {"r": 0.9, "c": 8.5e-17}}
     return results
+
+
+def study_rows():
+    return [{"frequency_hz": frequency, "alpha": 1e-3, "beta": 1.2e-3} for frequency in (1e6, 1e11)]
 
 
 BUILT = [("met1", 0.14), ("met3", 0.3)]

@@ -421,3 +421,60 @@ def test_cell_length_without_a_passing_candidate_names_the_shortest(tmp_path, mo
     monkeypatch.setattr(measure, "grid", lambda *arguments: dict(got))
     with pytest.raises(FitError, match=rf"the shortest, 25 um, misses at \['l3200', '{slewed}', 'slew', 'ps'"):
         fit.cell_length(CELL, 1e-17, {3200.0: REFERENCE}, tmp_path)
+
+
+MET5_FIT_INPUTS = Path(__file__).parent / "cases" / "fit" / "met5_w10_fit_inputs.json"
+
+
+def met5_refine(held):
+    data = json.loads(MET5_FIT_INPUTS.read_text())
+    lengths = data["lengths_um"]
+    z_open, z_short = ([np.array([complex(*value) for value in data[end][f"{length:g}"]]) for length in lengths]
+                       for end in ("z_open", "z_short"))
+    band = (data["frequencies_hz"][0], data["frequencies_hz"][-1])
+    ends = fit.end_targets(data["network"], data["r"], data["c"], band) if held else None
+    cell, rms = fit.refine(Cell(**data["start"]), data["c_end"], lengths, z_open, z_short, data["frequencies_hz"], ends)
+    return cell, rms, fit.element_errors(cell, data["network"], data["r"], data["c"], band)
+
+
+def test_met5_10um_fit_holds_the_band_ends_only_when_they_are_held():
+    cell, _, errors = met5_refine(held=True)
+    assert fit.check_elements(errors) == errors
+    assert max(abs(value) for value in errors.values()) < 0.01
+    assert cell.r2 is not None and cell.l2 is not None
+
+    # the free search trades 3 % of R at the top of the band for the middle of the band
+    _, _, errors = met5_refine(held=False)
+    assert errors["r_high"] == pytest.approx(-3.0, abs=0.1)
+    with pytest.raises(FitError, match="r_high"):
+        fit.check_elements(errors)
+
+
+def test_held_refine_reports_the_rms_of_the_admittance_points_alone():
+    cell, rms, _ = met5_refine(held=True)
+    data = json.loads(MET5_FIT_INPUTS.read_text())
+    parts = []
+    for length in data["lengths_um"]:
+        model = fit.line_impedance(cell, data["c_end"], length, data["frequencies_hz"])
+        for got, end in zip(model, ("z_open", "z_short")):
+            want = np.array([complex(*value) for value in data[end][f"{length:g}"]])
+            error = (got - want) / np.abs(want)
+            parts += [error.real, error.imag]
+    assert rms == pytest.approx(float(np.sqrt(np.mean(np.concatenate(parts) ** 2))), rel=1e-9)
+
+
+def test_end_errors_by_hand():
+    cell = Cell(r1=2.0, l1=1e-12, c1=1e-16)
+    frequency = 1e9
+    targets = {"series": [(1e6, complex(2.0, 2 * math.pi * 1e6 * 1e-12)),
+                          (frequency, complex(2.2, 2 * math.pi * frequency * 0.9e-12))], "c": 1.25e-16}
+    errors = fit.end_errors(cell, targets)
+    assert errors == pytest.approx({"c1": -0.2, "r_low": 0.0, "l_low": 0.0, "r_high": 2.0 / 2.2 - 1,
+                                    "l_high": 1 / 0.9 - 1}, abs=1e-12)
+
+
+def test_end_targets_scale_the_resistance_to_the_regressed_value():
+    network = {"resistance": 4.0, "inductance": 1e-12, "branches": []}
+    targets = fit.end_targets(network, 2.0, 1e-16, (1e6, 1e9))
+    assert targets["series"][1] == (1e9, pytest.approx(complex(2.0, 2 * math.pi * 1e9 * 1e-12), rel=1e-12))
+    assert targets["c"] == 1e-16

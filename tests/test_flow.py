@@ -20,7 +20,8 @@ FIT = {"cell": {"r1": 0.893, "l1": 0.61e-12, "c1": 84.7e-18},
        "per_unit": {"r": 0.893, "c": 84.7e-18, "r_end": 0.0, "c_end": 1.1e-17}, "cell_length_um": 160.0}
 CLAIMS = {form: claim.record() for form, claim in claims.DEFAULT.items()}
 WRITE = dict(kind="write", kit="sky130A", corner="tt", layer="met1", width=0.14, run="test")
-WRITING = {"fit": FIT, "claims": CLAIMS}
+WRITING = {"fit": FIT, "claims": CLAIMS, "validity": {"least_source_ohm": 797.0, "least_ramp_s": 17e-12,
+                                                    "separation_hz": 20.4e9, "z0_ohm": 88.5}}
 
 
 def copy_project(target):
@@ -256,8 +257,10 @@ def zirc_run(arguments, **environment):
 @pytest.mark.parametrize("arguments, environment, message", [
     (["--kit", "nokit"], {}, "zirc: unknown kit 'nokit'; zirc knows sky130A"),
     (["--corner", "nocorner"], {}, "zirc: kit sky130A has no corner nocorner; known: tt"),
-    (["--layer", "met5"], {}, "zirc: met5 is not built for sky130A tt; built: met1 0.14 um, met3 0.3 um"),
-    (["--width", "0.5"], {}, "zirc: 0.5 um is not built for sky130A tt; built: met1 0.14 um, met3 0.3 um"),
+    (["--layer", "met4"], {}, "zirc: met4 is not built for sky130A tt; built: met1 0.14 um, met1 0.28 um, met1 1 um, m"
+                                "et3 0.3 um, met3 0.6 um, met3 2 um, met5 1.6 um, met5 3.2 um, met5 10 um"),
+    (["--width", "0.5"], {}, "zirc: 0.5 um is not built for sky130A tt; built: met1 0.14 um, met1 0.28 um, met1 1 um, m"
+                               "et3 0.3 um, met3 0.6 um, met3 2 um, met5 1.6 um, met5 3.2 um, met5 10 um"),
     ([], {"PATH": str(Path(sys.executable).parent)}, "zirc: magic is not on PATH"),
 ])
 def test_user_errors_end_in_one_line(arguments, environment, message):
@@ -300,8 +303,9 @@ def test_wrong_kit_fails():
 
 
 def test_one_wire_is_chosen_by_layer_and_width():
-    assert flow.wires_of("sky130A", "tt", "met3") == [("met3", 0.30)]
+    assert flow.wires_of("sky130A", "tt", "met3") == [("met3", 0.30), ("met3", 0.60), ("met3", 2.0)]
     assert flow.wires_of("sky130A", "tt", width=0.14) == [("met1", 0.14)]
+    assert flow.wires_of("sky130A", "tt", "met3", sample=True) == [("met3", 0.30), ("met3", 2.0)]
     assert flow.wires_of("sky130A", "tt", "met1", 0.14) == [("met1", 0.14)]
     with pytest.raises(tools.SetupError):
         flow.wires_of("sky130A", "tt", "met1", 0.30)
@@ -354,7 +358,7 @@ def test_patched_writer_keeps_fine_deck_stamps_and_patched_template_reruns_them(
 
     # a changed deck template reruns the fine deck
     template = project / "zirc/decks/grid_tran.sp"
-    template.write_text(template.read_text().replace(".options noinit klu", ".options noinit klu reltol=1e-3"))
+    template.write_text(template.read_text().replace(".options noinit klu", ".options noinit klu abstol=1e-13"))
     assert run_stages(project)[1] is True
 
 
@@ -363,9 +367,11 @@ def test_stamps_hash_the_modules_each_job_runs(tmp_path):
     shutil.copytree(ROOT / "zirc", clean, ignore=shutil.ignore_patterns("__pycache__"))
     before = {kind: flow.sources_hash(kind, clean) for kind in flow.JOBS}
     for name, change, rerun in (("writers.py", "\n# changed\n", {"write", "prove"}),
-                                ("decks/grid_tran.sp", "\n* changed\n", {"extract", "fine", "fit", "write", "prove"}),
-                                ("stack.py", "\n# changed\n", {"extract", "field"}),
-                                ("field.py", "\n# changed\n", {"field", "fine"})):
+                                ("decks/grid_tran.sp", "\n* changed\n",
+                                 {"extract", "fine", "fit", "study", "write", "prove"}),
+                                ("stack.py", "\n# changed\n", {"extract", "field", "study"}),
+                                ("field.py", "\n# changed\n", {"field", "fine", "study"}),
+                                ("propagation.py", "\n# changed\n", {"study", "write", "prove"})):
         copy = tmp_path / name.replace("/", "_") / "zirc"
         shutil.copytree(clean, copy)
         (copy / name).write_text((copy / name).read_text() + change)
@@ -378,4 +384,18 @@ def test_stamps_hash_the_modules_each_job_runs(tmp_path):
     (copy / "field.py").write_text((copy / "field.py").read_text().replace(
         "from . import tools", "from . import tools\nfrom .writers import ladder"))
     assert "writers" in flow.job_modules("fine", copy) and "writers" not in flow.job_modules("fine", clean)
-    assert [kind for kind in flow.JOBS if flow.reads_kit(kind)] == ["extract", "field"]
+    assert [kind for kind in flow.JOBS if flow.reads_kit(kind)] == ["extract", "field", "study"]
+
+
+def test_stamps_hash_the_flow_functions_a_job_calls(monkeypatch):
+    assert {helper.__name__ for helper in flow.job_helpers("fine")} == {"capacitance_frequency", "gives_back"}
+    assert flow.job_helpers("prove") == []
+    before = flow.sources_hash.__wrapped__("fine")
+    real = flow.inspect.getsource
+
+    def changed(item):
+        return real(item) + ("\n# changed\n" if item is flow.gives_back else "")
+
+    monkeypatch.setattr(flow.inspect, "getsource", changed)
+    assert flow.sources_hash.__wrapped__("fine") != before
+    assert flow.sources_hash.__wrapped__("prove") == flow.sources_hash("prove")

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from zirc import flow
+from zirc import decks, flow, measure
 
 # near the met3 wire of 0.30 um by 50 um in tests/cases/extract: 7.8333 ohm and 4.30914 fF
 LENGTH, R, C = 50.0, 7.8333, 4.30914e-15
@@ -39,3 +39,35 @@ def test_both_inside_passes():
 def test_extracted_values_that_are_not_positive_fail(r, c):
     with pytest.raises(flow.FlowError):
         flow.gives_back(LENGTH, r, r, c, c)
+
+
+# met5 10 um by 50 um: 0.145 ohm, 7.822 fF and 0.322 pH/um
+WIDE = (0.145 / 50, 7.822e-15 / 50, 0.322e-12, 50.0)
+
+
+def wide_deck(tmp_path):
+    r_per_um, c_per_um, l_per_um, length = WIDE
+    (tmp_path / "wide.sp").write_text(decks.pi_ladder("wide", 200, r_per_um * length, l_per_um * length,
+                                                      c_per_um * length))
+    return c_per_um * length
+
+
+def test_capacitance_of_a_wide_short_line_is_given_back(tmp_path):
+    c = wide_deck(tmp_path)
+    measured_c = measure.capacitance("wide.sp", "wide", tmp_path, flow.capacitance_frequency(*WIDE))
+    assert abs(measured_c / c - 1) < flow.GIVE_BACK_C / 10
+
+
+def test_resistance_alone_sets_too_high_a_frequency_on_a_wide_short_line(tmp_path):
+    r_per_um, c_per_um, _, length = WIDE
+    c = wide_deck(tmp_path)
+    measured_c = measure.capacitance("wide.sp", "wide", tmp_path, 1e-3 / (2 * math.pi * r_per_um * c_per_um * length ** 2))
+    assert abs(measured_c / c - 1) > flow.GIVE_BACK_C
+
+
+@pytest.mark.parametrize("r_per_um, l_per_um, limit", [(1.0, 1e-30, "rc"), (1e-6, 1e-12, "lc")])
+def test_capacitance_frequency_by_hand(r_per_um, l_per_um, limit):
+    c_per_um, length = 1e-16, 100.0
+    expected = (1e-3 / (2 * math.pi * r_per_um * c_per_um * length ** 2) if limit == "rc"
+                else 1e-3 / (2 * math.pi * length * math.sqrt(l_per_um * c_per_um)))
+    assert flow.capacitance_frequency(r_per_um, c_per_um, l_per_um, length) == pytest.approx(expected, rel=1e-12)

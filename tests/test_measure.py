@@ -253,18 +253,37 @@ def test_elmore_of_loaded_ladder(tmp_path):
     assert got == pytest.approx(55e-12, rel=0.005, abs=0)
 
 
-@pytest.mark.parametrize("deficit, settled", [(1.2e-6, False), (0.8e-6, True)])
-def test_elmore_settle_limit(tmp_path, deficit, settled):
-    # lumped 1 kohm, 100 fF: the stop is 30 x R C / 2 of the totals given, so a capacitance given k times too
-    # small stops at 15 R C / k, where the far end lacks exp(-15 / k) of 1 V; the limit is 1e-6
+def test_elmore_of_a_lump_by_hand(tmp_path):
+    # 1/H = 1 + j omega R C exactly
     r, c = 1000.0, 100e-15
     wire = write_wire(tmp_path, f".subckt lump near far\nR1 near far {r:g}\nC1 far 0 {c:g}\n.ends\n")
-    short_by = 15 / math.log(1 / deficit)
-    if settled:
-        assert measure.elmore(wire, "lump", tmp_path, r, c / short_by, 0.0) == pytest.approx(r * c, rel=1e-4, abs=0)
+    assert measure.elmore(wire, "lump", tmp_path, r, c, 0.0) == pytest.approx(r * c, rel=1e-9, abs=0)
+
+
+def test_elmore_of_a_short_wide_ringing_ladder(tmp_path):
+    # met5 3.2 um by 100 um: 0.89 ohm, 9.8 fF and 47 pH, whose step response rings with a Q near 78
+    r, c, l = 0.89, 9.8e-15, 47e-12
+    wire = write_wire(tmp_path, decks.pi_ladder("wide", 200, r, l, c))
+    assert measure.elmore(wire, "wide", tmp_path, r, c, l) == pytest.approx(r * c / 2, rel=1e-5, abs=0)
+
+
+@pytest.mark.parametrize("short_by, passes", [(9.5, True), (10.5, False)])
+def test_elmore_phase_limit(tmp_path, short_by, passes):
+    # a lumped R C given short_by times too small puts omega R C at 1e-3 x short_by, against a limit of 1e-2
+    r, c = 1000.0, 100e-15
+    wire = write_wire(tmp_path, f".subckt lump near far\nR1 near far {r:g}\nC1 far 0 {c:g}\n.ends\n")
+    if passes:
+        assert measure.elmore(wire, "lump", tmp_path, r, c / short_by, 0.0) == pytest.approx(r * c, rel=1e-9, abs=0)
     else:
-        with pytest.raises(MeasureError, match="far end at 0.99999"):
+        with pytest.raises(MeasureError, match="at most 0.01"):
             measure.elmore(wire, "lump", tmp_path, r, c / short_by, 0.0)
+
+
+def test_elmore_without_its_value_fails(tmp_path, monkeypatch):
+    raw = Path(__file__).parent / "cases" / "decks" / "divider_op.raw"
+    monkeypatch.setattr(decks, "run", lambda *arguments, **options: ("", raw))
+    with pytest.raises(MeasureError, match="v\\(far\\)"):
+        measure.elmore("wire.sp", "plain", tmp_path, 1.0, 1e-15, 0.0)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -346,16 +365,24 @@ def test_step_check_needs_each_point(tmp_path):
                            {"rs50_tr10_cl1": (1e-11, 1e-11), "rs1000_tr8_cl1": (1e-11, 1e-11)})
 
 
-def test_step_check_catches_a_coarse_grid(tmp_path):
-    # the lumped RC stepped 20 times a point misses a tenth of the bound at four of the six figures
-    # (0.21 and 0.50 ps, 1.76 and 0.52 % in a scratch run); stepped 1000 times it holds at all six
+@pytest.mark.parametrize("name, quantity, share, caught", [
+    ("rs50_tr10_cl1", "delay", 0.99, False), ("rs50_tr10_cl1", "delay", 1.01, True),
+    ("rs1000_tr8_cl1", "delay", 0.99, False), ("rs1000_tr8_cl1", "delay", 1.01, True),
+])
+def test_step_check_catches_a_grid_value_just_past_a_tenth_of_the_bound(tmp_path, name, quantity, share, caught):
+    # the lumped R C: 50 ohm and 10 ps give a delay under 40 ps, judged in ps; 1000 ohm and 8 ps one above, in %
     wire = write_wire(tmp_path, ".subckt lump near far\nR1 near far 500\nC1 far 0 50f\n.ends\n")
-    points = [measure.point(name) for name in measure.STEP_CHECK_POINTS]
-    coarse = measure.grid(wire, "lump", tmp_path, 500.0, 50e-15, 0.0, points, "coarse", 20)
-    rows = measure.step_check(wire, "lump", tmp_path, 500.0, 50e-15, 0.0, coarse)
-    assert [row[:2] for row in rows if not measure.within(row[2], row[3], measure.STEP_CHECK_SCALE)] == [
-        ["rs50_tr10_cl1", "delay"], ["rs400_tr15_cl1", "delay"], ["rs1000_tr8_cl1", "delay"],
-        ["rs1000_tr8_cl1", "slew"]]
+    points = [measure.point(point) for point in measure.STEP_CHECK_POINTS]
     held = measure.grid(wire, "lump", tmp_path, 500.0, 50e-15, 0.0, points)
     rows = measure.step_check(wire, "lump", tmp_path, 500.0, 50e-15, 0.0, held)
     assert all(measure.within(row[2], row[3], measure.STEP_CHECK_SCALE) for row in rows)
+
+    exact = {row[0] + row[1]: row for row in rows}[name + quantity]
+    finer = measure.grid(wire, "lump", tmp_path, 500.0, 50e-15, 0.0, [measure.point(name)], "finer",
+                         measure.STEP_CHECK_DIVISIONS)[name][0]
+    limit = measure.bound(exact[2]) * measure.STEP_CHECK_SCALE
+    moved = finer + share * limit * (1e-12 if exact[2] == "ps" else finer / 100)
+    values = dict(held, **{name: (moved, held[name][1])})
+    rows = measure.step_check(wire, "lump", tmp_path, 500.0, 50e-15, 0.0, values)
+    missed = [row[:2] for row in rows if not measure.within(row[2], row[3], measure.STEP_CHECK_SCALE)]
+    assert missed == ([[name, quantity]] if caught else [])

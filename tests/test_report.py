@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from zirc import claims, fit, report
+from zirc import claims, fit, measure, propagation, report
 from test_prove import every_length
 
 
@@ -60,7 +60,15 @@ def results_with(proofs, highfreq=0.1):
                   for length in fit.UNSEEN_LENGTHS_UM})
     return {"kit": "sky130A", "corner": "tt", "wires": [("met1", 0.14)], "fine": fines,
             "field": {("met1", 0.14): {"inductance_error_pct": 2.0}},
+            "study": {("met1", 0.14): study()},
             "prove": {("met1", 0.14, length): proof for length, proof in proofs.items()}}
+
+
+def study(separation_hz=20e9, formula_err_pct=0.5, continuity_pct=1e-5, z0_ohm=50.0):
+    return {"separation_hz": separation_hz, "formula_hz": separation_hz / (1 + formula_err_pct / 100),
+            "formula_err_pct": formula_err_pct, "reactance_hz": 2e11, "reactance_from": "study lines",
+            "z0_ohm": z0_ohm, "validity": propagation.validity(separation_hz, z0_ohm),
+            "continuity_pct": continuity_pct, "network_err_pct": 0.01, "return_path": propagation.RETURN_PATH}
 
 
 def test_figures_judge_claimed_points_only(monkeypatch):
@@ -147,3 +155,53 @@ def test_step_misses_just_past_a_tenth_of_the_bound():
     rows = [{"label": "a", "point": "p", "quantity": "delay", "kind": kind, "error": error}
             for kind, error in (("ps", 0.2), ("ps", 0.2001), ("pct", 0.5), ("pct", 0.5001))]
     assert [(row["kind"], row["error"]) for row in report.step_misses(rows)] == [("ps", 0.2001), ("pct", 0.5001)]
+
+
+def study_row(wire, formula_err_pct, continuity_pct):
+    return {"wire": wire, "formula_err_pct": formula_err_pct, "continuity_pct": continuity_pct,
+            "separation_hz": 2e10, "reactance_hz": 2e11}
+
+
+@pytest.mark.parametrize("order", [(0.5, -1.5), (-1.5, 0.5)])
+def test_study_figures_take_the_worst_in_both_orders(order):
+    rows = [study_row("met1_w0.14", order[0], 1e-5), study_row("met3_w0.3", order[1], 2e-5)]
+    figures = report.study_figures(rows)
+    assert figures["fsep_formula_err_pct"] == 1.5
+    assert figures["study_continuity_err_pct"] == 2e-5
+    assert figures["fsep_met1_w0p14_ghz"] == 20.0 and figures["reactance_met3_w0p3_ghz"] == 200.0
+
+
+def test_wire_without_a_study_fails():
+    results = results_with(every_length())
+    results["study"] = {}
+    with pytest.raises(report.ReportError, match="no propagation study"):
+        report.study_rows(results)
+
+
+def test_garbled_study_fails():
+    with pytest.raises(report.ReportError):
+        report.study_figures([])
+    with pytest.raises(measure.MeasureError):
+        report.study_figures([study_row("met1_w0.14", math.nan, 1e-5)])
+
+
+@pytest.mark.parametrize("inside_error, outside_error", [(1.9, 9.0), (9.0, 1.9)])
+def test_validity_figure_judges_the_points_inside_only(inside_error, outside_error):
+    proofs = every_length()
+    # 500 ohm lies inside a range from 450 ohm, 50 ohm and 10 ps outside it
+    grid = dict(proofs[400.0]["spef_grid"], rs500_tr10_cl1=(50e-12, 30e-12 + inside_error * 1e-12),
+                rs50_tr10_cl1=(50e-12, 30e-12 + outside_error * 1e-12))
+    reference = dict(proofs[400.0]["reference_grid"], rs500_tr10_cl1=(50e-12, 30e-12), rs50_tr10_cl1=(50e-12, 30e-12))
+    proofs[400.0] = dict(proofs[400.0], spef_grid=grid, reference_grid=reference)
+    rows = report.validity_rows(results_with(proofs))
+    label, ratio = report.validity_figure(rows)
+    assert label == "met1_w0.14_l400 rs500_tr10_cl1 slew"
+    assert ratio == pytest.approx(inside_error / 2, rel=1e-6)
+    outside = [row for row in rows if not row["inside"]]
+    assert {row["point"] for row in outside if row["ratio"] > 1} == ({"rs50_tr10_cl1"} if outside_error > 2 else set())
+
+
+def test_validity_figure_without_a_point_inside_fails():
+    rows = [{"wire": "met1_w0.14_l100", "point": "rs50_tr10_cl1", "quantity": "delay", "ratio": 0.1, "inside": False}]
+    with pytest.raises(report.ReportError, match="inside"):
+        report.validity_figure(rows)

@@ -64,7 +64,14 @@ DEFAULT = {"subckt": SUBCKT, "spef": SPEF}
 # claims of the built wires
 CLAIMS = {
     ("sky130A", "tt", "met1", 0.14): DEFAULT,
+    ("sky130A", "tt", "met1", 0.28): DEFAULT,
+    ("sky130A", "tt", "met1", 1.0): DEFAULT,
     ("sky130A", "tt", "met3", 0.30): DEFAULT,
+    ("sky130A", "tt", "met3", 0.60): DEFAULT,
+    ("sky130A", "tt", "met3", 2.0): DEFAULT,
+    ("sky130A", "tt", "met5", 1.60): DEFAULT,
+    ("sky130A", "tt", "met5", 3.20): DEFAULT,
+    ("sky130A", "tt", "met5", 10.0): DEFAULT,
 }
 
 

@@ -31,14 +31,16 @@ def extract(kit, corner, workers=None, layer=None, width=None):
     return reference_figures(flow.run(kit, corner, "extract", workers, layer, width), kit, corner), [], None
 
 
-def proved(kit, corner, workers=None, layer=None, width=None):
-    results = flow.run(kit, corner, "prove", workers, layer, width)
-    built = flow.wires_of(kit, corner)
-    wire_figures, rows, highs, steps = report.write_wires_reports(results, kit, corner, built)
+def proved(kit, corner, workers=None, layer=None, width=None, sample=False):
+    results = flow.run(kit, corner, "prove", workers, layer, width, sample)
+    built = flow.wires_of(kit, corner, sample=sample)
+    wire_figures, rows, highs, steps, studies, checked = report.write_wires_reports(results, kit, corner, built)
     outside = report.unclaimed_misses(rows)
     notes = [f"{sum(not row['claimed'] for row in rows)} simulated points lie outside their form's claim; "
              f"{len(outside)} of them miss the bound"]
     notes += [f"not run in this part of the set: {line}" for line in report.not_run(results, built)]
+    notes += [study_note(row) for row in studies]
+    notes += validity_notes(checked)
     published = results["published"]
     notes += [f"published: {row['kit']}/{row['corner']}/{row['wire']}/{row['form']} up to {row['longest_um']:g} um"
               for row in published["published"]]
@@ -55,6 +57,25 @@ def proved(kit, corner, workers=None, layer=None, width=None):
     return reference_figures(results, kit, corner), wire_figures, notes, misses
 
 
+def study_note(row):
+    return (f"{row['wire']}: beta/alpha reaches 1.1 at {row['separation_hz'] / 1e9:.4g} GHz (closed form "
+            f"{row['formula_hz'] / 1e9:.4g} GHz, {row['formula_err_pct']:+.3g} %), omega L' = R' at "
+            f"{row['reactance_hz'] / 1e9:.4g} GHz ({row['reactance_from']}), Z0 {row['z0_ohm']:.1f} ohm, SPEF valid "
+            f"from {row['least_source_ohm']:.0f} ohm or {row['least_ramp_s'] * 1e12:.0f} ps; {row['return_path']}")
+
+
+def validity_notes(rows):
+    outside = [row for row in rows if not row["inside"]]
+    missed = [row for row in outside if row["ratio"] > 1]
+    notes = [f"{len(outside)} of {len(rows)} SPEF values lie outside their validity range; {len(missed)} of them "
+             f"miss the bound"]
+    for wire in sorted({row["wire"].rsplit("_l", 1)[0] for row in missed}):
+        worst = max((row for row in missed if row["wire"].rsplit("_l", 1)[0] == wire), key=lambda row: row["ratio"])
+        notes.append(f"outside the validity range of {wire}: worst {worst['wire']} {worst['point']} "
+                     f"{worst['quantity']} {worst['error']:.3g} {worst['kind']}")
+    return notes
+
+
 def full(kit, corner, workers=None, layer=None, width=None):
     references, wire_figures, notes, misses = proved(kit, corner, workers, layer, width)
     failed = "missed: " + "; ".join(misses) if misses else None
@@ -63,12 +84,12 @@ def full(kit, corner, workers=None, layer=None, width=None):
 
 def wires(kit, corner, workers=None, layer=None, width=None):
     # rows judge misses on value
-    _, wire_figures, notes, misses = proved(kit, corner, workers, layer, width)
+    _, wire_figures, notes, misses = proved(kit, corner, workers, layer, width, sample=True)
     return wire_figures, notes + [f"missed: {line}" for line in misses], None
 
 
 def sta_reads(kit, corner, workers=None):
-    results = flow.run(kit, corner, "prove", workers)
+    results = flow.run(kit, corner, "prove", workers, sample=True)
     spefs = sorted(path for wire in results["write"].values() for path in wire["files"] if path.endswith(".spef"))
     read = readers.sta_read([flow.ROOT / path for path in spefs], stack.kit(kit).liberty(corner),
                             flow.BUILD / "readers" / kit / corner)

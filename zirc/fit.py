@@ -18,6 +18,9 @@ CELL_BOUND_SCALE = 0.2
 SEARCH_SPAN = math.log(1e4)
 # trf keeps its steps strictly inside the bounds, so a value held by a bound ends this close to it in ln
 EDGE_MARGIN = 1e-3
+# The band-end values enter the residual a thousand times heavier than one admittance point, which holds them
+# far inside their 0.1 %; met5 10 um ends 3 % off at the top of the band without it.
+END_WEIGHT = 1000.0
 
 
 class FitError(tools.RunError):
@@ -127,7 +130,7 @@ def line_impedance(cell, c_end, length, frequencies):
     return a / c, b / a
 
 
-def refine(cell, c_end, lengths, z_open, z_short, frequencies):
+def refine(cell, c_end, lengths, z_open, z_short, frequencies, ends=None):
     if not all(np.all(np.isfinite(values)) for values in list(z_open) + list(z_short)):
         raise FitError("the fine-deck impedances to fit are not all finite")
     names = list(cell.kept())
@@ -146,6 +149,8 @@ def refine(cell, c_end, lengths, z_open, z_short, frequencies):
                     for got, want in ((model_open, open_end), (model_short, short_end)):
                         error = (got - want) / np.abs(want)
                         parts += [error.real, error.imag]
+                if ends is not None:
+                    parts.append(END_WEIGHT * np.array(list(end_errors(trial, ends).values())))
                 parts = np.concatenate(parts)
             if not np.all(np.isfinite(parts)):
                 raise FloatingPointError("a value is not finite")
@@ -162,7 +167,9 @@ def refine(cell, c_end, lengths, z_open, z_short, frequencies):
     check_inside(names, start, result.x)
     refined = model(result.x)
     refined.dropped = list(cell.dropped)
-    return refined, float(np.sqrt(np.mean(result.fun ** 2)))
+    # rms of the admittance points alone
+    admittance = result.fun if ends is None else result.fun[:-(1 + 2 * len(ends["series"]))]
+    return refined, float(np.sqrt(np.mean(admittance ** 2)))
 
 
 def check_inside(names, start, end):
@@ -189,15 +196,27 @@ def network_series(network, frequency):
     return z
 
 
-def element_errors(cell, network, r, c, frequencies):
-    # scaled to the regressed R'
-    errors = {"c1": (cell.c1 / c - 1) * 100}
+def end_targets(network, r, c, frequencies):
+    # series impedance of the fine deck at the band ends, scaled to the regressed R'
     scale = r / network["resistance"]
-    for where, frequency in zip(("low", "high"), frequencies):
-        got, want = cell_series(cell, frequency), network_series(network, frequency)
-        errors[f"r_{where}"] = (got.real / (want.real * scale) - 1) * 100
-        errors[f"l_{where}"] = (got.imag / want.imag - 1) * 100
+    series = []
+    for frequency in frequencies:
+        want = network_series(network, frequency)
+        series.append((frequency, complex(want.real * scale, want.imag)))
+    return {"series": series, "c": c}
+
+
+def end_errors(cell, targets):
+    errors = {"c1": cell.c1 / targets["c"] - 1}
+    for where, (frequency, want) in zip(("low", "high"), targets["series"]):
+        got = cell_series(cell, frequency)
+        errors[f"r_{where}"] = got.real / want.real - 1
+        errors[f"l_{where}"] = got.imag / want.imag - 1
     return errors
+
+
+def element_errors(cell, network, r, c, frequencies):
+    return {name: value * 100 for name, value in end_errors(cell, end_targets(network, r, c, frequencies)).items()}
 
 
 def cell_count(length_um, cell_length_um):

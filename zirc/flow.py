@@ -19,18 +19,23 @@ from pathlib import Path
 
 import numpy as np
 
-from . import claims, decks, draw, extract, field, fit, measure, prove, readers, reference, stack, tools, writers
+from . import (claims, decks, draw, extract, field, fit, measure, propagation, prove, readers, reference, stack, tools,
+               writers)
 
 PACKAGE = Path(__file__).parent
 ROOT = PACKAGE.parent
 BUILD = ROOT / "build"
 
 # built layers and widths
-BUILT = {"sky130A": {"tt": [("met1", 0.14), ("met3", 0.30)]}}
+BUILT = {"sky130A": {"tt": [("met1", 0.14), ("met1", 0.28), ("met1", 1.0), ("met3", 0.30), ("met3", 0.60),
+                            ("met3", 2.0), ("met5", 1.60), ("met5", 3.20), ("met5", 10.0)]}}
+# CI sample: least and wide width of each layer
+SAMPLE = {"sky130A": {"tt": [("met1", 0.14), ("met1", 1.0), ("met3", 0.30), ("met3", 2.0), ("met5", 1.60),
+                             ("met5", 10.0)]}}
 TOOLS = {"magic": ["magic", "--version"], "ngspice": ["ngspice", "-v"], "sta": ["sta", "-version"]}
 PACKAGES = ("numpy", "scipy", "klayout")
-STAGES = {"extract": "extraction and field", "fine": "fine decks", "fit": "fits", "write": "writers",
-          "prove": "proofs"}
+STAGES = {"extract": "extraction and field", "fine": "fine decks", "fit": "fits", "study": "propagation studies",
+          "write": "writers", "prove": "proofs"}
 
 
 class FlowError(tools.RunError):
@@ -77,10 +82,23 @@ def job_files(kind, package=PACKAGE):
     return modules + templates
 
 
+CALLED = re.compile(r"\b([a-z_]+)\(")
+
+
+def job_helpers(kind):
+    # functions of this module that the job calls
+    names = sorted(set(CALLED.findall(inspect.getsource(JOBS[kind]))))
+    return [globals()[name] for name in names
+            if inspect.isfunction(globals().get(name)) and globals()[name].__module__ == __name__
+            and globals()[name] is not JOBS[kind]]
+
+
 @functools.lru_cache(maxsize=None)
 def sources_hash(kind, package=PACKAGE):
     digest = hashlib.sha256()
     digest.update(inspect.getsource(JOBS[kind]).encode())
+    for helper in job_helpers(kind):
+        digest.update(inspect.getsource(helper).encode())
     for path in job_files(kind, package):
         digest.update(str(path.relative_to(package)).encode())
         digest.update(path.read_bytes())
@@ -226,6 +244,12 @@ def gives_back(length, measured_r, r, measured_c, c):
         raise FlowError(f"fine deck of {length} um measures R {measured_r} C {measured_c}, built from R {r} C {c}")
 
 
+def capacitance_frequency(r_per_um, c_per_um, l_per_um, length_um):
+    # low enough that neither R nor L moves Im(Y)/omega; L alone adds omega^2 L C / 3 on wide short lines
+    time_constant = max(r_per_um * c_per_um * length_um ** 2, length_um * math.sqrt(l_per_um * c_per_um))
+    return 1e-3 / (2 * math.pi * time_constant)
+
+
 def fine_job(job, inputs, work):
     found, l_per_um = inputs["extract"], inputs["field"]["l_per_um"]
     r_ref, c_ref = inputs["reference"]
@@ -245,7 +269,7 @@ def fine_job(job, inputs, work):
 
     # deck gives back its extraction
     measured_r = measure.resistance("fine.sp", "fine", work)
-    measured_c = measure.capacitance("fine.sp", "fine", work, 1e-3 / (2 * math.pi * r_ref * c_ref * length ** 2))
+    measured_c = measure.capacitance("fine.sp", "fine", work, capacitance_frequency(r_ref, c_ref, l_per_um, length))
     gives_back(length, measured_r, r, measured_c, c)
 
     points = measure.POINTS if job["set"] == "unseen" else measure.GRID
@@ -280,7 +304,8 @@ def fit_job(job, inputs, work):
     low = fit.asymptote(lengths, [row[0] for row in z_open], [row[0] for row in z_short], measure.BAND[0])
     high = fit.asymptote(lengths, [row[-1] for row in z_open], [row[-1] for row in z_short], measure.BAND[-1])
     start = fit.initial_cell(low, high, top_hz=measure.BAND[-1])
-    cell, rms = fit.refine(start, unit.c_end, lengths, z_open, z_short, measure.BAND)
+    ends = fit.end_targets(fines[-1]["network"], unit.r, unit.c, (measure.BAND[0], measure.BAND[-1]))
+    cell, rms = fit.refine(start, unit.c_end, lengths, z_open, z_short, measure.BAND, ends)
     errors = fit.check_elements(fit.element_errors(cell, fines[-1]["network"], unit.r, unit.c,
                                                    (measure.BAND[0], measure.BAND[-1])))
 
@@ -293,13 +318,55 @@ def fit_job(job, inputs, work):
     }
 
 
+def study_job(job, inputs, work):
+    unit, found = inputs["fit"]["per_unit"], inputs["field"]
+    frequencies = np.array(found["frequencies_hz"])
+    conductor_r = unit["r"] * np.array(found["r_ratio"])
+    conductor_l = np.array(found["l_series_per_um"])
+    fitted = field.series_network(frequencies, conductor_r, conductor_l)
+    network = {"resistance": fitted["resistance"], "inductance": fitted["inductance"],
+               "branches": [(branch["resistance"], branch["inductance"]) for branch in fitted["branches"]]}
+
+    # one study line a band
+    bands, measured = propagation.plan(network, unit["c"]), []
+    for index, band in enumerate(bands):
+        place = work / f"band{index}"
+        place.mkdir()
+        (place / "study.sp").write_text(propagation.study_deck(network, unit["c"], band["length_um"]))
+        sweep = propagation.band_frequencies(band["low_hz"], band["high_hz"])
+        ends = [measure.impedance("study.sp", "study", place, sweep, end, f"z_{end}") for end in ("open", "short")]
+        measured.append((band["length_um"], sweep, *ends))
+    rows, continuity = propagation.merge(measured)
+
+    separation_hz = propagation.separation(rows)
+    formula_hz = propagation.formula_hz(inputs["reference"][0], conductor_l[0])
+    crossing_hz = propagation.reactance_crossing([row["frequency_hz"] for row in rows], [row["r"] for row in rows],
+                                                 [row["l"] for row in rows])
+    crossing_from = "study lines"
+    if crossing_hz is None:
+        layer = stack.layer_table(job["kit"], job["corner"])[job["layer"]]
+        ratio, inductance = field.series_impedance(layer, job["width"], propagation.ABOVE_BAND_HZ)
+        crossing_hz = propagation.reactance_crossing(propagation.ABOVE_BAND_HZ, unit["r"] * ratio, inductance)
+        crossing_from = "conductor solution above the study band"
+        if crossing_hz is None:
+            raise propagation.PropagationError(f"omega L' stays below R' up to {propagation.ABOVE_BAND_HZ[-1]:g} Hz")
+    z0 = propagation.characteristic_impedance(rows)
+    return {"bands": bands, "rows": rows, "continuity_pct": continuity, "separation_hz": separation_hz,
+            "formula_hz": formula_hz, "formula_err_pct": (separation_hz / formula_hz - 1) * 100,
+            "formula_r_per_um": inputs["reference"][0], "formula_l_per_um": float(conductor_l[0]),
+            "reactance_hz": crossing_hz, "reactance_from": crossing_from, "z0_ohm": z0,
+            "validity": propagation.validity(separation_hz, z0), "return_path": propagation.RETURN_PATH,
+            "network_err_pct": propagation.network_error_pct(network, frequencies, conductor_r, conductor_l),
+            "network_top_hz": float(frequencies[-1])}
+
+
 def write_job(job, inputs, work):
     fitted = inputs["fit"]
     model = {"kit": job["kit"], "corner": job["corner"], "layer": job["layer"], "width_um": job["width"],
              "cell": fitted["cell"], "c_end_f": fitted["per_unit"]["c_end"],
              "per_unit": {"r_ohm_per_um": fitted["per_unit"]["r"], "c_f_per_um": fitted["per_unit"]["c"]},
              "cell_length_um": fitted["cell_length_um"], "claims": inputs["claims"], "run": job["run"],
-             "generator": "zirc.writers, by python -m zirc run"}
+             "validity": inputs["validity"], "generator": "zirc.writers, by python -m zirc run"}
     target = BUILD / "staging" / job["kit"] / job["corner"] / f"{job['layer']}_w{job['width']:g}"
     target.mkdir(parents=True, exist_ok=True)
     files = []
@@ -350,7 +417,7 @@ def prove_job(job, inputs, work):
     return result
 
 
-JOBS = {"extract": extract_job, "field": field_job, "fine": fine_job, "fit": fit_job,
+JOBS = {"extract": extract_job, "field": field_job, "fine": fine_job, "fit": fit_job, "study": study_job,
         "write": write_job, "prove": prove_job}
 
 
@@ -397,9 +464,9 @@ def default_workers():
     return len(os.sched_getaffinity(0))
 
 
-def wires_of(kit_name, corner_name, layer=None, width=None):
+def wires_of(kit_name, corner_name, layer=None, width=None, sample=False):
     stack.kit(kit_name).corner(corner_name)
-    built = BUILT.get(kit_name, {}).get(corner_name)
+    built = (SAMPLE if sample else BUILT).get(kit_name, {}).get(corner_name)
     if not built:
         raise UsageError(f"nothing is built for {kit_name} {corner_name} yet")
     chosen = [(name, size) for name, size in built
@@ -419,15 +486,15 @@ def locked():
         yield
 
 
-def run(kit_name, corner_name, stage="prove", workers=None, layer=None, width=None):
+def run(kit_name, corner_name, stage="prove", workers=None, layer=None, width=None, sample=False):
     workers = workers or default_workers()
-    wires = wires_of(kit_name, corner_name, layer, width)
+    wires = wires_of(kit_name, corner_name, layer, width, sample)
     tool_versions()
     kit_hash(kit_name, corner_name)
     lengths = [("fit", length) for length in fit.FIT_LENGTHS_UM] + [("unseen", length) for length in fit.UNSEEN_LENGTHS_UM]
     base = {"kit": kit_name, "corner": corner_name}
     results = {"build": str(BUILD), "kit": kit_name, "corner": corner_name, "wires": wires, "extract": {},
-               "field": {}, "reference": {}, "fine": {}, "fit": {}, "write": {}, "prove": {}}
+               "field": {}, "reference": {}, "fine": {}, "fit": {}, "study": {}, "write": {}, "prove": {}}
 
     with locked():
         # extraction and field
@@ -462,10 +529,17 @@ def run(kit_name, corner_name, stage="prove", workers=None, layer=None, width=No
                  for key in wires]
         for (job, _), result in zip(items, run_stage("fit", items, workers)):
             results["fit"][(job["layer"], job["width"])] = result
+
+        # propagation study
+        items = [(dict(base, kind="study", layer=key[0], width=key[1]),
+                  {"fit": {"per_unit": results["fit"][key]["per_unit"]}, "field": results["field"][key],
+                   "reference": results["reference"][key]}) for key in wires]
+        for (job, _), result in zip(items, run_stage("study", items, workers)):
+            results["study"][(job["layer"], job["width"])] = result
         label = run_label()
         writes = [(dict(base, kind="write", layer=key[0], width=key[1], run=label),
-                   {"fit": results["fit"][key], "claims": {form: claim.record() for form, claim in
-                                                           claims.of(kit_name, corner_name, *key).items()}})
+                   {"fit": results["fit"][key], "validity": results["study"][key]["validity"],
+                    "claims": {form: claim.record() for form, claim in claims.of(kit_name, corner_name, *key).items()}})
                   for key in wires]
         for (job, _), result in zip(writes, run_stage("write", writes, 1)):
             results["write"][(job["layer"], job["width"])] = result

@@ -225,18 +225,26 @@ def compare_grids(reference, model):
     return rows
 
 
+# omega times the first moment at most
+ELMORE_PHASE_MOST = 1e-2
+
+
 def elmore(wire, subckt, workdir, total_r, total_c, total_l):
-    # rc tail and lc ringing settle
-    tau_estimate = total_r * total_c / 2
-    stop = 30 * (tau_estimate + 2 * total_l / total_r + math.sqrt(total_l * total_c))
-    text = decks.render("elmore.sp", wire=wire, subckt=subckt, rise=f"{tau_estimate / 1000:.6g}",
-                        tstep=f"{stop / 4000:.6g}", tstop=f"{stop * 1.001:.6g}", tend=f"{stop:.6g}",
-                        tmax=f"{stop / 4000:.6g}")
-    log, _ = decks.run(text, workdir, "elmore")
-    found = decks.measures(log, ["elmore", "settled"])
-    if abs(found["settled"] - 1) > 1e-6:
-        raise MeasureError(f"far end at {found['settled']} V when the elmore integral stops")
-    return found["elmore"]
+    # The first moment of H(s) = v(far)/v(near) is the elmore delay, Im(1/H)/omega at a low frequency. A step
+    # into a short wide ladder rings with a Q near 80 and its integral of 1 - v(far) loses the delay of 1 fs.
+    time_constant = max(total_r * total_c, math.sqrt(total_l * total_c))
+    frequency = 1e-3 / (2 * math.pi * time_constant)
+    text = decks.render("elmore.sp", wire=wire, subckt=subckt, frequency=f"{frequency:.15g}")
+    _, raw = decks.run(text, workdir, "elmore", raw_file=True)
+    plot = next(iter(decks.read_raw(raw).values()))
+    if "v(far)" not in plot or len(plot["v(far)"]) != 1:
+        raise MeasureError("no single value of v(far) in the elmore run")
+    omega = 2 * math.pi * frequency
+    delay = float((1 / complex(plot["v(far)"][0])).imag / omega)
+    if not (math.isfinite(delay) and 0 < omega * delay <= ELMORE_PHASE_MOST):
+        raise MeasureError(f"elmore delay {delay:.6g} s at {frequency:.6g} Hz: omega times the delay must lie "
+                           f"above 0 and at most {ELMORE_PHASE_MOST:g}")
+    return delay
 
 
 def lowfreq_alpha_beta(wire, subckt, workdir, frequency, length_um):

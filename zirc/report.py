@@ -2,7 +2,7 @@ import csv
 import math
 from pathlib import Path
 
-from . import claims, extract, field, fit, measure, prove, reference, tools
+from . import claims, extract, field, fit, measure, propagation, prove, reference, tools
 
 INDUCTANCE_CHECK_POINT = ("met1", 0.14)
 
@@ -126,12 +126,71 @@ def wires_figures(results, built=None):
     steps = step_rows(results)
     figures.update(worst_of_each_kind(step_cases(steps), "grid_step_err", "step-check point"))
 
+    studies = study_rows(results)
+    figures.update(study_figures(studies))
+    checked = validity_rows(results)
+    figures["spef_validity_err_ratio"] = abs(validity_figure(checked)[1])
+
     rows = unseen_rows(results)
     for quantity in ("delay", "slew"):
         figures.update(worst_of_each_kind([(row["wire"], row["kind"], row["error"]) for row in rows
                                            if row["claimed"] and row["quantity"] == quantity],
                                           f"unseen_{quantity}_err", f"claimed unseen {quantity} point"))
-    return figures, rows, highs, elmore_rows, lowfreq_rows, steps
+    return figures, rows, highs, elmore_rows, lowfreq_rows, steps, studies, checked
+
+
+def study_rows(results):
+    rows = []
+    for layer, width in results["wires"]:
+        study = results["study"].get((layer, width))
+        if study is None:
+            raise ReportError(f"{label(layer, width)} has no propagation study")
+        range_ = study["validity"]
+        rows.append({"wire": label(layer, width), "layer": layer, "width_um": width,
+                     "separation_hz": study["separation_hz"], "formula_hz": study["formula_hz"],
+                     "formula_err_pct": study["formula_err_pct"], "reactance_hz": study["reactance_hz"],
+                     "reactance_from": study["reactance_from"], "z0_ohm": study["z0_ohm"],
+                     "least_source_ohm": range_["least_source_ohm"], "least_ramp_s": range_["least_ramp_s"],
+                     "continuity_pct": study["continuity_pct"], "network_err_pct": study["network_err_pct"],
+                     "return_path": study["return_path"]})
+    return rows
+
+
+def figure_name(wire):
+    return wire.replace(".", "p")
+
+
+def study_figures(rows):
+    if not rows:
+        raise ReportError("no propagation study to report")
+    figures = {"fsep_formula_err_pct": abs(measure.worst_abs([(row["wire"], row["formula_err_pct"])
+                                                              for row in rows])[1]),
+               "study_continuity_err_pct": measure.worst_abs([(row["wire"], row["continuity_pct"])
+                                                             for row in rows])[1]}
+    for row in rows:
+        figures[f"fsep_{figure_name(row['wire'])}_ghz"] = row["separation_hz"] / 1e9
+        figures[f"reactance_{figure_name(row['wire'])}_ghz"] = row["reactance_hz"] / 1e9
+    return figures
+
+
+def validity_rows(results):
+    # SPEF points against the validity range of their wire
+    rows = []
+    for (layer, width, length), proof in sorted(results["prove"].items()):
+        range_ = results["study"][(layer, width)]["validity"]
+        for name, quantity, kind, error, reference_s, model_s in measure.compare_grids(proof["reference_grid"],
+                                                                                       proof["spef_grid"]):
+            rows.append({"wire": label(layer, width, length), "point": name, "quantity": quantity, "kind": kind,
+                         "error": error, "ratio": measure.bound_ratio(kind, error), "reference_s": reference_s,
+                         "model_s": model_s, "inside": propagation.inside(range_, measure.point(name))})
+    return rows
+
+
+def validity_figure(rows):
+    inside = [(f"{row['wire']} {row['point']} {row['quantity']}", row["ratio"]) for row in rows if row["inside"]]
+    if not inside:
+        raise ReportError("no SPEF point lies inside a validity range")
+    return measure.worst_abs(inside)
 
 
 def worst_of_each_kind(rows, prefix, what):
@@ -164,7 +223,7 @@ def print_figures(figures):
 
 
 def write_wires_reports(results, kit, corner, built=None):
-    figures, rows, highs, elmore_rows, lowfreq_rows, steps = wires_figures(results, built)
+    figures, rows, highs, elmore_rows, lowfreq_rows, steps, studies, checked = wires_figures(results, built)
     folder = Path(results["build"]) / "reports"
     prefix = folder / f"{kit}_{corner}"
     write_csv(f"{prefix}_unseen.csv", rows)
@@ -173,6 +232,9 @@ def write_wires_reports(results, kit, corner, built=None):
               + [{"case": name, "figure": "lowfreq", "error_pct": value} for name, value in lowfreq_rows]
               + [{"case": row["label"], "figure": "highfreq_alpha", "error_pct": row["error_pct"]} for row in highs])
     write_csv(f"{prefix}_step_check.csv", steps)
+    write_csv(f"{prefix}_propagation.csv", studies)
+    write_csv(f"{prefix}_validity.csv", checked)
+    propagation_plots(results, prefix)
     models, claim_rows = [], []
     for (layer, width), written in sorted(results["write"].items()):
         fitted = results["fit"][(layer, width)]
@@ -192,7 +254,7 @@ def write_wires_reports(results, kit, corner, built=None):
               ["kit", "corner", "wire", "form", "misses", "worst", "error", "unit"])
     write_csv(f"{prefix}_left_out.csv", published["left_out"],
               ["kit", "corner", "wire", "form", "reason", "points", "worst", "error", "unit"])
-    return figures, rows, highs, steps
+    return figures, rows, highs, steps, studies, checked
 
 
 def histograms(rows, prefix):
@@ -235,3 +297,47 @@ def summary(rows):
 
 def unclaimed_misses(rows):
     return [row for row in rows if not row["claimed"] and not measure.within(row["kind"], row["error"])]
+
+
+def propagation_plots(results, prefix):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    paths = []
+    for (layer, width), study in sorted(results["study"].items()):
+        frequencies = [row["frequency_hz"] for row in study["rows"]]
+        unit = results["fit"][(layer, width)]["per_unit"]
+        asymptote = [math.sqrt(2 * math.pi * frequency * unit["r"] * unit["c"] / 2) * 1e6 for frequency in frequencies]
+        figure, axis = pyplot.subplots(figsize=(7, 4.5))
+        axis.loglog(frequencies, [row["alpha"] * 1e6 for row in study["rows"]], label="alpha (Np/m)")
+        axis.loglog(frequencies, [row["beta"] * 1e6 for row in study["rows"]], label="beta (rad/m)")
+        axis.loglog(frequencies, asymptote, linestyle="--", color="grey", label="sqrt(omega R' C' / 2)")
+        axis.axvline(study["separation_hz"], color="red", linewidth=1,
+                     label=f"beta/alpha = {propagation.SEPARATION_RATIO:g} at {study['separation_hz'] / 1e9:.3g} GHz")
+        axis.set_xlabel("frequency (Hz)")
+        axis.set_ylabel("alpha, beta per metre")
+        axis.legend(fontsize=7)
+        axis.set_title(f"{Path(prefix).name} {label(layer, width)}, fine RLC deck on banded study lines, "
+                       f"return at the substrate", fontsize=8)
+        figure.tight_layout()
+        paths.append(Path(f"{prefix}_{label(layer, width)}_propagation.png"))
+        figure.savefig(paths[-1], dpi=80)
+        pyplot.close(figure)
+
+    # separation frequency against width
+    figure, axis = pyplot.subplots(figsize=(6, 4))
+    for layer in sorted({layer for layer, _ in results["study"]}):
+        widths = sorted(width for name, width in results["study"] if name == layer)
+        axis.loglog(widths, [results["study"][(layer, width)]["separation_hz"] for width in widths], marker="o",
+                    label=layer)
+    axis.set_xlabel("width (um)")
+    axis.set_ylabel("separation frequency (Hz)")
+    axis.legend(fontsize=8)
+    axis.set_title(f"{Path(prefix).name}: beta/alpha = {propagation.SEPARATION_RATIO:g}, return at the substrate",
+                   fontsize=8)
+    figure.tight_layout()
+    paths.append(Path(f"{prefix}_separation.png"))
+    figure.savefig(paths[-1], dpi=80)
+    pyplot.close(figure)
+    return paths

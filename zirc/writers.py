@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from . import fit
+from . import fit, propagation
 
 NET = "wire"
 DRIVER = ("u_drv", "X", "sky130_fd_sc_hd__buf_8")
@@ -103,6 +103,7 @@ def write_spef(path, model, length_um, date):
         "",
         f"// {model_name(model)} {length_um:g} um, RC part of the zirc ladder of run {model['run']}",
         f"// {claim_line(model, 'spef', length_um)}; stronger drivers use the SPICE subcircuit",
+        f"// validity: {propagation.validity_text(model['validity'])}",
         "",
         f"*D_NET {NET} {total:.9g}",
         "*CONN",

@@ -1,16 +1,11 @@
 * zirc elmore delay of a wire
 .include {wire}
 
-V1 near 0 PWL(0 0 {rise} 1)
+* unit ac voltage at the near end, far end open, so v(far) is the transfer function
+V1 near 0 DC 0 AC 1
 X1 near far {subckt}
 
-* the integral of v(near) - v(far) after a unit step is the elmore delay
-B1 lag 0 V=v(near)-v(far)
-R1 lag 0 1
-
-.save v(near) v(far) v(lag)
-.options noinit klu
-.tran {tstep} {tstop} 0 {tmax}
-.meas tran elmore INTEG v(lag) FROM=0 TO={tend}
-.meas tran settled FIND v(far) AT={tend}
+.options noopac
+.save v(far)
+.ac lin 1 {frequency} {frequency}
 .end

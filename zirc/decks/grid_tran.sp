@@ -8,7 +8,9 @@ X1 in out {subckt}
 Cl out 0 'cl'
 
 .save v(src) v(out)
-.options noinit klu
+* tight truncation-error control places fine steps on the wave fronts of low-loss lines, where a 1000-step
+* point at the default tolerances moved by 1 % against ten times the steps
+.options noinit klu reltol=1e-5 trtol=1
 
 .control
 {points}

@@ -8,12 +8,12 @@ Both commands run from the root of a clone.
 
 | Command | What it does |
 | --- | --- |
-| `make run` | the main job on the default set (sky130A, corner tt, met1 at 0.14 um and met3 at 0.30 um) |
+| `make run` | the main job on the default set (sky130A, corner tt, met1 at 0.14, 0.28 and 1.0 um, met3 at 0.30, 0.60 and 2.0 um, met5 at 1.60, 3.20 and 10.0 um) |
 | `make test` | pytest, then `signoff run signoff/zirc_sky130.toml` |
 
 Both create `.venv` inside the clone with the packages of `pyproject.toml`. `make run` calls `python -m zirc run`, whose `--help` lists its options (kit, corner, stage, worker count, and `--layer` and `--width` to run one wire). It prints one line per stage with the count of jobs done and rerun, names the run folder of a job that fails, and ends a set-up error (an unknown kit or corner, a missing tool or kit file, a kit root that does not hold the kit) in one line with exit code 2. A run limited by `--layer` or `--width` reports the checks of the wires it ran and names each check whose point lies outside them (the inductance check is made on met1 at 0.14 um) without failing for it, while a run of the whole set fails when a check point is missing. A killed run leaves no worker behind, and the next run starts at once.
 
-The flow writes run folders under `build/runs/`, the written models under `build/staging/`, the published models under `build/models/KIT/CORNER/LAYER_wWIDTH/` and CSV tables and PNG histograms under `build/reports/`. A job is not run again while its stamp matches and every file it wrote still has the hash recorded with it. A stamp hashes the job, its inputs, the zirc modules and deck templates that the job runs, the kit files where the job reads them, and the tool and package versions, so a change to the writer reruns only the write and prove jobs. `.ci/run` is the CI entry point. It downloads the Debian package `patch` with `apt-get download`, unpacks it into `.ci/apt` inside the clone and puts its `usr/bin` first on `PATH`, so that `signoff` applies the planted faults with that copy, then runs `make test`, prints `signoff/pending` and fails when an accuracy row stands in it, when a claimed model missed, or when a part left out of a claim has no row there.
+The flow writes run folders under `build/runs/`, the written models under `build/staging/`, the published models under `build/models/KIT/CORNER/LAYER_wWIDTH/` and CSV tables, PNG histograms and the PNG plots of alpha and beta against frequency and of the separation frequency against width under `build/reports/`. A job is not run again while its stamp matches and every file it wrote still has the hash recorded with it. A stamp hashes the job, its inputs, the zirc modules and deck templates that the job runs, the kit files where the job reads them, and the tool and package versions, so a change to the writer reruns only the write and prove jobs. `.ci/run` is the CI entry point. It downloads the Debian package `patch` with `apt-get download`, unpacks it into `.ci/apt` inside the clone and puts its `usr/bin` first on `PATH`, so that `signoff` applies the planted faults with that copy, then runs `make test`, prints `signoff/pending` and fails when an accuracy row stands in it, when a claimed model missed, or when a part left out of a claim has no row there.
 
 ## Tools
 
@@ -21,12 +21,12 @@ The flow needs these tools on PATH: Magic with the sky130A kit under `$PDK_ROOT`
 
 ## Sign-off
 
-`signoff/zirc_sky130.toml` includes the locked limits of the specification and adds rows of the project's own: `r_node`, for the fine decks `highfreq_alpha`, and the step check `grid_step_pct` and `grid_step_ps`, which reruns the fastest point of each source class of the fine deck, the subcircuit and the expanded SPEF at ten times the steps and holds each to a tenth of the unseen bound. Its three benches print the figures that the rows judge.
+`signoff/zirc_sky130.toml` includes the locked limits of the specification and adds rows of the project's own: `r_node`, for the fine decks `highfreq_alpha`, the step check `grid_step_pct` and `grid_step_ps`, which reruns the fastest point of each source class of the fine deck, the subcircuit and the expanded SPEF at ten times the steps and holds each to a tenth of the unseen bound, and for the propagation study `fsep_formula` (the separation frequency within 2 % of 0.09545 R'/(2 pi L')), `study_continuity` (the study lines of two bands agree within 0.01 % where they meet) and `spef_validity` (every SPEF point inside the validity range derived from the separation frequency and Z0 meets the unseen bound). The separation frequency and the frequency where omega L' equals R' of each wire in the sample are `[[goal]]` figures without bounds. The extract bench runs the whole default set, and the wires and readers benches run the CI sample: every layer at its least and its wide width (met1 0.14 and 1.0 um, met3 0.30 and 2.0 um, met5 1.60 and 10.0 um) at tt. Its three benches print the figures that the rows judge.
 
 | Bench | Runs | Figures |
 | --- | --- | --- |
 | extract | draw, Magic extraction, reference comparison with the tech LEF | `r_ref_err_pct`, `c_ref_err_pct`, `r_node_err_ohm` |
-| wires | field solution, fine decks, fit, writers, proofs of the written ladder, unseen-length proof | `elmore_err_pct`, `lowfreq_alpha_beta_err_pct`, `highfreq_alpha_err_pct`, `grid_step_err_pct`, `grid_step_err_ps`, `inductance_check_err_pct`, `unseen_delay_err_pct`, `unseen_delay_err_ps`, `unseen_slew_err_pct`, `unseen_slew_err_ps` |
+| wires | field solution, fine decks, fit, propagation study, writers, proofs of the written ladder, unseen-length proof | `elmore_err_pct`, `lowfreq_alpha_beta_err_pct`, `highfreq_alpha_err_pct`, `grid_step_err_pct`, `grid_step_err_ps`, `inductance_check_err_pct`, `fsep_formula_err_pct`, `study_continuity_err_pct`, `spef_validity_err_ratio`, `unseen_delay_err_pct`, `unseen_delay_err_ps`, `unseen_slew_err_pct`, `unseen_slew_err_ps`, and per wire `fsep_WIRE_ghz` and `reactance_WIRE_ghz` |
 | readers | OpenSTA reads every SPEF written | `sta_read_messages` |
 
 Everything of the specification that is not built yet, and every part of a model that a narrowed claim leaves out, stands in `signoff/pending` with its reason.
@@ -35,4 +35,4 @@ Everything of the specification that is not built yet, and every part of a model
 
 What each model promises is declared in `zirc/claims.py` before anything is measured: per kit, corner, layer and width, the formats, the longest length and, for each format, the least source resistance and ramp and the slowest ramp. The subcircuit is claimed on the whole proof grid (50 ohm and 10 ps and up, 8 ps from 1000 ohm), the SPEF on the drivers that OpenSTA times with it (400 ohm and 15 ps and up, 8 ps from 1000 ohm), both for ramps up to 2 ns (10 % to 90 %, a slew of 1.5 ns from 20 % to 80 %, the `max_transition` of the sky130_fd_sc_hd Liberty), loads of 1 to 50 fF and lengths up to 5000 um. Every edge of a claim is a simulated point. The claim is written into the header comment of each SPEF and subcircuit, into `model.json` and into the claims report. Stronger drivers than a SPEF's claim use the subcircuit.
 
-The unseen rows judge every claimed point of every built model, so a claimed model that misses fails its row on value. `make run` publishes into `build/models` only the claimed formats whose proof passes at every claimed point and the Elmore and low-frequency checks, and exits with code 1 naming any claimed model that missed. A claim is narrowed only by a commit that gives the measured reason, and the part left out stands in `signoff/pending` by name with its measured error. The reference manual has three pages in `doc/`: *Method* describes the stages and their checks, *Results* the figures of the last recorded run, and *Design review* the findings of the plan's reviews with the test or run that covers each.
+The unseen rows judge every claimed point of every built model, so a claimed model that misses fails its row on value. `make run` publishes into `build/models` only the claimed formats whose proof passes at every claimed point and the Elmore and low-frequency checks, and exits with code 1 naming any claimed model that missed. A claim is narrowed only by a commit that gives the measured reason, and the part left out stands in `signoff/pending` by name with its measured error. Each SPEF also carries its validity range, derived from the separation frequency and the characteristic impedance of the propagation study: the least source resistance and the least ramp at which an RC model holds. It stands in the SPEF header, `model.json` and `build/reports/KIT_CORNER_propagation.csv`, and it is a statement of where the RC form can be trusted, beside the claim that simulation holds. The reference manual has four pages in `doc/`: *Method* describes the stages and their checks, *Results* the figures of the last recorded run, *Propagation* the separation frequencies and validity ranges per layer and width, and *Design review* the findings of the plan's reviews with the test or run that covers each.

@@ -23,13 +23,13 @@ First review
    * - 2
      - gamma l = atanh(sqrt(Zshort/Zopen)) leaves its principal branch once beta l passes pi/2, so a long study line gives a wrong or no separation frequency.
      - high
-     - The fit takes only the fit lengths with \|gamma\| l below 1, which keeps beta l and alpha l below 1, and needs two of them. The low-frequency proof picks its frequency so that \|gamma\| l is at most one half and fails when beta l lies off the principal branch. The banded propagation study and its pytest on an analytic 3200 um line are not built yet.
-     - ``tests/test_fit.py`` (``asymptote`` at \|gamma\| l of 0.999 and 1.001); ``tests/test_measure.py`` (``lowfreq_alpha_beta`` on a 50-section RC ladder at beta l of 0.95 and 1.05 times pi/2, the second of which fails); pending row ``zirc:study:propagation``
+     - The fit takes only the fit lengths with \|gamma\| l below 1, which keeps beta l and alpha l below 1, and needs two of them. The low-frequency proof picks its frequency so that \|gamma\| l is at most one half and fails when beta l lies off the principal branch. The propagation study measures each decade from 1 MHz to 100 GHz on its own study line, whose length puts \|gamma\| l at 0.5 at the top of the band, fails at any point whose \|gamma\| l is not below 1, and holds the bands to agree within 0.01 % where they meet. In the run of 2026-12-20 at commit 41459ec the separation frequencies of the nine wires lie within 1.75 % of the closed form, and the bands meet within 2.6e-5 %.
+     - ``tests/test_propagation.py`` (on an analytic line of met1 0.14 um the banded study gives beta within 0.5 % at the separation frequency, where one line of 3200 um has wrapped by more than 50 %; a study point at \|gamma\| l of 0.9999 and 1.0001); ``tests/test_fit.py`` (``asymptote`` at \|gamma\| l of 0.999 and 1.001); ``tests/test_measure.py`` (``lowfreq_alpha_beta`` at beta l of 0.95 and 1.05 times pi/2); rows ``fsep_formula`` and ``study_continuity``
    * - 3
      - An RC model proved against an RC reference where the wire is a transmission line. In the review's trial TopMetal2 and met5 at 10 um driven at 50 ohm and 10 ps were 37 % early as RC.
      - high
-     - The fine deck carries L' and is the reference of every proof. The subcircuit is held at every grid point. The SPEF carries the claim of finding 23 (least source resistance and ramp) in its header comment, ``model.json`` and the claims report, and its points outside the claim are reported with their error. The validity range from the separation frequency and characteristic impedance comes with the propagation study.
-     - wires bench (``unseen_*`` rows); ``build/reports/sky130A_tt_unseen.csv`` (column ``claimed``); met5 at 10 um is held by ``zirc:layer:sky130A/met5``; pending row ``zirc:study:propagation``
+     - The fine deck carries L' and is the reference of every proof. The subcircuit is held at every grid point. The SPEF carries the claim of finding 23 (least source resistance and ramp) in its header comment, ``model.json`` and the claims report, and its points outside the claim are reported with their error. Each SPEF carries a validity range derived from its separation frequency and Z0 (a source of at least 9 Z0, or a ramp of at least 0.35 over the separation frequency), written into its header, ``model.json`` and the propagation report, and every simulated SPEF point inside it must meet the unseen bound. In the run of 2026-12-20 at commit 41459ec, met5 10 um at 5000 um driven at 50 ohm and 10 ps lies outside its range (from 413 ohm), and its SPEF gives 53.8 ps of slew against the fine deck's 10.9 ps, while the subcircuit is within 0.57 ps. All 90 SPEF misses of the nine wires lie outside their ranges, and the worst point inside reaches 0.68 of the bound.
+     - wires bench (``unseen_*`` rows and the project's row ``spef_validity``); ``build/reports/sky130A_tt_validity.csv``; ``tests/test_propagation.py`` (validity range by hand, points just inside and outside each edge); ``tests/test_report.py`` (the worst point inside is judged and a miss outside is not, in both orders)
    * - 4
      - Job stamps that hash only data let a planted fault reuse the clean build.
      - high
@@ -49,7 +49,7 @@ First review
      - Three wire rows could not fail, because the Elmore delay and alpha and beta were compared with formulas of the same values.
      - high
      - The Elmore delay and the low-frequency alpha and beta are measured by ngspice on the written subcircuit and on the written SPEF expanded to a subcircuit, against the per-unit R' and C' regressed on the fine decks (finding 13); alpha and beta on the cells without their end capacitors (finding 25). L' is compared with Hammerstad and Jensen at met1 0.14 um.
-     - ``elmore``, ``lowfreq_alpha_beta`` and ``inductance_check`` rows; the far-end capacitance fault, which the sign-off's fault run sees fail ``unseen_delay_pct`` (80.6 % against 5 %, and ``elmore`` 100 %, in the CI run of 2026-12-20 at commit d4a6b02); ``tests/test_faults.py`` (the patched writer at 1600 um misses the Elmore delay by 100 % and the delay at 500 ohm, 100 ps, 10 fF by 39 %)
+     - ``elmore``, ``lowfreq_alpha_beta`` and ``inductance_check`` rows; the far-end capacitance fault, which the sign-off's fault run sees fail ``unseen_delay_pct`` (80.6 % against 5 %, and ``elmore`` 100 %, in the CI run of 2026-12-20 at commit d4a6b02); ``tests/test_faults.py`` (the patched writer at 1600 um misses the Elmore delay by 100 % and the delay at 500 ohm, 100 ps, 10 fF by 39 %); ``tests/test_propagation.py`` (``test_separation_of_met1_by_hand``: the separation frequency of met1 0.14 um within 5 % of a hand calculation from the sheet resistance and the closed form of Hammerstad and Jensen, which a doubled L' would miss by half, as the deck and the row ``fsep_formula`` would move together)
    * - 8
      - An OpenROAD ``set_layer_rc`` file was never read back.
      - medium
@@ -164,8 +164,8 @@ Third review
    * - 25
      - ``lowfreq_alpha_beta`` fails correct met5 ladders, because Magic gives met5 10 um an end capacitance of 777 aF that moves alpha and beta at 100 um by 2.7 and 2.8 %.
      - high
-     - Alpha and beta are measured on the written cells with minus half the end capacitance at each port, which cancels the end capacitors exactly in the ``.ac`` run. On met1 0.14 um and met3 0.30 um the figure fell from 0.198 % to 0.055 % in the run of 2026-12-20 at commit 2ee1bb1. met5 is not built yet.
-     - ``lowfreq_alpha_beta`` row; ``tests/test_prove.py`` (``test_cells_without_end_capacitance_by_second_simulation``: the wrapped ladder against the same ladder built without end capacitors within 1e-9); pending row ``zirc:layer:sky130A/met5``
+     - Alpha and beta are measured on the written cells with minus half the end capacitance at each port, which cancels the end capacitors exactly in the ``.ac`` run. On met1 0.14 um and met3 0.30 um the figure fell from 0.198 % to 0.055 % in the run of 2026-12-20 at commit 2ee1bb1. In the run of 2026-12-20 at commit 41459ec, with met5 built, the worst of the nine wires is -0.056 %, on the met5 10 um subcircuit at 100 um, whose end capacitance is 777 aF.
+     - ``lowfreq_alpha_beta`` row; ``tests/test_prove.py`` (``test_cells_without_end_capacitance_by_second_simulation``: the wrapped ladder against the same ladder built without end capacitors within 1e-9)
    * - 26
      - CI would exceed 60 minutes, because the reference grid costs 10.6 to 39.3 s per wire and length and a writer fault reran every reference deck when every stamp hashed every source.
      - high
@@ -242,6 +242,18 @@ The figures of earlier runs that a change of the method moved are kept here, and
    * - The subcircuit and the expanded SPEF of every unseen length rerun the fastest point of each source class at ten times the steps under the rows ``grid_step_pct`` and ``grid_step_ps``, as the fine decks do.
      - Only the fine decks were step-checked.
      - Run of 41abe40: worst 0.0081 % and 0.0016 ps, both on the met3 0.30 um subcircuit at 1600 um.
+   * - The fine deck measures C at the frequency where the larger of omega R C and omega sqrt(L C) is 0.001, in place of omega R C alone.
+     - A scratch run of all nine wires: 15 of 72 fine decks failed to give back their capacitance within 1e-4, met5 10 um at 50 um by 4.0 %, because omega^2 L C / 3 adds to Im(Y)/omega near 140 GHz.
+     - Run of 41459ec: every fine deck gives back R within 1e-6 and C within 1e-4.
+   * - The fit holds R and L at both band ends and C1 in its least squares, each a thousand times heavier than one impedance point.
+     - A scratch run of all nine wires: met5 10 um ended 3.0 % low in R at 35 GHz and 0.86 % low in L at 1 MHz, and its fit failed; met3 0.30 um R2 0.640 ohm/um, RMS residual 2.45e-5 (run of 41abe40).
+     - Run of 41459ec: every cell within 1.3e-4 % at the band ends; met5 10 um RMS residual 0.52 %; met3 0.30 um R2 0.410 ohm/um (R2 and L2 trade along the flat valley of the residual), RMS residual 2.68e-5.
+   * - The Elmore delay is the first moment of v(far)/v(near), Im(1/H)/omega from one ``.ac`` point, in place of the ``INTEG`` of the step response.
+     - Run of 41abe40: 0.105 %, mostly the error of the integral itself. A scratch run of all nine wires: the met5 3.20 um subcircuit at 100 um missed by 954 %, because its step response rings with a Q near 80 around an Elmore delay of 0.4 fs.
+     - Run of 41459ec: 0.016 % over the nine wires (met5 10 um subcircuit at 100 um).
+   * - The grid decks run with ``reltol=1e-5`` and ``trtol=1``, so that the truncation-error control places fine steps on wave fronts.
+     - A scratch run of all nine wires at the default tolerances: the step check moved 1.03 % (met5 3.20 um fine deck at 1600 um, 400 ohm, 15 ps) and 0.67 ps (met5 10 um at 5000 um, 50 ohm, 10 ps), and a single point needed about 3000 steps to settle within 0.05 %.
+     - Run of 41459ec: 0.098 % and 0.037 ps. In scratch runs of the nine wires, the fine decks, fits and proofs took 42 min of processor time at the default tolerances, and the whole flow with the extraction 47 min at the new ones.
 
 Repairs from fresh clones
 -------------------------
@@ -261,6 +273,9 @@ Running ``make run`` and ``.ci/run`` in fresh clones at 0ffa6c5 and trying the c
    * - ``python -m zirc run --layer met3`` published its models and then failed because the inductance check point lies on met1.
      - A run of part of the set names each check whose point it did not run and passes, and the whole set fails without the point.
      - ``tests/test_figures.py`` (``test_part_of_the_set_names_the_checks_it_did_not_run``)
+   * - A job's stamp hashed the job function and the modules it names, but not the functions of the flow module that the job calls (the fine deck's give-back check and capacitance frequency), so an edit of those reran nothing.
+     - The stamp also hashes the source of every function of the flow module that the job calls.
+     - ``tests/test_flow.py`` (``test_stamps_hash_the_flow_functions_a_job_calls``)
    * - The ``.ext`` reader did not read the ``tech`` line, so an extraction made with another kit's tech file would be read as sky130A.
      - The tech line must name the tech of the kit's Magic tech file, read from its ``tech`` section.
      - ``tests/test_extract.py`` (a tech line naming nokit, a missing tech line), ``tests/test_stack.py``

@@ -112,6 +112,17 @@ def test_crossing_by_hand():
     assert propagation.crossing([1e9, 1e10], [1.0, 1.2], 1.1) == pytest.approx(10 ** 9.5227587, rel=1e-6)
 
 
+def test_crossing_in_the_last_interval_by_hand():
+    # 1.1 lies ln(1.1/1.05)/ln(1.2/1.05) = 0.34838 of the way from 4 to 8 on log axes
+    found = propagation.crossing([1.0, 2.0, 4.0, 8.0], [0.9, 1.0, 1.05, 1.2], 1.1)
+    assert found == pytest.approx(4.0 * 2.0 ** 0.34838, rel=1e-5)
+
+
+def test_merge_of_no_band_fails():
+    with pytest.raises(PropagationError, match="no study band"):
+        propagation.merge([])
+
+
 @pytest.mark.parametrize("values, interval", [([0.9, 1.3, 0.9, 1.2], 0), ([0.9, 1.0, 0.9, 1.2], 2)])
 def test_crossing_takes_the_lowest_frequency(values, interval):
     frequencies = [1.0, 2.0, 4.0, 8.0]
@@ -253,6 +264,9 @@ def test_separation_of_met1_by_hand(tmp_path):
     # sqrt(L'/C') with C' = 84.7 aF/um
     assert found["z0_ohm"] == pytest.approx(math.sqrt(0.649e-12 / 84.7e-18), rel=0.05)
     assert found["continuity_pct"] < 1e-3
+    # the closed form with the L' of the conductor solution at DC, 0.6641 pH/um in the case
+    assert found["formula_hz"] == pytest.approx(0.09545 * (0.125 / 0.14) / (2 * math.pi * 0.6641e-12), rel=1e-3)
+    assert found["formula_err_pct"] == pytest.approx((found["separation_hz"] / found["formula_hz"] - 1) * 100)
 
 
 def test_study_fails_on_a_cut_raw_file(tmp_path, monkeypatch):

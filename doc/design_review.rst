@@ -274,7 +274,7 @@ Running ``make run`` and ``.ci/run`` in fresh clones at 0ffa6c5 and trying the c
      - A run of part of the set names each check whose point it did not run and passes, and the whole set fails without the point.
      - ``tests/test_figures.py`` (``test_part_of_the_set_names_the_checks_it_did_not_run``)
    * - A job's stamp hashed the job function and the modules it names, but not the functions of the flow module that the job calls (the fine deck's give-back check and capacitance frequency), so an edit of those reran nothing.
-     - The stamp also hashes the source of every function of the flow module that the job calls.
+     - The stamp also hashes the source of every function of the flow module that the job calls, and the modules that those functions name.
      - ``tests/test_flow.py`` (``test_stamps_hash_the_flow_functions_a_job_calls``)
    * - The ``.ext`` reader did not read the ``tech`` line, so an extraction made with another kit's tech file would be read as sky130A.
      - The tech line must name the tech of the kit's Magic tech file, read from its ``tech`` section.

@@ -6,7 +6,7 @@ zirc characterises one straight wire of a given kit, layer, width and corner at 
 Runs
 ----
 
-A job's stamp hashes the job, its inputs, the source of the job's function, the zirc modules that the function names and every zirc module that those import in turn, the deck templates and OpenSTA scripts that these modules name, the kit files where the job's modules include the stack reader (the extraction and field jobs), the versions of Magic, ngspice and OpenSTA, and the versions of Python, numpy, scipy and klayout. A change to the writer therefore reruns the write and prove jobs only, and a change to a deck template reruns every job whose modules name it. The extract job hashes the deck templates too, because the extract module imports measure for its report figure. Beside the stamp each job records the hash of every file it wrote, its ``result.json`` included. A job is run again when its stamp differs, when a recorded file is missing or has another hash, or when its result does not parse. The staged models are checked against their record once more after the proofs, and a published copy must have the recorded hash.
+A job's stamp hashes the job, its inputs, the source of the job's function and of every function of the flow module that it calls, the zirc modules that these functions name and every zirc module that those import in turn, the deck templates and OpenSTA scripts that these modules name, the kit files where the job's modules include the stack reader (the extraction and field jobs), the versions of Magic, ngspice and OpenSTA, and the versions of Python, numpy, scipy and klayout. A change to the writer therefore reruns the write and prove jobs only, and a change to a deck template reruns every job whose modules name it. The extract job hashes the deck templates too, because the extract module imports measure for its report figure. Beside the stamp each job records the hash of every file it wrote, its ``result.json`` included. A job is run again when its stamp differs, when a recorded file is missing or has another hash, or when its result does not parse. The staged models are checked against their record once more after the proofs, and a published copy must have the recorded hash.
 
 The jobs of a stage run in a pool of worker processes, one job and one ngspice run at a time each. The workers are spawned, so they hold no handle on the build folder's lock, and they and every tool they start are killed by the kernel when the process that started them dies. Every zirc process runs numpy's BLAS on one thread, so the results do not depend on the core count. The run prints one line per stage with the count of jobs done and rerun, and a failed job names its run folder. An unknown kit, corner, layer or width, a missing tool or kit file and a kit root that does not hold the kit's Magic tech file end the run with one line and exit code 2. The kit root is ``$PDK_ROOT``, or ``/opt/pdk`` when it is unset, and Magic is started with that same root as its ``PDK_ROOT``, because the kit's Magic start-up file otherwise looks for its tech file under the home folder. A run limited to some wires reports the checks of those wires and names each check whose point it did not run (the inductance check on met1 at 0.14 um), while a run of the whole set fails when a check point is missing.
 

@@ -388,7 +388,10 @@ def test_stamps_hash_the_modules_each_job_runs(tmp_path):
 
 
 def test_stamps_hash_the_flow_functions_a_job_calls(monkeypatch):
-    assert {helper.__name__ for helper in flow.job_helpers("fine")} == {"capacitance_frequency", "gives_back"}
+    assert {helper.__name__ for helper in flow.job_helpers("fine")} == {"capacitance_frequency", "conductor_network",
+                                                                        "gives_back"}
+    # the modules that a called function names count as the job's own
+    assert "field" in flow.job_modules("fine") and "field" not in flow.USED.findall(flow.inspect.getsource(flow.fine_job))
     assert flow.job_helpers("prove") == []
     before = flow.sources_hash.__wrapped__("fine")
     real = flow.inspect.getsource

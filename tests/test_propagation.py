@@ -211,13 +211,6 @@ def test_network_error_by_hand():
     assert error == pytest.approx((1 - 1 / 1.01) * 100, rel=1e-9)
 
 
-def test_network_series_by_hand():
-    network = {"resistance": 1.0, "inductance": 2e-12, "branches": [(3.0, 1e-12)]}
-    frequency = 3.0 / (2 * math.pi * 1e-12)
-    # the pair's resistance equals its reactance
-    assert propagation.series_per_um(network, frequency) == pytest.approx(1.0 + 6j + (3 * 3j) / (3 + 3j), rel=1e-12)
-
-
 # validity range
 
 def test_validity_by_hand():

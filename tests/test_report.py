@@ -193,7 +193,8 @@ def test_validity_figure_judges_the_points_inside_only(inside_error, outside_err
                 rs50_tr10_cl1=(50e-12, 30e-12 + outside_error * 1e-12))
     reference = dict(proofs[400.0]["reference_grid"], rs500_tr10_cl1=(50e-12, 30e-12), rs50_tr10_cl1=(50e-12, 30e-12))
     proofs[400.0] = dict(proofs[400.0], spef_grid=grid, reference_grid=reference)
-    rows = report.validity_rows(results_with(proofs))
+    results = results_with(proofs)
+    rows = report.validity_rows(results, report.unseen_rows(results))
     label, ratio = report.validity_figure(rows)
     assert label == "met1_w0.14_l400 rs500_tr10_cl1 slew"
     assert ratio == pytest.approx(inside_error / 2, rel=1e-6)

@@ -59,7 +59,8 @@ USED = re.compile(r"\b([a-z_]+)\.")
 def job_modules(kind, package=PACKAGE):
     # modules a job runs
     modules = {path.stem: path for path in package.glob("*.py")}
-    todo = [name for name in USED.findall(inspect.getsource(JOBS[kind])) if name in modules]
+    sources = [inspect.getsource(function) for function in [JOBS[kind]] + job_helpers(kind)]
+    todo = [name for source in sources for name in USED.findall(source) if name in modules]
     found = {"__init__"}
     while todo:
         name = todo.pop()
@@ -250,6 +251,14 @@ def capacitance_frequency(r_per_um, c_per_um, l_per_um, length_um):
     return 1e-3 / (2 * math.pi * time_constant)
 
 
+def conductor_network(field_result, r_per_um):
+    # Foster network of the conductor solution, scaled to R'
+    fitted = field.series_network(np.array(field_result["frequencies_hz"]), r_per_um * np.array(field_result["r_ratio"]),
+                                  np.array(field_result["l_series_per_um"]))
+    return {"resistance": fitted["resistance"], "inductance": fitted["inductance"],
+            "branches": [(branch["resistance"], branch["inductance"]) for branch in fitted["branches"]]}
+
+
 def fine_job(job, inputs, work):
     found, l_per_um = inputs["extract"], inputs["field"]["l_per_um"]
     r_ref, c_ref = inputs["reference"]
@@ -258,11 +267,8 @@ def fine_job(job, inputs, work):
     r, c = found["r_ohm"], found["c_farad"]
 
     # series Foster network
-    network = field.series_network(np.array(inputs["field"]["frequencies_hz"]),
-                                   r / length * np.array(inputs["field"]["r_ratio"]),
-                                   np.array(inputs["field"]["l_series_per_um"]))
-    pairs = [(branch["resistance"], branch["inductance"]) for branch in network["branches"]]
-    foster = [(branch_r * length, branch_l * length) for branch_r, branch_l in pairs]
+    network = conductor_network(inputs["field"], r / length)
+    foster = [(branch_r * length, branch_l * length) for branch_r, branch_l in network["branches"]]
     l = network["inductance"] * length
     (work / "fine.sp").write_text(decks.pi_ladder("fine", sections, network["resistance"] * length, l, c,
                                                   foster=foster))
@@ -274,8 +280,7 @@ def fine_job(job, inputs, work):
 
     points = measure.POINTS if job["set"] == "unseen" else measure.GRID
     result = {"sections": sections, "r_ohm": measured_r, "c_farad": measured_c, "l_henry": l,
-              "network": {"resistance": network["resistance"], "inductance": network["inductance"],
-                          "branches": [list(pair) for pair in pairs]},
+              "network": network,
               "grid": measure.grid("fine.sp", "fine", work, r, c, l, points)}
     if job["set"] == "unseen":
         result["step_check"] = measure.step_check("fine.sp", "fine", work, r, c, l, result["grid"])
@@ -323,9 +328,7 @@ def study_job(job, inputs, work):
     frequencies = np.array(found["frequencies_hz"])
     conductor_r = unit["r"] * np.array(found["r_ratio"])
     conductor_l = np.array(found["l_series_per_um"])
-    fitted = field.series_network(frequencies, conductor_r, conductor_l)
-    network = {"resistance": fitted["resistance"], "inductance": fitted["inductance"],
-               "branches": [(branch["resistance"], branch["inductance"]) for branch in fitted["branches"]]}
+    network = conductor_network(found, unit["r"])
 
     # one study line a band
     bands, measured = propagation.plan(network, unit["c"]), []

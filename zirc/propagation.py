@@ -3,7 +3,7 @@ import math
 
 import numpy as np
 
-from . import decks, measure, tools
+from . import decks, fit, measure, tools
 
 # one band a decade
 BAND_EDGES_HZ = tuple(10.0 ** exponent for exponent in range(6, 12))
@@ -38,18 +38,10 @@ def band_frequencies(low, high):
     return low * 10.0 ** (np.arange(count + 1) / POINTS_PER_DECADE)
 
 
-def series_per_um(network, frequency):
-    omega = 2 * math.pi * frequency
-    z = network["resistance"] + 1j * omega * network["inductance"]
-    for branch_r, branch_l in network["branches"]:
-        z += branch_r * 1j * omega * branch_l / (branch_r + 1j * omega * branch_l)
-    return z
-
-
 def network_error_pct(network, frequencies, r_per_um, l_per_um):
     # worst of R' and L' against the conductor solution, above DC
     moving = np.asarray(frequencies) > 0
-    z = np.array([series_per_um(network, frequency) for frequency in np.asarray(frequencies)[moving]])
+    z = np.array([fit.network_series(network, frequency) for frequency in np.asarray(frequencies)[moving]])
     omega = 2 * math.pi * np.asarray(frequencies)[moving]
     errors = np.concatenate((z.real / np.asarray(r_per_um)[moving] - 1, z.imag / omega / np.asarray(l_per_um)[moving] - 1))
     return float(np.abs(errors).max() * 100)
@@ -59,7 +51,7 @@ def plan(network, c_per_um):
     # study line of each band
     bands = []
     for low, high in zip(BAND_EDGES_HZ, BAND_EDGES_HZ[1:]):
-        gamma = cmath.sqrt(series_per_um(network, high) * 2j * math.pi * high * c_per_um)
+        gamma = cmath.sqrt(fit.network_series(network, high) * 2j * math.pi * high * c_per_um)
         bands.append({"low_hz": low, "high_hz": high, "length_um": GAMMA_LENGTH_TOP / abs(gamma)})
     return bands
 

@@ -128,10 +128,10 @@ def wires_figures(results, built=None):
 
     studies = study_rows(results)
     figures.update(study_figures(studies))
-    checked = validity_rows(results)
+    rows = unseen_rows(results)
+    checked = validity_rows(results, rows)
     figures["spef_validity_err_ratio"] = abs(validity_figure(checked)[1])
 
-    rows = unseen_rows(results)
     for quantity in ("delay", "slew"):
         figures.update(worst_of_each_kind([(row["wire"], row["kind"], row["error"]) for row in rows
                                            if row["claimed"] and row["quantity"] == quantity],
@@ -173,17 +173,17 @@ def study_figures(rows):
     return figures
 
 
-def validity_rows(results):
-    # SPEF points against the validity range of their wire
-    rows = []
-    for (layer, width, length), proof in sorted(results["prove"].items()):
-        range_ = results["study"][(layer, width)]["validity"]
-        for name, quantity, kind, error, reference_s, model_s in measure.compare_grids(proof["reference_grid"],
-                                                                                       proof["spef_grid"]):
-            rows.append({"wire": label(layer, width, length), "point": name, "quantity": quantity, "kind": kind,
-                         "error": error, "ratio": measure.bound_ratio(kind, error), "reference_s": reference_s,
-                         "model_s": model_s, "inside": propagation.inside(range_, measure.point(name))})
-    return rows
+def validity_rows(results, rows):
+    # SPEF points of the unseen rows against the validity range of their wire
+    ranges = {label(layer, width): study["validity"] for (layer, width), study in results["study"].items()}
+    checked = []
+    for row in [row for row in rows if row["form"] == "spef"]:
+        range_ = ranges[row["wire"].rsplit("_l", 1)[0]]
+        checked.append({"wire": row["wire"], "point": row["point"], "quantity": row["quantity"], "kind": row["kind"],
+                        "error": row["error"], "ratio": measure.bound_ratio(row["kind"], row["error"]),
+                        "reference_s": row["reference_s"], "model_s": row["model_s"],
+                        "inside": propagation.inside(range_, measure.point(row["point"]))})
+    return checked
 
 
 def validity_figure(rows):

@@ -64,7 +64,7 @@ First review
      - CI exceeded its budget.
      - high
      - The benches are split (extract, wires, readers), the grid points of one wire and length share one deck (69 at the unseen lengths, 18 at the fit lengths), and the jobs run in a pool of workers. CI time on two cores is measured for each change of the flow.
-     - ``.ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1`` on 2026-12-20 at commit d4a6b02: 5 min 27 s in all, of which pytest took 89 s, the sign-off rows 152 s and the three faults 39 s
+     - ``.ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1`` on 2026-12-20 at commit d4a6b02: 5 min 27 s in all, of which pytest took 89 s, the sign-off rows 152 s and the three faults 39 s. At commit ccf12d6, with the CI sample grown to six wires and the extract bench on all nine: 24 min 22 s, of which pytest took 145 s, the sign-off rows 1118 s and the three faults 135 s, against the plan's 60 min
    * - 11
      - The kit-table median fails on extracted netlists.
      - medium

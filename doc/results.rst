@@ -300,4 +300,4 @@ At the 2 ns ramp, the slowest that the claims reach, the worst claimed errors we
 Run time
 --------
 
-``make run`` took 11 min 8 s on six cores and 49 min of processor time, while a CI run used the other two cores of the machine.
+``make run`` took 11 min 8 s on six cores and 49 min of processor time, while a CI run used the other two cores of the machine. A second ``make run`` from an empty build at commit ccf12d6, which changed the code's structure and no computation, printed the same figures in 11 min 36 s.

@@ -21,7 +21,7 @@ The flow needs these tools on PATH: Magic with the sky130A kit under `$PDK_ROOT`
 
 ## Sign-off
 
-`signoff/zirc_sky130.toml` includes the locked limits of the specification and adds rows of the project's own: `r_node`, for the fine decks `highfreq_alpha`, the step check `grid_step_pct` and `grid_step_ps`, which reruns the fastest point of each source class of the fine deck, the subcircuit and the expanded SPEF at ten times the steps and holds each to a tenth of the unseen bound, and for the propagation study `fsep_formula` (the separation frequency within 2 % of 0.09545 R'/(2 pi L')), `study_continuity` (the study lines of two bands agree within 0.01 % where they meet) and `spef_validity` (every SPEF point inside the validity range derived from the separation frequency and Z0 meets the unseen bound). The separation frequency and the frequency where omega L' equals R' of each wire in the sample are `stretch` rows without a limit, which `signoff` prints and gates nothing by, each named by a `[[goal]]` without bounds, so that the run records it. The extract bench runs the whole default set, and the wires and readers benches run the CI sample: every layer at its least and its wide width (met1 0.14 and 1.0 um, met3 0.30 and 2.0 um, met5 1.60 and 10.0 um) at tt. Its three benches print the figures that the rows judge.
+`signoff/zirc_sky130.toml` includes the locked limits of the specification and adds rows of the project's own: `r_node`, for the fine decks `highfreq_alpha`, the step check `grid_step_pct` and `grid_step_ps`, which reruns the fastest point of each source class of the fine deck, the subcircuit and the expanded SPEF at ten times the steps and holds each to a tenth of the unseen bound, and for the propagation study `fsep_formula` (the separation frequency within 2 % of 0.09545 R'/(2 pi L')), `study_continuity` (the study lines of two bands agree within 0.01 % where they meet) and `spef_validity` (every SPEF point inside the validity range derived from the separation frequency and Z0 meets the unseen bound). The separation frequency and the frequency where omega L' equals R' of each wire in the sample are `stretch` rows without a limit, which `signoff` prints and gates nothing by, each named by a `[[goal]]` without bounds, so that the run records it. The extract bench runs the whole default set, and the wires and readers benches run the CI sample: every layer at its least and its wide width (met1 0.14 and 1.0 um, met3 0.30 and 2.0 um, met5 1.60 and 10.0 um) at tt. The three benches print the figures that the rows judge.
 
 | Bench | Runs | Figures |
 | --- | --- | --- |

@@ -246,9 +246,7 @@ def gives_back(length, measured_r, r, measured_c, c):
 
 
 def capacitance_frequency(r_per_um, c_per_um, l_per_um, length_um):
-    # low enough that neither R nor L moves Im(Y)/omega; L alone adds omega^2 L C / 3 on wide short lines
-    time_constant = max(r_per_um * c_per_um * length_um ** 2, length_um * math.sqrt(l_per_um * c_per_um))
-    return 1e-3 / (2 * math.pi * time_constant)
+    return measure.quasi_static_frequency(r_per_um * length_um, c_per_um * length_um, l_per_um * length_um)
 
 
 def conductor_network(field_result, r_per_um):

@@ -229,11 +229,15 @@ def compare_grids(reference, model):
 ELMORE_PHASE_MOST = 1e-2
 
 
+def quasi_static_frequency(total_r, total_c, total_l):
+    # low enough that neither R nor L moves a wire's low-frequency response; L alone adds omega^2 L C / 3
+    return 1e-3 / (2 * math.pi * max(total_r * total_c, math.sqrt(total_l * total_c)))
+
+
 def elmore(wire, subckt, workdir, total_r, total_c, total_l):
     # The first moment of H(s) = v(far)/v(near) is the elmore delay, Im(1/H)/omega at a low frequency. A step
     # into a short wide ladder rings with a Q near 80 and its integral of 1 - v(far) loses the delay of 1 fs.
-    time_constant = max(total_r * total_c, math.sqrt(total_l * total_c))
-    frequency = 1e-3 / (2 * math.pi * time_constant)
+    frequency = quasi_static_frequency(total_r, total_c, total_l)
     text = decks.render("elmore.sp", wire=wire, subckt=subckt, frequency=f"{frequency:.15g}")
     _, raw = decks.run(text, workdir, "elmore", raw_file=True)
     plot = next(iter(decks.read_raw(raw).values()))

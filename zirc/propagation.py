@@ -77,10 +77,9 @@ def band_values(length_um, frequencies, z_open, z_short):
         if not (abs(gamma_l) < GAMMA_LENGTH_MOST and gamma_l.imag > 0):
             raise PropagationError(f"study line of {length_um:g} um at {frequency:.6g} Hz: gamma l = {gamma_l:.6g} "
                                    f"lies outside |gamma| l < {GAMMA_LENGTH_MOST:g}")
-        z0 = cmath.sqrt(complex(open_value) * complex(short_value))
         rows.append({"frequency_hz": float(frequency), "alpha": gamma_l.real / length_um,
                      "beta": gamma_l.imag / length_um, "r": found["r"], "l": found["l"], "g": found["g"],
-                     "c": found["c"], "z0_abs": abs(z0), "gamma_length": abs(gamma_l)})
+                     "c": found["c"]})
     return rows
 
 

@@ -1,4 +1,8 @@
 PYTHON := .venv/bin/python
+# klayout-pex, the SG13G2 peer extraction, wants Python 3.12
+KPEX_VERSION := 0.6.12
+KPEX_PYTHON ?= $(firstword $(wildcard $(or $(PYENV_ROOT),/root/.pyenv)/versions/3.12*/bin/python3.12) $(shell command -v python3.12))
+TOOLS_PATH := PATH="$(CURDIR)/.venv/bin:$$PATH" ZIRC_KPEX="$(CURDIR)/.kpex/bin/kpex"
 
 .PHONY: run test
 
@@ -7,9 +11,19 @@ PYTHON := .venv/bin/python
 	.venv/bin/python -m pip install --quiet $$(python3 -c 'import tomllib; print(" ".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"]))')
 	touch $@
 
-run: .venv/ready
-	PATH="$(CURDIR)/.venv/bin:$$PATH" $(PYTHON) -m zirc run
+.kpex/ready: Makefile
+	@test -n "$(KPEX_PYTHON)" || { echo "make: no Python 3.12 for klayout-pex; set KPEX_PYTHON" >&2; exit 1; }
+	$(KPEX_PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 12))' || { echo "make: $(KPEX_PYTHON) is not Python 3.12" >&2; exit 1; }
+	rm -rf .kpex
+	$(KPEX_PYTHON) -m venv .kpex
+	.kpex/bin/python -m pip install --quiet klayout-pex==$(KPEX_VERSION)
+	touch $@
 
-test: .venv/ready
-	PATH="$(CURDIR)/.venv/bin:$$PATH" $(PYTHON) -m pytest -q
-	PATH="$(CURDIR)/.venv/bin:$$PATH" signoff run signoff/zirc_sky130.toml
+run: .venv/ready .kpex/ready
+	$(TOOLS_PATH) $(PYTHON) -m zirc run --kit sky130A
+	$(TOOLS_PATH) $(PYTHON) -m zirc run --kit ihp-sg13g2
+
+test: .venv/ready .kpex/ready
+	$(TOOLS_PATH) $(PYTHON) -m pytest -q
+	$(TOOLS_PATH) signoff run signoff/zirc_sky130.toml
+	$(TOOLS_PATH) signoff run signoff/zirc_sg13g2.toml

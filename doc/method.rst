@@ -15,20 +15,33 @@ Layer table
 
 The layer table is read from the kit's Magic tech file at run time. The GDS layer, drawing, pin and label datatypes come from the ``gdsii`` output style, and the height, thickness, resistance per square and the area and perimeter capacitance to substrate come from the ``ngspice`` extract style of the corner's variant (``ngspice()`` at tt).
 
+For SG13G2 the layer table is read from the kit's interconnect technology file ``sg13g2_typ.itf``. The ITF lists its dielectrics and conductors from the top of the stack down. A conductor sits on the dielectrics listed below it, so its height over the substrate is the sum of their thicknesses, and the substrate is the bottom of the lowest dielectric listed (the ``Trench`` layer). This puts Metal1 at 1.48 um, Metal3 at 3.43 um and TopMetal2 at 11.63 um; TopMetal2 (3 um thick) fills the two ``oxTopMetal2`` layers of 1.5 um, and its top faces ``nitTop`` and air. The thickness and ``RPSQ`` of each conductor and every dielectric (thickness and ``ER``) come from the ITF, and the GDS layer and the drawing, pin and pin-label datatypes from the kit's layer map ``sg13g2.map``. A line that is not a ``TECHNOLOGY``, ``DIELECTRIC``, ``CONDUCTOR`` or ``VIA`` statement, a missing or non-positive number, a conductor named twice or reaching above the stack, and a layer without a drawing, pin or label entry in the map fail.
+
+The process specification (*SG13G2 Process Specification*, sections 2.13 and 2.16) is read at run time through ``pdftotext -layout``: for each layer the sheet resistance ``RSMETn`` or ``RSTMn`` (minimum, target, maximum), the line width delta ``DWMETn`` or ``DWTMn`` and the temperature coefficient ``TC1RSMETn`` or ``TC1RSTMn``. A row that is missing or given twice, a unit other than milliohm per square, nanometre or ppm/K, and a minimum above its target or a target above its maximum fail. At typ the sheet resistance target is the reference of R' below; the line width deltas and temperature coefficients are read and checked but not used yet, because they serve the slow and fast corners, which are not built.
+
+
 Drawing and extraction
 ----------------------
 
 Each wire is drawn with ``klayout.db`` as one rectangle in whole database units, with a pin square on the pin datatype and a label at each end. Magic reads the GDS with the kit's magicrc and extracts it with the corner's style. The ``.ext`` file gives the node's total capacitance and its area and perimeter in its resistance class. The lumped resistance is computed from that area and perimeter and the class's resistance per square, because Magic's own node value is rounded to whole ohms. The difference from Magic's node value is the ``r_node`` row. A ``.ext`` with any line other than those of a lone wire, a node in more than one class, a tech line that does not name the tech of the kit's Magic tech file (read from its ``tech`` section), a wrong style or missing ports fails.
+
+SG13G2 has no extraction deck of its own in the flow, so its wires are extracted from the kit's tech data, as the plan's extract stage says. The drawn GDS is read back with ``klayout.db``: it must hold one rectangle on the layer, one pin square on the pin datatype at each end and the labels A and B, each on one pin, and its drawn length and width must equal the asked ones within 1e-6. R is ``RPSQ`` of the ITF times the drawn length over the drawn width, and C is C' of the field solution of the ITF stack times the drawn length. The field solution is two-dimensional, so the extraction has no end capacitance, and the regression's end capacitance within 1e-5 of the largest capacitance is taken as none.
+
+klayout-pex 0.6.12 is the peer of the SG13G2 extraction. It runs in a Python 3.12 environment ``.kpex`` inside the clone (``make`` creates it), with its 2.5D engine in RC mode on the same drawn GDS at 200 and 800 um, one thread a run. It uses the LVS deck and the technology description that it ships for ihp-sg13g2, not a file of the kit under ``$PDK_ROOT``. Its CSV netlist must start with its header, hold capacitors to ``VSUBS`` only and resistors between the wire's nodes only, and give a resistive path between the ports A and B. The resistance between the ports is found by nodal analysis of its resistors. A result with no resistance, with merged or unconnected ports (the result of a wire drawn without pin shapes is one capacitor on the net ``A,B``), or with a line that is not read fails. klayout-pex measures between the centres of the two pin squares, so its per-unit values are the differences between the two lengths, which drop the pins and the ends.
+
 
 References
 ----------
 
 R' and C' are regressed on the extracted totals over the fit lengths and compared with the tech LEF nom of sky130_fd_sc_hd by layer name: ``RESISTANCE RPERSQ`` over the width, and ``CAPACITANCE CPERSQDIST`` times the width plus twice ``EDGECAPACITANCE``. R' must agree within 2 % and C' within 10 %. The fine decks give back the extracted R within 1e-6 and C within 1e-4 at every length, so these rows hold the R' and C' that the Elmore and alpha targets below use.
 
+For SG13G2 at typ, R' is compared with the sheet resistance target of the process specification by layer name over the width and with the per-unit R' of klayout-pex, and C' with the per-unit C' of klayout-pex. ``r_ref`` is the worst of both R' comparisons within 2 %, and ``c_ref`` the C' comparison within 10 %. The fine decks take their section count from the specification's R' and the peer's C', and the closed form of the separation frequency takes the specification's R'. The ITF and the process specification give the same sheet resistances (110, 88 and 11 milliohm per square on Metal1, Metal3 and TopMetal2), so ``r_ref`` holds the tech-data reader to the specification's name of each layer and catches a unit slip or a swapped layer, not the kit's numbers themselves.
+
+
 Field stage
 -----------
 
-The field stage solves Laplace's equation on the cross-section of the isolated line over the substrate, which is the return plane, by finite volumes on a graded grid in vacuum. L' follows from L'C0' = mu0 eps0. It is compared with the microstrip inductance of Hammerstad and Jensen at met1 0.14 um within 10 %. The same stage cuts the conductor into filaments above the plane's image and gives R'(omega) and the internal inductance. A series Foster network (R_a + j omega L_a plus parallel R L pairs) is fitted to the series impedance within 0.1 % from DC to 35 GHz.
+The field stage solves Laplace's equation on the cross-section of the isolated line over the substrate, which is the return plane, by finite volumes on a graded grid in vacuum. L' follows from L'C0' = mu0 eps0. For SG13G2 the same grid is solved a second time with the ITF's dielectrics, whose charge gives C'; the field solution is solved with the permittivity of each cell taken from the slab it lies in, and where a grid cell spans two slabs its conductance is that of the slabs in series across and in parallel along. L' is compared with the microstrip inductance of Hammerstad and Jensen at the thin layer's least width (met1 0.14 um, Metal1 0.16 um) within 10 %. The same stage cuts the conductor into filaments above the plane's image and gives R'(omega) and the internal inductance. A series Foster network (R_a + j omega L_a plus up to four parallel R L pairs, the fewest that hold) is fitted to the series impedance within 0.1 % from DC to 35 GHz. TopMetal2 at 10 um, whose R' rises 3.3 times by 35 GHz, needs four pairs; three missed by 0.277 %.
 
 Fine deck
 ---------

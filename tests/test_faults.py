@@ -11,7 +11,8 @@ import pytest
 from zirc import claims, decks, measure, prove, writers
 
 ROOT = Path(__file__).resolve().parent.parent
-LOCKED = tomllib.loads((ROOT / "signoff/zirc_sky130.limits.toml").read_text())["fault"]
+LOCKED = [fault for name in ("zirc_sky130", "zirc_sg13g2")
+          for fault in tomllib.loads((ROOT / f"signoff/{name}.limits.toml").read_text())["fault"]]
 
 
 @pytest.mark.parametrize("fault", LOCKED, ids=[fault["name"] for fault in LOCKED])

@@ -21,7 +21,7 @@ FIT = {"cell": {"r1": 0.893, "l1": 0.61e-12, "c1": 84.7e-18},
 CLAIMS = {form: claim.record() for form, claim in claims.DEFAULT.items()}
 WRITE = dict(kind="write", kit="sky130A", corner="tt", layer="met1", width=0.14, run="test")
 WRITING = {"fit": FIT, "claims": CLAIMS, "validity": {"least_source_ohm": 797.0, "least_ramp_s": 17e-12,
-                                                    "separation_hz": 20.4e9, "z0_ohm": 88.5}}
+                                                    "separation_hz": 20.4e9, "z0_ohm": 88.5, "flight_s_per_um": 7e-15}}
 
 
 def copy_project(target):
@@ -68,8 +68,13 @@ def test_stamp_covers_sources_kit_tools_and_packages():
     assert flow.stamp_of(dict(job, length=100.0), {}) != base
     assert flow.stamp_of(job, {"upstream": 1}) != base
     assert flow.stamp_of(dict(job, run="another label"), {}) == base
-    assert set(flow.tool_versions()) == {"magic", "ngspice", "sta", "python", "numpy", "scipy", "klayout"}
-    assert flow.tool_versions()["python"] == ".".join(map(str, sys.version_info[:3]))
+    assert set(flow.tool_versions("sky130A")) == {"magic", "ngspice", "sta", "python", "numpy", "scipy", "klayout"}
+    assert flow.tool_versions("sky130A")["python"] == ".".join(map(str, sys.version_info[:3]))
+    # the tech data of SG13G2 are read through pdftotext and held to klayout-pex, and Magic is not run
+    assert set(flow.tool_versions("ihp-sg13g2")) == {"pdftotext", "kpex", "ngspice", "sta", "python", "numpy",
+                                                     "scipy", "klayout"}
+    sg13g2 = dict(job, kit="ihp-sg13g2", corner="typ", layer="Metal3", width=0.2)
+    assert flow.stamp_of(sg13g2, {}) != flow.stamp_of(dict(sg13g2, layer="Metal1"), {})
 
 
 def test_damaged_staged_model_reruns_its_writer(build):
@@ -255,7 +260,7 @@ def zirc_run(arguments, **environment):
 
 
 @pytest.mark.parametrize("arguments, environment, message", [
-    (["--kit", "nokit"], {}, "zirc: unknown kit 'nokit'; zirc knows sky130A"),
+    (["--kit", "nokit"], {}, "zirc: unknown kit 'nokit'; zirc knows sky130A, ihp-sg13g2"),
     (["--corner", "nocorner"], {}, "zirc: kit sky130A has no corner nocorner; known: tt"),
     (["--layer", "met4"], {}, "zirc: met4 is not built for sky130A tt; built: met1 0.14 um, met1 0.28 um, met1 1 um, m"
                                 "et3 0.3 um, met3 0.6 um, met3 2 um, met5 1.6 um, met5 3.2 um, met5 10 um"),
@@ -369,8 +374,9 @@ def test_stamps_hash_the_modules_each_job_runs(tmp_path):
     for name, change, rerun in (("writers.py", "\n# changed\n", {"write", "prove"}),
                                 ("decks/grid_tran.sp", "\n* changed\n",
                                  {"extract", "fine", "fit", "study", "write", "prove"}),
-                                ("stack.py", "\n# changed\n", {"extract", "field", "study"}),
-                                ("field.py", "\n# changed\n", {"field", "fine", "study"}),
+                                ("stack.py", "\n# changed\n", {"extract", "peer", "field", "study"}),
+                                ("field.py", "\n# changed\n", {"extract", "field", "fine", "study"}),
+                                ("peer.py", "\n# changed\n", {"peer"}),
                                 ("propagation.py", "\n# changed\n", {"study", "write", "prove"})):
         copy = tmp_path / name.replace("/", "_") / "zirc"
         shutil.copytree(clean, copy)
@@ -384,7 +390,7 @@ def test_stamps_hash_the_modules_each_job_runs(tmp_path):
     (copy / "field.py").write_text((copy / "field.py").read_text().replace(
         "from . import tools", "from . import tools\nfrom .writers import ladder"))
     assert "writers" in flow.job_modules("fine", copy) and "writers" not in flow.job_modules("fine", clean)
-    assert [kind for kind in flow.JOBS if flow.reads_kit(kind)] == ["extract", "field", "study"]
+    assert [kind for kind in flow.JOBS if flow.reads_kit(kind)] == ["extract", "peer", "field", "study"]
 
 
 def test_stamps_hash_the_flow_functions_a_job_calls(monkeypatch):

@@ -214,26 +214,39 @@ def test_network_error_by_hand():
 # validity range
 
 def test_validity_by_hand():
-    found = propagation.validity(20e9, 88.5)
+    found = propagation.validity(20e9, 88.5, 7e-15)
     assert found["least_source_ohm"] == pytest.approx(796.5)
     assert found["least_ramp_s"] == pytest.approx(17.5e-12)
+    # twice the time of flight of 1000 um at 7 fs/um
+    assert propagation.short_ramp(found, 1000.0) == pytest.approx(14e-12)
 
 
-@pytest.mark.parametrize("source, ramp, inside", [
-    (796.4, 17.4e-12, False),
-    (796.5, 8e-12, True),
-    (50.0, 17.5e-12, True),
-    (50.0, 17.4e-12, False),
+@pytest.mark.parametrize("source, ramp, length, inside", [
+    (796.4, 17.4e-12, 100.0, False),
+    (796.5, 8e-12, 100.0, True),
+    (796.5, 13.9e-12, 1000.0, False),
+    (796.5, 14.0e-12, 1000.0, True),
+    (796.4, 14.0e-12, 1000.0, False),
+    (50.0, 17.5e-12, 5000.0, True),
+    (50.0, 17.4e-12, 100.0, False),
 ])
-def test_validity_edges(source, ramp, inside):
-    found = propagation.validity(20e9, 88.5)
-    assert propagation.inside(found, measure.Point(source, ramp, 1e-15)) is inside
+def test_validity_edges(source, ramp, length, inside):
+    found = propagation.validity(20e9, 88.5, 7e-15)
+    assert propagation.inside(found, measure.Point(source, ramp, 1e-15), length) is inside
 
 
-@pytest.mark.parametrize("separation, z0", [(0.0, 50.0), (1e9, 0.0), (float("nan"), 50.0)])
-def test_validity_of_garbled_values_fails(separation, z0):
+@pytest.mark.parametrize("separation, z0, flight", [(0.0, 50.0, 7e-15), (1e9, 0.0, 7e-15),
+                                                    (float("nan"), 50.0, 7e-15), (1e9, 50.0, 0.0)])
+def test_validity_of_garbled_values_fails(separation, z0, flight):
     with pytest.raises(PropagationError):
-        propagation.validity(separation, z0)
+        propagation.validity(separation, z0, flight)
+
+
+def test_flight_time_by_hand():
+    rows = [{"frequency_hz": 1e9, "l": 1e-12, "c": 1e-16}, {"frequency_hz": 1e11, "l": 0.49e-12, "c": 1e-16}]
+    assert propagation.flight_time(rows) == pytest.approx(7e-15)
+    with pytest.raises(PropagationError):
+        propagation.flight_time([{"frequency_hz": 1e11, "l": 0.0, "c": 1e-16}])
 
 
 # study job on met1 0.14 um in ngspice

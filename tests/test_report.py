@@ -41,10 +41,16 @@ def test_unclaimed_misses_just_past_the_bound():
 
 
 def test_inductance_figure_is_the_field_check_at_its_point():
-    assert report.inductance_figure({report.INDUCTANCE_CHECK_POINT: {"inductance_error_pct": -2.5},
-                                     ("met3", 0.3): {"inductance_error_pct": 7.0}}) == 2.5
+    assert report.inductance_figure({("met1", 0.14): {"inductance_error_pct": -2.5},
+                                     ("met3", 0.3): {"inductance_error_pct": 7.0}}, "sky130A") == 2.5
     with pytest.raises(report.ReportError, match="was not run"):
-        report.inductance_figure({("met3", 0.3): {"inductance_error_pct": 1.0}})
+        report.inductance_figure({("met3", 0.3): {"inductance_error_pct": 1.0}}, "sky130A")
+    # each kit has its own point, the thin layer at its least width
+    fields = {("met1", 0.14): {"inductance_error_pct": 1.0}, ("Metal1", 0.16): {"inductance_error_pct": -3.0}}
+    assert report.inductance_figure(fields, "ihp-sg13g2") == 3.0
+    assert report.inductance_figure(fields, "sky130A") == 1.0
+    with pytest.raises(report.ReportError, match="no inductance check point"):
+        report.inductance_figure(fields, "nokit")
 
 
 def results_with(proofs, highfreq=0.1):
@@ -67,7 +73,7 @@ def results_with(proofs, highfreq=0.1):
 def study(separation_hz=20e9, formula_err_pct=0.5, continuity_pct=1e-5, z0_ohm=50.0):
     return {"separation_hz": separation_hz, "formula_hz": separation_hz / (1 + formula_err_pct / 100),
             "formula_err_pct": formula_err_pct, "reactance_hz": 2e11, "reactance_from": "study lines",
-            "z0_ohm": z0_ohm, "validity": propagation.validity(separation_hz, z0_ohm),
+            "z0_ohm": z0_ohm, "validity": propagation.validity(separation_hz, z0_ohm, 7e-15),
             "continuity_pct": continuity_pct, "network_err_pct": 0.01, "return_path": propagation.RETURN_PATH}
 
 

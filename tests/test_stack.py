@@ -1,3 +1,4 @@
+import dataclasses
 import re
 from pathlib import Path
 
@@ -13,7 +14,7 @@ def fake_kit(tech):
     def kit(name):
         real = KIT(name)
         corners = {"tt": real.corner("tt"), "hrhc": stack.Corner("hrhc", "hrhc", "tt_025C_1v80")}
-        return stack.Kit(real.name, real.root, tech, real.magicrc, real.tech_lef, real.liberty_dir, corners)
+        return dataclasses.replace(real, magic_tech=tech, corners=corners)
     return kit
 
 

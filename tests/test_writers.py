@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL = {"kit": "sky130A", "corner": "tt", "layer": "met1", "width_um": 0.14, "cell_length_um": 160.0,
          "run": "test", "c_end_f": 1.1e-17, "cell": {"r1": 0.893, "l1": 0.61e-12, "c1": 84.7e-18},
          "claims": {form: claim.record() for form, claim in claims.DEFAULT.items()},
-         "validity": propagation.validity(20.42e9, 88.5)}
+         "validity": propagation.validity(20.42e9, 88.5, 7e-15)}
 
 
 def totals(elements):
@@ -102,8 +102,9 @@ def test_claims_in_the_header_comments(tmp_path):
 def test_validity_in_the_spef_header(tmp_path):
     spef = writers.write_spef(tmp_path / "w.spef", MODEL, 400.0, "today").read_text()
     line = next(line for line in spef.splitlines() if line.startswith("// validity: "))
-    # 9 x 88.5 ohm, and 0.35 / 20.42 GHz
-    assert "sources of 796 ohm and more at any ramp, or ramps of 17 ps and more" in line
+    # 0.35 / 20.42 GHz, 9 x 88.5 ohm, and twice 400 um at 7 fs/um
+    assert "ramps of 17 ps and more (10 % to 90 %) from any source, or for sources of 796 ohm and more with ramps of " \
+           "5.6 ps and more at 400 um" in line
     assert "20.42 GHz" in line and "Z0 88.5 ohm" in line and "substrate" in line
 
 

@@ -1,11 +1,12 @@
 import argparse
 import sys
 
-from . import figures
+from . import figures, stack, tools
 
 HELP = {
-    "kit": "process kit (default sky130A)",
-    "corner": "corner of the kit, named as in its Liberty files (default tt)",
+    "kit": "process kit, sky130A or ihp-sg13g2 (default sky130A)",
+    "corner": "corner of the kit, named as in its Liberty files (default: the kit's first, tt for sky130A and typ "
+              "for ihp-sg13g2)",
     "stage": "extract: draw, extract and compare with the references only; prove (default): the whole flow, "
              "with fine decks, fit, writers, proofs and publishing into build/models",
     "jobs": "worker processes, each running one job and one ngspice at a time (default: the usable cores)",
@@ -22,7 +23,7 @@ def main(argv=None):
                                           "Jobs whose stamps match are not run again. Figures go to standard "
                                           "output, progress to standard error.")
     run.add_argument("--kit", default="sky130A", help=HELP["kit"])
-    run.add_argument("--corner", default="tt", help=HELP["corner"])
+    run.add_argument("--corner", default=None, help=HELP["corner"])
     run.add_argument("--stage", default="prove", choices=["extract", "prove"], help=HELP["stage"])
     run.add_argument("--jobs", type=int, default=None, help=HELP["jobs"])
     run.add_argument("--layer", default=None, help=HELP["layer"])
@@ -31,8 +32,13 @@ def main(argv=None):
     if options.jobs is not None and options.jobs < 1:
         parser.error("--jobs must be 1 or more")
 
+    try:
+        corner = options.corner or next(iter(stack.kit(options.kit).corners))
+    except tools.SetupError as error:
+        print(f"zirc: {error}", file=sys.stderr)
+        return 2
     chosen = figures.extract if options.stage == "extract" else figures.full
-    return figures.emit(chosen, options.kit, options.corner, options.jobs, options.layer, options.width)
+    return figures.emit(chosen, options.kit, corner, options.jobs, options.layer, options.width)
 
 
 if __name__ == "__main__":

@@ -72,6 +72,15 @@ CLAIMS = {
     ("sky130A", "tt", "met5", 1.60): DEFAULT,
     ("sky130A", "tt", "met5", 3.20): DEFAULT,
     ("sky130A", "tt", "met5", 10.0): DEFAULT,
+    ("ihp-sg13g2", "typ", "Metal1", 0.16): DEFAULT,
+    ("ihp-sg13g2", "typ", "Metal1", 0.32): DEFAULT,
+    ("ihp-sg13g2", "typ", "Metal1", 1.0): DEFAULT,
+    ("ihp-sg13g2", "typ", "Metal3", 0.20): DEFAULT,
+    ("ihp-sg13g2", "typ", "Metal3", 0.40): DEFAULT,
+    ("ihp-sg13g2", "typ", "Metal3", 2.0): DEFAULT,
+    ("ihp-sg13g2", "typ", "TopMetal2", 2.0): DEFAULT,
+    ("ihp-sg13g2", "typ", "TopMetal2", 4.0): DEFAULT,
+    ("ihp-sg13g2", "typ", "TopMetal2", 10.0): DEFAULT,
 }
 
 

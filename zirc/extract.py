@@ -177,3 +177,76 @@ def tcl_word(path):
 
 def node_error_ohm(rows):
     return abs(measure.worst_abs([(label, found["r_ohm"] - found["r_node_ohm"]) for label, found in rows])[1])
+
+
+# SG13G2: the kit's tech data on the drawn wire
+
+def drawn_wire(gds, layer, ports=("A", "B")):
+    # the drawn rectangle, its pins on the pin datatype and their labels
+    import klayout.db as db
+
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise ExtractError(f"{gds} is not read: {error}") from None
+    tops = list(layout.top_cells())
+    if len(tops) != 1:
+        raise ExtractError(f"{gds} has {len(tops)} top cells, a wire has one")
+    top = tops[0]
+
+    def shapes(datatype, texts=False):
+        index = layout.find_layer(layer.gds_layer, datatype)
+        if index is None:
+            return []
+        found = []
+        for shape in top.shapes(index).each():
+            if shape.is_text() != texts or (not texts and not shape.is_box()):
+                raise ExtractError(f"{gds}: a shape on {layer.gds_layer}/{datatype} is not a "
+                                   f"{'label' if texts else 'rectangle'}")
+            found.append(shape)
+        return found
+
+    metal = shapes(layer.gds_datatype)
+    if len(metal) != 1:
+        raise ExtractError(f"{gds} has {len(metal)} rectangles on {layer.name}, a wire has one")
+    box = metal[0].box
+    pins = [shape.box for shape in shapes(layer.pin_datatype)]
+    texts = [(shape.text_string, shape.text_pos) for shape in shapes(layer.label_datatype, texts=True)]
+    if len(pins) != len(ports) or sorted(name for name, _ in texts) != sorted(ports):
+        raise ExtractError(f"{gds} has {len(pins)} pins and labels {sorted(name for name, _ in texts)}, expected "
+                           f"{len(ports)} pins labelled {', '.join(ports)}")
+    for pin in pins:
+        if not box.contains(pin.p1) or not box.contains(pin.p2):
+            raise ExtractError(f"{gds}: a pin of {layer.name} lies outside the wire")
+    # each label on one pin, and each pin labelled once
+    for name, position in texts:
+        if sum(pin.contains(position) for pin in pins) != 1:
+            raise ExtractError(f"{gds}: label {name} is not on one pin")
+    for pin in pins:
+        if sum(pin.contains(position) for _, position in texts) != 1:
+            raise ExtractError(f"{gds}: a pin of {layer.name} does not carry one label")
+    ends = sorted(pins, key=lambda pin: (pin.left, pin.bottom))
+    horizontal = box.width() >= box.height()
+    if horizontal and not (ends[0].left == box.left and ends[1].right == box.right) or (
+            not horizontal and not (ends[0].bottom == box.bottom and ends[1].top == box.top)):
+        raise ExtractError(f"{gds}: the pins of {layer.name} are not at the two ends of the wire")
+    long_side, short_side = sorted((box.width(), box.height()), reverse=True)
+    return long_side * layout.dbu, short_side * layout.dbu
+
+
+def tech_data_wire(gds, layer, length_um, width_um, c_per_um):
+    long_side, short_side = drawn_wire(gds, layer)
+    for drawn, asked, what in ((long_side, length_um, "length"), (short_side, width_um, "width")):
+        if abs(drawn - asked) > 1e-6 * asked:
+            raise ExtractError(f"drawn {what} {drawn:g} um differs from the asked {asked:g} um")
+    if not (layer.sheet_mohm > 0 and c_per_um > 0):
+        raise ExtractError(f"sheet resistance {layer.sheet_mohm} mohm and C' {c_per_um} F/um must be positive")
+    return Extraction(
+        r_ohm=layer.sheet_mohm / 1000 * long_side / short_side,
+        r_node_ohm=None,
+        c_farad=c_per_um * long_side,
+        sheet_mohm=layer.sheet_mohm,
+        length_um=length_um,
+        width_um=width_um,
+    )

@@ -455,7 +455,11 @@ def _fit_branches(omega, r, l, count):
     return unpack(result.x)
 
 
-def series_network(frequencies_hz, r_per_um, l_per_um, branches=3):
+# TopMetal2 at 10 um, whose R' rises 3.3 times by 35 GHz, needs four branches: three miss by 0.277 %
+BRANCHES = 4
+
+
+def series_network(frequencies_hz, r_per_um, l_per_um, branches=BRANCHES):
     frequencies = _frequencies(frequencies_hz)
     branches = _count("branches", branches, 0)
     try:

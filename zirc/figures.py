@@ -61,7 +61,8 @@ def study_note(row):
     return (f"{row['wire']}: beta/alpha reaches 1.1 at {row['separation_hz'] / 1e9:.4g} GHz (closed form "
             f"{row['formula_hz'] / 1e9:.4g} GHz, {row['formula_err_pct']:+.3g} %), omega L' = R' at "
             f"{row['reactance_hz'] / 1e9:.4g} GHz ({row['reactance_from']}), Z0 {row['z0_ohm']:.1f} ohm, SPEF valid "
-            f"from {row['least_source_ohm']:.0f} ohm or {row['least_ramp_s'] * 1e12:.0f} ps; {row['return_path']}")
+            f"for ramps from {row['least_ramp_s'] * 1e12:.0f} ps, or from {row['least_source_ohm']:.0f} ohm with ramps of "
+            f"twice the time of flight ({row['flight_s_per_um'] * 1e15:.4g} fs/um); {row['return_path']}")
 
 
 def validity_notes(rows):
@@ -92,6 +93,6 @@ def sta_reads(kit, corner, workers=None):
     results = flow.run(kit, corner, "prove", workers, sample=True)
     spefs = sorted(path for wire in results["write"].values() for path in wire["files"] if path.endswith(".spef"))
     read = readers.sta_read([flow.ROOT / path for path in spefs], stack.kit(kit).liberty(corner),
-                            flow.BUILD / "readers" / kit / corner)
+                            flow.BUILD / "readers" / kit / corner, readers.netlist_of(kit))
     notes = [f"sta: {line}" for line in read.messages] + [f"read {len(spefs)} SPEF files"]
     return {"sta_read_messages": read.message_count}, notes, None

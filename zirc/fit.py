@@ -60,6 +60,9 @@ def regress(lengths, values):
     return float(slope), float(intercept)
 
 
+END_ROUNDING = 1e-5
+
+
 def per_unit(lengths, resistances, capacitances):
     r, r_end = regress(lengths, resistances)
     c, c_end = regress(lengths, capacitances)
@@ -68,6 +71,11 @@ def per_unit(lengths, resistances, capacitances):
     span = max(lengths) - min(lengths)
     if not (r * span > 1e-6 * max(map(abs, resistances)) and c * span > 1e-6 * max(map(abs, capacitances))):
         raise FitError(f"regression gives R' {r} and C' {c}, no real rise with length")
+    # an end capacitance within the rounding of the largest capacitance is none (a 2D extraction has none)
+    if abs(c_end) <= END_ROUNDING * max(map(abs, capacitances)):
+        c_end = 0.0
+    elif c_end < 0:
+        raise FitError(f"regression gives a negative end capacitance of {c_end:g} F")
     return PerUnit(r=r, c=c, r_end=r_end, c_end=c_end)
 
 

@@ -19,8 +19,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import (claims, decks, draw, extract, field, fit, measure, propagation, prove, readers, reference, stack, tools,
-               writers)
+from . import (claims, decks, draw, extract, field, fit, measure, peer, propagation, prove, readers, reference, stack,
+               tools, writers)
 
 PACKAGE = Path(__file__).parent
 ROOT = PACKAGE.parent
@@ -28,11 +28,19 @@ BUILD = ROOT / "build"
 
 # built layers and widths
 BUILT = {"sky130A": {"tt": [("met1", 0.14), ("met1", 0.28), ("met1", 1.0), ("met3", 0.30), ("met3", 0.60),
-                            ("met3", 2.0), ("met5", 1.60), ("met5", 3.20), ("met5", 10.0)]}}
+                            ("met3", 2.0), ("met5", 1.60), ("met5", 3.20), ("met5", 10.0)]},
+         "ihp-sg13g2": {"typ": [("Metal1", 0.16), ("Metal1", 0.32), ("Metal1", 1.0), ("Metal3", 0.20), ("Metal3", 0.40),
+                                ("Metal3", 2.0), ("TopMetal2", 2.0), ("TopMetal2", 4.0), ("TopMetal2", 10.0)]}}
 # CI sample: least and wide width of each layer
 SAMPLE = {"sky130A": {"tt": [("met1", 0.14), ("met1", 1.0), ("met3", 0.30), ("met3", 2.0), ("met5", 1.60),
-                             ("met5", 10.0)]}}
-TOOLS = {"magic": ["magic", "--version"], "ngspice": ["ngspice", "-v"], "sta": ["sta", "-version"]}
+                             ("met5", 10.0)]},
+          "ihp-sg13g2": {"typ": [("Metal1", 0.16), ("Metal1", 1.0), ("Metal3", 0.20), ("Metal3", 2.0),
+                                 ("TopMetal2", 2.0), ("TopMetal2", 10.0)]}}
+# the peer extraction's two fit lengths
+PEER_LENGTHS_UM = (200.0, 800.0)
+TOOLS = {"ngspice": ["ngspice", "-v"], "sta": ["sta", "-version"]}
+KIT_TOOLS = {stack.MAGIC: {"magic": ["magic", "--version"]},
+             stack.TECH_DATA: {"pdftotext": ["pdftotext", "-v"], "kpex": [None, "--version"]}}
 PACKAGES = ("numpy", "scipy", "klayout")
 STAGES = {"extract": "extraction and field", "fine": "fine decks", "fit": "fits", "study": "propagation studies",
           "write": "writers", "prove": "proofs"}
@@ -83,7 +91,7 @@ def job_files(kind, package=PACKAGE):
     return modules + templates
 
 
-CALLED = re.compile(r"\b([a-z_]+)\(")
+CALLED = re.compile(r"(?<![\w.])([a-z_]+)\(")
 
 
 def job_helpers(kind):
@@ -122,9 +130,10 @@ def kit_hash(kit_name, corner_name):
 
 
 @functools.lru_cache(maxsize=None)
-def tool_versions():
+def tool_versions(kit_name):
     versions = {}
-    for name, command in TOOLS.items():
+    for name, command in dict(KIT_TOOLS[stack.kit(kit_name).extraction], **TOOLS).items():
+        command = [command[0] or peer.command()] + command[1:]
         tools.require(command[0])
         done = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
         versions[name] = (done.stdout + done.stderr).strip().splitlines()[:3]
@@ -155,7 +164,7 @@ def stamp_of(job, inputs):
     job = {key: value for key, value in job.items() if key != "run"}
     kit = kit_hash(job["kit"], job["corner"]) if reads_kit(job["kind"]) else None
     text = json.dumps({"job": job, "inputs": inputs, "sources": sources_hash(job["kind"]), "kit": kit,
-                       "tools": tool_versions()}, sort_keys=True, default=str)
+                       "tools": tool_versions(job["kit"])}, sort_keys=True, default=str)
     return hashlib.sha256(text.encode()).hexdigest()
 
 
@@ -218,20 +227,36 @@ def execute(job, inputs=None):
 def extract_job(job, inputs, work):
     layer = stack.layer_table(job["kit"], job["corner"])[job["layer"]]
     gds = draw.draw_wire(work / "wire.gds", layer, job["width"], job["length"])
+    if stack.kit(job["kit"]).extraction == stack.TECH_DATA:
+        # the sheet resistance of the ITF and C' of the field solution of its stack
+        c_per_um = field.solve_line(job["width"], layer.thickness_um, layer.height_um,
+                                    layers=layer.dielectrics).c_per_um
+        found = extract.tech_data_wire(gds, layer, job["length"], job["width"], c_per_um)
+        return {"r_ohm": found.r_ohm, "c_farad": found.c_farad, "sheet_mohm": found.sheet_mohm,
+                "c_per_um": c_per_um}
     found = extract.extract_wire(gds, job["kit"], job["corner"], work, job["length"], job["width"])
     return {"r_ohm": found.r_ohm, "r_node_ohm": found.r_node_ohm, "c_farad": found.c_farad,
             "sheet_mohm": found.sheet_mohm}
 
 
+def peer_job(job, inputs, work):
+    layer = stack.layer_table(job["kit"], job["corner"])[job["layer"]]
+    gds = draw.draw_wire(work / "wire.gds", layer, job["width"], job["length"])
+    found = peer.run(gds, work, stack.kit(job["kit"]).root)
+    return {"r_ohm": found.r_ohm, "c_farad": found.c_farad, "resistors": found.resistors,
+            "capacitors": found.capacitors}
+
+
 def field_job(job, inputs, work):
     layer = stack.layer_table(job["kit"], job["corner"])[job["layer"]]
-    solution = field.solve_line(job["width"], layer.thickness_um, layer.height_um)
+    solution = field.solve_line(job["width"], layer.thickness_um, layer.height_um, layers=layer.dielectrics)
 
     # skin effect and internal inductance
     frequencies = field.NETWORK_FREQUENCIES_HZ
     ratio, inductance = field.series_impedance(layer, job["width"], frequencies)
     check = field.inductance_error_pct(solution.l_per_um, job["width"], layer.thickness_um, layer.height_um)
-    return {"l_per_um": solution.l_per_um, "c0_per_um": solution.c0_per_um, "inductance_error_pct": check,
+    return {"l_per_um": solution.l_per_um, "c0_per_um": solution.c0_per_um, "c_per_um": solution.c_per_um,
+            "inductance_error_pct": check,
             "frequencies_hz": list(frequencies), "r_ratio": list(ratio), "l_series_per_um": list(inductance)}
 
 
@@ -356,7 +381,8 @@ def study_job(job, inputs, work):
             "formula_hz": formula_hz, "formula_err_pct": (separation_hz / formula_hz - 1) * 100,
             "formula_r_per_um": inputs["reference"][0], "formula_l_per_um": float(conductor_l[0]),
             "reactance_hz": crossing_hz, "reactance_from": crossing_from, "z0_ohm": z0,
-            "validity": propagation.validity(separation_hz, z0), "return_path": propagation.RETURN_PATH,
+            "validity": propagation.validity(separation_hz, z0, propagation.flight_time(rows)),
+            "return_path": propagation.RETURN_PATH,
             "network_err_pct": propagation.network_error_pct(network, frequencies, conductor_r, conductor_l),
             "network_top_hz": float(frequencies[-1])}
 
@@ -418,7 +444,7 @@ def prove_job(job, inputs, work):
     return result
 
 
-JOBS = {"extract": extract_job, "field": field_job, "fine": fine_job, "fit": fit_job, "study": study_job,
+JOBS = {"extract": extract_job, "peer": peer_job, "field": field_job, "fine": fine_job, "fit": fit_job, "study": study_job,
         "write": write_job, "prove": prove_job}
 
 
@@ -490,27 +516,47 @@ def locked():
 def run(kit_name, corner_name, stage="prove", workers=None, layer=None, width=None, sample=False):
     workers = workers or default_workers()
     wires = wires_of(kit_name, corner_name, layer, width, sample)
-    tool_versions()
+    tool_versions(kit_name)
     kit_hash(kit_name, corner_name)
     lengths = [("fit", length) for length in fit.FIT_LENGTHS_UM] + [("unseen", length) for length in fit.UNSEEN_LENGTHS_UM]
     base = {"kit": kit_name, "corner": corner_name}
     results = {"build": str(BUILD), "kit": kit_name, "corner": corner_name, "wires": wires, "extract": {},
-               "field": {}, "reference": {}, "fine": {}, "fit": {}, "study": {}, "write": {}, "prove": {}}
+               "field": {}, "peer": {}, "reference": {}, "references": {}, "fine": {}, "fit": {}, "study": {},
+               "write": {}, "prove": {}}
+    tech_data = stack.kit(kit_name).extraction == stack.TECH_DATA
 
     with locked():
-        # extraction and field
+        # extraction, peer and field
         items = []
         for layer_name, size in wires:
-            results["reference"][(layer_name, size)] = reference.per_unit(kit_name, layer_name, size)
             items.append((dict(base, kind="field", layer=layer_name, width=size), {}))
             items += [(dict(base, kind="extract", layer=layer_name, width=size, length=length), {})
                       for _, length in lengths]
+            if tech_data:
+                items += [(dict(base, kind="peer", layer=layer_name, width=size, length=length), {})
+                          for length in PEER_LENGTHS_UM]
+        peers = {}
         for (job, _), result in zip(items, run_stage("extract", items, workers)):
             key = (job["layer"], job["width"])
             if job["kind"] == "field":
                 results["field"][key] = result
+            elif job["kind"] == "peer":
+                peers.setdefault(key, {})[job["length"]] = result
             else:
                 results["extract"][key + (job["length"],)] = result
+
+        # references by layer name, and the peer's per-unit values
+        spec = stack.process_spec(kit_name, BUILD / "runs" / kit_name / corner_name / "process_spec") if tech_data else None
+        for key in wires:
+            if tech_data:
+                found = [peer.PeerResult(peers[key][length]["r_ohm"], peers[key][length]["c_farad"],
+                                         peers[key][length]["resistors"], peers[key][length]["capacitors"])
+                         for length in PEER_LENGTHS_UM]
+                results["peer"][key] = peer.per_unit(PEER_LENGTHS_UM, found)
+                results["references"][key] = reference.tech_data_references(spec, key[0], key[1], results["peer"][key])
+            else:
+                results["references"][key] = reference.lef_references(kit_name, key[0], key[1])
+            results["reference"][key] = reference.primary(results["references"][key])
         if stage == "extract":
             return results
 

@@ -23,6 +23,8 @@ RETURN_PATH = ("return at the substrate under the line, the largest L' of realis
 # validity of an RC model
 KNEE = 0.35
 FIRST_STEP = 0.2
+# a ramp of twice the time of flight or more sees an electrically short line
+FLIGHTS = 2
 ABOVE_BAND_HZ = np.logspace(11.0, 13.0, 201)
 
 
@@ -149,21 +151,37 @@ def characteristic_impedance(rows):
     return math.sqrt(top["l"] / top["c"])
 
 
-def validity(separation_hz, z0_ohm):
+def flight_time(rows):
+    # lossless time of flight per um at the top of the study
+    top = rows[-1]
+    if not (top["l"] > 0 and top["c"] > 0):
+        raise PropagationError(f"L' {top['l']} and C' {top['c']} at {top['frequency_hz']:.6g} Hz give no time of flight")
+    return math.sqrt(top["l"] * top["c"])
+
+
+def validity(separation_hz, z0_ohm, flight_s_per_um):
     # An RC model holds where the ramp's knee frequency lies below the separation frequency, or where the
-    # source is so weak that the first wave at the open far end stays under the 20 % slew threshold.
-    if not (separation_hz > 0 and z0_ohm > 0):
-        raise PropagationError(f"no validity range from {separation_hz} Hz and {z0_ohm} ohm")
+    # source is so weak that the first wave at the open far end stays under the 20 % slew threshold and the
+    # ramp is no faster than twice the line's time of flight.
+    if not (separation_hz > 0 and z0_ohm > 0 and flight_s_per_um > 0):
+        raise PropagationError(f"no validity range from {separation_hz} Hz, {z0_ohm} ohm and {flight_s_per_um} s/um")
     return {"least_source_ohm": z0_ohm * (2 / FIRST_STEP - 1), "least_ramp_s": KNEE / separation_hz,
-            "separation_hz": separation_hz, "z0_ohm": z0_ohm}
+            "separation_hz": separation_hz, "z0_ohm": z0_ohm, "flight_s_per_um": flight_s_per_um}
 
 
-def inside(range_, point):
-    return point.source_ohm >= range_["least_source_ohm"] or point.ramp_s >= range_["least_ramp_s"]
+def short_ramp(range_, length_um):
+    # the least ramp at which a weak source sees an electrically short line
+    return FLIGHTS * length_um * range_["flight_s_per_um"]
 
 
-def validity_text(range_):
-    return (f"an RC model holds for sources of {range_['least_source_ohm']:.0f} ohm and more at any ramp, or ramps of "
-            f"{range_['least_ramp_s'] * 1e12:.0f} ps and more (10 % to 90 %) from any source; from the separation "
-            f"frequency {range_['separation_hz'] / 1e9:.4g} GHz and Z0 {range_['z0_ohm']:.1f} ohm with the "
-            f"return at the substrate")
+def inside(range_, point, length_um):
+    return point.ramp_s >= range_["least_ramp_s"] or (point.source_ohm >= range_["least_source_ohm"]
+                                                       and point.ramp_s >= short_ramp(range_, length_um))
+
+
+def validity_text(range_, length_um):
+    return (f"an RC model holds for ramps of {range_['least_ramp_s'] * 1e12:.0f} ps and more (10 % to 90 %) from any "
+            f"source, or for sources of {range_['least_source_ohm']:.0f} ohm and more with ramps of "
+            f"{short_ramp(range_, length_um) * 1e12:.3g} ps and more at {length_um:g} um; from the separation "
+            f"frequency {range_['separation_hz'] / 1e9:.4g} GHz, Z0 {range_['z0_ohm']:.1f} ohm and the time of flight "
+            f"{range_['flight_s_per_um'] * 1e15:.4g} fs/um with the return at the substrate")

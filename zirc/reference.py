@@ -84,17 +84,44 @@ def per_unit(kit_name, layer_name, width_um):
     return r, c
 
 
+def lef_references(kit_name, layer_name, width_um):
+    r, c = per_unit(kit_name, layer_name, width_um)
+    return [{"source": "tech LEF", "r_per_um": r, "c_per_um": c}]
+
+
+def tech_data_references(spec, layer_name, width_um, peer_per_unit):
+    # RSMET of the process specification by layer name, and klayout-pex on the drawn GDS
+    if not width_um > 0:
+        raise ValueError(f"width {width_um} um is not positive")
+    if layer_name not in spec:
+        raise ReferenceFileError(f"the process specification has no sheet resistance of {layer_name}")
+    target = spec[layer_name].sheet_mohm[1]
+    r_peer, c_peer = peer_per_unit
+    return [{"source": "process specification", "r_per_um": target / 1000.0 / width_um, "c_per_um": None},
+            {"source": "klayout-pex", "r_per_um": r_peer, "c_per_um": c_peer}]
+
+
+def primary(references):
+    # the first R' and the first C' of the list
+    r = next((entry["r_per_um"] for entry in references if entry["r_per_um"] is not None), None)
+    c = next((entry["c_per_um"] for entry in references if entry["c_per_um"] is not None), None)
+    if r is None or c is None:
+        raise ReferenceFileError(f"the references {[entry['source'] for entry in references]} lack an R' or a C'")
+    return r, c
+
+
 def error_pct(value, reference):
     return (value / reference - 1.0) * 100.0
 
 
 def compare(r, c, r_ref, c_ref):
     return {"r_per_um": r, "r_ref_per_um": r_ref, "r_err_pct": error_pct(r, r_ref),
-            "c_per_um": c, "c_ref_per_um": c_ref, "c_err_pct": error_pct(c, c_ref)}
+            "c_per_um": c, "c_ref_per_um": c_ref, "c_err_pct": None if c_ref is None else error_pct(c, c_ref)}
 
 
 def figures(rows):
     picks = {}
     for figure, column in (("r_ref_err_pct", "r_err_pct"), ("c_ref_err_pct", "c_err_pct")):
-        picks[figure] = abs(measure.worst_abs([(row["wire"], row[column]) for row in rows])[1])
+        picks[figure] = abs(measure.worst_abs([(row["wire"], row[column]) for row in rows
+                                               if row[column] is not None])[1])
     return picks

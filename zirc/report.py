@@ -4,7 +4,8 @@ from pathlib import Path
 
 from . import claims, extract, field, fit, measure, propagation, prove, reference, tools
 
-INDUCTANCE_CHECK_POINT = ("met1", 0.14)
+# the thin layer at its least width
+INDUCTANCE_CHECK_POINTS = {"sky130A": ("met1", 0.14), "ihp-sg13g2": ("Metal1", 0.16)}
 
 
 class ReportError(tools.RunError):
@@ -22,12 +23,18 @@ def extract_figures(results):
         lengths = list(fit.FIT_LENGTHS_UM)
         found = [results["extract"][(layer, width, length)] for length in lengths]
         unit = fit.per_unit(lengths, [row["r_ohm"] for row in found], [row["c_farad"] for row in found])
-        rows.append(dict(wire=label(layer, width), **reference.compare(unit.r, unit.c, *results["reference"][(layer, width)]),
-                         r_end_ohm=unit.r_end, c_end_f=unit.c_end))
+        for entry in results["references"][(layer, width)]:
+            rows.append(dict(wire=label(layer, width), reference=entry["source"],
+                             **reference.compare(unit.r, unit.c, entry["r_per_um"], entry["c_per_um"]),
+                             r_end_ohm=unit.r_end, c_end_f=unit.c_end))
         nodes += [(label(layer, width, length), results["extract"][(layer, width, length)])
                   for length in fit.FIT_LENGTHS_UM + fit.UNSEEN_LENGTHS_UM]
     figures = reference.figures(rows)
-    figures["r_node_err_ohm"] = extract.node_error_ohm(nodes)
+    # Magic's node resistance; the tech data give none
+    if all(found.get("r_node_ohm") is not None for _, found in nodes):
+        figures["r_node_err_ohm"] = extract.node_error_ohm(nodes)
+    elif any(found.get("r_node_ohm") is not None for _, found in nodes):
+        raise ReportError("some extractions give a node resistance and some do not")
     return figures, rows
 
 
@@ -91,17 +98,25 @@ def step_misses(rows):
     return [row for row in rows if not measure.within(row["kind"], row["error"], measure.STEP_CHECK_SCALE)]
 
 
-def inductance_figure(fields):
-    if INDUCTANCE_CHECK_POINT not in fields:
-        raise ReportError(f"the inductance check point {label(*INDUCTANCE_CHECK_POINT)} was not run")
-    return abs(fields[INDUCTANCE_CHECK_POINT]["inductance_error_pct"])
+def inductance_point(kit):
+    if kit not in INDUCTANCE_CHECK_POINTS:
+        raise ReportError(f"no inductance check point is named for kit {kit}")
+    return INDUCTANCE_CHECK_POINTS[kit]
+
+
+def inductance_figure(fields, kit):
+    point = inductance_point(kit)
+    if point not in fields:
+        raise ReportError(f"the inductance check point {label(*point)} was not run")
+    return abs(fields[point]["inductance_error_pct"])
 
 
 def not_run(results, built):
     # checks outside a partial run
-    if INDUCTANCE_CHECK_POINT in results["field"] or set(results["wires"]) == set(built):
+    point = inductance_point(results["kit"])
+    if point in results["field"] or set(results["wires"]) == set(built):
         return []
-    return [f"inductance_check_err_pct, whose point {label(*INDUCTANCE_CHECK_POINT)} is not among the wires run"]
+    return [f"inductance_check_err_pct, whose point {label(*point)} is not among the wires run"]
 
 
 def wires_figures(results, built=None):
@@ -118,7 +133,7 @@ def wires_figures(results, built=None):
     figures["lowfreq_alpha_beta_err_pct"] = abs(measure.worst_abs(lowfreq_rows)[1])
 
     if not not_run(results, results["wires"] if built is None else built):
-        figures["inductance_check_err_pct"] = inductance_figure(results["field"])
+        figures["inductance_check_err_pct"] = inductance_figure(results["field"], results["kit"])
 
     highs = highfreq_rows(results)
     figures["highfreq_alpha_err_pct"] = prove.highfreq_worst(highs)[1]
@@ -151,6 +166,7 @@ def study_rows(results):
                      "formula_err_pct": study["formula_err_pct"], "reactance_hz": study["reactance_hz"],
                      "reactance_from": study["reactance_from"], "z0_ohm": study["z0_ohm"],
                      "least_source_ohm": range_["least_source_ohm"], "least_ramp_s": range_["least_ramp_s"],
+                     "flight_s_per_um": range_["flight_s_per_um"],
                      "continuity_pct": study["continuity_pct"], "network_err_pct": study["network_err_pct"],
                      "return_path": study["return_path"]})
     return rows
@@ -178,11 +194,12 @@ def validity_rows(results, rows):
     ranges = {label(layer, width): study["validity"] for (layer, width), study in results["study"].items()}
     checked = []
     for row in [row for row in rows if row["form"] == "spef"]:
-        range_ = ranges[row["wire"].rsplit("_l", 1)[0]]
+        wire, length = row["wire"].rsplit("_l", 1)
+        range_ = ranges[wire]
         checked.append({"wire": row["wire"], "point": row["point"], "quantity": row["quantity"], "kind": row["kind"],
                         "error": row["error"], "ratio": measure.bound_ratio(row["kind"], row["error"]),
                         "reference_s": row["reference_s"], "model_s": row["model_s"],
-                        "inside": propagation.inside(range_, measure.point(row["point"]))})
+                        "inside": propagation.inside(range_, measure.point(row["point"]), float(length))})
     return checked
 
 

@@ -17,18 +17,31 @@ class Corner:
     liberty: str
 
 
+# how a kit's wires are extracted
+MAGIC = "magic"
+TECH_DATA = "tech data"
+
+
 @dataclass(frozen=True)
 class Kit:
     name: str
     root: Path
-    magic_tech: Path
-    magicrc: Path
-    tech_lef: Path
+    extraction: str
     liberty_dir: Path
+    liberty_prefix: str
     corners: dict = field(default_factory=dict)
+    # sky130A
+    magic_tech: Path = None
+    magicrc: Path = None
+    tech_lef: Path = None
+    # SG13G2
+    itf: Path = None
+    process_spec: Path = None
+    layer_map: Path = None
 
     def files(self):
-        return [self.magic_tech, self.magicrc, self.tech_lef]
+        return [path for path in (self.magic_tech, self.magicrc, self.tech_lef, self.itf, self.process_spec,
+                                  self.layer_map) if path is not None]
 
     def corner(self, name):
         if name not in self.corners:
@@ -36,7 +49,7 @@ class Kit:
         return self.corners[name]
 
     def liberty(self, corner):
-        return self.liberty_dir / f"sky130_fd_sc_hd__{self.corner(corner).liberty}.lib"
+        return self.liberty_dir / f"{self.liberty_prefix}{self.corner(corner).liberty}.lib"
 
 
 @dataclass(frozen=True)
@@ -50,8 +63,11 @@ class LayerRow:
     height_um: float
     thickness_um: float
     sheet_mohm: float
-    area_cap_af_um2: float
-    perimeter_cap_af_um: float
+    # Magic's coefficients (sky130A)
+    area_cap_af_um2: float = None
+    perimeter_cap_af_um: float = None
+    # dielectric slabs (bottom um, top um, relative permittivity) of the ITF stack (SG13G2)
+    dielectrics: tuple = ()
 
 
 DEFAULT_ROOT = Path("/opt/pdk")
@@ -62,23 +78,44 @@ def pdk_root():
     return Path(os.environ.get("PDK_ROOT") or DEFAULT_ROOT).absolute()
 
 
+KITS = ("sky130A", "ihp-sg13g2")
+
+
 def kit(name):
-    if name != "sky130A":
-        raise KitError(f"unknown kit {name!r}; zirc knows sky130A")
+    if name not in KITS:
+        raise KitError(f"unknown kit {name!r}; zirc knows {', '.join(KITS)}")
     root = pdk_root()
     base = root / name
-    library = base / "libs.ref" / "sky130_fd_sc_hd"
-    chosen = Kit(
-        name=name,
-        root=root,
-        magic_tech=base / "libs.tech" / "magic" / "sky130A.tech",
-        magicrc=base / "libs.tech" / "magic" / "sky130A.magicrc",
-        tech_lef=library / "techlef" / "sky130_fd_sc_hd__nom.tlef",
-        liberty_dir=library / "lib",
-        corners={"tt": Corner("tt", "", "tt_025C_1v80")},
-    )
-    if not chosen.magic_tech.is_file():
-        raise KitError(f"PDK_ROOT {root} does not hold {name} (no {chosen.magic_tech})")
+    if name == "sky130A":
+        library = base / "libs.ref" / "sky130_fd_sc_hd"
+        chosen = Kit(
+            name=name,
+            root=root,
+            extraction=MAGIC,
+            magic_tech=base / "libs.tech" / "magic" / "sky130A.tech",
+            magicrc=base / "libs.tech" / "magic" / "sky130A.magicrc",
+            tech_lef=library / "techlef" / "sky130_fd_sc_hd__nom.tlef",
+            liberty_dir=library / "lib",
+            liberty_prefix="sky130_fd_sc_hd__",
+            corners={"tt": Corner("tt", "", "tt_025C_1v80")},
+        )
+        first = chosen.magic_tech
+    else:
+        library = base / "libs.ref" / "sg13g2_stdcell"
+        chosen = Kit(
+            name=name,
+            root=root,
+            extraction=TECH_DATA,
+            itf=base / "libs.tech" / "parasitics" / "itf" / "sg13g2_typ.itf",
+            process_spec=base / "libs.doc" / "doc" / "SG13G2_os_process_spec.pdf",
+            layer_map=base / "libs.tech" / "klayout" / "tech" / "sg13g2.map",
+            liberty_dir=library / "lib",
+            liberty_prefix="sg13g2_stdcell_",
+            corners={"typ": Corner("typ", "", "typ_1p20V_25C")},
+        )
+        first = chosen.itf
+    if not first.is_file():
+        raise KitError(f"PDK_ROOT {root} does not hold {name} (no {first})")
     return chosen
 
 
@@ -174,6 +211,13 @@ def _one(rows, keyword, match, layer):
 
 def layer_table(kit_name, corner_name):
     chosen = kit(kit_name)
+    chosen.corner(corner_name)
+    if chosen.extraction == TECH_DATA:
+        return itf_layer_table(chosen)
+    return magic_layer_table(chosen, corner_name)
+
+
+def magic_layer_table(chosen, corner_name):
     corner = chosen.corner(corner_name)
     text = _read(chosen.magic_tech)
     cif = cif_layers(text)
@@ -208,3 +252,201 @@ def layer_table(kit_name, corner_name):
             perimeter_cap_af_um=float(perimeter[3]),
         )
     return table
+
+
+# SG13G2: the ITF stack and the layer map
+
+ITF_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+ITF_STATEMENT = re.compile(r"^(DIELECTRIC|CONDUCTOR|VIA)\s+(\S+)\s*\{([^{}]*)\}\s*$")
+ITF_PROPERTY = re.compile(r"(\w+)\s*=\s*([^\s}]+)")
+ITF_NEEDS = {"DIELECTRIC": ("THICKNESS", "ER"), "CONDUCTOR": ("THICKNESS", "RPSQ")}
+
+
+def _itf_number(value, what, number):
+    try:
+        found = float(value)
+    except ValueError:
+        raise KitError(f"ITF line {number}: {what} {value!r} is not a number") from None
+    if not found > 0 or found == float("inf"):
+        raise KitError(f"ITF line {number}: {what} {value!r} is not a positive number")
+    return found
+
+
+def itf_stack(text):
+    # statements from the top of the stack down, as the ITF lists them
+    statements = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("$")[0].strip()
+        if not line:
+            continue
+        if re.fullmatch(r"TECHNOLOGY\s*=\s*\S+", line):
+            continue
+        match = ITF_STATEMENT.match(line)
+        if not match:
+            raise KitError(f"ITF line {number} is not read: {line}")
+        kind, name, body = match.groups()
+        pairs = ITF_PROPERTY.findall(body)
+        properties = dict(pairs)
+        if len(properties) != len(pairs):
+            raise KitError(f"ITF line {number}: {kind} {name} gives a property twice")
+        if kind == "VIA":
+            continue
+        for key in ITF_NEEDS[kind]:
+            if key not in properties:
+                raise KitError(f"ITF line {number}: {kind} {name} has no {key}")
+        values = {key: _itf_number(properties[key], f"{name} {key}", number) for key in ITF_NEEDS[kind]}
+        if kind == "DIELECTRIC" and values["ER"] < 1:
+            raise KitError(f"ITF line {number}: {name} has a relative permittivity of {values['ER']}, below 1")
+        statements.append((kind, name, values))
+    if not any(kind == "CONDUCTOR" for kind, _, _ in statements):
+        raise KitError("the ITF names no conductor")
+    return statements
+
+
+def itf_heights(statements):
+    # a conductor sits on the dielectrics listed below it; the substrate is the bottom of the lowest one
+    slabs, conductors, height = [], {}, 0.0
+    for kind, name, values in reversed(statements):
+        if kind == "DIELECTRIC":
+            slabs.append((height, height + values["THICKNESS"], values["ER"]))
+            height += values["THICKNESS"]
+        else:
+            if name in conductors:
+                raise KitError(f"the ITF names conductor {name} twice")
+            conductors[name] = (height, values["THICKNESS"], values["RPSQ"])
+    for name, (bottom, thickness, _) in conductors.items():
+        if bottom + thickness > height:
+            raise KitError(f"conductor {name} reaches above the top of the ITF stack")
+    return conductors, tuple(slabs)
+
+
+def map_layers(text):
+    # GDS layer and datatype of each layer's drawing, pin and pin label
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        if len(words) != 4:
+            raise KitError(f"layer map line {number} is not read: {line.strip()}")
+        name, kinds, layer, datatype = words
+        try:
+            pair = (int(layer), int(datatype))
+        except ValueError:
+            raise KitError(f"layer map line {number}: {layer} {datatype} are no GDS numbers") from None
+        kinds = kinds.split(",")
+        if name == "NAME" and kinds[0].endswith("/PIN"):
+            role, name = "label", kinds[0][: -len("/PIN")]
+        elif "NET" in kinds:
+            role = "drawing"
+        elif kinds == ["PIN", "LEFPIN"]:
+            role = "pin"
+        else:
+            continue
+        if role in found.setdefault(name, {}):
+            raise KitError(f"layer map line {number}: a second {role} layer for {name}")
+        found[name][role] = pair
+    return found
+
+
+def itf_layer_table(chosen):
+    statements = itf_stack(_read(chosen.itf))
+    conductors, slabs = itf_heights(statements)
+    mapped = map_layers(_read(chosen.layer_map))
+    table = {}
+    for name in ITF_LAYERS:
+        if name not in conductors:
+            raise KitError(f"the ITF {chosen.itf.name} has no conductor {name}")
+        roles = mapped.get(name, {})
+        missing = [role for role in ("drawing", "pin", "label") if role not in roles]
+        if missing:
+            raise KitError(f"the layer map {chosen.layer_map.name} has no {', '.join(missing)} layer for {name}")
+        if len({roles[role][0] for role in roles}) != 1:
+            raise KitError(f"the layer map puts the drawing, pin and label of {name} on different GDS layers")
+        height, thickness, sheet = conductors[name]
+        table[name] = LayerRow(
+            name=name,
+            gds_layer=roles["drawing"][0],
+            gds_datatype=roles["drawing"][1],
+            pin_datatype=roles["pin"][1],
+            label_datatype=roles["label"][1],
+            magic_type="",
+            height_um=height,
+            thickness_um=thickness,
+            sheet_mohm=sheet * 1000.0,
+            dielectrics=slabs,
+        )
+    return table
+
+
+# SG13G2: the process specification, read through pdftotext
+
+SPEC_NAMES = {"sheet": "RS{short}", "width_delta": "DW{short}", "temperature": "TC1RS{short}"}
+# pdftotext gives the ohm of the Symbol font as U+F057
+SPEC_UNITS = {"sheet": ("m\u03a9", "m\u2126", "m\uf057"), "width_delta": ("nm",), "temperature": ("ppm/K",)}
+NUMBER = r"-?\d+(?:\.\d+)?"
+
+
+@dataclass(frozen=True)
+class SpecRow:
+    name: str
+    sheet_mohm: tuple
+    width_delta_nm: tuple
+    tc1_ppm_per_k: float
+
+
+def spec_short(layer_name):
+    # Metal1 is MET1 and TopMetal2 is TM2 in the parameter names
+    match = re.fullmatch(r"(Top)?Metal(\d)", layer_name)
+    if not match:
+        raise KitError(f"{layer_name} has no parameter name in the process specification")
+    return ("TM" if match.group(1) else "MET") + match.group(2)
+
+
+def _spec_line(text, name, unit, count):
+    # one row on one line
+    pattern = re.compile(rf"(?<![\w/]){name}[ \t]+(\S+)[ \t]+" + r"[ \t]+".join([f"({NUMBER})"] * count)
+                         + r"(?![\w.])")
+    hits = pattern.findall(text)
+    if len(hits) != 1:
+        raise KitError(f"{len(hits)} rows of {name} in the process specification text, expected one")
+    found_unit, *values = hits[0] if isinstance(hits[0], tuple) else (hits[0],)
+    if found_unit not in unit:
+        raise KitError(f"{name} is given in {found_unit!r}, expected one of {', '.join(map(repr, unit))}")
+    return tuple(float(value) for value in values)
+
+
+def spec_rows(text, layers=ITF_LAYERS):
+    rows = {}
+    for name in layers:
+        short = spec_short(name)
+        sheet = _spec_line(text, SPEC_NAMES["sheet"].format(short=short), SPEC_UNITS["sheet"], 3)
+        delta = _spec_line(text, SPEC_NAMES["width_delta"].format(short=short), SPEC_UNITS["width_delta"], 3)
+        tc1 = _spec_line(text, SPEC_NAMES["temperature"].format(short=short), SPEC_UNITS["temperature"], 1)
+        for what, values in (("sheet resistance", sheet), ("line width delta", delta)):
+            if not values[0] <= values[1] <= values[2]:
+                raise KitError(f"{name} {what} {values} is not minimum, target, maximum")
+        if not sheet[0] > 0:
+            raise KitError(f"{name} sheet resistance {sheet} is not positive")
+        rows[name] = SpecRow(name, sheet, delta, tc1[0])
+    return rows
+
+
+def process_spec_text(chosen, workdir):
+    pdf = chosen.process_spec
+    if pdf is None:
+        raise KitError(f"kit {chosen.name} has no process specification")
+    if not pdf.is_file():
+        raise KitError(f"kit file missing: {pdf}")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    text = workdir / "process_spec.txt"
+    text.unlink(missing_ok=True)
+    done = tools.run(["pdftotext", "-layout", str(pdf), str(text)], workdir, workdir / "pdftotext.log")
+    if done.returncode != 0 or not text.is_file():
+        raise tools.RunError(f"pdftotext exited with {done.returncode} on {pdf}, see {workdir / 'pdftotext.log'}")
+    return text.read_text(errors="replace")
+
+
+def process_spec(kit_name, workdir):
+    return spec_rows(process_spec_text(kit(kit_name), workdir))

@@ -5,6 +5,14 @@ from . import fit, propagation
 NET = "wire"
 DRIVER = ("u_drv", "X", "sky130_fd_sc_hd__buf_8")
 LOAD = ("u_load", "A", "sky130_fd_sc_hd__nand3_2")
+# the driver and load cells of each kit, on the same instance and pin names
+CELLS = {"sky130A": (DRIVER[2], LOAD[2]), "ihp-sg13g2": ("sg13g2_buf_4", "sg13g2_inv_2")}
+
+
+def cells_of(kit):
+    if kit not in CELLS:
+        raise ValueError(f"no driver and load cells are named for kit {kit}")
+    return CELLS[kit]
 
 
 def model_name(model):
@@ -84,6 +92,7 @@ def write_spef(path, model, length_um, date):
     caps = [(node(left), value * 1e15) for kind, _, left, _, value in elements if kind == "C"]
     resistors = [(node(left), node(right), value) for kind, _, left, right, value in elements if kind == "R"]
     total = sum(value for _, value in caps)
+    driver_cell, load_cell = cells_of(model["kit"])
 
     lines = [
         '*SPEF "IEEE 1481-1998"',
@@ -103,12 +112,12 @@ def write_spef(path, model, length_um, date):
         "",
         f"// {model_name(model)} {length_um:g} um, RC part of the zirc ladder of run {model['run']}",
         f"// {claim_line(model, 'spef', length_um)}; stronger drivers use the SPICE subcircuit",
-        f"// validity: {propagation.validity_text(model['validity'])}",
+        f"// validity: {propagation.validity_text(model['validity'], length_um)}",
         "",
         f"*D_NET {NET} {total:.9g}",
         "*CONN",
-        f"*I {DRIVER[0]}:{DRIVER[1]} O *D {DRIVER[2]}",
-        f"*I {LOAD[0]}:{LOAD[1]} I *D {LOAD[2]}",
+        f"*I {DRIVER[0]}:{DRIVER[1]} O *D {driver_cell}",
+        f"*I {LOAD[0]}:{LOAD[1]} I *D {load_cell}",
         "*CAP",
     ]
     lines += [f"{index} {name} {value:.9g}" for index, (name, value) in enumerate(caps, 1)]

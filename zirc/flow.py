@@ -29,13 +29,15 @@ BUILD = ROOT / "build"
 # built layers and widths
 BUILT = {"sky130A": {"tt": [("met1", 0.14), ("met1", 0.28), ("met1", 1.0), ("met3", 0.30), ("met3", 0.60),
                             ("met3", 2.0), ("met5", 1.60), ("met5", 3.20), ("met5", 10.0)]},
+         # Metal3 at 2.0 um is left out: its C' misses klayout-pex by 13.5 % (signoff/pending)
          "ihp-sg13g2": {"typ": [("Metal1", 0.16), ("Metal1", 0.32), ("Metal1", 1.0), ("Metal3", 0.20), ("Metal3", 0.40),
-                                ("Metal3", 2.0), ("TopMetal2", 2.0), ("TopMetal2", 4.0), ("TopMetal2", 10.0)]}}
+                                ("TopMetal2", 2.0), ("TopMetal2", 4.0), ("TopMetal2", 10.0)]}}
 # CI sample: least and wide width of each layer
 SAMPLE = {"sky130A": {"tt": [("met1", 0.14), ("met1", 1.0), ("met3", 0.30), ("met3", 2.0), ("met5", 1.60),
                              ("met5", 10.0)]},
-          "ihp-sg13g2": {"typ": [("Metal1", 0.16), ("Metal1", 1.0), ("Metal3", 0.20), ("Metal3", 2.0),
-                                 ("TopMetal2", 2.0), ("TopMetal2", 10.0)]}}
+          # and TopMetal2 at 4 um, whose narrowed claims the pending check needs measured
+          "ihp-sg13g2": {"typ": [("Metal1", 0.16), ("Metal1", 1.0), ("Metal3", 0.20), ("Metal3", 0.40),
+                                 ("TopMetal2", 2.0), ("TopMetal2", 4.0), ("TopMetal2", 10.0)]}}
 # the peer extraction's two fit lengths
 PEER_LENGTHS_UM = (200.0, 800.0)
 TOOLS = {"ngspice": ["ngspice", "-v"], "sta": ["sta", "-version"]}

@@ -217,16 +217,17 @@ def test_validity_by_hand():
     found = propagation.validity(20e9, 88.5, 7e-15)
     assert found["least_source_ohm"] == pytest.approx(796.5)
     assert found["least_ramp_s"] == pytest.approx(17.5e-12)
-    # twice the time of flight of 1000 um at 7 fs/um
-    assert propagation.short_ramp(found, 1000.0) == pytest.approx(14e-12)
+    # a twentieth of the wavelength at 0.35 over the ramp: 7 times the time of flight of 1000 um at 7 fs/um
+    assert propagation.short_ramp(found, 1000.0) == pytest.approx(49e-12)
 
 
 @pytest.mark.parametrize("source, ramp, length, inside", [
     (796.4, 17.4e-12, 100.0, False),
-    (796.5, 8e-12, 100.0, True),
-    (796.5, 13.9e-12, 1000.0, False),
-    (796.5, 14.0e-12, 1000.0, True),
-    (796.4, 14.0e-12, 1000.0, False),
+    (796.5, 4.9e-12, 100.0, True),
+    (796.5, 4.8e-12, 100.0, False),
+    (796.5, 14.69e-12, 300.0, False),
+    (796.5, 14.71e-12, 300.0, True),
+    (796.4, 14.71e-12, 300.0, False),
     (50.0, 17.5e-12, 5000.0, True),
     (50.0, 17.4e-12, 100.0, False),
 ])

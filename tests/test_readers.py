@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from zirc import readers, stack, tools
+from zirc import claims, propagation, readers, stack, tools, writers
 from zirc.readers import (SpefError, StaError, StaResult, log_messages, net_total_ff, parse_spef, read_queries,
                           spef_to_subckt, sta_read, wire_annotated)
 
@@ -433,3 +433,27 @@ def test_paths_with_a_space_are_read(liberty, tmp_path, monkeypatch):
     monkeypatch.setattr(readers, "NETLIST", spaced / readers.NETLIST.name)
     result = sta_read([spaced / "clean3.spef"], liberty, tmp_path / "work folder")
     assert result.messages == [] and result.annotated == {spaced / "clean3.spef": True}
+
+
+def test_sg13g2_spef_is_read_behind_its_own_cells(tmp_path):
+    # a SPEF written for SG13G2 names sg13g2_buf_4 and sg13g2_inv_2, which the kit's typ Liberty holds
+    model = {"kit": "ihp-sg13g2", "corner": "typ", "layer": "Metal1", "width_um": 0.16, "cell_length_um": 200.0,
+             "run": "test", "c_end_f": 0.0, "cell": {"r1": 0.6875, "l1": 0.6e-12, "c1": 79.7e-18},
+             "claims": {form: claim.record() for form, claim in claims.DEFAULT.items()},
+             "validity": propagation.validity(16.0e9, 90.4, 7.2e-15)}
+    spef = writers.write_spef(tmp_path / "w.spef", model, 400.0, "today")
+    assert "*I u_drv:X O *D sg13g2_buf_4" in spef.read_text() and "*I u_load:A I *D sg13g2_inv_2" in spef.read_text()
+    liberty = stack.kit("ihp-sg13g2").liberty("typ")
+    result = sta_read([spef], liberty, tmp_path / "work", readers.netlist_of("ihp-sg13g2"))
+    assert result.messages == [] and result.annotated == {spef: True} and result.message_count == 0
+
+    # the sky130A netlist names cells that the SG13G2 Liberty lacks
+    with pytest.raises(readers.StaError):
+        sta_read([spef], liberty, tmp_path / "wrong", readers.netlist_of("sky130A"))
+
+
+def test_netlist_and_cells_of_a_wrong_kit_fail():
+    with pytest.raises(readers.StaError):
+        readers.netlist_of("nokit")
+    with pytest.raises(ValueError):
+        writers.cells_of("nokit")

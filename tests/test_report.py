@@ -73,7 +73,7 @@ def results_with(proofs, highfreq=0.1):
 def study(separation_hz=20e9, formula_err_pct=0.5, continuity_pct=1e-5, z0_ohm=50.0):
     return {"separation_hz": separation_hz, "formula_hz": separation_hz / (1 + formula_err_pct / 100),
             "formula_err_pct": formula_err_pct, "reactance_hz": 2e11, "reactance_from": "study lines",
-            "z0_ohm": z0_ohm, "validity": propagation.validity(separation_hz, z0_ohm, 7e-15),
+            "z0_ohm": z0_ohm, "validity": propagation.validity(separation_hz, z0_ohm, 1e-15),
             "continuity_pct": continuity_pct, "network_err_pct": 0.01, "return_path": propagation.RETURN_PATH}
 
 
@@ -194,7 +194,7 @@ def test_garbled_study_fails():
 @pytest.mark.parametrize("inside_error, outside_error", [(1.9, 9.0), (9.0, 1.9)])
 def test_validity_figure_judges_the_points_inside_only(inside_error, outside_error):
     proofs = every_length()
-    # 500 ohm lies inside a range from 450 ohm, 50 ohm and 10 ps outside it
+    # 500 ohm lies inside a range from 450 ohm (10 ps is over 7 times 400 um at 1 fs/um), 50 ohm and 10 ps outside it
     grid = dict(proofs[400.0]["spef_grid"], rs500_tr10_cl1=(50e-12, 30e-12 + inside_error * 1e-12),
                 rs50_tr10_cl1=(50e-12, 30e-12 + outside_error * 1e-12))
     reference = dict(proofs[400.0]["reference_grid"], rs500_tr10_cl1=(50e-12, 30e-12), rs50_tr10_cl1=(50e-12, 30e-12))

@@ -102,9 +102,9 @@ def test_claims_in_the_header_comments(tmp_path):
 def test_validity_in_the_spef_header(tmp_path):
     spef = writers.write_spef(tmp_path / "w.spef", MODEL, 400.0, "today").read_text()
     line = next(line for line in spef.splitlines() if line.startswith("// validity: "))
-    # 0.35 / 20.42 GHz, 9 x 88.5 ohm, and twice 400 um at 7 fs/um
+    # 0.35 / 20.42 GHz, 9 x 88.5 ohm, and 7 times 400 um at 7 fs/um
     assert "ramps of 17 ps and more (10 % to 90 %) from any source, or for sources of 796 ohm and more with ramps of " \
-           "5.6 ps and more at 400 um" in line
+           "19.6 ps and more at 400 um" in line
     assert "20.42 GHz" in line and "Z0 88.5 ohm" in line and "substrate" in line
 
 

@@ -62,7 +62,7 @@ def study_note(row):
             f"{row['formula_hz'] / 1e9:.4g} GHz, {row['formula_err_pct']:+.3g} %), omega L' = R' at "
             f"{row['reactance_hz'] / 1e9:.4g} GHz ({row['reactance_from']}), Z0 {row['z0_ohm']:.1f} ohm, SPEF valid "
             f"for ramps from {row['least_ramp_s'] * 1e12:.0f} ps, or from {row['least_source_ohm']:.0f} ohm with ramps of "
-            f"twice the time of flight ({row['flight_s_per_um'] * 1e15:.4g} fs/um); {row['return_path']}")
+            f"7 times the time of flight ({row['flight_s_per_um'] * 1e15:.4g} fs/um); {row['return_path']}")
 
 
 def validity_notes(rows):

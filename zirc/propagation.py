@@ -23,8 +23,10 @@ RETURN_PATH = ("return at the substrate under the line, the largest L' of realis
 # validity of an RC model
 KNEE = 0.35
 FIRST_STEP = 0.2
-# a ramp of twice the time of flight or more sees an electrically short line
-FLIGHTS = 2
+# a line shorter than a twentieth of the wavelength at 0.35 over the ramp is lumped: ramps of 7 times
+# the time of flight and more
+LUMPED_SHARE = 1 / 20
+FLIGHTS = KNEE / LUMPED_SHARE
 ABOVE_BAND_HZ = np.logspace(11.0, 13.0, 201)
 
 
@@ -162,7 +164,7 @@ def flight_time(rows):
 def validity(separation_hz, z0_ohm, flight_s_per_um):
     # An RC model holds where the ramp's knee frequency lies below the separation frequency, or where the
     # source is so weak that the first wave at the open far end stays under the 20 % slew threshold and the
-    # ramp is no faster than twice the line's time of flight.
+    # line is lumped at the ramp's knee frequency.
     if not (separation_hz > 0 and z0_ohm > 0 and flight_s_per_um > 0):
         raise PropagationError(f"no validity range from {separation_hz} Hz, {z0_ohm} ohm and {flight_s_per_um} s/um")
     return {"least_source_ohm": z0_ohm * (2 / FIRST_STEP - 1), "least_ramp_s": KNEE / separation_hz,
@@ -170,7 +172,7 @@ def validity(separation_hz, z0_ohm, flight_s_per_um):
 
 
 def short_ramp(range_, length_um):
-    # the least ramp at which a weak source sees an electrically short line
+    # the least ramp at which the line is shorter than a twentieth of the knee's wavelength
     return FLIGHTS * length_um * range_["flight_s_per_um"]
 
 

@@ -278,7 +278,7 @@ def netlist_of(kit):
     return NETLISTS[kit]
 
 
-def sta_read(spef_paths, liberty, workdir, netlist=NETLIST):
+def sta_read(spef_paths, liberty, workdir, netlist=None):
     # input files
     binary = tools.require("sta")
     liberty = Path(liberty)
@@ -301,7 +301,7 @@ def sta_read(spef_paths, liberty, workdir, netlist=NETLIST):
     for index, spef in enumerate(spefs):
         log = workdir / f"read_spef_{index:03d}_{spef.name}.log"
         environment = dict(os.environ, ZIRC_LIBERTY=str(liberty.resolve()), ZIRC_SPEF=str(spef.resolve()),
-                           ZIRC_NETLIST=str(netlist))
+                           ZIRC_NETLIST=str(netlist or NETLIST))
         command = [binary, "-no_init", "-no_splash", "-threads", "1", "-exit", SCRIPT.name]
 
         # one sta run

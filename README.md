@@ -37,4 +37,4 @@ Everything of the specification that is not built yet, and every part of a model
 
 What each model promises is declared in `zirc/claims.py` before anything is measured: per kit, corner, layer and width, the formats, the longest length and, for each format, the least source resistance and ramp and the slowest ramp. The subcircuit is claimed on the whole proof grid (50 ohm and 10 ps and up, 8 ps from 1000 ohm), the SPEF on the drivers that OpenSTA times with it (400 ohm and 15 ps and up, 8 ps from 1000 ohm), both for ramps up to 2 ns (10 % to 90 %, a slew of 1.5 ns from 20 % to 80 %, the `max_transition` of the sky130_fd_sc_hd Liberty; the sg13g2_stdcell typ Liberty allows 2.5074 ns of slew, which no claim reaches yet), loads of 1 to 50 fF and lengths up to 5000 um. Every edge of a claim is a simulated point. The claim is written into the header comment of each SPEF and subcircuit, into `model.json` and into the claims report. Stronger drivers than a SPEF's claim use the subcircuit. Where a run showed a miss, the claim is narrowed in `zirc/claims.py` with the measured reason: the TopMetal2 SPEFs are claimed up to 1600 um, because at 5000 um they are 5.1 to 9.5 % early at 400 to 600 ohm and 15 ps, and the TopMetal2 4.0 um subcircuit is claimed from 100 ps, or from 1000 ohm at 8 ps, because it is 6.3 % early at 1600 um, 500 ohm and 10 ps.
 
-The unseen rows judge every claimed point of every built model, so a claimed model that misses fails its row on value. `make run` publishes into `build/models` only the claimed formats whose proof passes at every claimed point and the Elmore and low-frequency checks, and exits with code 1 naming any claimed model that missed. A claim is narrowed only by a commit that gives the measured reason, and the part left out stands in `signoff/pending` by name with its measured error. Each SPEF also carries its validity range, derived from the separation frequency, the characteristic impedance and the time of flight of the propagation study: the least ramp at which an RC model holds from any source, and the least source resistance at which it holds for ramps of twice the line's time of flight and more. It stands in the SPEF header, `model.json` and `build/reports/KIT_CORNER_propagation.csv`, and it is a statement of where the RC form can be trusted, beside the claim that simulation holds. The reference manual has four pages in `doc/`: *Method* describes the stages and their checks, *Results* the figures of the last recorded run, *Propagation* the separation frequencies and validity ranges per layer and width, and *Design review* the findings of the plan's reviews with the test or run that covers each.
+The unseen rows judge every claimed point of every built model, so a claimed model that misses fails its row on value. `make run` publishes into `build/models` only the claimed formats whose proof passes at every claimed point and the Elmore and low-frequency checks, and exits with code 1 naming any claimed model that missed. A claim is narrowed only by a commit that gives the measured reason, and the part left out stands in `signoff/pending` by name with its measured error. Each SPEF also carries its validity range, derived from the separation frequency, the characteristic impedance and the time of flight of the propagation study: the least ramp at which an RC model holds from any source, and the least source resistance at which it holds for ramps of 7 times the line's time of flight and more, where the line is shorter than a twentieth of the ramp's wavelength. It stands in the SPEF header, `model.json` and `build/reports/KIT_CORNER_propagation.csv`, and it is a statement of where the RC form can be trusted, beside the claim that simulation holds. The reference manual has four pages in `doc/`: *Method* describes the stages and their checks, *Results* the figures of the last recorded run, *Propagation* the separation frequencies and validity ranges per layer and width, and *Design review* the findings of the plan's reviews with the test or run that covers each.

@@ -28,8 +28,8 @@ First review
    * - 3
      - An RC model proved against an RC reference where the wire is a transmission line. In the review's trial TopMetal2 and met5 at 10 um driven at 50 ohm and 10 ps were 37 % early as RC.
      - high
-     - The fine deck carries L' and is the reference of every proof. The subcircuit is held at every grid point. The SPEF carries the claim of finding 23 (least source resistance and ramp) in its header comment, ``model.json`` and the claims report, and its points outside the claim are reported with their error. Each SPEF carries a validity range derived from its separation frequency and Z0 (a source of at least 9 Z0, or a ramp of at least 0.35 over the separation frequency), written into its header, ``model.json`` and the propagation report, and every simulated SPEF point inside it must meet the unseen bound. In the run of 2026-12-20 at commit 41459ec, met5 10 um at 5000 um driven at 50 ohm and 10 ps lies outside its range (from 413 ohm), and its SPEF gives 53.8 ps of slew against the fine deck's 10.9 ps, while the subcircuit is within 0.57 ps. All 90 SPEF misses of the nine wires lie outside their ranges, and the worst point inside reaches 0.68 of the bound.
-     - wires bench (``unseen_*`` rows and the project's row ``spef_validity``); ``build/reports/sky130A_tt_validity.csv``; ``tests/test_propagation.py`` (validity range by hand, points just inside and outside each edge); ``tests/test_report.py`` (the worst point inside is judged and a miss outside is not, in both orders)
+     - The fine deck carries L' and is the reference of every proof. The subcircuit is held at every grid point. The SPEF carries the claim of finding 23 (least source resistance and ramp) in its header comment, ``model.json`` and the claims report, and its points outside the claim are reported with their error. Each SPEF carries a validity range derived from its separation frequency, Z0 and time of flight (a ramp of at least 0.35 over the separation frequency, or a source of at least 9 Z0 with a ramp of at least 7 times the time of flight at the file's length), written into its header, ``model.json`` and the propagation report, and every simulated SPEF point inside it must meet the unseen bound. In ``make run`` at commit c8a9c21, met5 10 um at 5000 um driven at 50 ohm and 10 ps lies outside its range, and its SPEF gives 53.8 ps of slew against the fine deck's 10.9 ps, while the subcircuit is within 0.57 ps; TopMetal2 10 um at 5000 um at the same drive lies outside too. All SPEF misses of both kits (90 on sky130A, 77 on SG13G2) lie outside their ranges, and the worst point inside reaches 0.683 of the bound on sky130A and 0.691 on SG13G2.
+     - wires bench (``unseen_*`` rows and the project's row ``spef_validity``); ``build/reports/sky130A_tt_validity.csv`` and ``ihp-sg13g2_typ_validity.csv``; ``tests/test_propagation.py`` (validity range by hand, points just inside and outside each edge); ``tests/test_report.py`` (the worst point inside is judged and a miss outside is not, in both orders)
    * - 4
      - Job stamps that hash only data let a planted fault reuse the clean build.
      - high
@@ -38,13 +38,13 @@ First review
    * - 5
      - klayout-pex gives no resistance without pin shapes, and nothing on the SG13G2 side was looked up by layer name.
      - high
-     - Every drawn wire has a pin shape on the kit's pin datatype and a label at each end, and a Magic ``.ext`` without both ports fails. The SG13G2 side is not built yet.
-     - ``tests/test_draw.py``, ``tests/test_extract.py``; pending row ``zirc:kit:ihp-sg13g2``
+     - Every drawn wire has a pin shape on the kit's pin datatype and a label at each end, and a Magic ``.ext`` without both ports fails. On SG13G2 the tech-data extraction reads the drawn GDS back and fails without one rectangle, two pins at its ends and the labels A and B each on one pin. klayout-pex 0.6.12 runs its 2.5D engine in RC mode on the same GDS, and a result with no resistance, with merged or unconnected ports, or with a line that is not read fails. R' is compared by layer name with the sheet resistance target (``RSMETn``, ``RSTMn``) of the process specification read through ``pdftotext``, and with klayout-pex. The planted layer swap exchanges the whole Metal1 and Metal3 rows of the layer table and fails ``r_ref`` on value.
+     - ``tests/test_draw.py``, ``tests/test_extract.py``, ``tests/test_tech_data.py``, ``tests/test_peer.py`` (the result of a wire without pin shapes, one capacitor on ``A,B``, fails; A and B not joined fail), ``tests/test_sg13g2_stack.py``; the faults ``sg13g2_swapped_layer_rows`` and ``sg13g2_sheet_resistance_x1000`` of ``signoff/zirc_sg13g2.toml``
    * - 6
      - The Sakurai and Tamaru closed form misses klayout-pex on TopMetal2 by 15 to 19 % in the review's trial.
      - high
-     - The field stage is a 2D finite-difference solution, and no closed form gives a value that a model uses. Sakurai and Tamaru is a hand calculation in a test of the field solution. Hammerstad and Jensen is the hand check of the ``inductance_check`` row, which compares it with the field L' at met1 0.14 um. The SG13G2 capacitance from the ITF stack is not built yet.
-     - ``tests/test_field.py``; ``inductance_check`` row; pending row ``zirc:kit:ihp-sg13g2``
+     - The field stage is a 2D finite-difference solution, and no closed form gives a value that a model uses. Sakurai and Tamaru is a hand calculation in a test of the field solution. Hammerstad and Jensen is the hand check of the ``inductance_check`` row, which compares it with the field L' at met1 0.14 um and Metal1 0.16 um. The SG13G2 C' is the same solution with the dielectrics of the ITF stack. In the run of 2026-12-20 at commit 3e264e6 it lay 6.72, 3.94 and 0.77 % below klayout-pex on TopMetal2 at 2, 4 and 10 um (64.19, 72.32 and 93.95 against 68.82, 75.28 and 94.68 aF/um), within the ``c_ref`` bound of 10 %. Metal3 at 2.0 um lay 13.5 % above klayout-pex and is not built (see the ITF stack below).
+     - ``tests/test_field.py``, ``tests/test_sg13g2_field.py`` (Sakurai and Tamaru inside its range in one dielectric, within 3 %; the parallel-plate rise of a wide Metal1 line in the ITF stack within 0.5 %; two dielectrics bound the layered C'); ``c_ref`` and ``inductance_check`` rows of ``signoff/zirc_sg13g2.toml``; pending row ``zirc:width:ihp-sg13g2/typ/Metal3_w2``
    * - 7
      - Three wire rows could not fail, because the Elmore delay and alpha and beta were compared with formulas of the same values.
      - high
@@ -64,7 +64,7 @@ First review
      - CI exceeded its budget.
      - high
      - The benches are split (extract, wires, readers), the grid points of one wire and length share one deck (69 at the unseen lengths, 18 at the fit lengths), and the jobs run in a pool of workers. CI time on two cores is measured for each change of the flow.
-     - ``.ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1`` on 2026-12-20 at commit d4a6b02: 5 min 27 s in all, of which pytest took 89 s, the sign-off rows 152 s and the three faults 39 s. At commit ccf12d6, with the CI sample grown to six wires and the extract bench on all nine: 24 min 22 s, of which pytest took 145 s, the sign-off rows 1118 s and the three faults 135 s, against the plan's 60 min
+     - ``.ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1`` on 2026-12-20 at commit d4a6b02: 5 min 27 s in all, of which pytest took 89 s, the sign-off rows 152 s and the three faults 39 s. At commit ccf12d6, with the CI sample grown to six wires and the extract bench on all nine: 24 min 22 s, of which pytest took 145 s, the sign-off rows 1118 s and the three faults 135 s, against the plan's 60 min. At commit c8a9c21, with the SG13G2 configuration added (extract bench on its eight built wires with klayout-pex at two lengths each, wires and readers benches on seven): 57 min 23 s, of which pytest took 140 s, the sky130A rows 1253 s and faults 162 s, and the SG13G2 rows 1498 s and faults 288 s, while a ``make run`` used the other six cores for the first 25 min. That is inside the plan's 60 min, but the plan's lines for the sign-off rows (12 min for both kits and three corners) and the faults (6 min) are passed already at one corner, so the other corners, the Liberty and the timed paths need the performance work on the reference grid that the plan names
    * - 11
      - The kit-table median fails on extracted netlists.
      - medium
@@ -86,13 +86,13 @@ Second review
    * - 12
      - Publishing a SPEF only where it meets the bound at every point of the 50 ohm, 10 ps grid withholds every top-metal SPEF. In the review's trial TopMetal2 2 um at 1600 um was 43 % early in delay as RC, and met3 0.30 um was withheld for 6.6 ps of slew at 50 ohm.
      - high
-     - The SPEF is claimed and judged on the SPEF grid (400 to 1000 ohm in steps of 100 and 3000 ohm; 15 and 100 ps, and 8 ps from 1000 ohm; 1, 10 and 50 fF; the unseen lengths) and at the proof-grid points inside that claim (2000 ohm at 10 and 100 ps); the subcircuit on every point of both grids. The met3 0.30 um SPEF holds its claim (worst claimed SPEF points 1.37 % of slew at 400 um, 400 ohm, 15 ps and 50 fF, and 0.50 % of delay at 1600 um, 400 ohm, 100 ps and 10 fF, in the run of 2026-12-20 at commit d4a6b02) and is published; its misses at 50 ohm lie outside the claim and are reported.
-     - wires bench (``unseen_*`` rows); ``tests/test_claims.py``, ``tests/test_prove.py``; ``build/reports/sky130A_tt_claims.csv``
+     - The SPEF is claimed and judged on the SPEF grid (400 to 1000 ohm in steps of 100 and 3000 ohm; 15 and 100 ps, and 8 ps from 1000 ohm; 1, 10 and 50 fF; the unseen lengths) and at the proof-grid points inside that claim (2000 ohm at 10 and 100 ps); the subcircuit on every point of both grids. The met3 0.30 um SPEF holds its claim (worst claimed SPEF points 1.37 % of slew at 400 um, 400 ohm, 15 ps and 50 fF, and 0.50 % of delay at 1600 um, 400 ohm, 100 ps and 10 fF, in the run of 2026-12-20 at commit d4a6b02) and is published; its misses at 50 ohm lie outside the claim and are reported. On SG13G2 the TopMetal2 SPEFs hold the SPEF grid up to 1600 um and are claimed that far (finding 23), and their subcircuits are claimed at 5000 um.
+     - wires bench (``unseen_*`` rows); ``tests/test_claims.py``, ``tests/test_prove.py``; ``build/reports/sky130A_tt_claims.csv``, ``build/reports/ihp-sg13g2_typ_claims.csv``; pending rows ``zirc:left-out:ihp-sg13g2/typ/TopMetal2_w*``
    * - 13
      - A 1 % R'C' product row against the reference withholds every SG13G2 TopMetal2 wire, whose field-solution C' lies 1.5 to 6.4 % below klayout-pex in the review's trial.
      - high
-     - The Elmore and alpha targets use the per-unit R' and C' regressed on the fine decks, which give back the extracted R within 1e-6 and C within 1e-4 at every length, and ``r_ref`` (2 %) and ``c_ref`` (10 %) hold the extraction to the tech LEF. The project's ``rc_ref`` row is gone. TopMetal2 comes with the SG13G2 flow.
-     - ``elmore`` and ``lowfreq_alpha_beta`` rows; pending row ``zirc:kit:ihp-sg13g2``
+     - The Elmore and alpha targets use the per-unit R' and C' regressed on the fine decks, which give back the extracted R within 1e-6 and C within 1e-4 at every length, and ``r_ref`` (2 %) and ``c_ref`` (10 %) hold the extraction to the tech LEF on sky130A and to the process specification and klayout-pex on SG13G2. The project's ``rc_ref`` row is gone. In the run of 2026-12-20 at commit 3e264e6 the three TopMetal2 wires met ``elmore`` and ``lowfreq_alpha_beta`` (worst 0.117 % and 0.056 % over the SG13G2 set), while their C' lay up to 6.72 % below klayout-pex.
+     - ``elmore``, ``lowfreq_alpha_beta`` and ``c_ref`` rows of ``signoff/zirc_sg13g2.toml``
    * - 14
      - The locked ``r_ref`` and ``c_ref`` rows hold at every corner, while the plan printed them at the typical corner only.
      - high
@@ -106,7 +106,7 @@ Second review
    * - 16
      - ``RESOVER`` of the SG13G2 OpenRCX rules holds no capacitance, so the slow and fast C' had no reference.
      - medium
-     - Not built yet.
+     - Not built yet; only typ is built for SG13G2.
      - pending rows ``zirc:corner:ihp-sg13g2/slow`` and ``zirc:corner:ihp-sg13g2/fast``
    * - 17
      - The SG13G2 corner reference came from the same process specification as the extraction's corner spreads.
@@ -154,7 +154,7 @@ Third review
    * - 23
      - Publishing by measured error either fails correct models or hides faults: rows over every staged model fail a correct product, and rows over published models only let the far-end fault withhold every model and fail for want of a value.
      - high
-     - ``zirc/claims.py`` declares the formats, the longest length and each format's least source resistance and ramp per kit, corner, layer and width before anything is measured. The unseen rows and the Elmore and alpha figures judge every claimed point of every built model, a narrowed claim needs a reason and its left-out points go to the pending list with their worst error, and the main command publishes only what passes and exits with code 1 naming a claimed model that missed. The OpenSTA length claim comes with the timed paths.
+     - ``zirc/claims.py`` declares the formats, the longest length and each format's least source resistance and ramp per kit, corner, layer and width before anything is measured. The unseen rows and the Elmore and alpha figures judge every claimed point of every built model, a narrowed claim needs a reason and its left-out points go to the pending list with their worst error, and the main command publishes only what passes and exits with code 1 naming a claimed model that missed. The OpenSTA length claim comes with the timed paths. The first SG13G2 claims were narrowed this way after the run of the default claims at commit 3e264e6: the TopMetal2 SPEFs to 1600 um (at 5000 um they missed by 9.52 and 5.08 % late and 8.63 % early in delay on 2, 4 and 10 um at 400 to 500 ohm and 15 ps; the review's TopMetal2 10 um case of -8.5 % at 400 ohm and 15 ps came out at 8.63 %), and the TopMetal2 4.0 um subcircuit to ramps of 100 ps and more, or 1000 ohm and more at 8 ps (6.32 % early at 1600 um, 500 ohm, 10 ps, 1 fF).
      - ``tests/test_claims.py``, ``tests/test_prove.py``, ``tests/test_flow.py`` (``test_publish_withholds_a_claimed_miss_and_names_it``, ``test_publish_keeps_to_a_narrowed_claim``), ``tests/test_report.py``; the far-end capacitance fault fails ``unseen_delay_pct`` on value; pending row ``zirc:paths:timed``
    * - 24
      - With an NLDM Liberty, ``ccs_ceff`` and ``prima`` return the numbers of ``dmp_ceff_elmore``, and the load-pin slew is up to 20 % low at 1600 um, so the long routes would be claimed for OpenSTA only up to about 400 um.
@@ -189,8 +189,8 @@ A second reading of the plan, with nothing simulated, raised five cases. Each he
    * - 1
      - An RC SPEF of a hard-driven top-metal route (TopMetal2 10 um, 50 ohm, 10 ps) is 37 % early, outside its validity range, and is still written, while OpenSTA cannot read a range beside the file.
      - 12, 23
-     - Handled by the claims, not by withholding the SPEF: the SPEF is claimed on the drivers that OpenSTA times with it, the subcircuit on the whole grid, and the claim stands in the SPEF's header comment, ``model.json`` and the claims report. OpenSTA still gives no message for a driver stronger than the claim; the timed paths will hold the SPEF behind the real drivers. TopMetal2 and met5 are not built.
-     - On the built wires the same case shows on met3 0.30 um: its SPEF at 50 ohm and 10 ps has 15.7 % of slew error at 1600 um and 50 fF, outside its claim, while the subcircuit holds there (run of 2026-12-20 at commit d4a6b02, ``build/reports/sky130A_tt_unseen.csv``); pending row ``zirc:layer:ihp-sg13g2/TopMetal2``
+     - Handled by the claims, not by withholding the SPEF: the SPEF is claimed on the drivers that OpenSTA times with it, the subcircuit on the whole grid, and the claim stands in the SPEF's header comment, ``model.json`` and the claims report. OpenSTA still gives no message for a driver stronger than the claim; the timed paths will hold the SPEF behind the real drivers. The TopMetal2 and met5 wires are built now; the TopMetal2 SPEFs are claimed up to 1600 um (finding 23).
+     - On the built wires the same case shows on met3 0.30 um: its SPEF at 50 ohm and 10 ps has 15.7 % of slew error at 1600 um and 50 fF, outside its claim, while the subcircuit holds there (run of 2026-12-20 at commit d4a6b02, ``build/reports/sky130A_tt_unseen.csv``); ``build/reports/ihp-sg13g2_typ_unseen.csv`` (TopMetal2 10 um at 5000 um, 50 ohm and 10 ps, outside its SPEF claim and its validity range)
    * - 2
      - The SG13G2 corner-ratio reference came from the process specification that the extraction's corner spreads come from, so a swapped minimum and maximum column passes.
      - 17
@@ -209,8 +209,8 @@ A second reading of the plan, with nothing simulated, raised five cases. Each he
    * - 5
      - With the reference as the Elmore and alpha target, a 6 % gap between the field C' and klayout-pex fails a correct SG13G2 ladder, and a 1 % R'C' row is the suggested cure.
      - 13
-     - Handled otherwise, as the plan and the locked rows now say: the targets are the R' and C' regressed on the fine decks, and ``r_ref`` and ``c_ref`` hold those to the references; the suggested R'C' row would withhold every TopMetal2 wire. The written ladder is fitted apart from the regression, so the target is not the model itself: the far-end capacitance fault fails ``elmore`` by 100 %. On the built sky130A wires R'C' lies within 0.0074 % of the tech LEF product.
-     - ``elmore`` and ``lowfreq_alpha_beta`` rows; the far-end capacitance fault; pending row ``zirc:kit:ihp-sg13g2``
+     - Handled otherwise, as the plan and the locked rows now say: the targets are the R' and C' regressed on the fine decks, and ``r_ref`` and ``c_ref`` hold those to the references; the suggested R'C' row would withhold every TopMetal2 wire. The written ladder is fitted apart from the regression, so the target is not the model itself: the far-end capacitance fault fails ``elmore`` by 100 %. On the built sky130A wires R'C' lies within 0.0074 % of the tech LEF product, and the SG13G2 TopMetal2 ladders meet the Elmore row with C' up to 6.72 % below klayout-pex.
+     - ``elmore`` and ``lowfreq_alpha_beta`` rows; the far-end capacitance faults of both configurations
 
 Changes of the method and their measured effect
 -----------------------------------------------
@@ -254,6 +254,15 @@ The figures of earlier runs that a change of the method moved are kept here, and
    * - The grid decks run with ``reltol=1e-5`` and ``trtol=1``, so that the truncation-error control places fine steps on wave fronts.
      - A scratch run of all nine wires at the default tolerances: the step check moved 1.03 % (met5 3.20 um fine deck at 1600 um, 400 ohm, 15 ps) and 0.67 ps (met5 10 um at 5000 um, 50 ohm, 10 ps), and a single point needed about 3000 steps to settle within 0.05 %.
      - Run of 41459ec: 0.098 % and 0.037 ps. In scratch runs of the nine wires, the fine decks, fits and proofs took 42 min of processor time at the default tolerances, and the whole flow with the extraction 47 min at the new ones.
+   * - The series Foster network of the conductor solution takes up to four parallel R L pairs, the fewest that hold 0.1 % up to 35 GHz, in place of up to three.
+     - A run of the SG13G2 flow in the working tree before commit 3e264e6, with three pairs: every fine deck of SG13G2 TopMetal2 10 um failed, because no network of three pairs followed its R'(omega), which rises 3.3 times by 35 GHz, closer than 0.277 %.
+     - Run at commit 3e264e6: TopMetal2 10 um takes four pairs and every fine deck of SG13G2 holds; the sky130A figures of ``make run`` are the same as at 41459ec in every printed digit, because no sky130A wire needs more than three.
+   * - The validity range's source condition (a source of 9 Z0 or more) also needs a line shorter than a twentieth of the wavelength at the ramp's knee frequency, a ramp of 7 times the time of flight or more (section 1.4 of the thesis).
+     - Run at commit 3e264e6 with the source condition alone (and one at twice the time of flight, the first repair, in the same commit): TopMetal2 10 um at 5000 um, 600 ohm (9.2 Z0), 15 ps and 1 fF lay inside the range and its SPEF was 5.04 % early in delay, so ``spef_validity`` printed 1.007.
+     - ``make run`` at commit c8a9c21: ``spef_validity`` 0.683 on sky130A (met3 0.30 um, as before the change) and 0.691 on SG13G2 (Metal3 0.40 um at 1600 um, 50 ohm, 100 ps, 50 fF, inside by its ramp). Outside the ranges lie 3066 of 7128 sky130A SPEF values (1584 before the change) and 2940 of 6336 SG13G2 values; every miss of the bound lies outside (90 and 77).
+   * - Tried and not kept: the fit's cell length limited to a tenth of the fastest ramp in RC and LC delay, the fine deck's own rule for its sections.
+     - TopMetal2 4.0 um at 1600 um, 500 ohm, 10 ps and 1 fF: the subcircuit of 160 um cells was 6.32 % early in delay, and with 80, 40 or 20 um cells 0.79, 0.34 and 0.12 % (scratch runs on the model of the run at 3e264e6).
+     - With 100 um cells the same point was 0.15 % early, but no cell length from 100 to 25 um then met a fifth of the bound at 3200 um, 500 ohm, 10 ps and 50 fF (1.33 %), so the fit of TopMetal2 4.0 um failed. The rule was taken out, and the TopMetal2 4.0 um subcircuit claim was narrowed instead (finding 23).
 
 Repairs from fresh clones
 -------------------------
@@ -279,3 +288,9 @@ Running ``make run`` and ``.ci/run`` in fresh clones at 0ffa6c5 and trying the c
    * - The ``.ext`` reader did not read the ``tech`` line, so an extraction made with another kit's tech file would be read as sky130A.
      - The tech line must name the tech of the kit's Magic tech file, read from its ``tech`` section.
      - ``tests/test_extract.py`` (a tech line naming nokit, a missing tech line), ``tests/test_stack.py``
+   * - A job's flow helpers were found by every call in its source, so ``peer.run`` in the klayout-pex job named the flow's own ``run`` and hashed every module that it names; the job reran after edits that it never runs.
+     - Only calls by a bare name count.
+     - ``tests/test_flow.py`` (``test_stamps_hash_the_modules_each_job_runs``: an edit of ``peer.py`` reruns the klayout-pex job only, and a deck template does not rerun it)
+   * - ``readers.sta_read`` bound its netlist at definition, so the test of a clone whose path has a space read the netlist at its first place, not the spaced copy.
+     - The netlist is taken at call time.
+     - ``tests/test_readers.py`` (``test_paths_with_a_space_are_read``, ``test_sg13g2_spef_is_read_behind_its_own_cells``)

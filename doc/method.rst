@@ -15,7 +15,7 @@ Layer table
 
 The layer table is read from the kit's Magic tech file at run time. The GDS layer, drawing, pin and label datatypes come from the ``gdsii`` output style, and the height, thickness, resistance per square and the area and perimeter capacitance to substrate come from the ``ngspice`` extract style of the corner's variant (``ngspice()`` at tt).
 
-For SG13G2 the layer table is read from the kit's interconnect technology file ``sg13g2_typ.itf``. The ITF lists its dielectrics and conductors from the top of the stack down. A conductor sits on the dielectrics listed below it, so its height over the substrate is the sum of their thicknesses, and the substrate is the bottom of the lowest dielectric listed (the ``Trench`` layer). This puts Metal1 at 1.48 um, Metal3 at 3.43 um and TopMetal2 at 11.63 um; TopMetal2 (3 um thick) fills the two ``oxTopMetal2`` layers of 1.5 um, and its top faces ``nitTop`` and air. The thickness and ``RPSQ`` of each conductor and every dielectric (thickness and ``ER``) come from the ITF, and the GDS layer and the drawing, pin and pin-label datatypes from the kit's layer map ``sg13g2.map``. A line that is not a ``TECHNOLOGY``, ``DIELECTRIC``, ``CONDUCTOR`` or ``VIA`` statement, a missing or non-positive number, a conductor named twice or reaching above the stack, and a layer without a drawing, pin or label entry in the map fail.
+For SG13G2 the layer table is read from the kit's interconnect technology file ``sg13g2_typ.itf``. The ITF lists its dielectrics and conductors from the top of the stack down. A conductor sits on the dielectrics listed below it, so its height over the substrate is the sum of their thicknesses, and the substrate is the bottom of the lowest dielectric listed (the ``Trench`` layer). This puts Metal1 at 1.48 um, Metal3 at 3.43 um and TopMetal2 at 11.63 um; TopMetal2 (3 um thick) fills the two ``oxTopMetal2`` layers of 1.5 um, and its top faces ``nitTop`` and air. The ITF is read as written, with its ``Trench`` layer (0.4 um, ER 8.85) under the field oxide. By hand, the dielectrics under Metal1 then give a parallel-plate capacitance of 28.7 aF/um2 (8.854 over 0.4/8.85 + 0.4/3.95 + 0.04/6.5 + 0.64/4.1), 33.6 aF/um2 without the ``Trench`` layer, while the process specification's Metal1-to-substrate area capacitance ``CAMET1SUB`` (section 2.17) has a target of 37 aF/um2 and klayout-pex uses 35.0 aF/um2. The narrow wires are dominated by their fringe, and their C' agrees with klayout-pex within 6 %, but the reading of the bottom of the stack is a doubt that no second file settles. The thickness and ``RPSQ`` of each conductor and every dielectric (thickness and ``ER``) come from the ITF, and the GDS layer and the drawing, pin and pin-label datatypes from the kit's layer map ``sg13g2.map``. A line that is not a ``TECHNOLOGY``, ``DIELECTRIC``, ``CONDUCTOR`` or ``VIA`` statement, a missing or non-positive number, a conductor named twice or reaching above the stack, and a layer without a drawing, pin or label entry in the map fail.
 
 The process specification (*SG13G2 Process Specification*, sections 2.13 and 2.16) is read at run time through ``pdftotext -layout``: for each layer the sheet resistance ``RSMETn`` or ``RSTMn`` (minimum, target, maximum), the line width delta ``DWMETn`` or ``DWTMn`` and the temperature coefficient ``TC1RSMETn`` or ``TC1RSTMn``. A row that is missing or given twice, a unit other than milliohm per square, nanometre or ppm/K, and a minimum above its target or a target above its maximum fail. At typ the sheet resistance target is the reference of R' below; the line width deltas and temperature coefficients are read and checked but not used yet, because they serve the slow and fast corners, which are not built.
 
@@ -67,7 +67,7 @@ The separation frequency is the lowest frequency at which beta/alpha reaches 1.1
 Validity range of the SPEF
 --------------------------
 
-An RC model holds where the wire's inductance does not shape the response. Three conditions are derived from the study. A ramp excites frequencies up to about 0.35 over its 10 % to 90 % time (the rule of section 1.4 of the same thesis), so a ramp of 0.35/fsep or slower stays below the separation frequency. A weak source launches a first wave of 2 Z0/(Rs + Z0) of the swing, which reaches the open far end and stays under the 20 % slew threshold when Rs is at least 9 Z0, so the line charges in many small steps as an RC line does. Those steps come one round trip apart, so the source condition also needs a line that is lumped at the ramp's knee frequency: shorter than a twentieth of the wavelength at 0.35 over the ramp, the safe limit of section 1.4 of the same thesis, which is a ramp of at least 7 l sqrt(L'C'), seven times the line's time of flight. Z0 is sqrt(L'/C') and the time of flight sqrt(L'C') of the study at 100 GHz. A point is inside the validity range when its ramp is at least 0.35/fsep, or when its source is at least 9 Z0 and its ramp at least 7 times the time of flight at its length. The second condition was added after a run at commit 3e264e6 of the SG13G2 wires: with the source condition alone, TopMetal2 10 um at 5000 um driven at 600 ohm (9.2 Z0) and 15 ps lay inside the range, and its SPEF was 5.04 % early in delay; its time of flight there is 30.7 ps, so the lumped limit needs 215 ps. The range is written into ``model.json`` and, with the least ramp of the source condition at the file's length, into each SPEF header, and reported in ``build/reports/KIT_CORNER_propagation.csv``. Every simulated SPEF point of the unseen grid is compared with it in ``KIT_CORNER_validity.csv``: the worst error over the unseen bound among the points inside must be at most 1 (``spef_validity``, a row of the project's own), and the points outside are counted and the worst miss of each wire is printed. The range is a statement of where the RC form can be trusted, not the claim: the SPEF claim of 400 ohm and 15 ps reaches below the range of most wires, and is held there by simulation.
+An RC model holds where the wire's inductance does not shape the response. Three conditions are derived from the study. A ramp excites frequencies up to about 0.35 over its 10 % to 90 % time (the rule of section 1.4 of the same thesis), so a ramp of 0.35/fsep or slower stays below the separation frequency. A weak source launches a first wave of 2 Z0/(Rs + Z0) of the swing, which reaches the open far end and stays under the 20 % slew threshold when Rs is at least 9 Z0, so the line charges in many small steps as an RC line does. Those steps come one round trip apart, so the source condition also needs a line that is lumped at the ramp's knee frequency: shorter than a twentieth of the wavelength at 0.35 over the ramp, the safe limit of section 1.4 of the same thesis, which is a ramp of at least 7 l sqrt(L'C'), seven times the line's time of flight. Z0 is sqrt(L'/C') and the time of flight sqrt(L'C') of the study at 100 GHz. A point is inside the validity range when its ramp is at least 0.35/fsep, or when its source is at least 9 Z0 and its ramp at least 7 times the time of flight at its length. The second condition was added after a run at commit 3e264e6 of the SG13G2 wires: with the source condition alone, TopMetal2 10 um at 5000 um driven at 600 ohm (9.2 Z0) and 15 ps lay inside the range, and its SPEF was 5.04 % early in delay; its time of flight there is 30.7 ps, so the lumped limit needs 215 ps. The range is written into ``model.json`` and, with the least ramp of the source condition at the file's length, into each SPEF header, and reported in ``build/reports/KIT_CORNER_propagation.csv``. Every simulated SPEF point of the unseen grid is compared with it in ``KIT_CORNER_validity.csv``: the worst error over the unseen bound among the points inside must be at most 1 (``spef_validity``, a row of the project's own), and the points outside are counted and the worst miss of each wire is printed. The range is a statement of where the RC form can be trusted, not the claim: the SPEF claim of 400 ohm and 15 ps reaches below the range of every built wire, and is held there by simulation.
 
 Written models
 --------------

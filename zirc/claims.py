@@ -81,7 +81,7 @@ CLAIMS = {
     # where the line rings, so its SPEF is claimed up to 1600 um
     ("ihp-sg13g2", "typ", "TopMetal2", 2.0): {
         "subckt": SUBCKT,
-        "spef": replace(SPEF, longest_um=1600.0, reason="at 5000 um the SPEF is 9.52 % early in delay at 500 ohm, "
+        "spef": replace(SPEF, longest_um=1600.0, reason="at 5000 um the SPEF is 9.52 % late in delay at 500 ohm, "
                                                         "15 ps and 1 fF (run at commit 3e264e6)")},
     ("ihp-sg13g2", "typ", "TopMetal2", 4.0): {
         # the fitted cell's single R2 L2 pair against the four pairs of the fine deck moves the 50 % point along the
@@ -90,7 +90,7 @@ CLAIMS = {
                                          (measure.SPEF_FAST_FROM_OHM, measure.SPEF_FAST_RAMP_S)),
                           reason="at 1600 um the subcircuit is 6.32 % early in delay at 500 ohm, 10 ps and 1 fF "
                                  "(run at commit 3e264e6), so ramps under 100 ps are claimed from 1000 ohm only"),
-        "spef": replace(SPEF, longest_um=1600.0, reason="at 5000 um the SPEF is 5.08 % early in delay at 400 ohm, "
+        "spef": replace(SPEF, longest_um=1600.0, reason="at 5000 um the SPEF is 5.08 % late in delay at 400 ohm, "
                                                         "15 ps and 50 fF (run at commit 3e264e6)")},
     ("ihp-sg13g2", "typ", "TopMetal2", 10.0): {
         "subckt": SUBCKT,

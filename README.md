@@ -23,7 +23,7 @@ The flow needs these tools on PATH: Magic with the sky130A kit under `$PDK_ROOT`
 
 `signoff/zirc_sky130.toml` includes the locked limits of the specification and adds rows of the project's own: `r_node`, for the fine decks `highfreq_alpha`, the step check `grid_step_pct` and `grid_step_ps`, which reruns the fastest point of each source class of the fine deck, the subcircuit and the expanded SPEF at ten times the steps and holds each to a tenth of the unseen bound, and for the propagation study `fsep_formula` (the separation frequency within 2 % of 0.09545 R'/(2 pi L')), `study_continuity` (the study lines of two bands agree within 0.01 % where they meet) and `spef_validity` (every SPEF point inside the validity range derived from the separation frequency and Z0 meets the unseen bound). The separation frequency and the frequency where omega L' equals R' of each wire in the sample are `stretch` rows without a limit, which `signoff` prints and gates nothing by, each named by a `[[goal]]` without bounds, so that the run records it. The extract bench runs the whole default set, and the wires and readers benches run the CI sample: every layer at its least and its wide width (met1 0.14 and 1.0 um, met3 0.30 and 2.0 um, met5 1.60 and 10.0 um) at tt.
 
-`signoff/zirc_sg13g2.toml` includes the locked limits of SG13G2 (kit `ihp-sg13g2`, corner typ, its three faults) and adds the same rows of the project's own but `r_node`, because the tech data give no node resistance. There `r_ref` is the worst R' against the sheet resistance target of the process specification by layer name and against klayout-pex, and `c_ref` C' against klayout-pex. Its wires and readers benches run every layer at its least and its wide built width (Metal1 0.16 and 1.0 um, Metal3 0.20 and 0.40 um, TopMetal2 2.0 and 10.0 um) and TopMetal2 at 4.0 um, whose narrowed claims the pending check needs measured. Metal3 at 2.0 um is not built, because its C' misses klayout-pex by 13.5 % (`signoff/pending`). The benches print the figures that the rows judge.
+`signoff/zirc_sg13g2.toml` includes the locked limits of SG13G2 (kit `ihp-sg13g2`, corner typ, its three faults) and adds the same rows of the project's own but `r_node`, because the tech data give no node resistance. There `r_ref` is the worst R' against the sheet resistance target of the process specification by layer name and against klayout-pex, and `c_ref` C' against klayout-pex. Its wires and readers benches run every layer at its least and its wide built width (Metal1 0.16 and 1.0 um, Metal3 0.20 and 0.40 um, TopMetal2 2.0 and 10.0 um) and TopMetal2 at 4.0 um, whose narrowed claims the pending check needs measured. Metal3 at 2.0 um is not built, because its C' missed klayout-pex by 13.5 % in the run at commit 3e264e6 (`signoff/pending`). The benches print the figures that the rows judge.
 
 | Bench | Runs | Figures |
 | --- | --- | --- |
@@ -35,6 +35,6 @@ Everything of the specification that is not built yet, and every part of a model
 
 ## Models
 
-What each model promises is declared in `zirc/claims.py` before anything is measured: per kit, corner, layer and width, the formats, the longest length and, for each format, the least source resistance and ramp and the slowest ramp. The subcircuit is claimed on the whole proof grid (50 ohm and 10 ps and up, 8 ps from 1000 ohm), the SPEF on the drivers that OpenSTA times with it (400 ohm and 15 ps and up, 8 ps from 1000 ohm), both for ramps up to 2 ns (10 % to 90 %, a slew of 1.5 ns from 20 % to 80 %, the `max_transition` of the sky130_fd_sc_hd Liberty; the sg13g2_stdcell typ Liberty allows 2.5074 ns of slew, which no claim reaches yet), loads of 1 to 50 fF and lengths up to 5000 um. Every edge of a claim is a simulated point. The claim is written into the header comment of each SPEF and subcircuit, into `model.json` and into the claims report. Stronger drivers than a SPEF's claim use the subcircuit. Where a run showed a miss, the claim is narrowed in `zirc/claims.py` with the measured reason: the TopMetal2 SPEFs are claimed up to 1600 um, because at 5000 um they are 5.1 to 9.5 % early at 400 to 600 ohm and 15 ps, and the TopMetal2 4.0 um subcircuit is claimed from 100 ps, or from 1000 ohm at 8 ps, because it is 6.3 % early at 1600 um, 500 ohm and 10 ps.
+What each model promises is declared in `zirc/claims.py` before anything is measured: per kit, corner, layer and width, the formats, the longest length and, for each format, the least source resistance and ramp and the slowest ramp. The subcircuit is claimed on the whole proof grid (50 ohm and 10 ps and up, 8 ps from 1000 ohm), the SPEF on the drivers that OpenSTA times with it (400 ohm and 15 ps and up, 8 ps from 1000 ohm), both for ramps up to 2 ns (10 % to 90 %, a slew of 1.5 ns from 20 % to 80 %, the `max_transition` of the sky130_fd_sc_hd Liberty; the sg13g2_stdcell typ Liberty allows 2.5074 ns of slew, which no claim reaches yet), loads of 1 to 50 fF and lengths up to 5000 um. Every edge of a claim is a simulated point. The claim is written into the header comment of each SPEF and subcircuit, into `model.json` and into the claims report. Stronger drivers than a SPEF's claim use the subcircuit. Where a run showed a miss, the claim is narrowed in `zirc/claims.py` with the measured reason: the TopMetal2 SPEFs are claimed up to 1600 um, because at 5000 um they miss by 5.1 to 9.5 % in delay at 400 to 500 ohm and 15 ps (late on 2 and 4 um, early on 10 um), and the TopMetal2 4.0 um subcircuit is claimed from 100 ps, or from 1000 ohm at 8 ps, because it is 6.3 % early at 1600 um, 500 ohm and 10 ps (both in the run at commit 3e264e6).
 
 The unseen rows judge every claimed point of every built model, so a claimed model that misses fails its row on value. `make run` publishes into `build/models` only the claimed formats whose proof passes at every claimed point and the Elmore and low-frequency checks, and exits with code 1 naming any claimed model that missed. A claim is narrowed only by a commit that gives the measured reason, and the part left out stands in `signoff/pending` by name with its measured error. Each SPEF also carries its validity range, derived from the separation frequency, the characteristic impedance and the time of flight of the propagation study: the least ramp at which an RC model holds from any source, and the least source resistance at which it holds for ramps of 7 times the line's time of flight and more, where the line is shorter than a twentieth of the ramp's wavelength. It stands in the SPEF header, `model.json` and `build/reports/KIT_CORNER_propagation.csv`, and it is a statement of where the RC form can be trusted, beside the claim that simulation holds. The reference manual has four pages in `doc/`: *Method* describes the stages and their checks, *Results* the figures of the last recorded run, *Propagation* the separation frequencies and validity ranges per layer and width, and *Design review* the findings of the plan's reviews with the test or run that covers each.

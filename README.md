@@ -11,9 +11,9 @@ Both commands run from the root of a clone.
 | `make run` | the main job on the default set: sky130A at tt (met1 at 0.14, 0.28 and 1.0 um, met3 at 0.30, 0.60 and 2.0 um, met5 at 1.60, 3.20 and 10.0 um), then ihp-sg13g2 at typ (Metal1 at 0.16, 0.32 and 1.0 um, Metal3 at 0.20 and 0.40 um, TopMetal2 at 2.0, 4.0 and 10.0 um) |
 | `make test` | pytest, then `signoff run signoff/zirc_sky130.toml` and `signoff run signoff/zirc_sg13g2.toml` |
 
-Both create `.venv` inside the clone with the packages of `pyproject.toml`, and `.kpex` inside the clone, a Python 3.12 environment with klayout-pex 0.6.12 (the Makefile finds Python 3.12 under `$PYENV_ROOT/versions`, or takes `KPEX_PYTHON`). The flow finds klayout-pex through `ZIRC_KPEX`, which the Makefile sets, or as `kpex` on PATH. `make run` calls `python -m zirc run`, whose `--help` lists its options (kit, corner, stage, worker count, and `--layer` and `--width` to run one wire). It prints one line per stage with the count of jobs done and rerun, names the run folder of a job that fails, and ends a set-up error (an unknown kit or corner, a missing tool or kit file, a kit root that does not hold the kit) in one line with exit code 2. A run limited by `--layer` or `--width` reports the checks of the wires it ran and names each check whose point lies outside them (the inductance check is made on met1 at 0.14 um) without failing for it, while a run of the whole set fails when a check point is missing. A killed run leaves no worker behind, and the next run starts at once.
+Both create `.venv` inside the clone with the packages of `pyproject.toml`, and `.kpex` inside the clone, a Python 3.12 environment with klayout-pex 0.6.12 (the Makefile finds Python 3.12 under `$PYENV_ROOT/versions`, or takes `KPEX_PYTHON`). The flow finds klayout-pex through `ZIRC_KPEX`, which the Makefile sets, or as `kpex` on PATH. `make run` calls `python -m zirc run`, whose `--help` lists its options (kit, corner, stage, worker count, and `--layer` and `--width` to run one wire). It prints one line per stage with the count of jobs done and rerun, names the run folder of a job that fails, and ends a set-up error (an unknown kit or corner, a missing tool or kit file, a kit root that does not hold the kit) in one line with exit code 2. A run limited by `--layer` or `--width` reports the checks of the wires it ran and names each check whose point lies outside them (the inductance check is made on met1 at 0.14 um and on Metal1 at 0.16 um) without failing for it, while a run of the whole set fails when a check point is missing. A killed run leaves no worker behind, and the next run starts at once.
 
-The flow writes run folders under `build/runs/`, the written models under `build/staging/`, the published models under `build/models/KIT/CORNER/LAYER_wWIDTH/` and CSV tables, PNG histograms and the PNG plots of alpha and beta against frequency and of the separation frequency against width under `build/reports/`. A job is not run again while its stamp matches and every file it wrote still has the hash recorded with it. A stamp hashes the job, its inputs, the zirc modules and deck templates that the job runs, the kit files where the job reads them, and the tool and package versions, so a change to the writer reruns only the write and prove jobs. `.ci/run` is the CI entry point. It downloads the Debian package `patch` with `apt-get download`, unpacks it into `.ci/apt` inside the clone and puts its `usr/bin` first on `PATH`, so that `signoff` applies the planted faults with that copy, then runs `make test`, prints `signoff/pending` and fails when an accuracy row stands in it, when a claimed model missed, or when a part left out of a claim has no row there.
+The flow writes run folders under `build/runs/`, the written models under `build/staging/`, the published models under `build/models/KIT/CORNER/LAYER_wWIDTH/` and CSV tables, PNG histograms and the PNG plots of alpha and beta against frequency and of the separation frequency against width under `build/reports/`. A job is not run again while its stamp matches and every file it wrote still has the hash recorded with it. A stamp hashes the job, its inputs, the zirc modules and deck templates that the job runs, the kit files where the job reads them, and the tool and package versions, so a change to the writer reruns only the write and prove jobs. `.ci/run` is the CI entry point. It downloads the Debian package `patch` with `apt-get download`, unpacks it into `.ci/apt` inside the clone and puts its `usr/bin` first on `PATH`, so that `signoff` applies the planted faults with that copy, installs poppler-utils with `apt-get install` for `pdftotext`, then runs `make test`, prints `signoff/pending` and fails when an accuracy row stands in it, when a claimed model missed, or when a part left out of a claim has no row there.
 
 ## Tools
 

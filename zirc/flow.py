@@ -251,14 +251,14 @@ def peer_job(job, inputs, work):
 
 def field_job(job, inputs, work):
     layer = stack.layer_table(job["kit"], job["corner"])[job["layer"]]
-    solution = field.solve_line(job["width"], layer.thickness_um, layer.height_um, layers=layer.dielectrics)
+    # L' from the vacuum solution; C' of a kit's own stack belongs to the extraction
+    solution = field.solve_line(job["width"], layer.thickness_um, layer.height_um)
 
     # skin effect and internal inductance
     frequencies = field.NETWORK_FREQUENCIES_HZ
     ratio, inductance = field.series_impedance(layer, job["width"], frequencies)
     check = field.inductance_error_pct(solution.l_per_um, job["width"], layer.thickness_um, layer.height_um)
-    return {"l_per_um": solution.l_per_um, "c0_per_um": solution.c0_per_um, "c_per_um": solution.c_per_um,
-            "inductance_error_pct": check,
+    return {"l_per_um": solution.l_per_um, "c0_per_um": solution.c0_per_um, "inductance_error_pct": check,
             "frequencies_hz": list(frequencies), "r_ratio": list(ratio), "l_series_per_um": list(inductance)}
 
 
@@ -551,9 +551,7 @@ def run(kit_name, corner_name, stage="prove", workers=None, layer=None, width=No
         spec = stack.process_spec(kit_name, BUILD / "runs" / kit_name / corner_name / "process_spec") if tech_data else None
         for key in wires:
             if tech_data:
-                found = [peer.PeerResult(peers[key][length]["r_ohm"], peers[key][length]["c_farad"],
-                                         peers[key][length]["resistors"], peers[key][length]["capacitors"])
-                         for length in PEER_LENGTHS_UM]
+                found = [peer.PeerResult(**peers[key][length]) for length in PEER_LENGTHS_UM]
                 results["peer"][key] = peer.per_unit(PEER_LENGTHS_UM, found)
                 results["references"][key] = reference.tech_data_references(spec, key[0], key[1], results["peer"][key])
             else:

@@ -145,20 +145,23 @@ def formula_hz(r_per_um, l_per_um):
     return SEPARATION_FACTOR * r_per_um / (2 * math.pi * l_per_um)
 
 
-def characteristic_impedance(rows):
-    # lossless value at the top of the study
+def lossless(rows, what):
+    # L' and C' at the top of the study
     top = rows[-1]
     if not (top["l"] > 0 and top["c"] > 0):
-        raise PropagationError(f"L' {top['l']} and C' {top['c']} at {top['frequency_hz']:.6g} Hz give no impedance")
-    return math.sqrt(top["l"] / top["c"])
+        raise PropagationError(f"L' {top['l']} and C' {top['c']} at {top['frequency_hz']:.6g} Hz give no {what}")
+    return top["l"], top["c"]
+
+
+def characteristic_impedance(rows):
+    l, c = lossless(rows, "impedance")
+    return math.sqrt(l / c)
 
 
 def flight_time(rows):
-    # lossless time of flight per um at the top of the study
-    top = rows[-1]
-    if not (top["l"] > 0 and top["c"] > 0):
-        raise PropagationError(f"L' {top['l']} and C' {top['c']} at {top['frequency_hz']:.6g} Hz give no time of flight")
-    return math.sqrt(top["l"] * top["c"])
+    # per um
+    l, c = lossless(rows, "time of flight")
+    return math.sqrt(l * c)
 
 
 def validity(separation_hz, z0_ohm, flight_s_per_um):

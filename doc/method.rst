@@ -8,7 +8,7 @@ Runs
 
 A job's stamp hashes the job, its inputs, the source of the job's function and of every function of the flow module that it calls, the zirc modules that these functions name and every zirc module that those import in turn, the deck templates and OpenSTA scripts that these modules name, the kit files where the job's modules include the stack reader (the extraction and field jobs), the versions of Magic, ngspice and OpenSTA, and the versions of Python, numpy, scipy and klayout. A change to the writer therefore reruns the write and prove jobs only, and a change to a deck template reruns every job whose modules name it. The extract job hashes the deck templates too, because the extract module imports measure for its report figure. Beside the stamp each job records the hash of every file it wrote, its ``result.json`` included. A job is run again when its stamp differs, when a recorded file is missing or has another hash, or when its result does not parse. The staged models are checked against their record once more after the proofs, and a published copy must have the recorded hash.
 
-The jobs of a stage run in a pool of worker processes, one job and one ngspice run at a time each. The workers are spawned, so they hold no handle on the build folder's lock, and they and every tool they start are killed by the kernel when the process that started them dies. Every zirc process runs numpy's BLAS on one thread, so the results do not depend on the core count. The run prints one line per stage with the count of jobs done and rerun, and a failed job names its run folder. An unknown kit, corner, layer or width, a missing tool or kit file and a kit root that does not hold the kit's Magic tech file end the run with one line and exit code 2. The kit root is ``$PDK_ROOT``, or ``/opt/pdk`` when it is unset, and Magic is started with that same root as its ``PDK_ROOT``, because the kit's Magic start-up file otherwise looks for its tech file under the home folder. A run limited to some wires reports the checks of those wires and names each check whose point it did not run (the inductance check on met1 at 0.14 um), while a run of the whole set fails when a check point is missing.
+The jobs of a stage run in a pool of worker processes, one job and one ngspice run at a time each. The workers are spawned, so they hold no handle on the build folder's lock, and they and every tool they start are killed by the kernel when the process that started them dies. Every zirc process runs numpy's BLAS on one thread, so the results do not depend on the core count. The run prints a line on standard error at every tenth of a stage's jobs, with the count of jobs done and rerun and the time since the stage started, and a failed job names its run folder. An unknown kit, corner, layer or width, a missing tool or kit file and a kit root that does not hold the kit's Magic tech file end the run with one line and exit code 2. The kit root is ``$PDK_ROOT``, or ``/opt/pdk`` when it is unset, and Magic is started with that same root as its ``PDK_ROOT``, because the kit's Magic start-up file otherwise looks for its tech file under the home folder. A run limited to some wires reports the checks of those wires and names each check whose point it did not run (the inductance check on met1 at 0.14 um), while a run of the whole set fails when a check point is missing.
 
 Layer table
 -----------
@@ -46,7 +46,7 @@ The field stage solves Laplace's equation on the cross-section of the isolated l
 Fine deck
 ---------
 
-The fine deck is a uniform ladder of N symmetric pi sections built from the extracted R and C of one wire. Each section carries the Foster network scaled to the extracted resistance. N is the larger of 200 and the counts that keep each section below a tenth of 1/\|gamma\| at 35 GHz and its RC and LC delays below a tenth of the fastest simulated ramp (8 ps, on the SPEF grid from 1000 ohm), all from the reference R', C' and the field L'. At 35 GHz the gamma count is the larger of the three on every line. A wire that needs more than 4000 sections fails. ngspice measures R by ``.op``, C by ``.ac`` at the frequency where the larger of omega R C and omega sqrt(L C) of the whole wire is 0.001, and the input impedance with the far end open and shorted over the band of 1 MHz to 35 GHz: ten points per decade up to 31.6 GHz and the band's top, 0.35 over the 10 ps ramp of the proof grid. The 8 ps points come through 1000 ohm or more, which with the wire's own capacitance (4.25 fF at 50 um of met1 0.14 um) gives a 10 % to 90 % edge of 9.3 ps by itself, so they excite less of the band than 10 ps through 50 ohm. The deck must return its own R within 1e-6 and C within 1e-4. At the band's top, 35 GHz, the fine deck at a fit length also gives alpha. Where its \|gamma\| l is below 1, its alpha is compared with Re sqrt((R'(omega) + j omega L'(omega)) j omega C') of the conductor solution, with the deck's own R' and C', within 1 % (``highfreq_alpha``). A deck whose sections lack the Foster network misses this by 13.6 % on a conductor whose resistance doubles by 35 GHz.
+The fine deck is a uniform ladder of N symmetric pi sections built from the extracted R and C of one wire. Each section carries the Foster network scaled to the extracted resistance. N is the larger of 100 and the counts that keep each section below a tenth of 1/\|gamma\| at 35 GHz and its RC and LC delays below a tenth of the fastest simulated ramp (8 ps, on the SPEF grid from 1000 ohm), all from the reference R', C' and the field L'. At 35 GHz the gamma count is the larger of the three on every line. A wire that needs more than 4000 sections fails. ngspice measures R by ``.op``, C by ``.ac`` at the frequency where the larger of omega R C and omega sqrt(L C) of the whole wire is 0.001, and the input impedance with the far end open and shorted over the band of 1 MHz to 35 GHz: ten points per decade up to 31.6 GHz and the band's top, 0.35 over the 10 ps ramp of the proof grid. The 8 ps points come through 1000 ohm or more, which with the wire's own capacitance (4.25 fF at 50 um of met1 0.14 um) gives a 10 % to 90 % edge of 9.3 ps by itself, so they excite less of the band than 10 ps through 50 ohm. The deck must return its own R within 1e-6 and C within 1e-4. At the band's top, 35 GHz, the fine deck at a fit length also gives alpha. Where its \|gamma\| l is below 1, its alpha is compared with Re sqrt((R'(omega) + j omega L'(omega)) j omega C') of the conductor solution, with the deck's own R' and C', within 1 % (``highfreq_alpha``). A deck whose sections lack the Foster network misses this by 13.6 % on a conductor whose resistance doubles by 35 GHz.
 
 The capacitance frequency is held by both products, because the inductance alone adds omega^2 L C / 3 to Im(Y)/omega, and a frequency set by omega R C alone lies near 140 GHz on 50 um of met5 10 um, where the deck gives back 4 % too much capacitance.
 
@@ -97,10 +97,10 @@ The written subcircuit and the SPEF expanded back into a subcircuit are simulate
      - ``.ac`` open and short where omega L'/R' is 0.001 or less and \|gamma\| l at most 0.5, on the written cells with a capacitor of minus half the end capacitance at each port, which cancels the end capacitors exactly
      - sqrt(omega R'C'/2), within 1 %
    * - unseen grid
-     - the proof grid of 3 sources (50, 500, 2000 ohm) by 3 ramps (10 ps, 100 ps, 2 ns) by 3 loads (1, 10, 50 fF), and the SPEF grid of 8 sources (400 to 1000 ohm in steps of 100, and 3000 ohm) by the ramps 15 ps, 100 ps and 2 ns (and 8 ps from 1000 ohm) by the same loads; 99 points in one deck per form and length, and the same points on the fine deck. The deck holds one testbench, and its control block sets each point's source, ramp and load with ``alterparam`` and runs one transient for that point to its own settle time (10 ps, the ramp, and eight of its time constants) in at most 1000 steps, so that a fast point is not stepped at the pace of the slowest
+     - the proof grid of 3 sources (50, 500, 2000 ohm) by 3 ramps (10 ps, 100 ps, 2 ns) by 3 loads (1, 10, 50 fF), and the SPEF grid of 8 sources (400 to 1000 ohm in steps of 100, and 3000 ohm) by the ramps 15 ps, 100 ps and 2 ns (and 8 ps from 1000 ohm) by the same loads; 99 points in one deck per form and length, and the same points on the fine deck. The deck holds one testbench, and its control block sets each point's source, ramp and load with ``alterparam`` and runs one transient for that point to its own settle time (10 ps, the ramp, and eight of its time constants) with steps of at most a 300th of that time, so that a fast point is not stepped at the pace of the slowest
      - the fine deck's delay (50 % of source to 50 % of far end) and slew (20 % to 80 %) within 5 % where the fine deck gives 40 ps or more, else within 2 ps
 
-Each row and the publishing verdict judge every point that the form's claim covers, at every claimed length; the points outside a claim are reported with their errors and not judged. A claimed format is published into ``build/models`` only where it meets every bound at every claimed point, with the files of the lengths its claim reaches. Each fine deck, subcircuit and expanded SPEF at an unseen length also runs the fastest point of each source class (50 ohm and 10 ps, 400 ohm and 15 ps, 1000 ohm and 8 ps, each at 1 fF) again at ten times the steps, and its grid values must hold a tenth of the unseen bound against that run (``grid_step_pct`` 0.5 % and ``grid_step_ps`` 0.2 ps, the project's own rows). The main command exits with code 1 and names every claimed model that missed and every fine deck whose alpha at 35 GHz missed and every deck whose step check missed; the wires bench prints its figures and leaves the verdict to the rows.
+Each row and the publishing verdict judge every point that the form's claim covers, at every claimed length; the points outside a claim are reported with their errors and not judged. A claimed format is published into ``build/models`` only where it meets every bound at every claimed point, with the files of the lengths its claim reaches. Each fine deck, subcircuit and expanded SPEF at an unseen length also runs the fastest point of each source class (50 ohm and 10 ps, 400 ohm and 15 ps, 1000 ohm and 8 ps, each at 1 fF) again at ten times the steps, and its grid values must hold a tenth of the unseen bound against that run (``grid_step_pct`` 0.5 % and ``grid_step_ps`` 0.2 ps, the project's own rows). The same points run once more on the fine deck built with twice its sections, at the grid's steps, and the grid values must hold a tenth of the unseen bound against that run too (``grid_sections_pct`` 0.5 % and ``grid_sections_ps`` 0.2 ps, also the project's own). This section check holds the floor of 100 sections, as the step check holds the time step. The main command exits with code 1 and names every claimed model that missed and every fine deck whose alpha at 35 GHz missed and every deck whose step or section check missed; the wires bench prints its figures and leaves the verdict to the rows.
 
 Readers
 -------

@@ -40,7 +40,12 @@ def totals(text, prefix):
 
 
 def test_section_count_floor_for_short_wire():
-    assert decks.section_count(R_PER_UM, C_PER_UM, 0.5e-12, 10.0) == decks.FLOOR_SECTIONS == 200
+    assert decks.section_count(R_PER_UM, C_PER_UM, 0.5e-12, 10.0) == decks.FLOOR_SECTIONS == 100
+
+
+@pytest.mark.parametrize("asked, sections", [(99.5, 100), (100.0, 100), (100.5, 101)])
+def test_section_count_just_past_the_floor(asked, sections):
+    assert decks.section_count(R_PER_UM, C_PER_UM, 0.0, rc_length(asked)) == sections
 
 
 def test_section_count_hand_point():

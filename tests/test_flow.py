@@ -1,6 +1,7 @@
 import fcntl
 import json
 import os
+import re
 import signal
 import shutil
 import subprocess
@@ -10,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from zirc import claims, flow, measure, stack, tools
+from zirc import claims, decks, flow, measure, stack, tools
 
 ROOT = Path(__file__).resolve().parent.parent
 JOB = ("from zirc import flow; import json; "
@@ -176,12 +177,62 @@ def test_failed_job_names_its_run_folder(build):
         flow.execute(job, inputs)
 
 
+def test_unseen_fine_job_checks_its_grid_on_twice_the_sections(build, monkeypatch):
+    # measurements stubbed: this case is about which decks the fine job writes and hands to each check
+    network = {"resistance": 0.018, "inductance": 0.54e-12, "branches": [(0.015, 2.6e-14)]}
+    monkeypatch.setattr(flow, "conductor_network", lambda found, r_per_um: network)
+    monkeypatch.setattr(measure, "resistance", lambda *arguments: 29.0)
+    monkeypatch.setattr(measure, "capacitance", lambda *arguments: 1.4e-13)
+    grid = {"rs50_tr10_cl1": (1e-11, 2e-11)}
+    monkeypatch.setattr(measure, "grid", lambda *arguments: grid)
+    monkeypatch.setattr(measure, "step_check", lambda wire, *arguments: [["step", wire]])
+    monkeypatch.setattr(measure, "section_check", lambda wire, subckt, work, r, c, l, values: [[wire, values]])
+    job = dict(kind="fine", kit="sky130A", corner="tt", layer="met5", width=1.6, length=1600.0, set="unseen")
+    inputs = {"extract": {"r_ohm": 29.0, "c_farad": 1.4e-13}, "field": {"l_per_um": 0.54e-12},
+              "reference": (0.0178, 88e-18)}
+    result, _ = flow.execute(job, inputs)
+
+    sections = decks.section_count(0.0178, 88e-18, 0.54e-12, 1600.0)
+    work = flow.folder(job)
+    ladder = [decks.pi_ladder("fine", count, 0.018 * 1600, 0.54e-12 * 1600, 1.4e-13, foster=[(24.0, 4.16e-11)])
+              for count in (sections, 2 * sections)]
+    assert (work / "fine.sp").read_text() == ladder[0]
+    assert (work / "finer.sp").read_text() == ladder[1]
+    assert result["sections"] == sections
+    assert result["step_check"] == [["step", "fine.sp"]]
+    assert result["section_check"] == [["finer.sp", grid]]
+
+
 def test_stage_prints_jobs_done_and_rerun(build, capsys):
     items = [(WRITE, WRITING)]
     flow.run_stage("write", items, 1)
     flow.run_stage("write", items, 1)
-    assert capsys.readouterr().err.splitlines() == ["zirc: writers: 1 of 1 jobs done, 1 rerun",
-                                                    "zirc: writers: 1 of 1 jobs done, 0 rerun"]
+    lines = capsys.readouterr().err.splitlines()
+    assert [line.rsplit(", ", 1)[0] for line in lines] == ["zirc: writers: 1 of 1 jobs done, 1 rerun",
+                                                           "zirc: writers: 1 of 1 jobs done, 0 rerun"]
+    assert all(re.fullmatch(r".*, \d+ s", line) for line in lines)
+
+
+@pytest.mark.parametrize("total, marks", [
+    (72, [8, 15, 22, 29, 36, 44, 51, 58, 65, 72]), (25, [3, 5, 8, 10, 13, 15, 18, 20, 23, 25]), (3, [1, 2, 3]),
+])
+def test_progress_at_every_tenth_of_the_jobs(monkeypatch, capsys, total, marks):
+    # the clock moves 7 s at each reading: one at the start and one a line
+    clock = iter(range(0, 1000, 7))
+    monkeypatch.setattr(flow.time, "monotonic", lambda: next(clock))
+    progress = flow.Progress("fine", total)
+    for done in range(total):
+        # every other job rerun, and a failed job counts as done
+        progress(None if done == 1 else ({}, done % 2 == 0))
+    lines = capsys.readouterr().err.splitlines()
+    assert [int(line.split()[3]) for line in lines] == marks
+    assert lines[-1] == f"zirc: fine decks: {total} of {total} jobs done, {(total + 1) // 2} rerun, " \
+                        f"{flow.elapsed_text(7 * len(marks))}"
+
+
+@pytest.mark.parametrize("seconds, text", [(0.4, "0 s"), (59.4, "59 s"), (59.6, "1 min 0 s"), (3723.0, "62 min 3 s")])
+def test_elapsed_text(seconds, text):
+    assert flow.elapsed_text(seconds) == text
 
 
 FAILING = """
@@ -291,7 +342,7 @@ def test_extraction_without_pdk_root_uses_the_default_root(tmp_path):
     command = [sys.executable, "-m", "zirc", "run", "--layer", "met1", "--width", "0.14", "--stage", "extract"]
     done = subprocess.run(command, cwd=project, capture_output=True, text=True, env=dict(environment, HOME=str(home)))
     assert done.returncode == 0, done.stderr
-    assert done.stderr.splitlines() == ["zirc: extraction and field: 9 of 9 jobs done, 9 rerun"]
+    assert done.stderr.splitlines()[-1].startswith("zirc: extraction and field: 9 of 9 jobs done, 9 rerun, ")
 
 
 def test_help_explains_every_option():
@@ -310,7 +361,8 @@ def test_wrong_kit_fails():
 def test_one_wire_is_chosen_by_layer_and_width():
     assert flow.wires_of("sky130A", "tt", "met3") == [("met3", 0.30), ("met3", 0.60), ("met3", 2.0)]
     assert flow.wires_of("sky130A", "tt", width=0.14) == [("met1", 0.14)]
-    assert flow.wires_of("sky130A", "tt", "met3", sample=True) == [("met3", 0.30), ("met3", 2.0)]
+    assert flow.wires_of("sky130A", "tt", "met3", sample=True) == [("met3", 0.30)]
+    assert flow.wires_of("sky130A", "tt", "met5", sample=True) == [("met5", 1.60), ("met5", 10.0)]
     assert flow.wires_of("sky130A", "tt", "met1", 0.14) == [("met1", 0.14)]
     with pytest.raises(tools.SetupError):
         flow.wires_of("sky130A", "tt", "met1", 0.30)
@@ -408,3 +460,15 @@ def test_stamps_hash_the_flow_functions_a_job_calls(monkeypatch):
     monkeypatch.setattr(flow.inspect, "getsource", changed)
     assert flow.sources_hash.__wrapped__("fine") != before
     assert flow.sources_hash.__wrapped__("prove") == flow.sources_hash("prove")
+
+
+@pytest.mark.parametrize("kit, corner", [("sky130A", "tt"), ("ihp-sg13g2", "typ")])
+def test_sample_is_the_rule_of_the_plan(kit, corner):
+    # every layer at its least width, the top layer at its widest, and every wire with a narrowed claim
+    built = flow.BUILT[kit][corner]
+    layers = list(dict.fromkeys(layer for layer, _ in built))
+    widths = {layer: [width for name, width in built if name == layer] for layer in layers}
+    expected = {(layer, min(widths[layer])) for layer in layers} | {(layers[-1], max(widths[layers[-1]]))}
+    expected |= {(layer, width) for layer, width in built if claims.left_out(claims.of(kit, corner, layer, width))}
+    assert set(flow.SAMPLE[kit][corner]) == expected
+    assert len(flow.SAMPLE[kit][corner]) == len(expected)

@@ -358,6 +358,37 @@ def test_step_check_of_lumped_rc_by_hand(tmp_path):
         assert error == pytest.approx(expected, abs=0.005)
 
 
+def test_section_check_runs_the_finer_deck_by_hand(tmp_path):
+    # The finer deck is a lumped R C of its own, 1000 ohm against the grid deck's 500, so its values are the
+    # analytic ramp responses of its own pole; grid values 0.1 ps and 1 % off in delay give those errors.
+    r, c = 1000.0, 50e-15
+    write_wire(tmp_path, ".subckt lump near far\nR1 near far 500\nC1 far 0 50f\n.ends\n")
+    finer = write_wire(tmp_path, f".subckt lump near far\nR1 near far {r:g}\nC1 far 0 {c:g}\n.ends\n", "finer.sp")
+    exact = {}
+    for name in measure.STEP_CHECK_POINTS:
+        point = measure.point(name)
+        exact[name] = ramp_response((point.source_ohm + r) * (c + point.load_f), point.ramp_s)
+    values = {name: (delay + 0.1e-12 if delay < 40e-12 else delay * 1.01, slew)
+              for name, (delay, slew) in exact.items()}
+    rows = measure.section_check(finer, "lump", tmp_path, r, c, 0.0, values)
+    assert [row[:2] for row in rows] == [[name, quantity] for name in measure.STEP_CHECK_POINTS
+                                         for quantity in ("delay", "slew")]
+    for name, quantity, kind, error in rows:
+        reference = exact[name][0 if quantity == "delay" else 1]
+        assert kind == ("pct" if reference >= 40e-12 else "ps")
+        expected = 0.0 if quantity == "slew" else (1.0 if kind == "pct" else 0.1)
+        assert error == pytest.approx(expected, abs=0.01)
+    assert (tmp_path / "section_check.sp").read_text().count(f".include {finer}") == 1
+
+
+def test_section_check_needs_each_point(tmp_path):
+    wire = write_wire(tmp_path, ".subckt lump near far\nR1 near far 500\nC1 far 0 100f\n.ends\n")
+    with pytest.raises(MeasureError, match="no value at rs50_tr10_cl1"):
+        measure.section_check(wire, "lump", tmp_path, 500.0, 100e-15, 0.0,
+                              {"rs400_tr15_cl1": (1e-11, 1e-11), "rs1000_tr8_cl1": (1e-11, 1e-11)})
+    assert not (tmp_path / "section_check.sp").exists()
+
+
 def test_step_check_needs_each_point(tmp_path):
     wire = write_wire(tmp_path, ".subckt lump near far\nR1 near far 500\nC1 far 0 100f\n.ends\n")
     with pytest.raises(MeasureError, match="no value at rs400_tr15_cl1"):

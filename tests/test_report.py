@@ -62,7 +62,9 @@ def results_with(proofs, highfreq=0.1):
                                                     "error_pct": highfreq}}
              for length in fit.FIT_LENGTHS_UM}
     fines.update({("met1", 0.14, length): {"step_check": [["rs50_tr10_cl1", "delay", "ps", 0.01],
-                                                           ["rs1000_tr8_cl1", "slew", "pct", 0.02]]}
+                                                           ["rs1000_tr8_cl1", "slew", "pct", 0.02]],
+                                            "section_check": [["rs50_tr10_cl1", "slew", "ps", 0.03],
+                                                              ["rs1000_tr8_cl1", "delay", "pct", 0.04]]}
                   for length in fit.UNSEEN_LENGTHS_UM})
     return {"kit": "sky130A", "corner": "tt", "wires": [("met1", 0.14)], "fine": fines,
             "field": {("met1", 0.14): {"inductance_error_pct": 2.0}},
@@ -212,3 +214,45 @@ def test_validity_figure_without_a_point_inside_fails():
     rows = [{"wire": "met1_w0.14_l100", "point": "rs50_tr10_cl1", "quantity": "delay", "ratio": 0.1, "inside": False}]
     with pytest.raises(report.ReportError, match="inside"):
         report.validity_figure(rows)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_section_figures_pick_the_worst_of_each_kind_in_both_orders(order):
+    # the step check's rows of the same deck stay apart
+    results = results_with(every_length())
+    rows = [["rs50_tr10_cl1", "delay", "ps", 0.05], ["rs400_tr15_cl1", "slew", "ps", 0.12],
+            ["rs1000_tr8_cl1", "slew", "pct", 0.25], ["rs1000_tr8_cl1", "delay", "pct", 0.1]]
+    results["fine"][("met1", 0.14, 5000.0)]["section_check"] = rows[::order]
+    results["fine"][("met1", 0.14, 400.0)]["step_check"] = [["rs50_tr10_cl1", "delay", "ps", 0.18],
+                                                            ["rs1000_tr8_cl1", "slew", "pct", 0.4]]
+    figures = report.wires_figures(results)[0]
+    assert (figures["grid_sections_err_ps"], figures["grid_sections_err_pct"]) == (0.12, 0.25)
+    assert (figures["grid_step_err_ps"], figures["grid_step_err_pct"]) == (0.18, 0.4)
+    assert report.step_worst(report.section_rows(results)) == [
+        ("fine decks", "pct", "met1_w0.14_l5000 fine rs1000_tr8_cl1 slew", 0.25),
+        ("fine decks", "ps", "met1_w0.14_l5000 fine rs400_tr15_cl1 slew", 0.12)]
+
+
+def test_section_figures_need_every_unseen_deck():
+    results = results_with(every_length())
+    del results["fine"][("met1", 0.14, 1600.0)]["section_check"]
+    with pytest.raises(report.ReportError, match="the fine deck of met1_w0.14_l1600 has no section check"):
+        report.wires_figures(results)
+
+
+def test_section_figures_need_both_kinds():
+    results = results_with(every_length())
+    for length in fit.UNSEEN_LENGTHS_UM:
+        results["fine"][("met1", 0.14, length)]["section_check"] = [["rs1000_tr8_cl1", "delay", "pct", 0.01]]
+    with pytest.raises(report.ReportError, match="no section-check point is judged in ps"):
+        report.wires_figures(results)
+
+
+def test_section_misses_just_past_a_tenth_of_the_bound():
+    results = results_with(every_length())
+    results["fine"][("met1", 0.14, 100.0)]["section_check"] = [
+        ["rs50_tr10_cl1", "delay", "ps", 0.2], ["rs50_tr10_cl1", "slew", "ps", 0.2001],
+        ["rs1000_tr8_cl1", "delay", "pct", 0.5001], ["rs1000_tr8_cl1", "slew", "pct", 0.5]]
+    missed = report.step_misses(report.section_rows(results))
+    assert [(row["label"], row["quantity"], row["error"]) for row in missed] == [
+        ("met1_w0.14_l100", "slew", 0.2001), ("met1_w0.14_l100", "delay", 0.5001)]

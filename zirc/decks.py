@@ -11,7 +11,9 @@ from . import tools
 TEMPLATES = Path(__file__).parent / "decks"
 PLACEHOLDER = re.compile(r"\{([a-z_]+)\}")
 
-FLOOR_SECTIONS = 200
+FLOOR_SECTIONS = 100
+# the section check's deck
+SECTION_CHECK_FACTOR = 2
 CAP_SECTIONS = 4000
 # fastest simulated ramp
 FASTEST_RAMP_S = 8e-12

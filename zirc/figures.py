@@ -27,14 +27,19 @@ def reference_figures(results, kit, corner):
     return figures
 
 
-def extract(kit, corner, workers=None, layer=None, width=None):
-    return reference_figures(flow.run(kit, corner, "extract", workers, layer, width), kit, corner), [], None
+def extract(kit, corner, workers=None, layer=None, width=None, sample=False):
+    return reference_figures(flow.run(kit, corner, "extract", workers, layer, width, sample), kit, corner), [], None
+
+
+def extract_sample(kit, corner):
+    return extract(kit, corner, sample=True)
 
 
 def proved(kit, corner, workers=None, layer=None, width=None, sample=False):
     results = flow.run(kit, corner, "prove", workers, layer, width, sample)
     built = flow.wires_of(kit, corner, sample=sample)
-    wire_figures, rows, highs, steps, studies, checked = report.write_wires_reports(results, kit, corner, built)
+    wire_figures, rows, highs, steps, sections, studies, checked = report.write_wires_reports(results, kit, corner,
+                                                                                            built)
     outside = report.unclaimed_misses(rows)
     notes = [f"{sum(not row['claimed'] for row in rows)} simulated points lie outside their form's claim; "
              f"{len(outside)} of them miss the bound"]
@@ -54,6 +59,10 @@ def proved(kit, corner, workers=None, layer=None, width=None, sample=False):
               for what, kind, where, error in report.step_worst(steps)]
     misses += [f"{row['deck']} deck {row['label']}: {row['point']} {row['quantity']} moves by {row['error']:.3g} "
                f"{row['kind']} at ten times the steps" for row in report.step_misses(steps)]
+    notes += [f"section check of the fine decks: worst {error:.3g} {kind} at {where}"
+              for _, kind, where, error in report.step_worst(sections)]
+    misses += [f"fine deck {row['label']}: {row['point']} {row['quantity']} moves by {row['error']:.3g} {row['kind']} "
+               f"at twice the sections" for row in report.step_misses(sections)]
     return reference_figures(results, kit, corner), wire_figures, notes, misses
 
 

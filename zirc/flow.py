@@ -14,7 +14,8 @@ import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ProcessPoolExecutor, wait
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -32,12 +33,11 @@ BUILT = {"sky130A": {"tt": [("met1", 0.14), ("met1", 0.28), ("met1", 1.0), ("met
          # Metal3 at 2.0 um is left out: its C' misses klayout-pex by 13.5 % (signoff/pending)
          "ihp-sg13g2": {"typ": [("Metal1", 0.16), ("Metal1", 0.32), ("Metal1", 1.0), ("Metal3", 0.20), ("Metal3", 0.40),
                                 ("TopMetal2", 2.0), ("TopMetal2", 4.0), ("TopMetal2", 10.0)]}}
-# CI sample: least and wide width of each layer
-SAMPLE = {"sky130A": {"tt": [("met1", 0.14), ("met1", 1.0), ("met3", 0.30), ("met3", 2.0), ("met5", 1.60),
-                             ("met5", 10.0)]},
-          # and TopMetal2 at 4 um, whose narrowed claims the pending check needs measured
-          "ihp-sg13g2": {"typ": [("Metal1", 0.16), ("Metal1", 1.0), ("Metal3", 0.20), ("Metal3", 0.40),
-                                 ("TopMetal2", 2.0), ("TopMetal2", 4.0), ("TopMetal2", 10.0)]}}
+# CI sample: every layer at its least width and the top layer at its widest at the typical corner, and every wire
+# with a narrowed claim (TopMetal2 at 2, 4 and 10 um), so that the pending check finds each left-out part measured
+SAMPLE = {"sky130A": {"tt": [("met1", 0.14), ("met3", 0.30), ("met5", 1.60), ("met5", 10.0)]},
+          "ihp-sg13g2": {"typ": [("Metal1", 0.16), ("Metal3", 0.20), ("TopMetal2", 2.0), ("TopMetal2", 4.0),
+                                 ("TopMetal2", 10.0)]}}
 # the peer extraction's two fit lengths
 PEER_LENGTHS_UM = (200.0, 800.0)
 TOOLS = {"ngspice": ["ngspice", "-v"], "sta": ["sta", "-version"]}
@@ -295,8 +295,11 @@ def fine_job(job, inputs, work):
     network = conductor_network(inputs["field"], r / length)
     foster = [(branch_r * length, branch_l * length) for branch_r, branch_l in network["branches"]]
     l = network["inductance"] * length
-    (work / "fine.sp").write_text(decks.pi_ladder("fine", sections, network["resistance"] * length, l, c,
-                                                  foster=foster))
+
+    def ladder(count):
+        return decks.pi_ladder("fine", count, network["resistance"] * length, l, c, foster=foster)
+
+    (work / "fine.sp").write_text(ladder(sections))
 
     # deck gives back its extraction
     measured_r = measure.resistance("fine.sp", "fine", work)
@@ -309,6 +312,8 @@ def fine_job(job, inputs, work):
               "grid": measure.grid("fine.sp", "fine", work, r, c, l, points)}
     if job["set"] == "unseen":
         result["step_check"] = measure.step_check("fine.sp", "fine", work, r, c, l, result["grid"])
+        (work / "finer.sp").write_text(ladder(decks.SECTION_CHECK_FACTOR * sections))
+        result["section_check"] = measure.section_check("finer.sp", "fine", work, r, c, l, result["grid"])
     else:
         top = measure.BAND[-1]
         ends = []
@@ -461,21 +466,48 @@ def _run(item):
     return execute(job, inputs)
 
 
-def parallel(function, items, workers):
+def parallel(function, items, workers, finished=None):
     # spawned workers hold no handle on the lock, and die with the process that started them
     context = multiprocessing.get_context("spawn")
     with ProcessPoolExecutor(max_workers=workers, mp_context=context, initializer=_worker_start,
                              initargs=(os.getpid(),)) as pool:
         futures = [pool.submit(function, item) for item in items]
-        wait(futures)
+        for future in as_completed(futures):
+            if finished is not None:
+                finished(None if future.exception() else future.result())
     return futures
 
 
+def elapsed_text(seconds):
+    minutes, seconds = divmod(round(seconds), 60)
+    return f"{minutes} min {seconds} s" if minutes else f"{seconds} s"
+
+
+class Progress:
+    # a line at every tenth of the stage's jobs
+    def __init__(self, name, total):
+        self.name, self.total = name, total
+        self.marks = {math.ceil(tenth * total / 10) for tenth in range(1, 11)}
+        self.done = self.rerun = 0
+        self.start = time.monotonic()
+
+    def __call__(self, outcome):
+        self.done += 1
+        self.rerun += bool(outcome and outcome[1])
+        if self.done in self.marks:
+            print(f"zirc: {STAGES[self.name]}: {self.done} of {self.total} jobs done, {self.rerun} rerun, "
+                  f"{elapsed_text(time.monotonic() - self.start)}", file=sys.stderr)
+
+
 def run_stage(name, items, workers):
+    progress = Progress(name, len(items))
     if workers <= 1 or len(items) <= 1:
-        outcomes = [execute(job, inputs) for job, inputs in items]
+        outcomes = []
+        for job, inputs in items:
+            outcomes.append(execute(job, inputs))
+            progress(outcomes[-1])
     else:
-        futures = parallel(_run, items, workers)
+        futures = parallel(_run, items, workers, progress)
         failed = [future.exception() for future in futures if future.exception() is not None]
         for error in failed:
             if not isinstance(error, JobError):
@@ -484,8 +516,6 @@ def run_stage(name, items, workers):
             raise JobError(f"{len(failed)} of {len(items)} {STAGES[name]} failed: "
                            + "; ".join(str(error) for error in failed))
         outcomes = [future.result() for future in futures]
-    ran = sum(fresh for _, fresh in outcomes)
-    print(f"zirc: {STAGES[name]}: {len(items)} of {len(items)} jobs done, {ran} rerun", file=sys.stderr)
     return [result for result, _ in outcomes]
 
 

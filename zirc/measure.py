@@ -118,8 +118,8 @@ def propagation(z_open, z_short, length_um, frequency):
     }
 
 
-# steps per point at most
-GRID_DIVISIONS = 1000
+# steps per point at least
+GRID_DIVISIONS = 300
 # fastest point of each source
 STEP_CHECK_POINTS = ("rs50_tr10_cl1", "rs400_tr15_cl1", "rs1000_tr8_cl1")
 STEP_CHECK_DIVISIONS = 10 * GRID_DIVISIONS
@@ -163,16 +163,24 @@ def grid(wire, subckt, workdir, total_r, total_c, total_l, points=GRID, name="gr
     return {point.name: (found[f"delay_{index}"], found[f"slew_{index}"]) for index, point in enumerate(points)}
 
 
+def recheck(wire, subckt, workdir, total_r, total_c, total_l, values, name, divisions=GRID_DIVISIONS):
+    # the fastest point of each source class again, finer in time or in sections, against the grid's values
+    missing = [label for label in STEP_CHECK_POINTS if label not in values]
+    if missing:
+        raise MeasureError(f"the grid holds no value at {missing[0]}")
+    points = [point(label) for label in STEP_CHECK_POINTS]
+    finer = grid(wire, subckt, workdir, total_r, total_c, total_l, points, name, divisions)
+    return [[label, quantity, *point_error(reference, got)] for label in STEP_CHECK_POINTS
+            for quantity, reference, got in zip(("delay", "slew"), finer[label], values[label])]
+
+
 def step_check(wire, subckt, workdir, total_r, total_c, total_l, values):
-    points = [point(name) for name in STEP_CHECK_POINTS]
-    finer = grid(wire, subckt, workdir, total_r, total_c, total_l, points, "step_check", STEP_CHECK_DIVISIONS)
-    rows = []
-    for name in STEP_CHECK_POINTS:
-        if name not in values:
-            raise MeasureError(f"the grid holds no value at {name}")
-        for quantity, reference, got in zip(("delay", "slew"), finer[name], values[name]):
-            rows.append([name, quantity, *point_error(reference, got)])
-    return rows
+    return recheck(wire, subckt, workdir, total_r, total_c, total_l, values, "step_check", STEP_CHECK_DIVISIONS)
+
+
+def section_check(finer_wire, subckt, workdir, total_r, total_c, total_l, values):
+    # finer_wire holds the same line in twice the sections
+    return recheck(finer_wire, subckt, workdir, total_r, total_c, total_l, values, "section_check")
 
 
 def point_error(reference_s, model_s):

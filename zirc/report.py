@@ -74,11 +74,21 @@ def step_rows(results):
             proof = results["prove"].get((layer, width, length), {})
             checks.update({form: proof.get(f"{form}_step_check") for form in claims.FORMATS})
             for deck in STEP_DECKS:
-                if checks[deck] is None:
-                    raise ReportError(f"the {deck} deck of {label(layer, width, length)} has no step check")
-                rows += [{"label": label(layer, width, length), "deck": deck, "point": point, "quantity": quantity,
-                          "kind": kind, "error": error} for point, quantity, kind, error in checks[deck]]
+                rows += check_rows(label(layer, width, length), deck, checks[deck], "step")
     return rows
+
+
+def section_rows(results):
+    return [row for layer, width in results["wires"] for length in fit.UNSEEN_LENGTHS_UM
+            for row in check_rows(label(layer, width, length), "fine",
+                                  results["fine"][(layer, width, length)].get("section_check"), "section")]
+
+
+def check_rows(name, deck, check, what):
+    if check is None:
+        raise ReportError(f"the {deck} deck of {name} has no {what} check")
+    return [{"label": name, "deck": deck, "point": point, "quantity": quantity, "kind": kind, "error": error}
+            for point, quantity, kind, error in check]
 
 
 def step_cases(rows):
@@ -140,6 +150,8 @@ def wires_figures(results, built=None):
 
     steps = step_rows(results)
     figures.update(worst_of_each_kind(step_cases(steps), "grid_step_err", "step-check point"))
+    sections = section_rows(results)
+    figures.update(worst_of_each_kind(step_cases(sections), "grid_sections_err", "section-check point"))
 
     studies = study_rows(results)
     figures.update(study_figures(studies))
@@ -151,7 +163,7 @@ def wires_figures(results, built=None):
         figures.update(worst_of_each_kind([(row["wire"], row["kind"], row["error"]) for row in rows
                                            if row["claimed"] and row["quantity"] == quantity],
                                           f"unseen_{quantity}_err", f"claimed unseen {quantity} point"))
-    return figures, rows, highs, elmore_rows, lowfreq_rows, steps, studies, checked
+    return figures, rows, highs, elmore_rows, lowfreq_rows, steps, sections, studies, checked
 
 
 def study_rows(results):
@@ -240,7 +252,7 @@ def print_figures(figures):
 
 
 def write_wires_reports(results, kit, corner, built=None):
-    figures, rows, highs, elmore_rows, lowfreq_rows, steps, studies, checked = wires_figures(results, built)
+    figures, rows, highs, elmore_rows, lowfreq_rows, steps, sections, studies, checked = wires_figures(results, built)
     folder = Path(results["build"]) / "reports"
     prefix = folder / f"{kit}_{corner}"
     write_csv(f"{prefix}_unseen.csv", rows)
@@ -249,6 +261,7 @@ def write_wires_reports(results, kit, corner, built=None):
               + [{"case": name, "figure": "lowfreq", "error_pct": value} for name, value in lowfreq_rows]
               + [{"case": row["label"], "figure": "highfreq_alpha", "error_pct": row["error_pct"]} for row in highs])
     write_csv(f"{prefix}_step_check.csv", steps)
+    write_csv(f"{prefix}_section_check.csv", sections)
     write_csv(f"{prefix}_propagation.csv", studies)
     write_csv(f"{prefix}_validity.csv", checked)
     propagation_plots(results, prefix)
@@ -271,7 +284,7 @@ def write_wires_reports(results, kit, corner, built=None):
               ["kit", "corner", "wire", "form", "misses", "worst", "error", "unit"])
     write_csv(f"{prefix}_left_out.csv", published["left_out"],
               ["kit", "corner", "wire", "form", "reason", "points", "worst", "error", "unit"])
-    return figures, rows, highs, steps, studies, checked
+    return figures, rows, highs, steps, sections, studies, checked
 
 
 def histograms(rows, prefix):

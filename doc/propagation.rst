@@ -3,7 +3,7 @@ Propagation
 
 The propagation study of *High Frequency Electrical Properties of Copper Interconnects Patterned by Resolution Enhanced Lithography* (section 6.4.2) is repeated on the fine RLC deck of every built wire. gamma, alpha and beta are measured per unit length from 1 MHz to 100 GHz on one study line a decade, each as long as puts \|gamma\| l at 0.5 at the top of its band, so that beta l stays on the principal branch of the atanh. The separation frequency is the lowest frequency at which beta/alpha reaches 1.10. The frequency where omega L' equals R' is given beside it. Every frequency on this page, and every validity range derived from one, assumes the return at the substrate under the line, the largest L' of realistic return paths, so the separation frequencies are the lowest ones. *Method* describes the study lines, the checks and the derivation of the validity range.
 
-The figures on this page come from ``make run`` of 2026-12-20 at commit c8a9c21, from an empty build folder in a fresh clone on six cores: ``python -m zirc run`` of kit sky130A at corner tt on the default set of nine wires, then of kit ihp-sg13g2 at corner typ on its default set of eight wires. They were copied from ``build/reports/sky130A_tt_propagation.csv``, ``sky130A_tt_validity.csv``, ``ihp-sg13g2_typ_propagation.csv`` and ``ihp-sg13g2_typ_validity.csv`` of that run, and from the unseen reports and the SPEF headers of the same run where a sentence says so. The counts were taken from the same files. The reports folder also holds the plots of alpha and beta against frequency per wire and of the separation frequency against width per kit.
+The figures on this page come from ``make run`` of 2026-12-20 at commit 96cf0a7, from an empty build folder in a fresh clone on two cores, with an empty home folder and ``PDK_ROOT`` unset: ``python -m zirc run`` of kit sky130A at corner tt on the default set of nine wires, then of kit ihp-sg13g2 at corner typ on its default set of eight wires. They were copied from ``build/reports/sky130A_tt_propagation.csv``, ``sky130A_tt_validity.csv``, ``ihp-sg13g2_typ_propagation.csv`` and ``ihp-sg13g2_typ_validity.csv`` of that run, and from the unseen reports and the SPEF headers of the same run where a sentence says so. The counts were taken from the same files. The reports folder also holds the plots of alpha and beta against frequency per wire and of the separation frequency against width per kit.
 
 Separation frequencies and validity ranges
 ------------------------------------------
@@ -203,7 +203,7 @@ The closed form takes R' from the process specification, the sheet resistance ta
      - 588
      - 9247
 
-Across the eight wires the bands met within 2.6e-5 % in gamma, and the Foster network of the fine deck followed the conductor solution within 0.79 % up to 100 GHz (Metal3 0.40 um, whose network is a single R and L because its resistance rises only 0.8 % by 100 GHz).
+Across the eight wires the bands met within 2.7e-5 % in gamma, and the Foster network of the fine deck followed the conductor solution within 0.79 % up to 100 GHz (Metal3 0.40 um, whose network is a single R and L because its resistance rises only 0.8 % by 100 GHz).
 
 Validity range against the unseen grid
 --------------------------------------
@@ -224,60 +224,60 @@ sky130A, corner tt
      - Worst outside miss
    * - met1 0.14 um
      - 522
-     - 0.199
+     - 0.195
      - 270
      - 0
      - none
    * - met1 0.28 um
      - 522
-     - 0.400
+     - 0.398
      - 270
      - 0
      - none
    * - met1 1.00 um
      - 534
-     - 0.591
+     - 0.589
      - 258
      - 4
      - 1600 um, rs50_tr10_cl50, slew 13.6 %
    * - met3 0.30 um
      - 522
-     - 0.683
+     - 0.679
      - 270
      - 4
      - 1600 um, rs50_tr10_cl50, slew 15.7 %
    * - met3 0.60 um
      - 372
-     - 0.090
+     - 0.089
      - 420
      - 11
-     - 1600 um, rs50_tr10_cl50, slew 8.47 ps
+     - 1600 um, rs50_tr10_cl50, slew 8.48 ps
    * - met3 2.00 um
      - 420
-     - 0.113
+     - 0.114
      - 372
      - 16
-     - 5000 um, rs50_tr10_cl1, slew 48.2 %
+     - 5000 um, rs50_tr10_cl1, slew 48.3 %
    * - met5 1.60 um
      - 372
-     - 0.112
+     - 0.113
      - 420
      - 19
      - 5000 um, rs50_tr10_cl10, slew 34.4 ps
    * - met5 3.20 um
      - 396
-     - 0.112
+     - 0.111
      - 396
      - 18
      - 5000 um, rs50_tr10_cl50, slew 37.9 ps
    * - met5 10.00 um
      - 402
-     - 0.104
+     - 0.105
      - 390
      - 18
      - 5000 um, rs50_tr10_cl50, slew 44.4 ps
 
-3066 of the 7128 values lie outside their ranges, and 90 of those miss the bound. The worst ratio inside is 0.683 (met3 0.30 um at 5000 um, 50 ohm, 100 ps, 1 fF, slew). Every miss lies outside its wire's validity range, and every miss is at 50 ohm, with a ramp of 10 or 100 ps, which drives each wire harder than any driver that OpenSTA times. met5 at 10 um driven at 50 ohm and 10 ps is the case of finding 3 of *Design review*. At 5000 um and 1 fF its SPEF is 5.65 ps early in delay (28.7 against 34.4 ps) and gives 53.8 ps of slew where the fine deck gives 10.9 ps, while the subcircuit, which keeps L1, is within 0.04 ps in delay and 0.57 ps in slew (figures of ``sky130A_tt_unseen.csv``).
+3066 of the 7128 values lie outside their ranges, and 90 of those miss the bound. The worst ratio inside is 0.679 (met3 0.30 um at 5000 um, 50 ohm, 100 ps, 1 fF, slew). Every miss lies outside its wire's validity range, and every miss is at 50 ohm, with a ramp of 10 or 100 ps, which drives each wire harder than any driver that OpenSTA times. met5 at 10 um driven at 50 ohm and 10 ps is the case of finding 3 of *Design review*. At 5000 um and 1 fF its SPEF is 5.64 ps early in delay (28.7 against 34.4 ps) and gives 53.8 ps of slew where the fine deck gives 10.9 ps, while the subcircuit, which keeps L1, is within 0.03 ps in delay and 0.59 ps in slew (figures of ``sky130A_tt_unseen.csv``).
 
 ihp-sg13g2, corner typ
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -293,7 +293,7 @@ ihp-sg13g2, corner typ
      - Worst outside miss
    * - Metal1 0.16 um
      - 516
-     - 0.267
+     - 0.264
      - 276
      - 0
      - none
@@ -302,47 +302,47 @@ ihp-sg13g2, corner typ
      - 0.451
      - 270
      - 2
-     - 1600 um, rs50_tr10_cl1, slew 5.88 %
+     - 1600 um, rs50_tr10_cl1, slew 5.86 %
    * - Metal1 1.00 um
      - 534
      - 0.676
      - 258
      - 4
-     - 1600 um, rs50_tr10_cl50, slew 6.06 ps
+     - 1600 um, rs50_tr10_cl50, slew 6.05 ps
    * - Metal3 0.20 um
      - 510
-     - 0.451
+     - 0.450
      - 282
      - 3
-     - 1600 um, rs50_tr10_cl1, slew 7.11 %
+     - 1600 um, rs50_tr10_cl1, slew 7.09 %
    * - Metal3 0.40 um
      - 510
-     - 0.691
+     - 0.690
      - 282
      - 4
      - 1600 um, rs50_tr10_cl10, slew 5.66 ps
    * - TopMetal2 2.00 um
      - 204
-     - 0.114
+     - 0.110
      - 588
      - 26
      - 5000 um, rs50_tr10_cl50, slew 23.0 ps
    * - TopMetal2 4.00 um
      - 252
-     - 0.117
+     - 0.118
      - 540
      - 17
      - 5000 um, rs50_tr10_cl50, slew 23.6 ps
    * - TopMetal2 10.00 um
      - 348
-     - 0.144
+     - 0.145
      - 444
      - 21
      - 5000 um, rs50_tr10_cl50, slew 29.5 ps
 
-2940 of the 6336 values lie outside their ranges, and 77 of those miss the bound. The worst ratio inside is 0.691 (Metal3 0.40 um at 1600 um, 50 ohm, 100 ps, 50 fF, slew). Every miss lies outside its wire's validity range. 61 of the misses are at 50 ohm, 49 with a ramp of 10 ps and 12 with 100 ps. The other 16 are on TopMetal2, at 400 to 600 ohm with 10 or 15 ps: 15 at 5000 um, beyond the 1600 um of the TopMetal2 SPEF claims, and one at 1600 um and 500 ohm with a 10 ps ramp, faster than the SPEF claim's 15 ps. Two of them are TopMetal2 10 um at 5000 um and 600 ohm with 15 ps, at 1 and 10 fF: their source lies above the least source of 588 ohm, and their ramp below the 215 ps of seven times the time of flight that the staged SPEF of that length states in its header. There the SPEF is 5.04 % early in delay at 1 fF (196.9 against 207.3 ps), the case that brought in the time-of-flight condition (*Method*, section 'Validity range of the SPEF'). TopMetal2 at 10 um driven at 50 ohm and 10 ps is the other case of finding 3 of *Design review*. At 5000 um and 1 fF its SPEF is 13.2 ps early in delay (17.6 against 30.8 ps) and gives 33.9 ps of slew where the fine deck gives 7.24 ps, while the subcircuit is within 0.11 ps in delay and 0.17 ps in slew (figures of ``ihp-sg13g2_typ_unseen.csv``).
+2940 of the 6336 values lie outside their ranges, and 77 of those miss the bound. The worst ratio inside is 0.690 (Metal3 0.40 um at 1600 um, 50 ohm, 100 ps, 50 fF, slew). Every miss lies outside its wire's validity range. 61 of the misses are at 50 ohm, 49 with a ramp of 10 ps and 12 with 100 ps. The other 16 are on TopMetal2, at 400 to 600 ohm with 10 or 15 ps: 15 at 5000 um, beyond the 1600 um of the TopMetal2 SPEF claims, and one at 1600 um and 500 ohm with a 10 ps ramp, faster than the SPEF claim's 15 ps. Two of them are TopMetal2 10 um at 5000 um and 600 ohm with 15 ps, at 1 and 10 fF: their source lies above the least source of 588 ohm, and their ramp below the 215 ps of seven times the time of flight that the staged SPEF of that length states in its header. There the SPEF is 5.04 % early in delay at 1 fF (196.9 against 207.3 ps), the case that brought in the time-of-flight condition (*Method*, section 'Validity range of the SPEF'). TopMetal2 at 10 um driven at 50 ohm and 10 ps is the other case of finding 3 of *Design review*. At 5000 um and 1 fF its SPEF is 13.1 ps early in delay (17.6 against 30.8 ps) and gives 33.9 ps of slew where the fine deck gives 7.30 ps, while the subcircuit is within 0.10 ps in delay and 0.23 ps in slew (figures of ``ihp-sg13g2_typ_unseen.csv``).
 
 The SPEF claims and the validity ranges
 ---------------------------------------
 
-The SPEF claims reach below the validity ranges on every wire of both kits. 2496 of the 6264 claimed SPEF values of sky130A and 1986 of the 5046 of SG13G2 lie outside their ranges. Most of them lie at 400 um and more, where a 15 ps ramp is shorter than seven times the time of flight on every wire. All of them meet the bound. The worst reach 0.553 of it on sky130A (met5 3.20 um at 5000 um, 500 ohm, 15 ps, 1 fF, slew) and 0.683 on SG13G2 (TopMetal2 4.0 um at 1600 um, 400 ohm, 15 ps, 50 fF, delay). On met5 10 um, for example, the SPEF's claim from 400 ohm and 15 ps lies below the range (413 ohm, with 18.1 ps at 400 um and 226 ps at 5000 um), and holds there by simulation (at 5000 um, 400 ohm, 15 ps and 1 fF it is within 0.65 % in delay and 1.13 % in slew). The range states where the RC form can be trusted from the propagation study alone. The claim states what the simulation of the unseen grid holds.
+The SPEF claims reach below the validity ranges on every wire of both kits. 2496 of the 6264 claimed SPEF values of sky130A and 1986 of the 5046 of SG13G2 lie outside their ranges. Most of them lie at 400 um and more, where a 15 ps ramp is shorter than seven times the time of flight on every wire. All of them meet the bound. The worst reach 0.552 of it on sky130A (met5 3.20 um at 5000 um, 500 ohm, 15 ps, 1 fF, slew) and 0.685 on SG13G2 (TopMetal2 4.0 um at 1600 um, 400 ohm, 15 ps, 50 fF, delay). On met5 10 um, for example, the SPEF's claim from 400 ohm and 15 ps lies below the range (413 ohm, with 18.1 ps at 400 um and 226 ps at 5000 um), and holds there by simulation (at 5000 um, 400 ohm, 15 ps and 1 fF it is within 0.66 % in delay and 1.13 % in slew). The range states where the RC form can be trusted from the propagation study alone. The claim states what the simulation of the unseen grid holds.

@@ -1,7 +1,7 @@
 Results
 =======
 
-The figures on this page come from ``make run`` of 2026-12-20 at commit c8a9c21, from an empty build folder in a fresh clone on six cores, while a CI run used the other two cores of the machine. ``make run`` ran ``python -m zirc run --kit sky130A`` and then ``python -m zirc run --kit ihp-sg13g2``. sky130A ran at corner tt on the default set of nine wires (met1 at 0.14, 0.28 and 1.0 um, met3 at 0.30, 0.60 and 2.0 um, met5 at 1.60, 3.20 and 10.0 um). ihp-sg13g2 ran at corner typ on its default set of eight wires (Metal1 at 0.16, 0.32 and 1.0 um, Metal3 at 0.20 and 0.40 um, TopMetal2 at 2.0, 4.0 and 10.0 um). The tables were copied from ``build/reports`` of that run and from the field, fit, fine-deck and klayout-pex results in its ``build/runs``, the counts were taken from the same files, and the sentences on published and staged files come from the file lists and headers in ``build/models`` and ``build/staging``. ``make run`` does not run OpenSTA on the SPEFs or the sign-off, so this page has no figures of those. A figure from another run names that run. The sample models in ``models/sky130A/tt`` (met1 0.14, met3 0.30 and met5 10 um) and ``models/ihp-sg13g2/typ`` (Metal1 0.16, Metal3 0.20 and TopMetal2 10 um), each at 400 um with its ``model.json``, were copied from ``build/models`` of this run. The separation frequencies and validity ranges of this run are on the page *Propagation*.
+The figures on this page come from ``make run`` of 2026-12-20 at commit 96cf0a7, from an empty build folder in a fresh clone on two cores, with an empty home folder and ``PDK_ROOT`` unset, while other runs used the machine's other cores. ``make run`` ran ``python -m zirc run --kit sky130A`` and then ``python -m zirc run --kit ihp-sg13g2``. sky130A ran at corner tt on the default set of nine wires (met1 at 0.14, 0.28 and 1.0 um, met3 at 0.30, 0.60 and 2.0 um, met5 at 1.60, 3.20 and 10.0 um). ihp-sg13g2 ran at corner typ on its default set of eight wires (Metal1 at 0.16, 0.32 and 1.0 um, Metal3 at 0.20 and 0.40 um, TopMetal2 at 2.0, 4.0 and 10.0 um). The tables were copied from ``build/reports`` of that run and from the field, fit, fine-deck and klayout-pex results in its ``build/runs``, the counts were taken from the same files, and the sentences on published and staged files come from the file lists and headers in ``build/models`` and ``build/staging``. ``make run`` does not run OpenSTA on the SPEFs or the sign-off, so this page has no figures of those. A figure from another run names that run. The sample models in ``models/sky130A/tt`` (met1 0.14, met3 0.30 and met5 10 um) and ``models/ihp-sg13g2/typ`` (Metal1 0.16, Metal3 0.20 and TopMetal2 10 um), each at 400 um as a subcircuit and a SPEF with its ``model.json``, were copied from ``build/models`` of this run. The separation frequencies and validity ranges of this run are on the page *Propagation*.
 
 sky130A, corner tt
 ------------------
@@ -118,41 +118,41 @@ Fitted cells
    * - met1 0.14 um
      - R1, L1, C1
      - 160
-     - 4.2e-5
+     - 9.7e-5
    * - met1 0.28 um
      - R1, L1, C1
      - 320
-     - 4.0e-5
+     - 8.6e-5
    * - met1 1.00 um
      - R1, L1, R2, L2, C1
      - 640
-     - 7.5e-5
+     - 6.5e-5
    * - met3 0.30 um
      - R1, L1, R2, L2, C1
      - 640
-     - 2.7e-5
+     - 3.6e-5
    * - met3 0.60 um
      - R1, L1, R2, L2, C1
      - 400
-     - 4.5e-5
+     - 4.3e-5
    * - met3 2.00 um
      - R1, L1, R2, L2, C1
      - 320
-     - 1.15e-4
+     - 1.19e-4
    * - met5 1.60 um
      - R1, L1, R2, L2, C1
      - 200
-     - 1.22e-4
+     - 1.37e-4
    * - met5 3.20 um
      - R1, L1, R2, L2, C1
      - 320
-     - 5.65e-4
+     - 5.54e-4
    * - met5 10.00 um
      - R1, L1, R2, L2, C1
      - 320
-     - 5.17e-3
+     - 5.16e-3
 
-Every fitted cell reproduces the fine deck's R and L at both band ends and C' within 1.3e-4 % (met5 10 um, C1), because the fit holds those values in its residual. met1 at 0.14 and 0.28 um leave out R2 and L2, because their resistance rises by less than 0.1 % up to 35 GHz. met5 10 um, whose resistance rises 70 % by 35 GHz, fits the band between its ends with an RMS residual of 0.52 %, the largest of the set. Every fine deck of this run has 200 sections, except met1 0.14 um at 5000 um with 206.
+Every fitted cell reproduces the fine deck's R and L at both band ends and C' within 1.24e-4 % (met5 10 um, C1), because the fit holds those values in its residual. met1 at 0.14 and 0.28 um leave out R2 and L2, because their resistance rises by less than 0.1 % up to 35 GHz. met5 10 um, whose resistance rises 70 % by 35 GHz, fits the band between its ends with an RMS residual of 0.52 %, the largest of the set. Every fine deck of this run has 100 sections, except three whose own rules ask for more: met1 0.14 um at 3200 um with 132 and at 5000 um with 206, and met1 0.28 um at 5000 um with 150.
 
 Checks of the fine decks and the written ladders
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -177,15 +177,19 @@ Checks of the fine decks and the written ladders
      - met5 10 um subcircuit, 100 um, alpha
      - 1 %
    * - grid values of the fine decks against ten times the steps, fastest point of each source class
-     - 0.098 % and 0.037 ps
-     - met5 3.20 um at 400 um (slew at 1000 ohm, 8 ps and 1 fF); met5 10 um at 5000 um (slew at 50 ohm, 10 ps and 1 fF)
+     - 0.023 % and 0.021 ps
+     - met5 1.60 um at 400 um (slew at 1000 ohm, 8 ps and 1 fF) and met5 1.60 um at 100 um (slew at the same point)
      - 0.5 % and 0.2 ps
    * - grid values of the subcircuits and expanded SPEFs against ten times the steps, the same points
-     - 0.049 % and 0.027 ps
-     - met5 10 um subcircuit at 400 um (slew at 1000 ohm, 8 ps and 1 fF); met5 3.20 um subcircuit at 400 um (delay at the same point)
+     - 0.038 % and 0.0092 ps
+     - met3 0.60 um SPEF at 5000 um (delay at 50 ohm, 10 ps and 1 fF) and met5 3.20 um subcircuit at 400 um (delay at 1000 ohm, 8 ps and 1 fF)
+     - 0.5 % and 0.2 ps
+   * - grid values of the fine decks against the same deck built with twice its sections, fastest point of each source class
+     - 0.107 % and 0.035 ps
+     - met5 10 um at 400 um (delay at 1000 ohm, 8 ps and 1 fF) and met5 1.60 um at 5000 um (slew at 50 ohm, 10 ps and 1 fF)
      - 0.5 % and 0.2 ps
 
-The step check has 648 rows, 72 for each wire. The Elmore row judges 72 cases and the low-frequency row 144, both forms of every wire at the four unseen lengths.
+The step check has 648 rows, 72 for each wire, and the section check 216 rows, 24 for each wire. The Elmore row judges 72 cases and the low-frequency row 144, both forms of every wire at the four unseen lengths.
 
 Claims
 ~~~~~~
@@ -211,94 +215,94 @@ The worst errors at 100, 400, 1600 and 5000 um against the fine RLC deck, over t
      - 0.21
      - 0.25
    * - met1 0.14 um SPEF
-     - 0.22 (0.27)
-     - 0.04 (0.27)
-     - 0.97 (1.22)
+     - 0.22 (0.26)
+     - 0.05 (0.27)
+     - 0.97 (1.21)
      - 0.46 (1.25)
    * - met1 0.28 um subcircuit
      - 0.17
      - 0.04
-     - 0.65
-     - 0.25
+     - 0.64
+     - 0.26
    * - met1 0.28 um SPEF
      - 0.22 (0.88)
      - 0.09 (0.40)
      - 0.95 (3.99)
      - 0.43 (1.76)
    * - met1 1.00 um subcircuit
-     - 0.17
+     - 0.18
      - 0.20
-     - 0.92
+     - 0.91
      - 0.26
    * - met1 1.00 um SPEF
-     - 0.26 (0.28)
-     - 0.10 (0.76)
-     - 0.86 (13.62)
+     - 0.26 (0.26)
+     - 0.10 (0.75)
+     - 0.86 (13.61)
      - 0.24 (5.34)
    * - met3 0.30 um subcircuit
-     - 0.19
-     - 0.56
-     - 1.09
-     - 0.30
+     - 0.20
+     - 0.58
+     - 1.10
+     - 0.31
    * - met3 0.30 um SPEF
-     - 0.50 (0.50)
-     - 0.15 (1.01)
-     - 1.37 (15.74)
+     - 0.49 (0.49)
+     - 0.16 (1.01)
+     - 1.36 (15.73)
      - 0.41 (6.28)
    * - met3 0.60 um subcircuit
-     - 0.13
+     - 0.15
      - 0.28
-     - 0.56
+     - 0.52
      - 0.94
    * - met3 0.60 um SPEF
-     - 0.60 (2.44)
-     - 0.16 (2.04)
-     - 1.41 (8.70)
-     - 0.39 (8.47)
+     - 0.60 (2.43)
+     - 0.16 (2.03)
+     - 1.41 (8.65)
+     - 0.39 (8.48)
    * - met3 2.00 um subcircuit
-     - 1.18
+     - 1.21
      - 0.14
-     - 0.82
+     - 0.81
      - 0.22
    * - met3 2.00 um SPEF
-     - 0.57 (6.28)
-     - 0.13 (3.34)
-     - 1.43 (48.24)
-     - 0.41 (10.52)
+     - 0.56 (6.28)
+     - 0.12 (3.33)
+     - 1.43 (48.26)
+     - 0.41 (10.53)
    * - met5 1.60 um subcircuit
-     - 0.45
-     - 0.26
+     - 0.44
+     - 0.27
      - 0.40
-     - 0.24
+     - 0.28
    * - met5 1.60 um SPEF
-     - 2.72 (14.29)
-     - 0.20 (6.98)
-     - 2.32 (15.86)
-     - 0.49 (34.45)
+     - 2.73 (14.29)
+     - 0.21 (6.98)
+     - 2.32 (15.88)
+     - 0.48 (34.45)
    * - met5 3.20 um subcircuit
      - 1.87
-     - 0.36
-     - 0.77
-     - 0.81
+     - 0.37
+     - 0.79
+     - 0.80
    * - met5 3.20 um SPEF
-     - 1.29 (9.16)
+     - 1.33 (9.16)
      - 0.19 (9.81)
-     - 2.76 (14.63)
-     - 0.46 (37.87)
+     - 2.76 (14.64)
+     - 0.46 (37.88)
    * - met5 10.00 um subcircuit
-     - 1.42
+     - 1.41
      - 0.29
-     - 0.77
-     - 1.60
+     - 0.79
+     - 1.57
    * - met5 10.00 um SPEF
-     - 1.59 (7.44)
+     - 1.61 (7.43)
      - 0.10 (5.70)
-     - 2.58 (12.89)
-     - 0.37 (44.36)
+     - 2.58 (12.88)
+     - 0.37 (44.38)
 
-The bound is 5 % for points whose fine-deck value is 40 ps or more and 2 ps for the rest. The worst claimed errors of the set are 2.72 % in delay (met5 1.60 um SPEF, 1600 um, 400 ohm, 15 ps, 50 fF), 0.56 ps in delay (met3 0.30 um subcircuit, 1600 um, 50 ohm, 10 ps, 1 fF), 2.76 % in slew (met5 3.20 um SPEF, 5000 um, 500 ohm, 15 ps, 1 fF) and 1.60 ps in slew (met5 10 um subcircuit, 5000 um, 50 ohm, 10 ps, 50 fF). Outside their claims the SPEFs miss the bound in 90 values (a delay or a slew) at 56 points, all at 50 ohm, and all outside the validity ranges of *Propagation*. The subcircuits have no point outside their claims. The misses are reported and not judged, because a driver that strong uses the subcircuit.
+The bound is 5 % for points whose fine-deck value is 40 ps or more and 2 ps for the rest. The worst claimed errors of the set are 2.73 % in delay (met5 1.60 um SPEF, 1600 um, 400 ohm, 15 ps, 50 fF), 0.58 ps in delay (met3 0.30 um subcircuit, 1600 um, 50 ohm, 10 ps, 1 fF), 2.76 % in slew (met5 3.20 um SPEF, 5000 um, 500 ohm, 15 ps, 1 fF) and 1.57 ps in slew (met5 10 um subcircuit, 5000 um, 50 ohm, 10 ps, 50 fF). Outside their claims the SPEFs miss the bound in 90 values (a delay or a slew) at 56 points, all at 50 ohm, and all outside the validity ranges of *Propagation*. The subcircuits have no point outside their claims. The misses are reported and not judged, because a driver that strong uses the subcircuit.
 
-At the 2 ns ramp, the slowest that the claims reach, the worst claimed errors were 0.031 % in delay (met1 0.28 um SPEF, 5000 um, 400 ohm, 50 fF), 0.074 % in slew (met5 3.20 um SPEF, 5000 um, 1000 ohm, 50 fF) and 0.002 ps at points under 40 ps.
+At the 2 ns ramp, the slowest that the claims reach, the worst claimed errors were 0.031 % in delay (met1 0.28 um SPEF, 5000 um, 400 ohm, 50 fF), 0.078 % in slew (met5 3.20 um SPEF, 5000 um, 1000 ohm, 50 fF) and 0.007 ps at points under 40 ps (met5 10 um SPEF, 400 um, 400 ohm, 1 fF, delay).
 
 ihp-sg13g2, corner typ
 ----------------------
@@ -484,37 +488,37 @@ Fitted cells
    * - Metal1 0.16 um
      - R1, L1, C1
      - 200
-     - 3.6e-5
+     - 1.08e-4
    * - Metal1 0.32 um
      - R1, L1, C1
      - 320
-     - 2.1e-5
+     - 8.2e-5
    * - Metal1 1.00 um
      - R1, L1, R2, L2, C1
      - 640
-     - 1.1e-5
+     - 4.2e-5
    * - Metal3 0.20 um
      - R1, L1, C1
      - 320
-     - 1.9e-5
+     - 7.7e-5
    * - Metal3 0.40 um
      - R1, L1, C1
      - 640
-     - 1.2e-5
+     - 4.6e-5
    * - TopMetal2 2.00 um
      - R1, L1, R2, L2, C1
-     - 200
-     - 1.04e-3
+     - 266.7
+     - 1.01e-3
    * - TopMetal2 4.00 um
      - R1, L1, R2, L2, C1
      - 160
-     - 3.60e-3
+     - 3.57e-3
    * - TopMetal2 10.00 um
      - R1, L1, R2, L2, C1
      - 200
-     - 1.23e-2
+     - 1.22e-2
 
-Every fitted cell reproduces the fine deck's R and L at both band ends and C' within 4.5e-4 % (TopMetal2 10 um, C1). Metal1 at 0.16 and 0.32 um and Metal3 at 0.20 and 0.40 um leave out R2 and L2, because their resistance rises by less than 0.1 % up to 35 GHz. Metal1 1.0 um, whose resistance rises 0.43 % by 35 GHz, keeps them. TopMetal2 10 um, whose resistance rises 230 % by 35 GHz, fits the band between its ends with an RMS residual of 1.23 %, the largest of the set. TopMetal2 at 2.0 and 4.0 um rise 73 % and 140 % and fit with 0.10 % and 0.36 %. Every fine deck of this run has 200 sections.
+Every fitted cell reproduces the fine deck's R and L at both band ends and C' within 4.43e-4 % (TopMetal2 10 um, C1). Metal1 at 0.16 and 0.32 um and Metal3 at 0.20 and 0.40 um leave out R2 and L2, because their resistance rises by less than 0.1 % up to 35 GHz. Metal1 1.0 um, whose resistance rises 0.43 % by 35 GHz, keeps them. TopMetal2 10 um, whose resistance rises 230 % by 35 GHz, fits the band between its ends with an RMS residual of 1.22 %, the largest of the set. TopMetal2 at 2.0 and 4.0 um rise 73 % and 140 % and fit with 0.10 % and 0.36 %. The cell of TopMetal2 2.0 um is 3200 um divided by 12. Every fine deck of this run has 100 sections, except four whose own rules ask for more: Metal1 0.16 um at 3200 um with 116 and at 5000 um with 181, Metal1 0.32 um at 5000 um with 135 and Metal3 0.20 um at 5000 um with 130.
 
 Checks of the fine decks and the written ladders
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -536,18 +540,22 @@ Checks of the fine decks and the written ladders
      - 1 %
    * - low-frequency alpha and beta of the written cells against sqrt(omega R'C'/2)
      - -0.056 %
-     - TopMetal2 10 um subcircuit, 400 um, alpha
+     - TopMetal2 10 um subcircuit, 100 um, alpha
      - 1 %
    * - grid values of the fine decks against ten times the steps, fastest point of each source class
-     - 0.071 % and 0.023 ps
-     - TopMetal2 10 um at 1600 um (delay at 400 ohm, 15 ps and 1 fF); TopMetal2 2.0 um at 400 um (delay at 1000 ohm, 8 ps and 1 fF)
+     - 0.016 % and 0.034 ps
+     - Metal1 1.0 um at 5000 um (delay at 50 ohm, 10 ps and 1 fF) and TopMetal2 2.0 um at 100 um (slew at 1000 ohm, 8 ps and 1 fF)
      - 0.5 % and 0.2 ps
    * - grid values of the subcircuits and expanded SPEFs against ten times the steps, the same points
-     - 0.086 % and 0.019 ps
-     - TopMetal2 4.0 um subcircuit at 1600 um (slew at 400 ohm, 15 ps and 1 fF, and delay at the same point)
+     - 0.036 % and 0.016 ps
+     - TopMetal2 2.0 um subcircuit at 1600 um (slew at 400 ohm, 15 ps and 1 fF) and TopMetal2 10 um subcircuit at 400 um (slew at the same point)
+     - 0.5 % and 0.2 ps
+   * - grid values of the fine decks against the same deck built with twice its sections, fastest point of each source class
+     - 0.127 % and 0.065 ps
+     - TopMetal2 10 um at 5000 um (delay at 400 ohm, 15 ps and 1 fF) and TopMetal2 4.0 um at 5000 um (slew at 50 ohm, 10 ps and 1 fF)
      - 0.5 % and 0.2 ps
 
-The step check has 576 rows, 72 for each wire, and covers the TopMetal2 SPEFs at 5000 um too. The Elmore and low-frequency rows judge each form at the lengths its claim reaches: 61 Elmore cases and 122 low-frequency cases, which leave out the three TopMetal2 SPEFs at 5000 um.
+The step check has 576 rows, 72 for each wire, and covers the TopMetal2 SPEFs at 5000 um too. The section check has 192 rows, 24 for each wire. The Elmore and low-frequency rows judge each form at the lengths its claim reaches: 61 Elmore cases and 122 low-frequency cases, which leave out the three TopMetal2 SPEFs at 5000 um.
 
 Claims
 ~~~~~~
@@ -566,7 +574,7 @@ The five Metal1 and Metal3 wires carry the default claims of ``zirc/claims.py``,
    * - TopMetal2 2.00 um SPEF
      - 5000 um
      - 174
-     - 9.52 % in delay
+     - 9.55 % in delay
      - 5000 um, 500 ohm, 15 ps, 1 fF
      - 115.2 against 105.2 ps
    * - TopMetal2 4.00 um SPEF
@@ -578,17 +586,17 @@ The five Metal1 and Metal3 wires carry the default claims of ``zirc/claims.py``,
    * - TopMetal2 10.00 um SPEF
      - 5000 um
      - 174
-     - 8.63 % in delay
+     - 8.53 % in delay
      - 5000 um, 400 ohm, 15 ps, 10 fF
-     - 134.2 against 146.8 ps
+     - 134.2 against 146.7 ps
    * - TopMetal2 4.00 um subcircuit
      - ramps under 100 ps from sources under 1000 ohm
      - 192
-     - 6.32 % in delay
+     - 6.35 % in delay
      - 1600 um, 500 ohm, 10 ps, 1 fF
      - 38.4 against 41.0 ps
 
-A SPEF value is a delay or a slew: the 174 are those of the 87 claimed SPEF points at 5000 um, and the 192 those of 24 points at each of the four unseen lengths. The four worst errors are those that the reasons give, to the printed digits. The SPEFs of TopMetal2 at 2.0 and 4.0 um are late at their worst points, and the TopMetal2 10 um SPEF and the TopMetal2 4.0 um subcircuit early, as the reasons say. Each left-out part has its row in ``signoff/pending``. Both forms of every SG13G2 wire hold their claims and are published, the subcircuits with all eight lengths up to 5000 um and the TopMetal2 SPEFs with the six lengths up to 1600 um. ``build/staging`` also holds the TopMetal2 SPEFs of 3200 and 5000 um, whose headers say that no claim reaches them.
+A SPEF value is a delay or a slew: the 174 are those of the 87 claimed SPEF points at 5000 um, and the 192 those of 24 points at each of the four unseen lengths. The four worst errors lie at the points that the reasons name. The TopMetal2 4.0 um SPEF gives its reason's 5.08 %, and the other three differ from the figures of their reasons, which come from the run at commit 3e264e6 (9.55 % against 9.52 %, 8.53 % against 8.63 % and 6.35 % against 6.32 %). The SPEFs of TopMetal2 at 2.0 and 4.0 um are late at their worst points, and the TopMetal2 10 um SPEF and the TopMetal2 4.0 um subcircuit early, as the reasons say. Each left-out part has its row in ``signoff/pending``. Both forms of every SG13G2 wire hold their claims and are published, the subcircuits with all eight lengths up to 5000 um and the TopMetal2 SPEFs with the six lengths up to 1600 um. ``build/staging`` also holds the TopMetal2 SPEFs of 3200 and 5000 um, whose headers say that no claim reaches them.
 
 Unseen lengths
 ~~~~~~~~~~~~~~
@@ -606,89 +614,150 @@ The worst errors at 100, 400, 1600 and 5000 um against the fine RLC deck, over t
    * - Metal1 0.16 um subcircuit
      - 0.11
      - 0.06
-     - 0.41
      - 0.40
+     - 0.39
    * - Metal1 0.16 um SPEF
      - 0.24 (0.60)
      - 0.07 (0.39)
-     - 0.88 (2.04)
+     - 0.88 (2.03)
      - 0.45 (1.58)
    * - Metal1 0.32 um subcircuit
      - 0.18
-     - 0.06
-     - 0.52
+     - 0.05
+     - 0.51
      - 0.18
    * - Metal1 0.32 um SPEF
      - 0.18 (1.10)
      - 0.12 (0.43)
-     - 1.07 (5.88)
+     - 1.07 (5.86)
      - 0.43 (1.91)
    * - Metal1 1.00 um subcircuit
-     - 0.22
+     - 0.23
      - 0.37
-     - 0.58
-     - 0.30
+     - 0.59
+     - 0.29
    * - Metal1 1.00 um SPEF
-     - 0.24 (0.33)
+     - 0.25 (0.32)
      - 0.10 (0.78)
      - 0.84 (3.38)
-     - 0.25 (6.06)
+     - 0.25 (6.05)
    * - Metal3 0.20 um subcircuit
      - 0.19
      - 0.07
-     - 0.57
-     - 0.19
+     - 0.56
+     - 0.20
    * - Metal3 0.20 um SPEF
      - 0.46 (1.14)
      - 0.11 (0.49)
-     - 1.43 (7.11)
+     - 1.42 (7.09)
      - 0.56 (2.05)
    * - Metal3 0.40 um subcircuit
      - 0.20
-     - 0.23
+     - 0.22
      - 1.04
      - 0.49
    * - Metal3 0.40 um SPEF
      - 0.54 (1.70)
      - 0.15 (1.01)
-     - 1.62 (11.00)
+     - 1.61 (11.00)
      - 0.49 (5.66)
    * - TopMetal2 2.00 um subcircuit
-     - 1.00
-     - 0.25
-     - 0.66
-     - 0.37
+     - 0.79
+     - 0.42
+     - 0.99
+     - 0.49
    * - TopMetal2 2.00 um SPEF
-     - 2.20 (10.36)
-     - 0.82 (17.23)
-     - 2.85 (21.98)
-     - 0.50 (23.01)
+     - 2.20 (10.42)
+     - 0.83 (17.22)
+     - 2.84 (21.98)
+     - 0.50 (23.02)
    * - TopMetal2 4.00 um subcircuit
-     - 0.90 (6.32)
-     - 0.09 (0.12)
+     - 0.90 (6.35)
+     - 0.09 (0.13)
      - 0.16 (0.33)
-     - 0.03 (0.27)
+     - 0.02 (0.32)
    * - TopMetal2 4.00 um SPEF
-     - 3.42 (5.08)
+     - 3.43 (5.08)
      - 0.22 (17.20)
-     - 2.76 (21.21)
-     - 0.50 (23.59)
+     - 2.75 (21.21)
+     - 0.50 (23.58)
    * - TopMetal2 10.00 um subcircuit
-     - 2.92
+     - 2.80
      - 0.25
-     - 1.04
+     - 1.03
      - 0.28
    * - TopMetal2 10.00 um SPEF
-     - 2.15 (8.63)
+     - 2.16 (8.53)
      - 0.13 (14.30)
-     - 1.77 (14.73)
-     - 0.41 (29.48)
+     - 1.76 (14.73)
+     - 0.41 (29.46)
 
-The bound is the same as on sky130A. The worst claimed errors of the set are 3.42 % in delay (TopMetal2 4.0 um SPEF, 1600 um, 400 ohm, 15 ps, 50 fF), 0.82 ps in delay (TopMetal2 2.0 um SPEF, 1600 um, 500 ohm, 15 ps, 10 fF), 2.85 % in slew (TopMetal2 2.0 um SPEF, 1600 um, 400 ohm, 15 ps, 50 fF) and 0.56 ps in slew (Metal3 0.20 um SPEF, 400 um, 400 ohm, 15 ps, 10 fF). Outside their claims 78 values miss the bound. One is the TopMetal2 4.0 um subcircuit's left-out point (1600 um, 500 ohm, 10 ps, 1 fF, 6.32 % in delay). The other 77 are SPEF values. 61 of them are at 50 ohm. The other 16 are on TopMetal2 at 400 to 600 ohm: 15 at 5000 um, beyond the 1600 um of the TopMetal2 SPEF claims, and one at 1600 um (TopMetal2 2.0 um, 500 ohm, 10 ps, 10 fF, 2.50 ps in delay), whose 10 ps ramp is faster than the SPEF claim's 15 ps from 400 ohm. All 77 lie outside the validity ranges of *Propagation*. They are reported and not judged. The subcircuit is claimed at 64 of them. The other 13 are TopMetal2 4.0 um values at 50 ohm and 10 ps (1600 and 5000 um) and at 400 ohm and 15 ps (5000 um), where neither form is claimed.
+The bound is the same as on sky130A. The worst claimed errors of the set are 3.43 % in delay (TopMetal2 4.0 um SPEF, 1600 um, 400 ohm, 15 ps, 50 fF), 0.83 ps in delay (TopMetal2 2.0 um SPEF, 1600 um, 500 ohm, 15 ps, 10 fF), 2.84 % in slew (TopMetal2 2.0 um SPEF, 1600 um, 400 ohm, 15 ps, 50 fF) and 0.56 ps in slew (Metal3 0.20 um SPEF, 400 um, 400 ohm, 15 ps, 10 fF). Outside their claims 78 values miss the bound. One is the TopMetal2 4.0 um subcircuit's left-out point (1600 um, 500 ohm, 10 ps, 1 fF, 6.35 % in delay). The other 77 are SPEF values. 61 of them are at 50 ohm. The other 16 are on TopMetal2 at 400 to 600 ohm: 15 at 5000 um, beyond the 1600 um of the TopMetal2 SPEF claims, and one at 1600 um (TopMetal2 2.0 um, 500 ohm, 10 ps, 10 fF, 2.50 ps in delay), whose 10 ps ramp is faster than the SPEF claim's 15 ps from 400 ohm. All 77 lie outside the validity ranges of *Propagation*. They are reported and not judged. The subcircuit is claimed at 64 of them. The other 13 are TopMetal2 4.0 um values at 50 ohm and 10 ps (1600 and 5000 um) and at 400 ohm and 15 ps (5000 um), where neither form is claimed.
 
-At the 2 ns ramp the worst claimed errors were 0.030 % in delay (Metal3 0.20 um SPEF, 5000 um, 400 ohm, 50 fF), 0.059 % in slew (Metal1 0.32 um SPEF, 5000 um, 700 ohm, 50 fF) and 0.004 ps at points under 40 ps (TopMetal2 4.0 um subcircuit, 5000 um, 50 ohm, 1 fF, delay).
+At the 2 ns ramp the worst claimed errors were 0.031 % in delay (Metal3 0.20 um SPEF, 5000 um, 400 ohm, 50 fF), 0.067 % in slew (Metal1 0.32 um SPEF, 5000 um, 600 ohm, 50 fF) and 0.008 ps at points under 40 ps (TopMetal2 2.0 um subcircuit, 1600 um, 50 ohm, 1 fF, delay).
 
 Run time
 --------
 
-``make run`` took 24 min 45 s for both kits together, from the recorded start of the run to its recorded end (1485 s). That time includes the creation of ``.venv`` and ``.kpex`` and the installation of klayout-pex 0.6.12, which the console output shows before the sky130A run. The console output prints no times, so this page gives no time per kit. It counts the jobs of each kit: sky130A ran 216 (81 extraction and field jobs, 72 fine decks, 9 fits, 9 propagation studies, 9 writers and 36 proofs), ihp-sg13g2 ran 208 (88, 64, 8, 8, 8 and 32), and every job of both kits was run, none reused. The processor time was not recorded. Neither kit's run printed a warning, and neither named a claimed model that missed.
+``make run`` took 17 min 4 s for both kits together on two cores, from its start to its end (1024 s). That time includes the creation of ``.venv`` and ``.kpex`` and the installation of klayout-pex 0.6.12. The last progress line of each stage gives the stage's elapsed time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - sky130A jobs
+     - sky130A time
+     - ihp-sg13g2 jobs
+     - ihp-sg13g2 time
+   * - extraction and field
+     - 81
+     - 35 s
+     - 88
+     - 1 min 49 s
+   * - fine decks
+     - 72
+     - 4 min 33 s
+     - 64
+     - 5 min 3 s
+   * - fits
+     - 9
+     - 23 s
+     - 8
+     - 25 s
+   * - propagation studies
+     - 9
+     - 6 s
+     - 8
+     - 6 s
+   * - writers
+     - 9
+     - 0 s
+     - 8
+     - 0 s
+   * - proofs
+     - 36
+     - 44 s
+     - 32
+     - 51 s
+
+Every job of both kits was run, none reused. Neither kit's run printed a warning, and neither named a claimed model that missed.
+
+The processor time of one wire was measured on ``python -m zirc run --layer met5 --width 1.6`` from an empty build folder, as a whole process with all its children, in three counted runs after one warm-up run, with eight workers on eight cores and nothing else running. The same figures can be taken with ``/usr/bin/time -v``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Processor time, median (min to max)
+     - Wall time, median
+     - Fine decks alone
+   * - 2c32bd7 (200 sections at least, steps of a 1000th of the settle time)
+     - 383.4 s (380.5 to 389.0 s)
+     - 101.9 s
+     - 235.7 s
+   * - 96cf0a7 (100 sections at least, steps of a 300th, section check)
+     - 116.0 s (113.2 to 120.5 s)
+     - 35.8 s
+     - 69.0 s
+
+The whole run took 30.2 % of its earlier processor time and the fine decks 29.3 %. The fine decks' time is the user and system time of ngspice summed over every deck in the eight fine-job folders of the last counted run of each commit, run again one deck a process, four at a time.

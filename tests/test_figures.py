@@ -73,3 +73,24 @@ def test_part_of_the_set_names_the_checks_it_did_not_run(monkeypatch, capsys, tm
         assert "inductance_check_err_pct" not in printed.out and "unseen_delay_err_pct = " in printed.out
     else:
         assert skipped == [] and "inductance_check_err_pct = 2\n" in printed.out
+
+
+@pytest.mark.parametrize("moved, code", [(0.2, 0), (0.2001, 1)])
+def test_main_command_fails_on_a_section_check_just_past_a_tenth_of_the_bound(monkeypatch, capsys, tmp_path, moved,
+                                                                             code):
+    results = results_of(BUILT, BUILT, tmp_path)
+    # the wires share their fine results, so the one deck gets a dict of its own
+    key = ("met3", 0.3, 1600.0)
+    results["fine"][key] = dict(results["fine"][key], section_check=[["rs50_tr10_cl1", "slew", "ps", moved],
+                                                                     ["rs1000_tr8_cl1", "delay", "pct", 0.1]])
+    monkeypatch.setattr(figures.flow, "BUILD", tmp_path)
+    monkeypatch.setattr(figures.flow, "BUILT", {"sky130A": {"tt": BUILT}})
+    monkeypatch.setattr(figures.flow, "run", lambda *arguments: results)
+    monkeypatch.setattr(figures, "reference_figures", lambda *arguments: {"r_ref_err_pct": 0.1})
+    assert figures.emit(figures.full, "sky130A", "tt") == code
+    printed = capsys.readouterr()
+    assert f"grid_sections_err_ps = {moved:g}\n" in printed.out
+    assert (f"section check of the fine decks: worst {moved:.3g} ps at met3_w0.3_l1600 fine rs50_tr10_cl1 slew"
+            in printed.err.splitlines())
+    missed = "fine deck met3_w0.3_l1600: rs50_tr10_cl1 slew moves by 0.2 ps at twice the sections"
+    assert (missed in printed.err.splitlines()[-1]) == bool(code)

@@ -41,8 +41,8 @@ def proved(kit, corner, workers=None, layer=None, width=None, sample=False):
     wire_figures, rows, highs, steps, sections, studies, checked = report.write_wires_reports(results, kit, corner,
                                                                                             built)
     outside = report.unclaimed_misses(rows)
-    notes = [f"{sum(not row['claimed'] for row in rows)} simulated points lie outside their form's claim; "
-             f"{len(outside)} of them miss the bound"]
+    notes = [f"{sum(not row['claimed'] for row in rows)} simulated values (each a delay or a slew) lie outside their "
+             f"form's claim; {len(outside)} of them miss the bound"]
     notes += [f"not run in this part of the set: {line}" for line in report.not_run(results, built)]
     notes += [study_note(row) for row in studies]
     notes += validity_notes(checked)

@@ -1,0 +1,31 @@
+*SPEF "IEEE 1481-1998"
+*DESIGN "zirc_wire"
+*DATE "2026-12-20 96cf0a7"
+*VENDOR "zirc"
+*PROGRAM "zirc.writers"
+*VERSION "0.1"
+*DESIGN_FLOW "PIN_CAP NONE"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 PS
+*C_UNIT 1 FF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+// zirc_ihp-sg13g2_typ_TopMetal2_w10 400 um, RC part of the zirc ladder of run 2026-12-20 96cf0a7
+// claim: within 5 % or 2 ps of the fine RLC deck in delay and slew for sources of 400 ohm and more with ramps of 15 to 2000 ps or sources of 1000 ohm and more with ramps of 8 to 2000 ps (10 % to 90 %), loads of 1 to 50 fF and lengths up to 1600 um; stronger drivers use the SPICE subcircuit
+// validity: an RC model holds for ramps of 9247 ps and more (10 % to 90 %) from any source, or for sources of 588 ohm and more with ramps of 17.2 ps and more at 400 um; from the separation frequency 0.03785 GHz, Z0 65.4 ohm and the time of flight 6.143 fs/um with the return at the substrate
+
+*D_NET wire 37.5793776
+*CONN
+*I u_drv:X O *D sg13g2_buf_4
+*I u_load:A I *D sg13g2_inv_2
+*CAP
+1 u_drv:X 9.3948444
+2 wire:1 18.7896888
+3 u_load:A 9.3948444
+*RES
+1 u_drv:X wire:1 0.220000011
+2 wire:1 u_load:A 0.220000011
+*END

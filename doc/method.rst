@@ -100,7 +100,7 @@ The written subcircuit and the SPEF expanded back into a subcircuit are simulate
      - the proof grid of 3 sources (50, 500, 2000 ohm) by 3 ramps (10 ps, 100 ps, 2 ns) by 3 loads (1, 10, 50 fF), and the SPEF grid of 8 sources (400 to 1000 ohm in steps of 100, and 3000 ohm) by the ramps 15 ps, 100 ps and 2 ns (and 8 ps from 1000 ohm) by the same loads; 99 points in one deck per form and length, and the same points on the fine deck. The deck holds one testbench, and its control block sets each point's source, ramp and load with ``alterparam`` and runs one transient for that point to its own settle time (10 ps, the ramp, and eight of its time constants) with steps of at most a 300th of that time, so that a fast point is not stepped at the pace of the slowest
      - the fine deck's delay (50 % of source to 50 % of far end) and slew (20 % to 80 %) within 5 % where the fine deck gives 40 ps or more, else within 2 ps
 
-Each row and the publishing verdict judge every point that the form's claim covers, at every claimed length; the points outside a claim are reported with their errors and not judged. A claimed format is published into ``build/models`` only where it meets every bound at every claimed point, with the files of the lengths its claim reaches. Each fine deck, subcircuit and expanded SPEF at an unseen length also runs the fastest point of each source class (50 ohm and 10 ps, 400 ohm and 15 ps, 1000 ohm and 8 ps, each at 1 fF) again at ten times the steps, and its grid values must hold a tenth of the unseen bound against that run (``grid_step_pct`` 0.5 % and ``grid_step_ps`` 0.2 ps, the project's own rows). The fastest ramp of each source class runs once more with each of the three loads on the fine deck built with twice its sections, at the grid's steps, and the grid values must hold a tenth of the unseen bound against that run too (``grid_sections_pct`` 0.5 % and ``grid_sections_ps`` 0.2 ps, also the project's own). This section check holds the floor of 100 sections, as the step check holds the time step. It takes every load because the sections move a loaded point most: between 100 and 200 sections, met5 10 um at 5000 um with 50 ohm and 10 ps moved 0.169 ps in slew at 10 fF and 0.022 ps at 1 fF (fine decks of ``make run`` at commit 96cf0a7, rerun with 200 sections). The main command exits with code 1 and names every claimed model that missed and every fine deck whose alpha at 35 GHz missed and every deck whose step or section check missed; the wires bench prints its figures and leaves the verdict to the rows.
+Each row and the publishing verdict judge every point that the form's claim covers, at every claimed length; the points outside a claim are reported with their errors and not judged. A claimed format is published into ``build/models`` only where it meets every bound at every claimed point, with the files of the lengths its claim reaches. Each fine deck, subcircuit and expanded SPEF at an unseen length also runs the fastest point of each source class (50 ohm and 10 ps, 400 ohm and 15 ps, 1000 ohm and 8 ps, each at 1 fF) again at ten times the steps, and its grid values must hold a tenth of the unseen bound against that run (``grid_step_pct`` 0.5 % and ``grid_step_ps`` 0.2 ps, the project's own rows). The same points run once more on the fine deck built with twice its sections, at the grid's steps, and the grid values must hold a tenth of the unseen bound against that run too (``grid_sections_pct`` 0.5 % and ``grid_sections_ps`` 0.2 ps, also the project's own). This section check holds the floor of 100 sections, as the step check holds the time step. Its three points are not always where the sections move a point most. Eight fine decks of ``make run`` at commit 96cf0a7 (met3 2.0 um, met5 3.20 and 10 um and the three TopMetal2 wires at 5000 um, met5 10 um and TopMetal2 4.0 um at 1600 um), rerun at all 99 points with 200 sections, moved by at most 0.169 ps (met5 10 um at 5000 um, slew at 50 ohm, 10 ps and 10 fF, 0.85 of the check's bound) and 0.187 % (TopMetal2 4.0 um at 5000 um, slew at 700 ohm, 15 ps and 1 fF), where the check's own points on the met5 deck moved by at most 0.022 ps and 0.013 %. The same check at all three loads would have seen it, but it took 30 to 43 % of the grid's time on TopMetal2 10 um (14.3 and 20.4 s against 41.0 and 48.0 s at 1600 and 5000 um), and it was not kept, so that CI keeps room under its 25 minutes for the wires. The main command exits with code 1 and names every claimed model that missed and every fine deck whose alpha at 35 GHz missed and every deck whose step or section check missed; the wires bench prints its figures and leaves the verdict to the rows.
 
 Readers
 -------

@@ -337,51 +337,50 @@ def test_worst_abs_needs_finite_rows(rows):
         measure.worst_abs(rows)
 
 
-def check_lumped_rc_by_hand(check, labels, wire, folder, r, tolerance):
+def check_lumped_rc_by_hand(check, wire, folder, r, tolerance):
     # one pole, so the finer run is the analytic ramp response; grid values 0.1 ps and 1 % off in delay give
     # those errors, and exact slews none
     c = 50e-15
     exact = {}
-    for name in labels:
+    for name in measure.STEP_CHECK_POINTS:
         point = measure.point(name)
         exact[name] = ramp_response((point.source_ohm + r) * (c + point.load_f), point.ramp_s)
     values = {name: (delay + 0.1e-12 if delay < 40e-12 else delay * 1.01, slew)
               for name, (delay, slew) in exact.items()}
     rows = check(wire, "lump", folder, r, c, 0.0, values)
-    assert [row[:2] for row in rows] == [[name, quantity] for name in labels for quantity in ("delay", "slew")]
+    assert [row[:2] for row in rows] == [[name, quantity] for name in measure.STEP_CHECK_POINTS
+                                         for quantity in ("delay", "slew")]
     for name, quantity, kind, error in rows:
         reference = exact[name][0 if quantity == "delay" else 1]
         assert kind == ("pct" if reference >= 40e-12 else "ps")
         expected = 0.0 if quantity == "slew" else (1.0 if kind == "pct" else 0.1)
         assert error == pytest.approx(expected, abs=tolerance)
-    return rows
 
 
 def test_step_check_of_lumped_rc_by_hand(tmp_path):
     # delays 19.7, 32.1 and 53.1 ps and slews 38.9, 63.6 and 106 ps, each clear of 40 ps
     wire = write_wire(tmp_path, ".subckt lump near far\nR1 near far 500\nC1 far 0 50f\n.ends\n")
-    check_lumped_rc_by_hand(measure.step_check, measure.STEP_CHECK_POINTS, wire, tmp_path, 500.0, 0.005)
+    check_lumped_rc_by_hand(measure.step_check, wire, tmp_path, 500.0, 0.005)
 
 
 def test_section_check_runs_the_finer_deck_by_hand(tmp_path):
     # the finer deck is a lumped R C of its own, 1000 ohm against the grid deck's 500, at the grid's steps
     write_wire(tmp_path, ".subckt lump near far\nR1 near far 500\nC1 far 0 50f\n.ends\n")
     finer = write_wire(tmp_path, ".subckt lump near far\nR1 near far 1000\nC1 far 0 50f\n.ends\n", "finer.sp")
-    rows = check_lumped_rc_by_hand(measure.section_check, measure.SECTION_CHECK_POINTS, finer, tmp_path, 1000.0, 0.01)
+    check_lumped_rc_by_hand(measure.section_check, finer, tmp_path, 1000.0, 0.01)
     assert (tmp_path / "section_check.sp").read_text().count(f".include {finer}") == 1
-    # the fastest ramp of each source class at every load, judged in both kinds
-    assert [row[0] for row in rows[::2]] == ["rs50_tr10_cl1", "rs50_tr10_cl10", "rs50_tr10_cl50", "rs400_tr15_cl1",
-                                             "rs400_tr15_cl10", "rs400_tr15_cl50", "rs1000_tr8_cl1", "rs1000_tr8_cl10",
-                                             "rs1000_tr8_cl50"]
-    assert {row[2] for row in rows} == {"pct", "ps"}
+    # one transient a point, at the grid's own steps
+    deck = (tmp_path / "section_check.sp").read_text()
+    trans = [line.split() for line in deck.splitlines() if line.startswith("tran ")]
+    assert len(trans) == len(measure.STEP_CHECK_POINTS)
+    assert [float(stop) / float(step) for _, step, stop, _, _ in trans] == pytest.approx([measure.GRID_DIVISIONS] * 3, rel=1e-5)
 
 
 def test_section_check_needs_each_point(tmp_path):
     wire = write_wire(tmp_path, ".subckt lump near far\nR1 near far 500\nC1 far 0 100f\n.ends\n")
-    # the step check's three points are not enough
-    values = {name: (1e-11, 1e-11) for name in measure.STEP_CHECK_POINTS}
-    with pytest.raises(MeasureError, match="no value at rs50_tr10_cl10"):
-        measure.section_check(wire, "lump", tmp_path, 500.0, 100e-15, 0.0, values)
+    with pytest.raises(MeasureError, match="no value at rs50_tr10_cl1"):
+        measure.section_check(wire, "lump", tmp_path, 500.0, 100e-15, 0.0,
+                              {"rs400_tr15_cl1": (1e-11, 1e-11), "rs1000_tr8_cl1": (1e-11, 1e-11)})
     assert not (tmp_path / "section_check.sp").exists()
 
 

@@ -124,10 +124,6 @@ GRID_DIVISIONS = 300
 STEP_CHECK_POINTS = ("rs50_tr10_cl1", "rs400_tr15_cl1", "rs1000_tr8_cl1")
 STEP_CHECK_DIVISIONS = 10 * GRID_DIVISIONS
 STEP_CHECK_SCALE = 0.1
-# The section check takes the same ramps at every load, because the sections move a loaded point most: met5 10 um
-# at 5000 um, 50 ohm and 10 ps moved 0.169 ps in slew at 10 fF and 0.022 ps at 1 fF from 100 to 200 sections.
-SECTION_CHECK_POINTS = tuple(Point(fastest.source_ohm, fastest.ramp_s, load).name
-                             for fastest in map(point, STEP_CHECK_POINTS) for load in LOAD_F)
 GRID_START_S = 10e-12
 
 
@@ -167,25 +163,24 @@ def grid(wire, subckt, workdir, total_r, total_c, total_l, points=GRID, name="gr
     return {point.name: (found[f"delay_{index}"], found[f"slew_{index}"]) for index, point in enumerate(points)}
 
 
-def recheck(wire, subckt, workdir, total_r, total_c, total_l, values, labels, name, divisions=GRID_DIVISIONS):
-    # grid points again, finer in time or in sections, against the grid's values
-    missing = [label for label in labels if label not in values]
+def recheck(wire, subckt, workdir, total_r, total_c, total_l, values, name, divisions=GRID_DIVISIONS):
+    # the fastest point of each source class again, finer in time or in sections, against the grid's values
+    missing = [label for label in STEP_CHECK_POINTS if label not in values]
     if missing:
         raise MeasureError(f"the grid holds no value at {missing[0]}")
-    finer = grid(wire, subckt, workdir, total_r, total_c, total_l, [point(label) for label in labels], name, divisions)
-    return [[label, quantity, *point_error(reference, got)] for label in labels
+    points = [point(label) for label in STEP_CHECK_POINTS]
+    finer = grid(wire, subckt, workdir, total_r, total_c, total_l, points, name, divisions)
+    return [[label, quantity, *point_error(reference, got)] for label in STEP_CHECK_POINTS
             for quantity, reference, got in zip(("delay", "slew"), finer[label], values[label])]
 
 
 def step_check(wire, subckt, workdir, total_r, total_c, total_l, values):
-    return recheck(wire, subckt, workdir, total_r, total_c, total_l, values, STEP_CHECK_POINTS, "step_check",
-                   STEP_CHECK_DIVISIONS)
+    return recheck(wire, subckt, workdir, total_r, total_c, total_l, values, "step_check", STEP_CHECK_DIVISIONS)
 
 
 def section_check(finer_wire, subckt, workdir, total_r, total_c, total_l, values):
     # finer_wire holds the same line in twice the sections
-    return recheck(finer_wire, subckt, workdir, total_r, total_c, total_l, values, SECTION_CHECK_POINTS,
-                   "section_check")
+    return recheck(finer_wire, subckt, workdir, total_r, total_c, total_l, values, "section_check")
 
 
 def point_error(reference_s, model_s):

@@ -21,7 +21,7 @@ The flow needs these tools on PATH: Magic with the sky130A kit under `$PDK_ROOT`
 
 ## Sign-off
 
-`signoff/zirc_sky130.toml` includes the locked limits of the specification and adds rows of the project's own: `r_node`, for the fine decks `highfreq_alpha`, the step check `grid_step_pct` and `grid_step_ps`, which reruns the fastest point of each source class of the fine deck, the subcircuit and the expanded SPEF at ten times the steps and holds each to a tenth of the unseen bound, the section check `grid_sections_pct` and `grid_sections_ps`, which reruns the fastest ramp of each source class with every load on the fine deck built with twice its sections and holds it to a tenth of the unseen bound, and for the propagation study `fsep_formula` (the separation frequency within 2 % of 0.09545 R'/(2 pi L')), `study_continuity` (the study lines of two bands agree within 0.01 % where they meet) and `spef_validity` (every SPEF point inside the validity range derived from the separation frequency and Z0 meets the unseen bound). The separation frequency and the frequency where omega L' equals R' of each wire in the sample are `stretch` rows without a limit, which `signoff` prints and gates nothing by, each named by a `[[goal]]` without bounds, so that the run records it. The three benches run the CI sample, a fixed list in `zirc/flow.py`: every layer at its least width, the top layer at its widest and every wire with a narrowed claim, at the typical corner. On sky130A that is met1 0.14 um, met3 0.30 um and met5 1.60 and 10.0 um at tt. A wire outside the sample is proven by `make run`, and *Results* records that run.
+`signoff/zirc_sky130.toml` includes the locked limits of the specification and adds rows of the project's own: `r_node`, for the fine decks `highfreq_alpha`, the step check `grid_step_pct` and `grid_step_ps`, which reruns the fastest point of each source class of the fine deck, the subcircuit and the expanded SPEF at ten times the steps and holds each to a tenth of the unseen bound, the section check `grid_sections_pct` and `grid_sections_ps`, which reruns the same points on the fine deck built with twice its sections and holds it to a tenth of the unseen bound, and for the propagation study `fsep_formula` (the separation frequency within 2 % of 0.09545 R'/(2 pi L')), `study_continuity` (the study lines of two bands agree within 0.01 % where they meet) and `spef_validity` (every SPEF point inside the validity range derived from the separation frequency and Z0 meets the unseen bound). The separation frequency and the frequency where omega L' equals R' of each wire in the sample are `stretch` rows without a limit, which `signoff` prints and gates nothing by, each named by a `[[goal]]` without bounds, so that the run records it. The three benches run the CI sample, a fixed list in `zirc/flow.py`: every layer at its least width, the top layer at its widest and every wire with a narrowed claim, at the typical corner. On sky130A that is met1 0.14 um, met3 0.30 um and met5 1.60 and 10.0 um at tt. A wire outside the sample is proven by `make run`, and *Results* records that run.
 
 `signoff/zirc_sg13g2.toml` includes the locked limits of SG13G2 (kit `ihp-sg13g2`, corner typ, its three faults) and adds the same rows of the project's own but `r_node`, because the tech data give no node resistance. There `r_ref` is the worst R' against the sheet resistance target of the process specification by layer name and against klayout-pex, and `c_ref` C' against klayout-pex. Its sample is Metal1 0.16 um, Metal3 0.20 um and TopMetal2 2.0, 4.0 and 10.0 um at typ. All three TopMetal2 wires have narrowed claims, whose left-out parts the pending check needs measured. Metal3 at 2.0 um is not built, because its C' missed klayout-pex by 13.5 % in the run at commit 3e264e6 (`signoff/pending`). The benches print the figures that the rows judge.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times before and during the design work. The first review gave findings 1 to 11, the second findings 12 to 20 and the third findings 21 to 26. Each finding is entered below with its failing case, its severity, what the project does about it and the test or run that covers it. A finding about a part that is not built yet names the row of ``signoff/pending`` that holds it. The figures of the failing cases come from the review's own trials with Magic, ngspice, klayout-pex and a field solution, not from a zirc run, unless a row names a zirc run.
+The plan was reviewed four times before and during the design work. The first review gave findings 1 to 11, the second findings 12 to 20, the third findings 21 to 26 and the fourth findings 27 to 33. Each finding is entered below with its failing case, its severity, what the project does about it and the test or run that covers it. A finding about a part that is not built yet names the row of ``signoff/pending`` that holds it. The figures of the failing cases come from the review's own trials with Magic, ngspice, klayout-pex and a field solution, not from a zirc run, unless a row names a zirc run.
 
 First review
 ------------
@@ -58,13 +58,13 @@ First review
    * - 9
      - The resistance fault makes the fine deck 32 times larger and the fault run takes an hour.
      - high
-     - The section count comes from the reference R' and C' and the field L', with a floor of 200 and a cap of 4000 beyond which the deck fails. ``signoff`` runs only the bench of the row that a fault names, so the resistance and layer faults (``r_ref``) run the light extract bench. Inside a fault's copy only the jobs whose modules the patch changes run again (finding 26): the resistance fault reruns the extraction jobs, the layer fault the extraction and field jobs, and the far-end capacitance fault reruns the write and prove jobs of the wires bench, not its fine decks.
+     - The section count comes from the reference R' and C' and the field L', with a floor of 100 and a cap of 4000 beyond which the deck fails. The floor was 200 until commit 96cf0a7, and the section check now holds it (finding 30). ``signoff`` runs only the bench of the row that a fault names, so the resistance and layer faults (``r_ref``) run the light extract bench. Inside a fault's copy only the jobs whose modules the patch changes run again (finding 26): the resistance fault reruns the extraction jobs, the layer fault the extraction and field jobs, and the far-end capacitance fault reruns the write and prove jobs of the wires bench, not its fine decks.
      - ``tests/test_decks.py`` (4000 passes, 4001 fails); the fault runs of the sign-off (39 s for the three on two cores in the CI run of 2026-12-20 at commit d4a6b02, where the far-end capacitance fault reran the 2 write and 8 prove jobs and no fine deck, and the resistance fault the 16 extraction jobs and no field job)
    * - 10
      - CI exceeded its budget.
      - high
      - The benches are split (extract, wires, readers), the grid points of one wire and length share one deck (69 at the unseen lengths, 18 at the fit lengths), and the jobs run in a pool of workers. CI time on two cores is measured for each change of the flow.
-     - ``.ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1`` on 2026-12-20 at commit d4a6b02: 5 min 27 s in all, of which pytest took 89 s, the sign-off rows 152 s and the three faults 39 s. At commit ccf12d6, with the CI sample grown to six wires and the extract bench on all nine: 24 min 22 s, of which pytest took 145 s, the sign-off rows 1118 s and the three faults 135 s, against the plan's 60 min. At commit c8a9c21, with the SG13G2 configuration added (extract bench on its eight built wires with klayout-pex at two lengths each, wires and readers benches on seven): 57 min 23 s, of which pytest took 140 s, the sky130A rows 1253 s and faults 162 s, and the SG13G2 rows 1498 s and faults 288 s, while a ``make run`` used the other six cores for the first 25 min. That is inside the plan's 60 min, but the plan's lines for the sign-off rows (12 min for both kits and three corners) and the faults (6 min) are passed already at one corner, so the other corners, the Liberty and the timed paths need the performance work on the reference grid that the plan names
+     - ``.ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1`` on 2026-12-20 at commit d4a6b02: 5 min 27 s in all, of which pytest took 89 s, the sign-off rows 152 s and the three faults 39 s. At commit ccf12d6, with the CI sample grown to six wires and the extract bench on all nine: 24 min 22 s, of which pytest took 145 s, the sign-off rows 1118 s and the three faults 135 s, against the plan's 60 min. At commit c8a9c21, with the SG13G2 configuration added (extract bench on its eight built wires with klayout-pex at two lengths each, wires and readers benches on seven): 57 min 23 s, of which pytest took 140 s, the sky130A rows 1253 s and faults 162 s, and the SG13G2 rows 1498 s and faults 288 s, while a ``make run`` used the other six cores for the first 25 min. That is inside the plan's 60 min, but the plan's lines for the sign-off rows (12 min for both kits and three corners) and the faults (6 min) are passed already at one corner, so the other corners, the Liberty and the timed paths need the performance work on the reference grid that the plan names. At commit 96cf0a7, with the fine decks at a third of their processor time and the CI sample of the plan (four sky130A and five SG13G2 wires, the extract bench on the same sample): 19 min 29 s, of which pytest took 124 s, the sky130A rows 250 s and faults 73 s, and the SG13G2 rows 444 s and faults 179 s, while other runs used the machine's other six cores (finding 30)
    * - 11
      - The kit-table median fails on extracted netlists.
      - medium
@@ -172,6 +172,56 @@ Third review
      - A stamp hashes the job function, the zirc modules it names and those they import, the deck templates and scripts those modules name, the kit files only where the job runs the stack reader, and the tool and package versions. A writer change reruns only the write and prove jobs. The extract job also hashes the deck templates, because the extract module imports measure for its report figure. The CI sample at the other corners comes with the corners, and the reference grid's cost is a performance target. Each grid deck now runs one transient for each point to the point's own settle time, in place of all points stepped at the pace of the slowest, which is both faster and ten times finer for the fast points. In the run of 2026-12-20 at commit d4a6b02, eight jobs at a time, a fine deck's grid took 10 to 15 s for met1 0.14 um and 16 to 18 s for met3 0.30 um per unseen length at 69 points, and 3 and 5 s at a fit length's 18 points, by the whole-second times of its deck and log files (14.1 to 16.3 s, 26.1 to 28.3 s, 3.9 and 6.5 s in ngspice's elapsed time at commit 2ee1bb1).
      - ``tests/test_flow.py`` (``test_stamps_hash_the_modules_each_job_runs``, ``test_patched_writer_keeps_fine_deck_stamps_and_patched_template_reruns_them``); CI on two cores in 5 min 27 s at commit d4a6b02 (finding 10)
 
+Fourth review
+-------------
+
+Probes of the built flow in fresh clones, a second field solution of the nine SG13G2 wires and a cost profile of ``make run`` at commit 2c32bd7 changed the plan under Claims, References, Budgets and Job control, and a review of the changed parts gave findings 27 to 33. The repairs of findings 30 and 32 are built. The others are not repaired yet, and each row says what the flow does today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 31 30
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 27
+     - The main command publishes without the reference rows. One dielectric of the SG13G2 ITF changed from ER 4.1 to 8.2 in a copy of the kit gave a published Metal1 0.16 um model with exit code 0 and a C' 25 % from klayout-pex.
+     - high
+     - Not repaired yet. ``make run`` publishes a form whose own proof passes, whatever its R' and C' against the references, and only the ``r_ref`` and ``c_ref`` rows of the sign-off judge those.
+     - none yet
+   * - 28
+     - The ITF's bottom ``Trench`` dielectric read on the substrate puts a Metal1 plate at 28.7 aF/um2, below the 31 aF/um2 minimum of ``CAMET1SUB`` in the process specification.
+     - medium
+     - Not repaired yet. The flow reads the ITF as written, with the Trench as a dielectric on the substrate, as the method page says, and no plate row is built.
+     - none yet
+   * - 29
+     - Published models outlive a failed verdict, and a wire dropped from the built set keeps its published folder.
+     - high
+     - Not repaired yet. A run removes and rewrites the published folder of each wire it runs, and leaves the folders of other wires as they are.
+     - none yet
+   * - 30
+     - A 20-minute wire budget cannot be met by halving the fine decks, because about nine tenths of the rows' time is fine decks and the faults gain little from it. At commit 2c32bd7 CI took 55 min 10 s on two cores with 13 wires in the sample.
+     - high
+     - The fine deck's floor falls from 200 to 100 sections, held by a section check that reruns the fastest ramp of each source class with every load at every unseen length on the fine deck built with twice its sections, within a tenth of the unseen bound (``grid_sections_pct`` 0.5 % and ``grid_sections_ps`` 0.2 ps). Each grid point is stepped at a 300th of its settle time at most, in place of a 1000th, held by the step check at ten times the steps. The CI sample is the plan's fixed list (every layer at its least width, the top layer at its widest and every wire with a narrowed claim), and the extract bench runs it too, so each SG13G2 fault reruns 10 klayout-pex runs in place of 16.
+     - The section-check rows; ``tests/test_measure.py`` (``test_section_check_runs_the_finer_deck_by_hand``), ``tests/test_flow.py`` (``test_unseen_fine_job_checks_its_grid_on_twice_the_sections``, ``test_sample_is_the_rule_of_the_plan``), ``tests/test_report.py`` and ``tests/test_figures.py`` (a section check just past a tenth of the bound fails ``make run``); the processor time and CI time under finding 10 and on *Results*
+   * - 31
+     - A plate row that chooses the reading it passes cannot fail, because a reader that drops the field oxide still lies inside 31 to 43 aF/um2 with the Trench kept.
+     - high
+     - Not repaired yet. No plate row is built (finding 28).
+     - none yet
+   * - 32
+     - A narrowed claim at a corner other than the typical one lies outside a sample that takes narrowed wires at the typical corner only, so CI would write no left-out row for it.
+     - high
+     - The sample holds every wire with a narrowed claim by a rule that a test checks against the built set and the claims. Only the typical corner of each kit is built, so no other corner has a claim yet.
+     - ``tests/test_flow.py`` (``test_sample_is_the_rule_of_the_plan``); the pending check of ``.ci/run``
+   * - 33
+     - A rename onto a non-empty folder fails, so publishing by rename needs two renames, and an interrupt between them leaves neither copy. ``r_node`` is the project's own row, not a locked one.
+     - medium
+     - Not repaired yet. Publishing removes the folder and then copies the files into it, and ``make run`` reads no bound from the sign-off configuration.
+     - none yet
+
 Cases of a second reading
 -------------------------
 
@@ -263,6 +313,18 @@ The figures of earlier runs that a change of the method moved are kept here, and
    * - Tried and not kept: the fit's cell length limited to a tenth of the fastest ramp in RC and LC delay, the fine deck's own rule for its sections.
      - TopMetal2 4.0 um at 1600 um, 500 ohm, 10 ps and 1 fF: the subcircuit of 160 um cells was 6.32 % early in delay, and with 80, 40 or 20 um cells 0.79, 0.34 and 0.12 % (scratch runs on the model of the run at 3e264e6).
      - With 100 um cells the same point was 0.15 % early, but no cell length from 100 to 25 um then met a fifth of the bound at 3200 um, 500 ohm, 10 ps and 50 fF (1.33 %), so the fit of TopMetal2 4.0 um failed. The rule was taken out, and the TopMetal2 4.0 um subcircuit claim was narrowed instead (finding 23).
+   * - The fine deck's floor falls from 200 to 100 sections, and a section check reruns the fastest ramp of each source class with every load at every unseen length on the same deck built with twice its sections, within a tenth of the unseen bound (``grid_sections_pct`` and ``grid_sections_ps``).
+     - Scratch runs at 300 steps a point on the fine decks of the run at 2c32bd7, 99 points, on eight cores beside a run of five workers: met5 1.60 um at 1600 um took 29.2 s with 200 sections (three decks at a time), and TopMetal2 10 um at 5000 um, with four Foster pairs, 132.4 s (five decks at a time). Every fine deck of the run at c8a9c21 had 200 sections, but met1 0.14 um at 5000 um (206).
+     - The same decks with 100 sections took 14.7 s and 65.9 s, and every delay and slew lay within 0.017 % and 0.0022 ps (met5) and 0.13 % and 0.060 ps (TopMetal2 10 um) of the 200-section deck at 1000 steps. ``make run`` at 96cf0a7: 129 of 136 fine decks have 100 sections, and the section check's worst is 0.107 % and 0.035 ps on sky130A (met5 10 um at 400 um, 1000 ohm, 8 ps, delay, and met5 1.60 um at 5000 um, 50 ohm, 10 ps, slew) and 0.127 % and 0.065 ps on SG13G2 (TopMetal2 10 um at 5000 um, 400 ohm, 15 ps, delay, and TopMetal2 4.0 um at 5000 um, 50 ohm, 10 ps, slew).
+   * - Tried and not kept: the section check at each of the three loads at the fastest ramp of each source class, in place of 1 fF only.
+     - ``make run`` at 96cf0a7, at 1 fF only: worst 0.107 % and 0.035 ps on sky130A. Eight of its fine decks, rerun at all 99 points with 200 sections, moved by at most 0.169 ps (met5 10 um at 5000 um, slew at 50 ohm, 10 ps and 10 fF, 0.85 of the check's bound), where the check's own points on that deck moved by at most 0.022 ps and 0.013 %, and met3 2.0 um at 5000 um moved 0.119 % in delay at the same point against 0.028 % at 1 fF.
+     - At commit e4535b6 the check at every load took 14.3 and 20.4 s on TopMetal2 10 um at 1600 and 5000 um, against 41.0 and 48.0 s for the grid, and ``python -m zirc run --layer met5 --width 1.6`` took 1.061 times the processor time of 96cf0a7 (median of three pairs in turn). CI on two cores took 23 min 44 s at e4535b6, against 19 min 29 s at 96cf0a7 on a faster state of the machine. The check went back to the three 1 fF points, and the method page names the points it does not see.
+   * - Each grid point is stepped at a 300th of its settle time at most, in place of a 1000th, and the step check's run at a 3000th.
+     - The same scratch runs with 200 sections: met5 1.60 um at 1600 um took 50.2 s at a 1000th. ``make run`` at 2c32bd7: step check of the fine decks 0.098 % and 0.037 ps on sky130A and 0.071 % and 0.023 ps on SG13G2.
+     - 29.2 s at a 300th, with every delay and slew within 0.017 % and 0.0021 ps of the run at a 1000th. With 100 sections TopMetal2 10 um at 5000 um took 65.9 s at a 300th against 82.6 s at a 1000th, because the truncation-error control sets most of its steps. ``make run`` at 96cf0a7: step check of the fine decks 0.023 % and 0.021 ps on sky130A and 0.016 % and 0.034 ps on SG13G2.
+   * - Both changes together, measured on one wire and in CI.
+     - ``python -m zirc run --layer met5 --width 1.6`` from an empty build at 2c32bd7, eight workers, three runs after a warm-up in turn with those of the new commit: 397.9 s of processor time (median), of which the fine decks took 309.3 and 290.5 s in two reruns. CI on two cores at 2c32bd7: 55 min 10 s with 13 wires in the sample.
+     - The same at ba8b63e, whose flow is that of 96cf0a7: 147.8 s, a median ratio of 0.372 over the pairs, of which the fine decks took 78.5 and 85.2 s (0.25 and 0.29). ``make run`` of both kits from an empty build took 17 min 4 s on two cores at 96cf0a7. CI on two cores at 96cf0a7 with the sample of finding 30: 19 min 29 s. Against ``make run`` at 2c32bd7, every fine-deck delay and slew of the unseen grids moved by at most 0.12 % and 0.17 ps on sky130A (met3 2.0 um at 5000 um, delay at 50 ohm, 10 ps and 10 fF, and met5 10 um at 5000 um, slew at the same point) and 0.19 % and 0.065 ps on SG13G2 (TopMetal2 4.0 um at 5000 um, slew at 700 ohm, 15 ps and 1 fF, and at 50 ohm, 10 ps and 1 fF). The worst claimed unseen errors moved from 2.72 % and 0.56 ps in delay and 2.76 % and 1.60 ps in slew to 2.73 %, 0.58 ps, 2.76 % and 1.57 ps on sky130A, and from 3.42 %, 0.82 ps, 2.85 % and 0.56 ps to 3.43 %, 0.83 ps, 2.84 % and 0.56 ps on SG13G2. The cell length of TopMetal2 2.0 um went from 200 to 266.7 um, which moved its subcircuit's claimed errors by up to 0.94 percentage points (1600 um, slew at 500 ohm, 10 ps and 1 fF, from 0.05 to 0.99 %).
 
 Repairs from fresh clones
 -------------------------

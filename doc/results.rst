@@ -742,7 +742,7 @@ Run time
 
 Every job of both kits was run, none reused. Neither kit's run printed a warning, and neither named a claimed model that missed.
 
-The processor time of one wire was measured on ``python -m zirc run --layer met5 --width 1.6`` from an empty build folder, as a whole process with all its children, in three counted runs after one warm-up run, with eight workers on eight cores and nothing else running. The same figures can be taken with ``/usr/bin/time -v``.
+The processor time of one wire was measured on ``python -m zirc run --layer met5 --width 1.6`` from an empty build folder, as a whole process with all its children, with eight workers on eight cores and nothing else running. The two commits ran in turn, one run of each after the other, three counted pairs after one warm-up run of each, so that a drift of the machine's speed falls on both. The same figures can be taken with ``/usr/bin/time -v``.
 
 .. list-table::
    :header-rows: 1
@@ -752,12 +752,12 @@ The processor time of one wire was measured on ``python -m zirc run --layer met5
      - Wall time, median
      - Fine decks alone
    * - 2c32bd7 (200 sections at least, steps of a 1000th of the settle time)
-     - 383.4 s (380.5 to 389.0 s)
-     - 101.9 s
-     - 235.7 s
-   * - 96cf0a7 (100 sections at least, steps of a 300th, section check)
-     - 116.0 s (113.2 to 120.5 s)
-     - 35.8 s
-     - 69.0 s
+     - 397.9 s (372.6 to 419.8 s)
+     - 107.8 s
+     - 309.3 and 290.5 s
+   * - ba8b63e (100 sections at least, steps of a 300th, section check)
+     - 147.8 s (147.3 to 154.5 s)
+     - 49.0 s
+     - 78.5 and 85.2 s
 
-The whole run took 30.2 % of its earlier processor time and the fine decks 29.3 %. The fine decks' time is the user and system time of ngspice summed over every deck in the eight fine-job folders of the last counted run of each commit, run again one deck a process, four at a time.
+The median ratio of the pairs was 0.372 in processor time and 0.455 in wall time. The fine decks took 0.25 and 0.29 of their earlier processor time, and the rest of the run (the extraction, field, fit, study and proof jobs and the reports) now takes about 66 s of the 148 s. The flow of ba8b63e is that of 96cf0a7, whose ``make run`` this page gives, but for the wording of one console line. The fine decks' time is the user and system time of ngspice summed over every deck in the eight fine-job folders of the last counted run of each commit, run again one deck a process, four at a time, twice for each commit in turn.

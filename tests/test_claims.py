@@ -26,8 +26,12 @@ def test_default_claims_cover_their_grids():
     assert sorted(point.name for point in measure.POINTS if not claims.SPEF.covers(point)) == sorted(
         f"rs{source}_tr{ramp}_cl{load}" for source, ramp in ((50, 10), (50, 100), (50, 2000), (500, 10))
         for load in (1, 10, 50))
-    # the slowest ramp of each claim is simulated at every source of the claim's grid
-    assert max(point.ramp_s for point in measure.POINTS) == claims.SUBCKT.slowest_ramp_s == claims.SPEF.slowest_ramp_s
+    # the slowest ramp of each claim is simulated at every source and load of the claim's grid
+    for claim, sources in ((claims.SUBCKT, measure.SOURCE_OHM), (claims.SPEF, measure.SPEF_SOURCE_OHM)):
+        for source in sources:
+            for load in measure.LOAD_F:
+                assert Point(source, claim.slowest_ramp_s, load).name in measure.BY_NAME
+    assert max(point.ramp_s for point in measure.POINTS) == claims.SUBCKT.slowest_ramp_s
 
 
 def test_lengths_of_a_narrowed_claim():
@@ -63,18 +67,29 @@ def test_built_wires_have_claims():
         claims.of("sky130A", "tt", "met3", 0.31)
 
 
-@pytest.mark.parametrize("declared", [
-    {"subckt": claims.SUBCKT},
-    {"subckt": claims.SUBCKT, "spef": claims.SPEF, "sdf": claims.SPEF},
-    {"subckt": claims.SPEF, "spef": claims.SUBCKT},
-    {"subckt": claims.SUBCKT, "spef": claims.Claim("spef", 1600.0, claims.SPEF.least)},
-    {"subckt": claims.SUBCKT, "spef": claims.Claim("spef", 5000.0, ((300, 15e-12),), reason="stronger drivers")},
-    {"subckt": claims.SUBCKT, "spef": claims.Claim("spef", 5000.0, ((400, 12e-12),), reason="faster ramps")},
+@pytest.mark.parametrize("declared, message", [
+    ({"subckt": claims.SUBCKT}, "must name each of subckt, spef once"),
+    ({"subckt": claims.SUBCKT, "spef": claims.SPEF, "sdf": claims.SPEF}, "must name each of subckt, spef once"),
+    ({"subckt": claims.SPEF, "spef": claims.SUBCKT}, "must name each of subckt, spef once"),
+    ({"subckt": claims.SUBCKT, "spef": claims.Claim("spef", 1600.0, claims.SPEF.least)}, "gives no measured reason"),
+    # no grid simulates 300 ohm, nor 12 ps
+    ({"subckt": claims.SUBCKT, "spef": claims.Claim("spef", 5000.0, ((300, 15e-12),), reason="stronger drivers")},
+     "starts at a source and ramp that no grid simulates"),
+    ({"subckt": claims.SUBCKT, "spef": claims.Claim("spef", 5000.0, ((400, 12e-12),), reason="faster ramps")},
+     "starts at a source and ramp that no grid simulates"),
 ])
-def test_bad_declarations_fail(monkeypatch, declared):
+def test_bad_declarations_fail(monkeypatch, declared, message):
     monkeypatch.setitem(claims.CLAIMS, ("sky130A", "tt", "met3", 0.30), declared)
-    with pytest.raises(claims.ClaimError):
+    with pytest.raises(claims.ClaimError, match=message):
         claims.of("sky130A", "tt", "met3", 0.3)
+
+
+@pytest.mark.parametrize("least", [((500, 15e-12),), ((400, 100e-12),), ((50, 10e-12),)])
+def test_claims_from_simulated_drivers_pass(monkeypatch, least):
+    # the same declarations as above at sources and ramps that a grid simulates
+    declared = {"subckt": claims.SUBCKT, "spef": claims.Claim("spef", 5000.0, least, reason="test")}
+    monkeypatch.setitem(claims.CLAIMS, ("sky130A", "tt", "met3", 0.30), declared)
+    assert claims.of("sky130A", "tt", "met3", 0.3) == declared
 
 
 def test_claim_edges_must_be_simulated(monkeypatch):

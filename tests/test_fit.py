@@ -478,3 +478,18 @@ def test_end_targets_scale_the_resistance_to_the_regressed_value():
     targets = fit.end_targets(network, 2.0, 1e-16, (1e6, 1e9))
     assert targets["series"][1] == (1e9, pytest.approx(complex(2.0, 2 * math.pi * 1e9 * 1e-12), rel=1e-12))
     assert targets["c"] == 1e-16
+
+
+@pytest.mark.parametrize("delay, slew, passes", [
+    # a fifth of the bound: 1 % of a 50 ps delay is 0.5 ps, 0.4 ps of a 30 ps slew
+    (50e-12 * 1.0099, 30e-12, True), (50e-12 * 1.0101, 30e-12, False),
+    (50e-12, 30e-12 + 0.399e-12, True), (50e-12, 30e-12 + 0.401e-12, False),
+])
+def test_cell_length_just_inside_and_just_past_a_fifth_of_the_bound(tmp_path, monkeypatch, delay, slew, passes):
+    # one point moved on the longest candidate; the next candidate matches the reference
+    moved = dict(REFERENCE, rs500_tr100_cl10=(delay, slew))
+    monkeypatch.setattr(measure, "grid", lambda wire, subckt, workdir, *totals:
+                        dict(moved) if workdir.parent.name == "cell1" else dict(REFERENCE))
+    length, tried = fit.cell_length(CELL, 1e-17, {3200.0: REFERENCE}, tmp_path)
+    assert length == (3200.0 if passes else 1600.0)
+    assert [row["passed"] for row in tried] == ([True] if passes else [False, True])

@@ -412,3 +412,39 @@ def test_step_check_catches_a_grid_value_just_past_a_tenth_of_the_bound(tmp_path
     rows = measure.step_check(wire, "lump", tmp_path, 500.0, 50e-15, 0.0, values)
     missed = [row[:2] for row in rows if not measure.within(row[2], row[3], measure.STEP_CHECK_SCALE)]
     assert missed == ([[name, quantity]] if caught else [])
+
+
+@pytest.mark.parametrize("phase, passes", [(-1e-9, False), (0.0, False), (1e-9, True)])
+def test_elmore_phase_just_above_and_at_zero(tmp_path, monkeypatch, phase, passes):
+    # 1/H = 1 + j phase, so omega times the delay is the phase
+    monkeypatch.setattr(decks, "run", lambda *arguments, **options: ("", tmp_path / "elmore.raw"))
+    monkeypatch.setattr(decks, "read_raw", lambda raw: {"ac": {"v(far)": np.array([1 / complex(1.0, phase)])}})
+    frequency = measure.quasi_static_frequency(1000.0, 100e-15, 0.0)
+    if passes:
+        delay = measure.elmore("wire.sp", "lump", tmp_path, 1000.0, 100e-15, 0.0)
+        assert delay == pytest.approx(phase / (2 * math.pi * frequency), rel=1e-9, abs=0)
+    else:
+        with pytest.raises(MeasureError, match="must lie above 0"):
+            measure.elmore("wire.sp", "lump", tmp_path, 1000.0, 100e-15, 0.0)
+
+
+@pytest.mark.parametrize("beta_l, passes", [(-1e-6, False), (0.0, False), (1e-6, True)])
+def test_lowfreq_beta_just_above_and_at_zero(tmp_path, monkeypatch, beta_l, passes):
+    # ends of a line of gamma l = 0.1 + j beta l and 50 ohm
+    gamma_l, z0, length = complex(0.1, beta_l), 50.0, 100.0
+    ends = {"open": z0 / cmath.tanh(gamma_l), "short": z0 * cmath.tanh(gamma_l)}
+    monkeypatch.setattr(measure, "impedance", lambda wire, subckt, workdir, frequencies, end, name: [ends[end]])
+    if passes:
+        alpha, beta = measure.lowfreq_alpha_beta("wire.sp", "line", tmp_path, 1e6, length)
+        assert (alpha, beta) == (pytest.approx(0.1 / length, rel=1e-9), pytest.approx(beta_l / length, rel=1e-6))
+    else:
+        with pytest.raises(MeasureError, match="off the principal branch"):
+            measure.lowfreq_alpha_beta("wire.sp", "line", tmp_path, 1e6, length)
+
+
+def test_settle_time_with_inductance_by_hand():
+    # 100 ohm, 99 fF and 1 nH driven by 50 ohm and 10 ps into 1 fF:
+    # tau = 50 x 100 fF + 100 x 99 fF / 2 + 100 x 1 fF + sqrt(1 nH x 100 fF) = 5 + 4.95 + 0.1 + 10 = 20.05 ps
+    # stop = 10 ps + 12.5 ps + 8 tau = 182.9 ps
+    point = Point(50, 10e-12, 1e-15)
+    assert measure.settle_time(point, 100.0, 99e-15, 1e-9) == pytest.approx(182.9e-12, rel=1e-12, abs=0)

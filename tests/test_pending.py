@@ -1,3 +1,6 @@
+import tomllib
+from pathlib import Path
+
 import pytest
 
 from zirc import pending
@@ -108,3 +111,36 @@ def test_main_prints_rows_without_reports(tmp_path, capsys):
     assert pending.main([str(tmp_path / "pending"), str(tmp_path / "absent")]) == 1
     output = capsys.readouterr()
     assert "zirc:left-out:sky130A/tt/met3_w0.3/spef" in output.out and "no missed report" in output.err
+
+
+@pytest.mark.parametrize("figure, accuracy", [
+    ("unseen_delay_err_pct", True), ("unseen_delay_err_ps", True), ("spef_validity_err_ratio", True),
+    ("r_node_err_ohm", True), ("fsep_met1_w0p14_ghz", False), ("plate_Metal1_substrate_other_af_um2", False),
+    ("sta_read_messages", False),
+])
+def test_each_figure_suffix_of_the_benches(figure, accuracy):
+    # errors are accuracy figures; frequencies, plates and message counts are not
+    rows = [(f"zirc:figure:{figure}", "held open for a reason here")]
+    assert pending.accuracy_rows(rows) == ([f"zirc:figure:{figure}"] if accuracy else [])
+
+
+def test_every_error_figure_of_the_configurations_is_an_accuracy_figure():
+    # each figure of signoff/*.toml named with _err_
+    figures = set()
+    for path in (Path(__file__).parent.parent / "signoff").glob("*.toml"):
+        data = tomllib.loads(path.read_text())
+        for table in ("spec", "goal"):
+            figures |= {row["figure"].split(".")[-1] for row in data.get(table, []) if "figure" in row}
+    errors = sorted(figure for figure in figures if "_err_" in figure)
+    assert len(errors) >= 10
+    assert [figure for figure in errors if not pending.accuracy_rows([(f"zirc:figure:{figure}", "x y z")])] == []
+
+
+@pytest.mark.parametrize("reason, passes", [("two words", False), ("exactly three words", True)])
+def test_a_reason_of_three_words_is_the_least(tmp_path, reason, passes):
+    (tmp_path / "pending").write_text(f"zirc:kit:x  {reason}\n")
+    if passes:
+        assert pending.read_rows(tmp_path / "pending") == [("zirc:kit:x", reason)]
+    else:
+        with pytest.raises(pending.PendingError, match="three or more words"):
+            pending.read_rows(tmp_path / "pending")

@@ -302,3 +302,62 @@ def test_study_fails_without_a_raw_file(tmp_path, monkeypatch):
     monkeypatch.setattr(decks, "run", lost)
     with pytest.raises(decks.DeckError, match="no raw file"):
         run_case(tmp_path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_network_error_takes_the_worse_of_r_and_l_in_both_orders(order):
+    # R' 1 % off at 1 GHz, L' 3 % off at 2 GHz, in either order of the frequencies
+    network = {"resistance": 1.0, "inductance": 1e-12, "branches": []}
+    frequencies = [1e9, 2e9][::order]
+    r_per_um = {1e9: 1.01, 2e9: 1.0}
+    l_per_um = {1e9: 1e-12, 2e9: 1.03e-12}
+    error = propagation.network_error_pct(network, frequencies, [r_per_um[f] for f in frequencies],
+                                          [l_per_um[f] for f in frequencies])
+    assert error == pytest.approx((1 - 1 / 1.03) * 100, rel=1e-9)
+
+
+def test_network_error_of_l_alone_by_hand():
+    network = {"resistance": 1.0, "inductance": 1e-12, "branches": []}
+    error = propagation.network_error_pct(network, [1e9], [1.0], [0.98e-12])
+    assert error == pytest.approx((1 / 0.98 - 1) * 100, rel=1e-9)
+
+
+@pytest.mark.parametrize("beta_l, passes", [(-1e-6, False), (0.0, False), (1e-6, True)])
+def test_band_values_need_beta_above_zero(beta_l, passes):
+    # ends of a line of gamma l = 0.1 + j beta l and 50 ohm at two frequencies
+    gamma_l = complex(0.1, beta_l)
+    opened, shorted = [50 / cmath.tanh(gamma_l)] * 2, [50 * cmath.tanh(gamma_l)] * 2
+    if passes:
+        rows = propagation.band_values(100.0, [1e9, 2e9], opened, shorted)
+        assert rows[0]["beta"] == pytest.approx(beta_l / 100.0, rel=1e-6)
+    else:
+        with pytest.raises(PropagationError, match="outside"):
+            propagation.band_values(100.0, [1e9, 2e9], opened, shorted)
+
+
+@pytest.mark.parametrize("shift, passes", [(0.9e-9, True), (1.1e-9, False)])
+def test_bands_meet_within_their_tolerance(shift, passes):
+    # the second band's first frequency moved by a share just inside and just past 1e-9
+    bands = analytic_bands()[:2]
+    length, frequencies, opened, shorted = bands[1]
+    frequencies = np.array(frequencies)
+    frequencies[0] *= 1 + shift
+    bands[1] = (length, frequencies, opened, shorted)
+    if passes:
+        rows, _ = propagation.merge(bands)
+        assert len(rows) == 2 * propagation.POINTS_PER_DECADE + 1
+    else:
+        with pytest.raises(PropagationError, match="meet"):
+            propagation.merge(bands)
+
+
+@pytest.mark.parametrize("steps, passes", [(50 + 0.9e-9, True), (50 + 1.1e-9, False), (50.5, False), (0.0, False)])
+def test_band_frequencies_need_whole_steps(steps, passes):
+    # a band from 1 MHz whose width in steps of a fiftieth of a decade is steps
+    high = 1e6 * 10 ** (steps / propagation.POINTS_PER_DECADE)
+    if passes:
+        frequencies = propagation.band_frequencies(1e6, high)
+        assert len(frequencies) == 51 and frequencies[-1] == pytest.approx(1e7, rel=1e-9)
+    else:
+        with pytest.raises(PropagationError, match="whole number of sweep steps"):
+            propagation.band_frequencies(1e6, high)

@@ -141,8 +141,13 @@ def test_verdict_of_a_garbled_proof_fails():
     del grid[POINT]
     with pytest.raises(measure.MeasureError):
         prove.verdict(every_length(subckt_grid=grid), claims.SUBCKT)
-    with pytest.raises(KeyError):
-        prove.verdict(every_length(subckt_elmore_s=None) | {400.0: {"reference_grid": grid}}, claims.SUBCKT)
+    # a proof without its model's grid, and one without its Elmore delay
+    with pytest.raises(KeyError, match="subckt_grid"):
+        prove.verdict(every_length() | {400.0: {"reference_grid": proof()["reference_grid"]}}, claims.SUBCKT)
+    without = proof()
+    del without["subckt_elmore_s"]
+    with pytest.raises(KeyError, match="subckt_elmore_s"):
+        prove.verdict(every_length() | {400.0: without}, claims.SUBCKT)
     unknown = dict(proof()["reference_grid"], rs1_tr1_cl1=(1e-12, 1e-12))
     with pytest.raises(measure.MeasureError):
         prove.verdict(every_length(reference_grid=unknown, subckt_grid=unknown), claims.SUBCKT)
@@ -163,3 +168,12 @@ def test_cells_without_end_capacitance_by_second_simulation(tmp_path):
     assert cells == pytest.approx(want, rel=1e-9, abs=0)
     # the end capacitors alone move alpha by more than the bound at this length
     assert abs(ended[0] / want[0] - 1) * 100 > prove.LOWFREQ_BOUND_PCT
+
+
+def test_left_out_without_a_proof_at_a_default_length_fails():
+    # the narrowed claim ends at 1600 um; the default's 5000 um holds the points it leaves
+    short = claims.Claim("spef", 1600.0, claims.SPEF.least, reason="test")
+    proofs = every_length()
+    del proofs[5000.0]
+    with pytest.raises(prove.ProofError, match="no proof at 5000 um"):
+        prove.left_out_worst(proofs, claims.SPEF, short)

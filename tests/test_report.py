@@ -270,3 +270,61 @@ def test_plots_are_drawn_for_every_wire(tmp_path):
     paths = report.propagation_plots(results, tmp_path / "sky130A_tt")
     assert [path.name for path in paths] == ["sky130A_tt_met1_w0.14_propagation.png", "sky130A_tt_separation.png"]
     assert all(path.read_bytes().startswith(b"\x89PNG") for path in paths)
+
+
+def moved_point(proofs, length, form, point, delay, slew):
+    proofs[length] = dict(proofs[length], **{f"{form}_grid": dict(proofs[length][f"{form}_grid"],
+                                                                   **{point: (delay, slew)})})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_printed_figure_by_value_in_both_orders(order):
+    # the larger of two unequal errors sits at 400 um in one order and at 1600 um in the other
+    short, long = (400.0, 1600.0)[::order]
+    proofs = every_length()
+    # delays of 50 ps judged in %: 2 % and 1 %; delays of 30 ps in ps: 0.7 and 0.3 ps
+    moved_point(proofs, short, "subckt", "rs500_tr100_cl10", 51e-12, 30e-12)
+    moved_point(proofs, long, "spef", "rs500_tr100_cl10", 50.5e-12, 30e-12)
+    # slews of 30 ps in ps: 1.2 and 0.6 ps; slews of 50 ps in %: 3 % and 1.5 %
+    moved_point(proofs, short, "subckt", "rs2000_tr100_cl1", 50e-12, 31.2e-12)
+    moved_point(proofs, long, "subckt", "rs2000_tr100_cl1", 50e-12, 30.6e-12)
+    results = results_with(proofs)
+    for length, delay, slew in ((short, 30.7e-12, 51.5e-12), (long, 30.3e-12, 50.75e-12)):
+        grid = dict(results["prove"][("met1", 0.14, length)]["subckt_grid"], rs3000_tr100_cl50=(delay, 50e-12))
+        results["prove"][("met1", 0.14, length)]["subckt_grid"] = grid
+        spef = dict(results["prove"][("met1", 0.14, length)]["spef_grid"], rs3000_tr100_cl50=(30e-12, slew))
+        results["prove"][("met1", 0.14, length)]["spef_grid"] = spef
+    # Elmore 3 % early and 2 % late; alpha 0.5 % and beta 4 % low
+    for length, elmore, beta in ((short, 0.97e-12, 0.96), (long, 1.02e-12, 0.99)):
+        results["prove"][("met1", 0.14, length)].update(subckt_elmore_s=elmore, spef_alpha_beta=(0.995, beta))
+    # alpha at 35 GHz: -0.6 % and 0.3 %
+    for length, error in zip((50.0, 3200.0)[::order], (-0.6, 0.3)):
+        results["fine"][("met1", 0.14, length)]["highfreq"]["error_pct"] = error
+
+    figures = report.wires_figures(results)[0]
+    assert figures["unseen_delay_err_pct"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["unseen_delay_err_ps"] == pytest.approx(0.7, rel=1e-6)
+    assert figures["unseen_slew_err_ps"] == pytest.approx(1.2, rel=1e-6)
+    assert figures["unseen_slew_err_pct"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["elmore_err_pct"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["lowfreq_alpha_beta_err_pct"] == pytest.approx(4.0, rel=1e-6)
+    assert figures["highfreq_alpha_err_pct"] == pytest.approx(0.6, rel=1e-9)
+    assert figures["inductance_check_err_pct"] == 2.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_low_frequency_figure_takes_alpha_when_it_is_worse(order):
+    results = results_with(every_length())
+    short, long = (400.0, 1600.0)[::order]
+    results["prove"][("met1", 0.14, short)]["subckt_alpha_beta"] = (1.025, 1.001)
+    results["prove"][("met1", 0.14, long)]["spef_alpha_beta"] = (0.999, 0.985)
+    assert report.wires_figures(results)[0]["lowfreq_alpha_beta_err_pct"] == pytest.approx(2.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_study_continuity_pick_in_both_orders_of_its_own(order):
+    # the larger continuity error first and last, with the formula errors in one order
+    continuity = (3e-5, 7e-5)[::order]
+    rows = [study_row("met1_w0.14", 0.5, continuity[0]), study_row("met3_w0.3", -1.5, continuity[1])]
+    assert report.study_figures(rows)["study_continuity_err_pct"] == 7e-5
+    assert report.study_figures(rows[::-1])["fsep_formula_err_pct"] == 1.5

@@ -5,7 +5,7 @@ from pathlib import Path
 
 # rows that count messages
 READER_ROWS = {"sta_read", "sdf_read", "yosys_map"}
-ACCURACY_FIGURE = re.compile(r"(^|[:/])\w*_err_(pct|ps|ratio)$|kit_median")
+ACCURACY_FIGURE = re.compile(r"(^|[:/])\w*_err_(pct|ps|ratio|ohm)$|kit_median")
 
 
 class PendingError(RuntimeError):

@@ -272,31 +272,29 @@ def test_plots_are_drawn_for_every_wire(tmp_path):
     assert all(path.read_bytes().startswith(b"\x89PNG") for path in paths)
 
 
-def moved_point(proofs, length, form, point, delay, slew):
-    proofs[length] = dict(proofs[length], **{f"{form}_grid": dict(proofs[length][f"{form}_grid"],
-                                                                   **{point: (delay, slew)})})
+def moved_point(proof, form, point, delay, slew):
+    proof[f"{form}_grid"] = dict(proof[f"{form}_grid"], **{point: (delay, slew)})
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_each_printed_figure_by_value_in_both_orders(order):
     # the larger of two unequal errors sits at 400 um in one order and at 1600 um in the other
     short, long = (400.0, 1600.0)[::order]
-    proofs = every_length()
+    results = results_with(every_length())
+    first, last = (results["prove"][("met1", 0.14, length)] for length in (short, long))
     # delays of 50 ps judged in %: 2 % and 1 %; delays of 30 ps in ps: 0.7 and 0.3 ps
-    moved_point(proofs, short, "subckt", "rs500_tr100_cl10", 51e-12, 30e-12)
-    moved_point(proofs, long, "spef", "rs500_tr100_cl10", 50.5e-12, 30e-12)
+    moved_point(first, "subckt", "rs500_tr100_cl10", 51e-12, 30e-12)
+    moved_point(last, "spef", "rs500_tr100_cl10", 50.5e-12, 30e-12)
+    moved_point(first, "subckt", "rs3000_tr100_cl50", 30.7e-12, 50e-12)
+    moved_point(last, "subckt", "rs3000_tr100_cl50", 30.3e-12, 50e-12)
     # slews of 30 ps in ps: 1.2 and 0.6 ps; slews of 50 ps in %: 3 % and 1.5 %
-    moved_point(proofs, short, "subckt", "rs2000_tr100_cl1", 50e-12, 31.2e-12)
-    moved_point(proofs, long, "subckt", "rs2000_tr100_cl1", 50e-12, 30.6e-12)
-    results = results_with(proofs)
-    for length, delay, slew in ((short, 30.7e-12, 51.5e-12), (long, 30.3e-12, 50.75e-12)):
-        grid = dict(results["prove"][("met1", 0.14, length)]["subckt_grid"], rs3000_tr100_cl50=(delay, 50e-12))
-        results["prove"][("met1", 0.14, length)]["subckt_grid"] = grid
-        spef = dict(results["prove"][("met1", 0.14, length)]["spef_grid"], rs3000_tr100_cl50=(30e-12, slew))
-        results["prove"][("met1", 0.14, length)]["spef_grid"] = spef
+    moved_point(first, "subckt", "rs2000_tr100_cl1", 50e-12, 31.2e-12)
+    moved_point(last, "subckt", "rs2000_tr100_cl1", 50e-12, 30.6e-12)
+    moved_point(first, "spef", "rs3000_tr100_cl50", 30e-12, 51.5e-12)
+    moved_point(last, "spef", "rs3000_tr100_cl50", 30e-12, 50.75e-12)
     # Elmore 3 % early and 2 % late; alpha 0.5 % and beta 4 % low
-    for length, elmore, beta in ((short, 0.97e-12, 0.96), (long, 1.02e-12, 0.99)):
-        results["prove"][("met1", 0.14, length)].update(subckt_elmore_s=elmore, spef_alpha_beta=(0.995, beta))
+    first.update(subckt_elmore_s=0.97e-12, spef_alpha_beta=(0.995, 0.96))
+    last.update(subckt_elmore_s=1.02e-12, spef_alpha_beta=(0.995, 0.99))
     # alpha at 35 GHz: -0.6 % and 0.3 %
     for length, error in zip((50.0, 3200.0)[::order], (-0.6, 0.3)):
         results["fine"][("met1", 0.14, length)]["highfreq"]["error_pct"] = error

@@ -33,7 +33,16 @@ run: tools .venv/ready .kpex/ready
 	$(TOOLS_PATH) $(PYTHON) -m zirc run --kit sky130A
 	$(TOOLS_PATH) $(PYTHON) -m zirc run --kit ihp-sg13g2
 
+# numpy with every dispatched kernel group of x86-64 turned off, so that a test whose outcome rests on the kernels
+# that numpy picks for the host fails here on any host
+BASELINE := NPY_DISABLE_CPU_FEATURES="X86_V3 X86_V4 AVX512_ICL AVX512_SPR"
+BASELINE_CHECK := import sys; from numpy._core._multiarray_umath import __cpu_dispatch__, __cpu_features__; \
+	on = [name for name in __cpu_dispatch__ if __cpu_features__.get(name)]; \
+	sys.exit(f"make: numpy still dispatches {on} in the baseline run" if on else 0)
+
 test: tools .venv/ready .kpex/ready
 	$(TOOLS_PATH) $(PYTHON) -m pytest -q
+	$(BASELINE) $(PYTHON) -c '$(BASELINE_CHECK)'
+	$(TOOLS_PATH) $(BASELINE) $(PYTHON) -m pytest -q tests/test_fit.py
 	$(TOOLS_PATH) signoff run signoff/zirc_sky130.toml
 	$(TOOLS_PATH) signoff run signoff/zirc_sg13g2.toml

@@ -244,9 +244,77 @@ def test_refine_just_inside_and_past_the_search_range(direction, beyond, inside)
         assert refined.r2 == pytest.approx(KNOWN["r2"], rel=1e-6, abs=0)
         assert rms < 1e-9
         return
-    with pytest.raises(FitError, match=rf"ended at the edge of its range: r2 from \S+ to \S+ "
-                                       rf"\(ln {re.escape(f'{-direction * fit.SEARCH_SPAN:+.3f}')}\)$"):
+    # Least squares ends at the edge of the range, or, with numpy's AVX2 kernels from the high start, on the plateau
+    # where R2 is so large that the pair does nothing (r2 15.9 kohm, rms 0.020). Both are refused.
+    edge = rf"ended at the edge of its range: r2 from \S+ to \S+ \(ln {re.escape(f'{-direction * fit.SEARCH_SPAN:+.3f}')}\)$"
+    plateau = r"kept pair does nothing in the band \(.*\): the r2 l2 pair moves R by \S+ %, no more than the 0.1 %"
+    with pytest.raises(FitError, match=f"{edge}|{plateau}" if direction == 1 else edge):
         fit.refine(start, 5e-15, fit.FIT_LENGTHS_UM, z_open, z_short, measure.BAND)
+
+
+def test_the_plateau_cell_of_the_avx2_kernels_is_refused():
+    # the cell that least squares returned from the high start just past the range under numpy's AVX2 kernels
+    plateau = Cell(r1=0.4054, l1=7.172e-13, c1=1.998e-16, r2=1.587e4, l2=3.584e-15, c2=4.705e-16, g2=4.514e-6)
+    with pytest.raises(FitError, match=r"the r2 l2 pair moves R by \S+ %, no more than the 0.1 % at which a pair is "
+                                       r"dropped$"):
+        fit.check_pairs(plateau, measure.BAND)
+    fit.check_pairs(Cell(**KNOWN), measure.BAND)
+
+
+def test_pair_changes_by_hand():
+    top = measure.BAND[-1]
+    omega = 2 * math.pi * top
+    # series branch 3 + 3j ohm at the top: R 0.84 there against 0.75 at the bottom
+    cell = Cell(r1=1.0, l1=1e-12, c1=1e-15, r2=3.0, l2=3.0 / omega)
+    # shunt c1 in series with g2 parallel c2, all of one admittance at the top: C 0.6 c1 there against c1 at the bottom
+    shunt = Cell(r1=1.0, l1=1e-12, c1=1e-15, c2=1e-15, g2=omega * 1e-15)
+    changes = fit.pair_changes(cell, measure.BAND)
+    assert list(changes) == ["r2 l2"]
+    assert changes["r2 l2"][0] == "R" and changes["r2 l2"][1] == pytest.approx(0.84 / 0.75 - 1, rel=1e-6)
+    changes = fit.pair_changes(shunt, measure.BAND)
+    assert list(changes) == ["c2 g2"]
+    assert changes["c2 g2"][0] == "C" and changes["c2 g2"][1] == pytest.approx(1 / 0.6 - 1, rel=1e-6)
+
+
+def pair_cell(series_change, shunt_change):
+    # the pairs' changes across the band set by R2 and C2, each corner far inside the band
+    omega = 2 * math.pi * math.sqrt(measure.BAND[0] * measure.BAND[-1])
+    r1, c1 = 1.0, 1e-15
+    return Cell(r1=r1, l1=1e-12, c1=c1, r2=r1 / series_change, l2=r1 / series_change / omega,
+                c2=c1 / shunt_change, g2=omega * c1 / shunt_change)
+
+
+@pytest.mark.parametrize("pair", ["r2 l2", "c2 g2"])
+@pytest.mark.parametrize("factor, passes", [(1.02, True), (0.98, False)])
+def test_check_pairs_just_inside_and_past_the_agreement(pair, factor, passes):
+    settled = [0.5, 0.5]
+    settled[pair == "c2 g2"] = fit.PAIR_AGREEMENT * factor
+    cell = pair_cell(*settled)
+    changes = fit.pair_changes(cell, measure.BAND)
+    assert (changes[pair][1] > fit.PAIR_AGREEMENT) == passes
+    assert fit.PAIR_AGREEMENT * 0.97 < changes[pair][1] < fit.PAIR_AGREEMENT * 1.03
+    if passes:
+        fit.check_pairs(cell, measure.BAND)
+        return
+    with pytest.raises(FitError, match=rf": the {pair} pair moves {changes[pair][0]} by \S+ %, no more than"):
+        fit.check_pairs(cell, measure.BAND)
+
+
+@pytest.mark.parametrize("order", [("r2 l2", "c2 g2"), ("c2 g2", "r2 l2")])
+def test_check_pairs_names_each_pair_that_does_nothing(order):
+    # one pair just past the agreement, the other far past it, in both orders
+    changes = {order[0]: fit.PAIR_AGREEMENT * 0.5, order[1]: fit.PAIR_AGREEMENT * 0.05}
+    with pytest.raises(FitError) as caught:
+        fit.check_pairs(pair_cell(changes["r2 l2"], changes["c2 g2"]), measure.BAND)
+    assert re.search(r"the r2 l2 pair moves R by \S+ %, the c2 g2 pair moves C by \S+ %", str(caught.value))
+
+
+@pytest.mark.parametrize("name", ["r2", "g2"])
+def test_check_pairs_refuses_a_cell_that_is_not_a_number(name):
+    cell = pair_cell(0.5, 0.5)
+    setattr(cell, name, math.nan)
+    with pytest.raises(FitError, match="moves . by nan %"):
+        fit.check_pairs(cell, measure.BAND)
 
 
 @pytest.mark.parametrize("sign", [1, -1])

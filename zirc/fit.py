@@ -121,11 +121,9 @@ def initial_cell(low, high, top_hz=None):
 
 
 def line_impedance(cell, c_end, length, frequencies):
-    omega = 2 * math.pi * np.asarray(frequencies, dtype=float)
-    series = 1j * omega * cell.l1 + (cell.r1 if cell.r2 is None
-                                     else 1 / (1 / cell.r1 + 1 / (cell.r2 + 1j * omega * cell.l2)))
-    shunt = (1j * omega * cell.c1 if cell.c2 is None
-             else 1 / (1 / (1j * omega * cell.c1) + 1 / (cell.g2 + 1j * omega * cell.c2)))
+    frequencies = np.asarray(frequencies, dtype=float)
+    omega = 2 * math.pi * frequencies
+    series, shunt = cell_series(cell, frequencies), cell_shunt(cell, frequencies)
     gamma = np.sqrt(series * shunt)
     zc = np.sqrt(series / shunt)
     tangent = np.tanh(gamma * length)
@@ -175,6 +173,7 @@ def refine(cell, c_end, lengths, z_open, z_short, frequencies, ends=None):
     check_inside(names, start, result.x)
     refined = model(result.x)
     refined.dropped = list(cell.dropped)
+    check_pairs(refined, frequencies)
     # rms of admittance points
     admittance = result.fun if ends is None else result.fun[:-(1 + 2 * len(ends["series"]))]
     return refined, float(np.sqrt(np.mean(admittance ** 2)))
@@ -188,6 +187,39 @@ def check_inside(names, start, end):
                           for name, first, last in held)
         raise FitError(f"least squares found no minimum within a factor of {math.exp(SEARCH_SPAN):.0f} of the "
                        f"asymptotic start and ended at the edge of its range: {moves}")
+
+
+def pair_changes(cell, frequencies):
+    # rise of R by the series pair and fall of C by the shunt pair from the bottom to the top of the band
+    bottom, top = frequencies[0], frequencies[-1]
+    changes = {}
+    if cell.r2 is not None:
+        changes["r2 l2"] = ("R", cell_series(cell, top).real / cell_series(cell, bottom).real - 1)
+    if cell.c2 is not None:
+        changes["c2 g2"] = ("C", cell_capacitance(cell, bottom) / cell_capacitance(cell, top) - 1)
+    return changes
+
+
+def check_pairs(cell, frequencies):
+    # A kept pair that moves its value across the band by no more than the agreement at which initial_cell drops a
+    # pair does nothing there, so least squares has settled on the flat part of the residual where it is switched off.
+    dead = [(pair, quantity, change) for pair, (quantity, change) in pair_changes(cell, frequencies).items()
+            if not abs(change) > PAIR_AGREEMENT]
+    if dead:
+        values = ", ".join(f"{name} {value:.4g}" for name, value in cell.kept().items())
+        moves = ", ".join(f"the {pair} pair moves {quantity} by {change * 100:.3g} %" for pair, quantity, change in dead)
+        raise FitError(f"least squares ended on a cell whose kept pair does nothing in the band ({values}): {moves}, "
+                       f"no more than the {PAIR_AGREEMENT * 100:g} % at which a pair is dropped")
+
+
+def cell_shunt(cell, frequency):
+    omega = 2 * math.pi * frequency
+    return (1j * omega * cell.c1 if cell.c2 is None
+            else 1 / (1 / (1j * omega * cell.c1) + 1 / (cell.g2 + 1j * omega * cell.c2)))
+
+
+def cell_capacitance(cell, frequency):
+    return cell_shunt(cell, frequency).imag / (2 * math.pi * frequency)
 
 
 def cell_series(cell, frequency):

@@ -237,23 +237,36 @@ def test_a_withdrawal_cut_short_is_finished_at_start_up(build, monkeypatch):
     assert list(target.parent.iterdir()) == []
 
 
+def test_a_replacement_cut_short_after_its_second_rename_keeps_the_new_copy(build):
+    # both renames done, the old copy not yet removed
+    target = build / "models/sky130A/tt/met1_w0.14"
+    folder_with(target, "new", ("a.sp", "b.spef", "model.json"))
+    folder_with(target.with_name(".met1_w0.14.old"), "old")
+    flow.repair_models(target.parent)
+    assert contents(target) == NEW
+    assert [path.name for path in target.parent.iterdir()] == ["met1_w0.14"]
+
+
 def test_an_interrupt_during_the_renames_waits_for_both(build, monkeypatch):
     target = build / "models/sky130A/tt/met1_w0.14"
     folder_with(target, "old")
     files = sources(build.parent)
 
+    seen = []
+
     def rename(source, destination):
         os.kill(os.getpid(), signal.SIGINT)
+        seen.append(tools.received)
         os.replace(source, destination)
 
     monkeypatch.setattr(flow.os, "rename", rename)
-    monkeypatch.setattr(signal, "SIGINT", signal.SIGINT)
-    previous = signal.signal(signal.SIGINT, tools.raise_interrupted)
-    try:
-        with pytest.raises(tools.Interrupted):
-            flow.replace_folder(target, files)
-    finally:
-        signal.signal(signal.SIGINT, previous)
+    with tools.interrupts_recorded():
+        flow.replace_folder(target, files)
+        # held through both renames, recorded once they are done
+        assert seen == [None, None]
+        assert tools.received == signal.SIGINT
+        with pytest.raises(tools.Interrupted, match="SIGINT"):
+            tools.check_interrupt()
     assert contents(target) == NEW
 
 

@@ -88,6 +88,106 @@ def test_an_interrupted_run_ends_in_one_line_and_the_next_resumes(tmp_path, jobs
     assert progress[-1].startswith(f"{PROGRESS}{total} of {total} jobs done, {total - len(finished)} rerun, ")
 
 
+# the interrupt in the parent's after-fork hooks of a tool's start, where a raised exception is discarded
+AT_TOOL_START = """
+import os
+import sys
+
+from zirc import __main__
+
+target, number = int(sys.argv[1]), int(sys.argv[2])
+starts = []
+
+
+def started():
+    starts.append(os.getpid())
+    if len(starts) == target:
+        os.kill(os.getpid(), number)
+
+
+os.register_at_fork(after_in_parent=started)
+code = __main__.main(sys.argv[3:])
+print(len(starts))
+sys.exit(code)
+"""
+# the first and the second tool start of a run, with both signals; each run resumes the one before
+TOOL_STARTS = [(1, signal.SIGTERM), (1, signal.SIGINT), (2, signal.SIGTERM), (2, signal.SIGINT)]
+
+
+def test_an_interrupt_at_a_tool_start_ends_the_run_every_time(tmp_path):
+    project = copy_project(tmp_path)
+    outcomes = []
+    for start, number in TOOL_STARTS:
+        done = subprocess.run([sys.executable, "-c", AT_TOOL_START, str(start), str(int(number)), "run", "--jobs", "1"]
+                              + ONE_WIRE, cwd=project, capture_output=True, text=True, timeout=300,
+                              env=bare_environment(tmp_path / "home"))
+        outcomes.append((done.returncode, done.stdout.strip(), done.stderr.splitlines()[-1:]))
+        assert under(project) == []
+        for path in stamps(project):
+            json.loads(path.read_text())
+            json.loads((path.parent / "result.json").read_text())
+    assert outcomes == [(128 + number, str(start), [STOPPED.format(name=number.name)]) for start, number in TOOL_STARTS]
+    assert stamps(project)
+
+
+def worker_signals(item):
+    return signal.getsignal(signal.SIGINT), signal.getsignal(signal.SIGTERM), signal.pthread_sigmask(signal.SIG_BLOCK, [])
+
+
+def test_pool_workers_ignore_sigint_and_take_the_stop_signals_unblocked():
+    from zirc import flow
+
+    [asked] = flow.parallel(worker_signals, [None], 1)
+    sigint, sigterm, blocked = asked.result()
+    assert (sigint, sigterm) == (signal.SIG_IGN, signal.SIG_DFL)
+    assert blocked & {signal.SIGINT, signal.SIGTERM} == set()
+
+
+ENDING = """
+import json
+import os
+import subprocess
+import time
+from multiprocessing import resource_tracker
+
+from zirc import tools
+
+resource_tracker.ensure_running()
+tracker = resource_tracker._resource_tracker._pid
+plain = subprocess.Popen(["sleep", "600"])
+shell = subprocess.Popen(["sh", "-c", "sleep 600 & wait"])
+for _ in range(400):
+    below = [pid for pid in tools.tree([shell.pid]) if pid != shell.pid]
+    if below:
+        break
+    time.sleep(0.025)
+tools.end_tools()
+plain.wait(timeout=60)
+shell.wait(timeout=60)
+alive = os.waitpid(tracker, os.WNOHANG) == (0, 0)
+print(json.dumps({"tracker": alive, "plain": plain.returncode, "shell": shell.returncode, "below": below}))
+"""
+
+
+def state(pid):
+    try:
+        return (Path("/proc") / str(pid) / "stat").read_text().rsplit(")", 1)[1].split()[0]
+    except OSError:
+        return None
+
+
+def test_ending_the_tools_ends_every_tool_below_and_spares_the_resource_tracker(tmp_path):
+    done = subprocess.run([sys.executable, "-c", ENDING], cwd=copy_project(tmp_path), capture_output=True, text=True,
+                          timeout=120)
+    assert done.returncode == 0, done.stderr
+    ended = json.loads(done.stdout)
+    assert ended["plain"] == ended["shell"] == -signal.SIGKILL
+    # the sleep below the shell was killed too, and the tracker lives on
+    assert len(ended["below"]) == 1 and state(ended["below"][0]) in (None, "Z")
+    assert ended["tracker"] is True
+    assert "resource_tracker" not in done.stderr and "leaked" not in done.stderr, done.stderr
+
+
 def test_a_run_waiting_for_the_lock_says_so(tmp_path):
     project = copy_project(tmp_path)
     (project / "build").mkdir()

@@ -4,23 +4,28 @@ from . import flow, prove, readers, reference, report, stack, tools
 
 
 def emit(produce, *arguments):
-    tools.catch_interrupts()
-    try:
-        values, notes, failed = produce(*arguments)
-    except tools.Interrupted as stop:
-        tools.end_tools()
-        print(f"zirc: stopped by {stop}: queued jobs cancelled and running tools ended; the next run resumes from "
-              f"the finished jobs", file=sys.stderr)
-        return stop.exit_code
-    except tools.SetupError as error:
-        print(f"zirc: {error}", file=sys.stderr)
-        return 2
-    except tools.RunError as error:
-        print(f"zirc: {error}", file=sys.stderr)
-        return 1
-    for line in notes:
-        print(line, file=sys.stderr)
-    report.print_figures(values)
+    with tools.interrupts_recorded():
+        try:
+            try:
+                values, notes, failed = produce(*arguments)
+            finally:
+                # a signal that a failure followed is the cause, and one that came late is not lost
+                tools.check_interrupt()
+            for line in notes:
+                print(line, file=sys.stderr)
+            report.print_figures(values)
+            tools.check_interrupt()
+        except tools.Interrupted as stop:
+            tools.end_tools()
+            print(f"zirc: stopped by {stop}: queued jobs cancelled and running tools ended; the next run resumes "
+                  f"from the finished jobs", file=sys.stderr)
+            return stop.exit_code
+        except tools.SetupError as error:
+            print(f"zirc: {error}", file=sys.stderr)
+            return 2
+        except tools.RunError as error:
+            print(f"zirc: {error}", file=sys.stderr)
+            return 1
     if failed:
         print(f"zirc: {failed}", file=sys.stderr)
         return 1

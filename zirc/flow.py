@@ -1,6 +1,5 @@
 import contextlib
 import datetime
-import fcntl
 import functools
 import hashlib
 import importlib.metadata
@@ -17,7 +16,7 @@ import signal
 import sys
 import time
 import tomllib
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -497,9 +496,14 @@ def parallel(function, items, workers, finished=None):
         # workers start with the signals held, so that an interrupt reaches this process alone
         with tools.signals_held():
             futures = [pool.submit(function, item) for item in items]
-        for future in as_completed(futures):
-            if finished is not None:
-                finished(None if future.exception() else future.result())
+        waiting = set(futures)
+        while waiting:
+            tools.check_interrupt()
+            done, waiting = wait(waiting, timeout=tools.POLL_SECONDS, return_when=FIRST_COMPLETED)
+            for future in done:
+                if finished is not None:
+                    finished(None if future.exception() else future.result())
+        tools.check_interrupt()
     except BaseException:
         # end workers, cancel queued jobs
         tools.end_processes(list(pool._processes))
@@ -535,8 +539,10 @@ def run_stage(name, items, workers):
     if workers <= 1 or len(items) <= 1:
         outcomes = []
         for job, inputs in items:
+            tools.check_interrupt()
             outcomes.append(execute(job, inputs))
             progress(outcomes[-1])
+        tools.check_interrupt()
     else:
         futures = parallel(_run, items, workers, progress)
         failed = [future.exception() for future in futures if future.exception() is not None]
@@ -573,11 +579,7 @@ def locked():
     BUILD.mkdir(exist_ok=True)
     path = BUILD / ".flow.lock"
     with open(path, "w") as lock:
-        try:
-            fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            print(f"zirc: waiting for the run that holds {path}", file=sys.stderr, flush=True)
-            fcntl.flock(lock, fcntl.LOCK_EX)
+        tools.lock(lock, f"zirc: waiting for the run that holds {path}")
         yield
 
 

@@ -1,6 +1,5 @@
 import contextlib
 import csv
-import fcntl
 import math
 import os
 import re
@@ -355,7 +354,7 @@ def locked(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     with open(folder / ".tables.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
+        tools.lock(lock)
         yield
 
 

@@ -1,9 +1,13 @@
 import contextlib
 import ctypes
+import fcntl
 import os
+import select
 import shutil
 import signal
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 PR_SET_PDEATHSIG = 1
@@ -29,13 +33,37 @@ class Interrupted(BaseException):
         return 128 + self.number
 
 
-def raise_interrupted(number, frame):
-    raise Interrupted(number)
+# the first stop signal of a run, or None
+received = None
+# how often a wait looks for a recorded signal
+POLL_SECONDS = 0.1
 
 
-def catch_interrupts():
-    for number in HELD:
-        signal.signal(number, raise_interrupted)
+def record_signal(number, frame):
+    # A raise here would land wherever the main thread is, and Python discards an exception raised inside some hooks
+    # (the logging module's after-fork hook while a tool starts), so the signal is only recorded. The flow acts on it
+    # where it waits and after each tool returns.
+    global received
+    if received is None:
+        received = number
+
+
+def check_interrupt():
+    if received is not None:
+        raise Interrupted(received)
+
+
+@contextlib.contextmanager
+def interrupts_recorded():
+    global received
+    received = None
+    before = {number: signal.signal(number, record_signal) for number in HELD}
+    try:
+        yield
+    finally:
+        for number, handler in before.items():
+            signal.signal(number, handler)
+        received = None
 
 
 @contextlib.contextmanager
@@ -108,6 +136,40 @@ def require(name):
 
 def run(command, cwd, log, env=None):
     require(command[0])
+    check_interrupt()
     with open(log, "w") as out:
-        return subprocess.run(command, cwd=cwd, env=env, stdout=out, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL, preexec_fn=die_with_parent)
+        process = subprocess.Popen(command, cwd=cwd, env=env, stdout=out, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL, preexec_fn=die_with_parent)
+        try:
+            code = wait_for(process)
+        except BaseException:
+            end_processes([process.pid])
+            process.wait()
+            raise
+    check_interrupt()
+    return subprocess.CompletedProcess(command, code)
+
+
+def wait_for(process):
+    # the tool's end wakes the wait at once, and a recorded signal is seen within the poll
+    descriptor = os.pidfd_open(process.pid)
+    try:
+        while not select.select([descriptor], [], [], POLL_SECONDS)[0]:
+            check_interrupt()
+    finally:
+        os.close(descriptor)
+    return process.wait()
+
+
+def lock(stream, waiting=None):
+    # an exclusive lock on an open file; a wait for another process says so once and ends on a recorded signal
+    while True:
+        try:
+            fcntl.flock(stream, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            return
+        except BlockingIOError:
+            if waiting:
+                print(waiting, file=sys.stderr, flush=True)
+                waiting = None
+        time.sleep(POLL_SECONDS)
+        check_interrupt()

@@ -11,7 +11,7 @@ Both commands run from the root of a clone.
 | `make run` | the main job on the default set: sky130A at tt (met1 at 0.14, 0.28 and 1.0 um, met3 at 0.30, 0.60 and 2.0 um, met5 at 1.60, 3.20 and 10.0 um), then ihp-sg13g2 at typ (Metal1 at 0.16, 0.32 and 1.0 um, Metal3 at 0.20 and 0.40 um, TopMetal2 at 2.0, 4.0 and 10.0 um) |
 | `make test` | pytest, then `tests/test_fit.py` again under numpy's baseline kernels, then `signoff run signoff/zirc_sky130.toml` and `signoff run signoff/zirc_sg13g2.toml` |
 
-Both create `.venv` inside the clone with the packages of `pyproject.toml`, and `.kpex` inside the clone, a Python 3.12 environment with klayout-pex 0.6.12 (the Makefile finds Python 3.12 under `$PYENV_ROOT/versions`, or takes `KPEX_PYTHON`). When `pdftotext` is not on PATH, both first install the Debian package poppler-utils with `apt-get install`, which needs root, and try it once more after `apt-get update` when it fails. If it still is not on PATH, they stop before any job runs with one line on standard error that names poppler-utils. `make tools` runs this step alone, and the make variable `APT_GET` replaces the apt-get command. The flow finds klayout-pex through `ZIRC_KPEX`, which the Makefile sets, or as `kpex` on PATH. `make run` calls `python -m zirc run`, whose `--help` lists its options (kit, corner, stage, worker count, and `--layer` and `--width` to run one wire). It prints a progress line on standard error at every tenth of a stage's jobs, with the count of jobs done and rerun and the time since the stage started, names the run folder of a job that fails, and ends a set-up error in one line with exit code 2 before the first job runs. Set-up errors are an unknown kit or corner, a missing tool or kit file, a kit root that does not hold the kit, a `ZIRC_KPEX` that is not an executable file, an ITF line that does not read (named with its file), a process specification that `pdftotext` cannot read, a build folder that cannot be written, and a signoff configuration that lacks a reference row. A run that finds another run holding the build folder's lock says so in one line and waits for it. A run limited by `--layer` or `--width` reports the checks of the wires it ran and names each check whose point lies outside them (the inductance check is made on met1 at 0.14 um and on Metal1 at 0.16 um) without failing for it, while a run of the whole set fails when a check point is missing. A killed run leaves no worker behind, and the next run starts at once. Ctrl-C (SIGINT) or SIGTERM cancels the queued jobs, ends the running tools, prints one line and exits with code 130 or 143. A job's result and stamp are each written to a side file and renamed into place, so an interrupted run leaves no half-written job record and the next run resumes from the finished jobs.
+Both create `.venv` inside the clone with the packages of `pyproject.toml`, and `.kpex` inside the clone, a Python 3.12 environment with klayout-pex 0.6.12 (the Makefile finds Python 3.12 under `$PYENV_ROOT/versions`, or takes `KPEX_PYTHON`). When `pdftotext` is not on PATH, both first install the Debian package poppler-utils with `apt-get install`, which needs root, and try it once more after `apt-get update` when it fails. If it still is not on PATH, they stop before any job runs with one line on standard error that names poppler-utils. `make tools` runs this step alone, and the make variable `APT_GET` replaces the apt-get command. The flow finds klayout-pex through `ZIRC_KPEX`, which the Makefile sets, or as `kpex` on PATH. `make run` calls `python -m zirc run`, whose `--help` lists its options (kit, corner, stage, worker count, and `--layer` and `--width` to run one wire). It prints a progress line on standard error at every tenth of a stage's jobs, with the count of jobs done and rerun and the time since the stage started, names the run folder of a job that fails, and ends a set-up error in one line with exit code 2 before the first job runs. Set-up errors are an unknown kit or corner, a missing tool or kit file, a kit root that does not hold the kit, a `ZIRC_KPEX` that is not an executable file, an ITF line that does not read (named with its file), a process specification that `pdftotext` cannot read, a build folder that cannot be written, and a signoff configuration that lacks a reference row. A run that finds another run holding the build folder's lock says so in one line and waits for it. A run limited by `--layer` or `--width` reports the checks of the wires it ran and names each check whose point lies outside them (the inductance check is made on met1 at 0.14 um and on Metal1 at 0.16 um) without failing for it, while a run of the whole set fails when a check point is missing. A killed run leaves no worker behind, and the next run starts at once. Ctrl-C (SIGINT) or SIGTERM cancels the queued jobs, ends the running tools, prints one line and exits with code 130 or 143, also when it comes while the run is failing or finishing. A job's result and stamp are each written to a side file and renamed into place, so an interrupted run leaves no half-written job record and the next run resumes from the finished jobs.
 
 The flow writes run folders under `build/runs/`, the written models under `build/staging/`, the published models under `build/models/KIT/CORNER/LAYER_wWIDTH/` and CSV tables, PNG histograms and the PNG plots of alpha and beta against frequency and of the separation frequency against width under `build/reports/`. The CSV tables are merged by wire: a run of part of the set replaces only the rows of the wires it ran, every row names its run in a `run` column, rows of a wire that is no longer built leave, and the run prints which wires the tables hold. A job is not run again while its stamp matches and every file it wrote still has the hash recorded with it. A stamp hashes the job, its inputs, the zirc modules and deck templates that the job runs, the kit files where the job reads them, and the tool and package versions, so a change to the writer reruns only the write and prove jobs. numpy picks its SIMD kernels by the processor, so `make test` runs `tests/test_fit.py`, whose least squares searches showed an outcome that rested on those kernels, once more with `NPY_DISABLE_CPU_FEATURES` naming every dispatched kernel group of x86-64, and fails when numpy still dispatches one. `.ci/run` is the CI entry point. It downloads the Debian package `patch` with `apt-get download`, unpacks it into `.ci/apt` inside the clone and puts its `usr/bin` first on `PATH`, so that `signoff` applies the planted faults with that copy, runs `make tools` for `pdftotext`, then runs `make test`, prints `signoff/pending` and fails when an accuracy row stands in it, when a claimed model missed, or when a part left out of a claim has no row there.
 

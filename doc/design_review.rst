@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed four times before and during the design work. The first review gave findings 1 to 11, the second findings 12 to 20, the third findings 21 to 26 and the fourth findings 27 to 33. Each finding is entered below with its failing case, its severity, what the project does about it and the test or run that covers it. A finding about a part that is not built yet names the row of ``signoff/pending`` that holds it. The figures of the failing cases come from the review's own trials with Magic, ngspice, klayout-pex and a field solution, not from a zirc run, unless a row names a zirc run.
+The plan was reviewed five times before and during the design work. The first review gave findings 1 to 11, the second findings 12 to 20, the third findings 21 to 26, the fourth findings 27 to 33 and the fifth findings 34 to 40. Each finding is entered below with its failing case, its severity, what the project does about it and the test or run that covers it. A finding about a part that is not built yet names the row of ``signoff/pending`` that holds it. The figures of the failing cases come from the review's own trials with Magic, ngspice, klayout-pex and a field solution, not from a zirc run, unless a row names a zirc run.
 
 First review
 ------------
@@ -221,6 +221,56 @@ Probes of the built flow in fresh clones, a second field solution of the nine SG
      - medium
      - The new copy is written into a hidden folder beside the published one, and two renames with SIGINT and SIGTERM held off swap it in. A run repairs a leftover of a cut-short swap at start-up. Every bound that gates publishing, ``r_node`` included, is read from the configuration with its includes, and a row that is not found is a set-up error.
      - ``tests/test_publish.py`` (``test_a_failure_between_the_renames_leaves_one_copy_whole`` at each rename, ``test_a_failure_while_copying_leaves_the_old_copy``, ``test_a_withdrawal_cut_short_is_finished_at_start_up``, ``test_an_interrupt_during_the_renames_waits_for_both``, ``test_a_row_not_found_fails``)
+
+Fifth review
+------------
+
+A review of one job control, one kit interface and one publisher per tree, from the requirements, the plan and the code at commit a0e1dc8, gave findings 34 to 38 by reading and in a scratch copy of the package. Finding 39 came from CI on a clean clone and finding 40 from a mutation run of the same commit. Findings 39 and 40 are repaired. Findings 34 to 38 belong to the shared job control, the kit modules and the publisher of Liberty files, which are not built yet, and are entered as not repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 31 30
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 34
+     - With the kit passed to the jobs as an object, a stamp that starts from the job's own source misses the kit modules, so the swapped-layer fault would rerun nothing, while a stamp of the whole jobs module would rerun every fine deck for the writer fault.
+     - high
+     - Not repaired yet. The stamps still start from each job function in ``zirc/flow.py``, which names the kit through ``zirc/stack.py``.
+     - none yet
+   * - 35
+     - The wires' reference gate has no row that can judge a Liberty, and withdrawing a whole library for one missed arc would take the timed paths' Liberty away.
+     - high
+     - Not repaired yet. Publishing serves the wire models only.
+     - none yet; pending row ``zirc:liberty:six-cells``
+   * - 36
+     - The build lock is not re-entrant, so a run that calls another run waits on itself.
+     - high
+     - Not repaired yet. No run calls another run today.
+     - none yet
+   * - 37
+     - The kit interface lacks the device models, netlists and layouts that the cell decks need.
+     - medium
+     - Not repaired yet. The cells are not built.
+     - none yet; pending row ``zirc:liberty:six-cells``
+   * - 38
+     - One reconciliation for two built sets would remove the other kind's folders.
+     - medium
+     - Not repaired yet. Only wire models are published.
+     - none yet
+   * - 39
+     - The suite's outcome rested on numpy's SIMD kernels. On a host with AVX2 and no AVX-512, ``test_refine_just_inside_and_past_the_search_range[just_past-start_high]`` failed at commit a0e1dc8, because least squares, started 2 % of the span past the search range with R2 ten thousand times too large, settled inside the range on a cell with R2 at 15.9 kohm against the known 2 ohm and an RMS residual of 0.020, and ``refine`` returned it. Under numpy's baseline kernels the same start ended at the edge of the range and was refused.
+     - high
+     - ``refine`` refuses a cell with a kept pair that moves its value across the band by no more than the 0.1 % at which a pair is left out, which is the plateau where the pair is switched off. A bound on the RMS residual was not taken, because the largest residual of a correct fit, 1.24 % on TopMetal2 10 um, lies too close to the plateau's 2.0 %. The test accepts either refusal from the high start, since which one comes rests on the kernels. ``make test`` runs ``tests/test_fit.py`` once more with every dispatched kernel group of x86-64 turned off and fails when numpy still dispatches one. At commit a0e1dc8 the whole suite was run under numpy's baseline and AVX2 kernels on a host with AVX2 and no AVX-512, and only this case changed outcome between them (the interrupt case of finding 40 failed in the AVX2 run by its own chance). With the repair the whole suite passed under both, and ``tests/test_fit.py`` passed under each OpenBLAS core type that the host can run (Prescott, Nehalem, Sandybridge, Haswell and Zen) with both kernel sets of numpy.
+     - ``tests/test_fit.py`` (``test_refine_just_inside_and_past_the_search_range``, ``test_the_plateau_cell_of_the_avx2_kernels_is_refused`` with the cell of the failing run, ``test_pair_changes_by_hand``, ``test_check_pairs_just_inside_and_past_the_agreement`` for both pairs, ``test_check_pairs_names_each_pair_that_does_nothing`` in both orders, ``test_check_pairs_refuses_a_cell_that_is_not_a_number``); the baseline run of ``tests/test_fit.py`` in ``make test``
+   * - 40
+     - A stop signal could be lost. The interrupt test with SIGTERM and one worker failed 2 of 8 and 3 of 10 times on unchanged code at commit a0e1dc8 (exit code 0 against 143), because the handler raised inside the logging module's after-fork hook while a tool started, and Python discarded the exception.
+     - high
+     - The handler records the first signal and raises nothing. The run acts on it in every wait (the workers, a tool, the build lock and the report tables' lock, each looking every 0.1 s), before a tool starts and after it returns, between the jobs of a serial stage, and once the run's work and its printing are done. A tool that is running when the signal is acted on is killed with every process below it.
+     - ``tests/test_stop.py`` (``test_an_interrupt_at_a_tool_start_ends_the_run_every_time``: SIGTERM and SIGINT sent from an after-fork hook at the first and at the second tool start of a run, four runs, which all ran to exit code 0 on the code of commit a0e1dc8), ``test_an_interrupted_run_ends_in_one_line_and_the_next_resumes[1-15-False]`` (20 repeats on one host: 3 failed at commit a0e1dc8 and none with the repair), ``tests/test_signals.py`` (a signal during a tool, after it, before it, in a lock wait, and during a run that then fails or finishes)
 
 Cases of a second reading
 -------------------------

@@ -8,7 +8,7 @@ Runs
 
 A job's stamp hashes the job, its inputs, the source of the job's function and of every function of the flow module that it calls, the zirc modules that these functions name and every zirc module that those import in turn, the deck templates and OpenSTA scripts that these modules name, the kit files where the job's modules include the stack reader (the extraction and field jobs), the versions of Magic, ngspice and OpenSTA, and the versions of Python, numpy, scipy and klayout. A change to the writer therefore reruns the write and prove jobs only, and a change to a deck template reruns every job whose modules name it. The extract job hashes the deck templates too, because the extract module imports measure for its report figure. Beside the stamp each job records the hash of every file it wrote, its ``result.json`` included. A job is run again when its stamp differs, when a recorded file is missing or has another hash, or when its result does not parse. The staged models are checked against their record once more after the proofs, and a published copy must have the recorded hash.
 
-The jobs of a stage run in a pool of worker processes, one job and one ngspice run at a time each. The workers are spawned, so they hold no handle on the build folder's lock, and they and every tool they start are killed by the kernel when the process that started them dies. Every zirc process runs numpy's BLAS on one thread, so the results do not depend on the core count. The run prints a line on standard error at every tenth of a stage's jobs, with the count of jobs done and rerun and the time since the stage started, and a failed job names its run folder. Set-up faults are found before the first job and end the run with one line and exit code 2: an unknown kit, corner, layer or width, a missing tool or kit file, a kit root that does not hold the kit's Magic tech file, a ``ZIRC_KPEX`` that is not an executable file, a kit file that does not parse (the layer table is read at set-up, and an ITF error names the file and the line), a process specification that ``pdftotext`` cannot read, a build folder that cannot be written (each folder that the run writes is probed with a file), and a signoff configuration without a reference row. A run that finds the build folder's lock held says so in one line and waits. SIGINT or SIGTERM in the run's own process cancels the queued jobs, kills the workers and every process below them (klayout-pex starts processes of its own, which would not die with the worker), prints one line and exits with code 130 or 143. The workers start with both signals held and then ignore SIGINT, so Ctrl-C at a terminal, which signals the whole process group, reaches the run's own process only. A job writes its ``result.json`` and its stamp each to a side file that is renamed into place, the stamp last, so an interrupt leaves either a whole record or none and the next run resumes from the finished jobs. The kit root is ``$PDK_ROOT``, or ``/opt/pdk`` when it is unset, and Magic is started with that same root as its ``PDK_ROOT``, because the kit's Magic start-up file otherwise looks for its tech file under the home folder. A run limited to some wires reports the checks of those wires and names each check whose point it did not run (the inductance check on met1 at 0.14 um), while a run of the whole set fails when a check point is missing.
+The jobs of a stage run in a pool of worker processes, one job and one ngspice run at a time each. The workers are spawned, so they hold no handle on the build folder's lock, and they and every tool they start are killed by the kernel when the process that started them dies. Every zirc process runs numpy's BLAS on one thread, so the results do not depend on the core count. The run prints a line on standard error at every tenth of a stage's jobs, with the count of jobs done and rerun and the time since the stage started, and a failed job names its run folder. Set-up faults are found before the first job and end the run with one line and exit code 2: an unknown kit, corner, layer or width, a missing tool or kit file, a kit root that does not hold the kit's Magic tech file, a ``ZIRC_KPEX`` that is not an executable file, a kit file that does not parse (the layer table is read at set-up, and an ITF error names the file and the line), a process specification that ``pdftotext`` cannot read, a build folder that cannot be written (each folder that the run writes is probed with a file), and a signoff configuration without a reference row. A run that finds the build folder's lock held says so in one line and waits. SIGINT or SIGTERM in the run's own process cancels the queued jobs, kills the workers and every process below them (klayout-pex starts processes of its own, which would not die with the worker), prints one line and exits with code 130 or 143. The signal handler only records the first signal, because an exception raised from a handler lands wherever the main thread is, and Python discards one raised inside the logging module's after-fork hook while a tool starts. The run acts on the recorded signal while it waits for the workers, a tool or the lock (each wait looks every 0.1 s), before a tool starts and after it returns, between the jobs of a serial stage, and once the run's work and its printing are done, so a signal that came while the run failed or finished still ends it with the signal's exit code. The workers start with both signals held and then ignore SIGINT, so Ctrl-C at a terminal, which signals the whole process group, reaches the run's own process only. A job writes its ``result.json`` and its stamp each to a side file that is renamed into place, the stamp last, so an interrupt leaves either a whole record or none and the next run resumes from the finished jobs. The kit root is ``$PDK_ROOT``, or ``/opt/pdk`` when it is unset, and Magic is started with that same root as its ``PDK_ROOT``, because the kit's Magic start-up file otherwise looks for its tech file under the home folder. A run limited to some wires reports the checks of those wires and names each check whose point it did not run (the inductance check on met1 at 0.14 um), while a run of the whole set fails when a check point is missing.
 
 Layer table
 -----------
@@ -57,7 +57,7 @@ The capacitance frequency is held by both products, because the inductance alone
 Fit
 ---
 
-The per-unit values of the fine deck at the two band ends come from gamma l = atanh(sqrt(Zshort/Zopen)) and Z0 = sqrt(Zopen Zshort), regressed over the fit lengths whose \|gamma\| l is below 1. That limit keeps beta l below 1, inside the principal branch of the atanh, and alpha l below 1. They give the asymptotic values of the Type-I cell of *High Frequency Electrical Properties of Copper Interconnects Patterned by Resolution Enhanced Lithography* (section 6.5, equations 6.41 to 6.44 and 6.53 to 6.55). A pair whose two asymptotes agree within 0.1 % is left out (R2 and L2, or C2 and G2). The kept values per unit length are refined by least squares (trust-region reflective, on the logarithms of the values) against the input impedance of the fine decks at all fit lengths over the band, with the regression's end capacitance lumped at the two ends. The relative errors of the cell's R and L at both band ends and of C1 enter the same residual, each a thousand times heavier than one impedance point, so that the search holds them while it fits the band between. Without them the search trades the band ends for the middle of the band, and met5 10 um, whose resistance rises 70 % by 35 GHz over a single R2 L2 pair, ended 3.0 % low in R at the top of the band. The search is bounded to a factor of 1e4 either way of the asymptotic start, and a value that ends at that edge fails the fit, as does a trial whose impedance is not finite. The model's input impedance is written with tanh(gamma l), which stays finite on long lines where cosh and sinh overflow. The fitted cell must reproduce the fine deck's R and L at both band ends and C' within 0.1 %.
+The per-unit values of the fine deck at the two band ends come from gamma l = atanh(sqrt(Zshort/Zopen)) and Z0 = sqrt(Zopen Zshort), regressed over the fit lengths whose \|gamma\| l is below 1. That limit keeps beta l below 1, inside the principal branch of the atanh, and alpha l below 1. They give the asymptotic values of the Type-I cell of *High Frequency Electrical Properties of Copper Interconnects Patterned by Resolution Enhanced Lithography* (section 6.5, equations 6.41 to 6.44 and 6.53 to 6.55). A pair whose two asymptotes agree within 0.1 % is left out (R2 and L2, or C2 and G2). The kept values per unit length are refined by least squares (trust-region reflective, on the logarithms of the values) against the input impedance of the fine decks at all fit lengths over the band, with the regression's end capacitance lumped at the two ends. The relative errors of the cell's R and L at both band ends and of C1 enter the same residual, each a thousand times heavier than one impedance point, so that the search holds them while it fits the band between. Without them the search trades the band ends for the middle of the band, and met5 10 um, whose resistance rises 70 % by 35 GHz over a single R2 L2 pair, ended 3.0 % low in R at the top of the band. The search is bounded to a factor of 1e4 either way of the asymptotic start, and a value that ends at that edge fails the fit, as does a trial whose impedance is not finite. A kept pair of the refined cell must still move its value across the band (R from 1 MHz to 35 GHz for R2 and L2, C for C2 and G2) by more than the 0.1 % at which a pair is left out. Otherwise the search has settled on the flat part of the residual where the pair is switched off, and the fit fails. Started just past the search range with R2 about ten thousand times too large, the search ended at the edge of the range under numpy's baseline kernels and, under its AVX2 kernels, on such a plateau with R2 at 15.9 kohm against the known 2 ohm and an RMS residual of 0.020 (finding 39 of *Design review*). A bound on the RMS residual was not taken for this, because the largest residual of a correct fit (1.24 % on TopMetal2 10 um) lies too close to that plateau's 2.0 %. The model's input impedance is written with tanh(gamma l), which stays finite on long lines where cosh and sinh overflow. The fitted cell must reproduce the fine deck's R and L at both band ends and C' within 0.1 %.
 
 The cell length is the longest of 3200 um divided by 1, 2, 3, 4, 5, 6, 8, 10, 12, 16, 20, 24, 32, 40, 48, 64, 80, 96 or 128 at which the ladder meets one fifth of the unseen bound (1 % or 0.4 ps) at every grid point of every fit length. A wire of length l has l divided by the cell length cells, rounded up.
 

@@ -239,7 +239,7 @@ A review of one job control, one kit interface and one publisher per tree, from 
    * - 34
      - With the kit passed to the jobs as an object, a stamp that starts from the job's own source misses the kit modules, so the swapped-layer fault would rerun nothing, while a stamp of the whole jobs module would rerun every fine deck for the writer fault.
      - high
-     - Not repaired yet. The stamps still start from each job function in ``zirc/flow.py``, which names the kit through ``zirc/stack.py``.
+     - Not repaired yet. The kit is still a name that each job looks up through ``zirc/stack.py``, which the stamps reach from the job's source, so the fault does not arise before the kit object does.
      - none yet
    * - 35
      - The wires' reference gate has no row that can judge a Liberty, and withdrawing a whole library for one missed arc would take the timed paths' Liberty away.

@@ -57,7 +57,7 @@ The capacitance frequency is held by both products, because the inductance alone
 Fit
 ---
 
-The per-unit values of the fine deck at the two band ends come from gamma l = atanh(sqrt(Zshort/Zopen)) and Z0 = sqrt(Zopen Zshort), regressed over the fit lengths whose \|gamma\| l is below 1. That limit keeps beta l below 1, inside the principal branch of the atanh, and alpha l below 1. They give the asymptotic values of the Type-I cell of *High Frequency Electrical Properties of Copper Interconnects Patterned by Resolution Enhanced Lithography* (section 6.5, equations 6.41 to 6.44 and 6.53 to 6.55). A pair whose two asymptotes agree within 0.1 % is left out (R2 and L2, or C2 and G2). The kept values per unit length are refined by least squares (trust-region reflective, on the logarithms of the values) against the input impedance of the fine decks at all fit lengths over the band, with the regression's end capacitance lumped at the two ends. The relative errors of the cell's R and L at both band ends and of C1 enter the same residual, each a thousand times heavier than one impedance point, so that the search holds them while it fits the band between. Without them the search trades the band ends for the middle of the band, and met5 10 um, whose resistance rises 70 % by 35 GHz over a single R2 L2 pair, ended 3.0 % low in R at the top of the band. The search is bounded to a factor of 1e4 either way of the asymptotic start, and a value that ends at that edge fails the fit, as does a trial whose impedance is not finite. A kept pair of the refined cell must still move its value across the band (R from 1 MHz to 35 GHz for R2 and L2, C for C2 and G2) by more than the 0.1 % at which a pair is left out. Otherwise the search has settled on the flat part of the residual where the pair is switched off, and the fit fails. Started just past the search range with R2 about ten thousand times too large, the search ended at the edge of the range under numpy's baseline kernels and, under its AVX2 kernels, on such a plateau with R2 at 15.9 kohm against the known 2 ohm and an RMS residual of 0.020 (finding 39 of *Design review*). A bound on the RMS residual was not taken for this, because the largest residual of a correct fit (1.24 % on TopMetal2 10 um) lies too close to that plateau's 2.0 %. The model's input impedance is written with tanh(gamma l), which stays finite on long lines where cosh and sinh overflow. The fitted cell must reproduce the fine deck's R and L at both band ends and C' within 0.1 %.
+The per-unit values of the fine deck at the two band ends come from gamma l = atanh(sqrt(Zshort/Zopen)) and Z0 = sqrt(Zopen Zshort), regressed over the fit lengths whose \|gamma\| l is below 1. That limit keeps beta l below 1, inside the principal branch of the atanh, and alpha l below 1. They give the asymptotic values of the Type-I cell of *High Frequency Electrical Properties of Copper Interconnects Patterned by Resolution Enhanced Lithography* (section 6.5, equations 6.41 to 6.44 and 6.53 to 6.55). A pair whose two asymptotes agree within 0.1 % is left out (R2 and L2, or C2 and G2). The kept values per unit length are refined by least squares (trust-region reflective, on the logarithms of the values) against the input impedance of the fine decks at all fit lengths over the band, with the regression's end capacitance lumped at the two ends. The relative errors of the cell's R and L at both band ends and of C1 enter the same residual, each a thousand times heavier than one impedance point, so that the search holds them while it fits the band between. Without them the search trades the band ends for the middle of the band, and met5 10 um, whose resistance rises 70 % by 35 GHz over a single R2 L2 pair, ended 3.0 % low in R at the top of the band. The search is bounded to a factor of 1e4 either way of the asymptotic start, and a value that ends at that edge fails the fit, as does a trial whose impedance is not finite. A kept pair of the refined cell must still move its value across the band (R from 1 MHz to 35 GHz for R2 and L2, C for C2 and G2) by more than the 0.1 % at which a pair is left out. Otherwise the search has settled on the flat part of the residual where the pair is switched off, and the fit fails. In ``make run`` at commit 4158d1a the smallest rise of a kept pair was 0.229 % (met3 0.30 um) and the largest 230.5 % (TopMetal2 10 um). Started just past the search range with R2 about ten thousand times too large, the search ended at the edge of the range under numpy's baseline kernels and, under its AVX2 kernels, on such a plateau with R2 at 15.9 kohm against the known 2 ohm and an RMS residual of 0.020 (finding 39 of *Design review*). A bound on the RMS residual was not taken for this, because the largest residual of a correct fit (1.24 % on TopMetal2 10 um) lies too close to that plateau's 2.0 %. The model's input impedance is written with tanh(gamma l), which stays finite on long lines where cosh and sinh overflow. The fitted cell must reproduce the fine deck's R and L at both band ends and C' within 0.1 %.
 
 The cell length is the longest of 3200 um divided by 1, 2, 3, 4, 5, 6, 8, 10, 12, 16, 20, 24, 32, 40, 48, 64, 80, 96 or 128 at which the ladder meets one fifth of the unseen bound (1 % or 0.4 ps) at every grid point of every fit length. A wire of length l has l divided by the cell length cells, rounded up.
 

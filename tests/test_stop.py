@@ -96,18 +96,19 @@ import sys
 from zirc import __main__
 
 target, number = int(sys.argv[1]), int(sys.argv[2])
-starts = []
+starts = 0
 
 
 def started():
-    starts.append(os.getpid())
-    if len(starts) == target:
+    global starts
+    starts += 1
+    if starts == target:
         os.kill(os.getpid(), number)
 
 
 os.register_at_fork(after_in_parent=started)
 code = __main__.main(sys.argv[3:])
-print(len(starts))
+print(starts)
 sys.exit(code)
 """
 # the first and the second tool start of a run, with both signals; each run resumes the one before

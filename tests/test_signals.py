@@ -1,30 +1,12 @@
 import fcntl
 import os
 import signal
+import subprocess
 
 import pytest
 
+from test_stop import STOPPED, under
 from zirc import figures, tools
-
-STOPPED = ("zirc: stopped by {name}: queued jobs cancelled and running tools ended; the next run resumes from the "
-           "finished jobs")
-
-
-def alive(marker):
-    # processes whose command line holds the marker
-    found = []
-    for entry in os.listdir("/proc"):
-        if entry.isdigit():
-            try:
-                with open(f"/proc/{entry}/cmdline", "rb") as stream:
-                    line = stream.read()
-                with open(f"/proc/{entry}/stat") as stream:
-                    zombie = stream.read().rsplit(")", 1)[1].split()[0] == "Z"
-            except OSError:
-                continue
-            if marker.encode() in line and not zombie:
-                found.append(int(entry))
-    return found
 
 
 def test_the_handlers_before_come_back_and_a_new_run_starts_clean():
@@ -60,12 +42,16 @@ def test_a_tool_runs_and_gives_its_exit_code(tmp_path):
 
 
 def test_a_signal_while_a_tool_runs_ends_the_tool_and_its_children(tmp_path):
-    # the tool signals this process and waits on a child of its own
+    # the tool signals this process and waits on a child of its own, a sleep found by its argument
     marker = f"{os.getpid()}.5"
+    seen = subprocess.Popen(["sleep", marker])
+    assert under(marker) == [seen.pid]
+    seen.kill()
+    seen.wait()
     with tools.interrupts_recorded():
         with pytest.raises(tools.Interrupted, match="SIGTERM"):
             tools.run(["sh", "-c", f"sleep {marker} & kill -TERM $PPID; wait"], tmp_path, tmp_path / "tool.log")
-    assert alive(f"sleep {marker}") == []
+    assert under(marker) == []
 
 
 def test_a_signal_during_a_tool_that_then_ends_is_acted_on_when_it_returns(tmp_path):

@@ -24,6 +24,13 @@ def stamps(project):
     return sorted((project / "build/runs").rglob("stamp"))
 
 
+def state(pid):
+    try:
+        return (Path("/proc") / str(pid) / "stat").read_text().rsplit(")", 1)[1].split()[0]
+    except OSError:
+        return None
+
+
 def under(project):
     # processes whose command line or folder lies in the project copy
     found = []
@@ -32,8 +39,8 @@ def under(project):
             continue
         with contextlib.suppress(OSError):
             where = os.readlink(entry / "cwd")
-            state = (entry / "stat").read_text().rsplit(")", 1)[1].split()[0]
-            if state != "Z" and (where.startswith(str(project)) or str(project).encode() in (entry / "cmdline").read_bytes()):
+            if state(entry.name) not in (None, "Z") and (where.startswith(str(project))
+                                                         or str(project).encode() in (entry / "cmdline").read_bytes()):
                 found.append(int(entry.name))
     return found
 
@@ -168,13 +175,6 @@ shell.wait(timeout=60)
 alive = os.waitpid(tracker, os.WNOHANG) == (0, 0)
 print(json.dumps({"tracker": alive, "plain": plain.returncode, "shell": shell.returncode, "below": below}))
 """
-
-
-def state(pid):
-    try:
-        return (Path("/proc") / str(pid) / "stat").read_text().rsplit(")", 1)[1].split()[0]
-    except OSError:
-        return None
 
 
 def test_ending_the_tools_ends_every_tool_below_and_spares_the_resource_tracker(tmp_path):

@@ -8,4 +8,4 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from zirc import figures
 
 if __name__ == "__main__":
-    sys.exit(figures.emit(figures.wires, sys.argv[1], os.environ.get("SIGNOFF_CORNER") or sys.argv[2]))
+    sys.exit(figures.emit(figures.wire_sample, sys.argv[1], os.environ.get("SIGNOFF_CORNER") or sys.argv[2]))

@@ -1,14 +1,14 @@
 import klayout.db as db
 import pytest
 
-from zirc import draw, stack
+from zirc import draw, kits
 
 BAD_SIZES = [(0.0, 50.0), (-0.3, 50.0), (0.3, 0.3), (0.3, -50.0), (0.3005, 50.0), (0.3, 50.0005)]
 
 
 @pytest.fixture(scope="module")
 def met3():
-    return stack.layer_table("sky130A", "tt")["met3"]
+    return kits.resolve("sky130A").layer_table("tt")["met3"]
 
 
 def shapes(path):

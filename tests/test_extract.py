@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from zirc import draw, extract, stack, tools
+from zirc import draw, extract, kits, stack, tools
 
 # written by zirc.draw.draw_wire (sky130A tt met3, 0.30 um by 50 um) and zirc.extract.run_magic
 WIRE = Path(__file__).parent / "cases" / "extract" / "met3_w0p30_l50.ext"
@@ -64,9 +64,10 @@ def test_node_resistance_is_rounded_lumped():
 
 
 def test_live_extraction_against_layer_table(tmp_path):
-    met3 = stack.layer_table("sky130A", "tt")["met3"]
+    chosen = kits.resolve("sky130A")
+    met3 = chosen.layer_table("tt")["met3"]
     gds = draw.draw_wire(tmp_path / "wire.gds", met3, WIDTH, LENGTH)
-    found = extract.extract_wire(gds, "sky130A", "tt", tmp_path, LENGTH, WIDTH)
+    found = extract.extract_wire(gds, chosen, "tt", tmp_path, LENGTH, WIDTH)
     area, perimeter = WIDTH * LENGTH, 2 * (WIDTH + LENGTH)
     assert found.sheet_mohm == met3.sheet_mohm
     assert found.r_ohm == pytest.approx(met3.sheet_mohm / 1000 * LENGTH / WIDTH, rel=1e-9, abs=0)
@@ -99,13 +100,14 @@ def test_aspect_against_drawn_tolerance(tmp_path, monkeypatch, share, inside):
     # differs by share of the drawn aspect, against a tolerance of 1e-6 of it
     monkeypatch.setattr(extract, "run_magic", lambda *arguments: WIRE)
     length = LENGTH * (1 + share)
+    chosen = kits.resolve("sky130A")
     if inside:
-        found = extract.extract_wire(tmp_path / "wire.gds", "sky130A", "tt", tmp_path, length, WIDTH)
+        found = extract.extract_wire(tmp_path / "wire.gds", chosen, "tt", tmp_path, length, WIDTH)
         assert found.r_ohm == pytest.approx(R_HAND, rel=1e-9, abs=0)
         assert found.length_um == length
     else:
         with pytest.raises(extract.ExtractError, match="extracted aspect 166.666667 differs"):
-            extract.extract_wire(tmp_path / "wire.gds", "sky130A", "tt", tmp_path, length, WIDTH)
+            extract.extract_wire(tmp_path / "wire.gds", chosen, "tt", tmp_path, length, WIDTH)
 
 
 @pytest.mark.parametrize("folder", ["clone with space", "clone {a} $b [c];#d"])
@@ -113,9 +115,10 @@ def test_live_extraction_in_folder_with_tcl_characters(tmp_path, folder):
     # Magic reads its script as Tcl: a bare path splits at the space and reads no cell
     work = tmp_path / folder
     work.mkdir()
-    met3 = stack.layer_table("sky130A", "tt")["met3"]
+    chosen = kits.resolve("sky130A")
+    met3 = chosen.layer_table("tt")["met3"]
     gds = draw.draw_wire(work / "wire.gds", met3, WIDTH, LENGTH)
-    found = extract.extract_wire(gds, "sky130A", "tt", work, LENGTH, WIDTH)
+    found = extract.extract_wire(gds, chosen, "tt", work, LENGTH, WIDTH)
     assert found.r_ohm == pytest.approx(R_HAND, rel=1e-9, abs=0)
     assert found.c_farad == pytest.approx(C_HAND, rel=0, abs=C_ROUND)
 
@@ -174,11 +177,10 @@ def test_wire_is_read_with_the_tech_name_of_the_kit_tech_file(tmp_path, monkeypa
     # a kit whose Magic tech file names nokit refuses the case extracted with sky130A
     tech = tmp_path / "nokit.tech"
     tech.write_text("tech\n  format 35\n  nokit\nend\n")
-    real = stack.kit("sky130A")
-    monkeypatch.setattr(stack, "kit", lambda name: dataclasses.replace(real, magic_tech=tech))
+    fake = dataclasses.replace(kits.resolve("sky130A"), magic_tech=tech)
     monkeypatch.setattr(extract, "run_magic", lambda *arguments: WIRE)
     with pytest.raises(extract.ExtractError, match="tech sky130A, expected nokit"):
-        extract.extract_wire(tmp_path / "wire.gds", "sky130A", "tt", tmp_path, LENGTH, WIDTH)
+        extract.extract_wire(tmp_path / "wire.gds", fake, "tt", tmp_path, LENGTH, WIDTH)
 
 
 def test_missing_style_raises():
@@ -246,18 +248,19 @@ def test_extra_resist_class_leaves_the_node_short():
 
 def test_missing_gds_writes_no_ext(tmp_path):
     with pytest.raises(extract.ExtractError, match="magic wrote no wire.ext"):
-        extract.extract_wire(tmp_path / "absent.gds", "sky130A", "tt", tmp_path, LENGTH, WIDTH)
+        extract.extract_wire(tmp_path / "absent.gds", kits.resolve("sky130A"), "tt", tmp_path, LENGTH, WIDTH)
 
 
 def test_missing_magic_raises(tmp_path, monkeypatch):
+    chosen = kits.resolve("sky130A")
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(tools.SetupError, match="magic is not on PATH"):
-        extract.run_magic(tmp_path / "wire.gds", "sky130A", "tt", tmp_path)
+        extract.run_magic(tmp_path / "wire.gds", chosen, "tt", tmp_path)
 
 
 def test_unknown_kit_raises(tmp_path):
     with pytest.raises(stack.KitError, match="nokit"):
-        extract.run_magic(tmp_path / "wire.gds", "nokit", "tt", tmp_path)
+        extract.run_magic(tmp_path / "wire.gds", kits.resolve("nokit"), "tt", tmp_path)
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from zirc import field
-from zirc import stack
+from zirc import kits
 from zirc.field import (
     EPSILON0,
     MAX_NODES,
@@ -47,7 +47,7 @@ def test_van_der_meijs_fokkema_at_sg13g2_metal3(width):
     # A summary of The Art of Analog Layout (Hastings), section 7.1, read here in place of the paper, gives the
     # formula's error as 2 % for w/h above 1 and t/h from 0.1 to 4. 0.2 um (w/h 0.066) and 2.0 um (w/h 0.660) lie
     # outside that range, and 4.0 um (w/h 1.32) inside it. Measured at a93fe4d: +0.19 %, -0.04 % and +0.42 %.
-    metal3 = stack.layer_table("ihp-sg13g2", "typ")["Metal3"]
+    metal3 = kits.resolve("ihp-sg13g2").layer_table("typ")["Metal3"]
     assert (metal3.height_um, metal3.thickness_um) == (pytest.approx(3.03, abs=1e-12), 0.490)
     solved = solve_line(width, metal3.thickness_um, metal3.height_um).c0_per_um / PER_UM
     closed = van_der_meijs_fokkema(width, metal3.thickness_um, metal3.height_um)

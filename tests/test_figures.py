@@ -1,6 +1,6 @@
 import pytest
 
-from zirc import figures, flow
+from zirc import figures
 
 
 @pytest.fixture(autouse=True)
@@ -27,7 +27,7 @@ def test_main_command_fails_naming_a_claimed_miss(monkeypatch, capsys, misses, c
 
 def test_wires_bench_prints_its_figures_and_leaves_the_verdict_to_the_rows(monkeypatch, capsys):
     monkeypatch.setattr(figures, "proved", proved_with([MISS]))
-    assert figures.emit(figures.wires, "sky130A", "tt") == 0
+    assert figures.emit(figures.wire_sample, "sky130A", "tt") == 0
     printed = capsys.readouterr()
     assert printed.out == "elmore_err_pct = 0.2\n"
     assert f"missed: {MISS}" in printed.err.splitlines()
@@ -40,7 +40,8 @@ def results_of(wires, field_wires, build, run="2026-12-21 822648b"):
 
     one = results_with(every_length())
     results = {"kit": "sky130A", "corner": "tt", "wires": wires, "build": str(build), "run": run, "fine": {},
-               "built": flow.wires_of("sky130A", "tt"),
+               "built": figures.wires.wires_of("sky130A", "tt"),
+               "inductance_point": figures.wires.wires_of("sky130A", "tt")[0],
                "prove": {}, "field": {wire: {"inductance_error_pct": 2.0} for wire in field_wires}, "write": {},
                "fit": {}, "study": {wire: dict(study(), rows=study_rows()) for wire in wires},
                "plates": [], "reference_missed": [], "published": {"published": [], "missed": [], "left_out": [], "withdrawn": []}}
@@ -66,9 +67,9 @@ BUILT = [("met1", 0.14), ("met3", 0.3)]
     (BUILT, BUILT, 0),
 ])
 def test_part_of_the_set_names_the_checks_it_did_not_run(monkeypatch, capsys, tmp_path, wires, field_wires, code):
-    monkeypatch.setattr(figures.flow, "BUILD", tmp_path)
-    monkeypatch.setattr(figures.flow, "BUILT", {"sky130A": {"tt": BUILT}})
-    monkeypatch.setattr(figures.flow, "run", lambda *arguments: results_of(wires, field_wires, tmp_path))
+    monkeypatch.setattr(figures.jobs, "BUILD", tmp_path)
+    monkeypatch.setattr(figures.wires, "BUILT", {"sky130A": {"tt": BUILT}})
+    monkeypatch.setattr(figures.wires, "run", lambda *arguments: results_of(wires, field_wires, tmp_path))
     monkeypatch.setattr(figures, "reference_figures", lambda *arguments: {"r_ref_err_pct": 0.1})
     assert figures.emit(figures.full, "sky130A", "tt", None, "met3" if len(wires) == 1 else None) == code
     printed = capsys.readouterr()
@@ -91,9 +92,9 @@ def test_main_command_fails_on_a_section_check_just_past_a_tenth_of_the_bound(mo
     key = ("met3", 0.3, 1600.0)
     results["fine"][key] = dict(results["fine"][key], section_check=[["rs50_tr10_cl1", "slew", "ps", moved],
                                                                      ["rs1000_tr8_cl1", "delay", "pct", 0.1]])
-    monkeypatch.setattr(figures.flow, "BUILD", tmp_path)
-    monkeypatch.setattr(figures.flow, "BUILT", {"sky130A": {"tt": BUILT}})
-    monkeypatch.setattr(figures.flow, "run", lambda *arguments, **options: results)
+    monkeypatch.setattr(figures.jobs, "BUILD", tmp_path)
+    monkeypatch.setattr(figures.wires, "BUILT", {"sky130A": {"tt": BUILT}})
+    monkeypatch.setattr(figures.wires, "run", lambda *arguments, **options: results)
     monkeypatch.setattr(figures, "reference_figures", lambda *arguments: {"r_ref_err_pct": 0.1})
     assert figures.emit(figures.full, "sky130A", "tt") == code
     printed = capsys.readouterr()
@@ -108,10 +109,10 @@ MISSED = [{"wire": "met3_w0.3", "row": "c_ref", "figure": "c_ref_err_pct", "valu
 
 
 def test_main_command_fails_naming_a_wire_that_misses_a_reference(monkeypatch, capsys, tmp_path):
-    monkeypatch.setattr(figures.flow, "BUILD", tmp_path)
-    monkeypatch.setattr(figures.flow, "BUILT", {"sky130A": {"tt": BUILT}})
+    monkeypatch.setattr(figures.jobs, "BUILD", tmp_path)
+    monkeypatch.setattr(figures.wires, "BUILT", {"sky130A": {"tt": BUILT}})
     results = dict(results_of(BUILT, BUILT, tmp_path), reference_missed=MISSED)
-    monkeypatch.setattr(figures.flow, "run", lambda *arguments, **options: results)
+    monkeypatch.setattr(figures.wires, "run", lambda *arguments, **options: results)
     monkeypatch.setattr(figures, "reference_figures", lambda *arguments: {"r_ref_err_pct": 0.1})
     assert figures.emit(figures.full, "sky130A", "tt") == 1
     line = "met3_w0.3: c_ref 25.3 over its bound of 10 (c_ref_err_pct), withdrawn from build/models"
@@ -120,7 +121,7 @@ def test_main_command_fails_naming_a_wire_that_misses_a_reference(monkeypatch, c
     assert capsys.readouterr().err.splitlines()[-1] == f"zirc: missed: {line}"
 
     # the benches print the figures and leave the verdict to the rows
-    assert figures.emit(figures.wires, "sky130A", "tt") == 0
+    assert figures.emit(figures.wire_sample, "sky130A", "tt") == 0
     assert f"missed: {line}" in capsys.readouterr().err.splitlines()
     assert figures.emit(figures.extract_sample, "sky130A", "tt") == 0
     assert f"missed: {line}" in capsys.readouterr().err.splitlines()
@@ -133,10 +134,10 @@ def plate(value):
 
 @pytest.mark.parametrize("value, code", [(30.99, 1), (31.01, 0), (42.99, 0), (43.01, 1)])
 def test_extraction_fails_on_a_plate_outside_the_specification(monkeypatch, capsys, tmp_path, value, code):
-    monkeypatch.setattr(figures.flow, "BUILD", tmp_path)
-    monkeypatch.setattr(figures.flow, "BUILT", {"sky130A": {"tt": BUILT}})
+    monkeypatch.setattr(figures.jobs, "BUILD", tmp_path)
+    monkeypatch.setattr(figures.wires, "BUILT", {"sky130A": {"tt": BUILT}})
     results = dict(results_of(BUILT, BUILT, tmp_path), plates=[plate(value)])
-    monkeypatch.setattr(figures.flow, "run", lambda *arguments, **options: results)
+    monkeypatch.setattr(figures.wires, "run", lambda *arguments, **options: results)
     monkeypatch.setattr(figures.report, "extract_figures", lambda results: ({"r_ref_err_pct": 0.1}, []))
     monkeypatch.setattr(figures.report, "write_reference_report", lambda *arguments: [])
     assert figures.emit(figures.extract, "sky130A", "tt") == code

@@ -1,6 +1,6 @@
 import pytest
 
-from zirc import fit, flow, measure
+from zirc import fit, measure, wires
 
 # per um, one Foster pair with its corner at 9.9 GHz
 NETWORK = {"resistance": 0.05, "inductance": 0.5e-12, "branches": [(0.1, 1.6e-12)]}
@@ -18,13 +18,13 @@ def stop_after_writing(*arguments):
 
 @pytest.mark.parametrize("length", [100.0, 1000.0])
 def test_fine_deck_series_impedance_scales_with_length(tmp_path, monkeypatch, length):
-    monkeypatch.setattr(flow, "conductor_network", lambda found, r_per_um: NETWORK)
+    monkeypatch.setattr(wires, "conductor_network", lambda found, r_per_um: NETWORK)
     monkeypatch.setattr(measure, "resistance", stop_after_writing)
     job = dict(kind="fine", kit="sky130A", corner="tt", layer="met5", width=1.6, length=length, set="unseen")
     inputs = {"extract": {"r_ohm": NETWORK["resistance"] * length, "c_farad": C_PER_UM * length},
               "field": {"l_per_um": NETWORK["inductance"]}, "reference": (NETWORK["resistance"], C_PER_UM)}
     with pytest.raises(Written):
-        flow.fine_job(job, inputs, tmp_path)
+        wires.fine_job(job, inputs, tmp_path)
 
     # pi_ladder puts each pair's R and L in parallel, in series with R and L, so
     # Z' = R + jwL + jwLk Rk / (Rk + jwLk), 0.1 + 0.0814j ohm per um at 10 GHz

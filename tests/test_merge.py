@@ -163,9 +163,9 @@ def proved_run(monkeypatch, tmp_path, wires, run):
     results = results_of(wires, BOTH, tmp_path, run)
     results.setdefault("reference_missed", [])
     results["published"].setdefault("withdrawn", [])
-    monkeypatch.setattr(figures.flow, "BUILD", tmp_path)
-    monkeypatch.setattr(figures.flow, "BUILT", {"sky130A": {"tt": BOTH}})
-    monkeypatch.setattr(figures.flow, "run", lambda *arguments: results)
+    monkeypatch.setattr(figures.jobs, "BUILD", tmp_path)
+    monkeypatch.setattr(figures.wires, "BUILT", {"sky130A": {"tt": BOTH}})
+    monkeypatch.setattr(figures.wires, "run", lambda *arguments: results)
     references = [{"wire": report.label(*wire), "reference": "lef"} for wire in wires]
     monkeypatch.setattr(figures.report, "extract_figures", lambda results: ({"r_ref_err_pct": 0.1}, references))
     # plots are per wire already and take most of the time

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from zirc import draw, peer, stack, tools
+from zirc import draw, kits, peer, tools
+from zirc.kits import sg13g2
 
 # written by klayout-pex 0.6.12 (--2.5D --mode RC) on zirc.draw.draw_wire's SG13G2 typ Metal3, 0.2 um by 200 um
 FIXTURE = Path(__file__).parent / "fixtures" / "kpex_metal3_w0p2_l200.csv"
@@ -230,8 +231,9 @@ def test_live_run_matches_the_fixture(tmp_path, monkeypatch):
     # the one real klayout-pex run (about 11 s): the Makefile's environment, or the one it makes
     if not os.environ.get(peer.VARIABLE):
         monkeypatch.setenv(peer.VARIABLE, str(KPEX))
-    metal3 = stack.layer_table("ihp-sg13g2", "typ")["Metal3"]
+    chosen = kits.resolve("ihp-sg13g2")
+    metal3 = chosen.layer_table("typ")["Metal3"]
     gds = draw.draw_wire(tmp_path / "wire.gds", metal3, 0.2, 200.0)
-    found = peer.run(gds, tmp_path, stack.kit("ihp-sg13g2").root)
+    found = peer.run(gds, tmp_path, chosen.root, sg13g2.PEER_PDK)
     assert found == peer.parse_csv(FIXTURE.read_text())
     assert found.r_ohm == pytest.approx(R_PINS, rel=1e-9, abs=0)

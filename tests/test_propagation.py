@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zirc import decks, flow, measure, propagation
+from zirc import decks, kits, measure, propagation, wires
 from zirc.propagation import PropagationError
 
 CASE = Path(__file__).parent / "cases" / "study" / "met1_w0.14.json"
@@ -256,7 +256,7 @@ def run_case(tmp_path):
     case = json.loads(CASE.read_text())
     job = {"kit": "sky130A", "corner": "tt", "layer": "met1", "width": 0.14, "kind": "study"}
     inputs = {"fit": {"per_unit": case["per_unit"]}, "field": case["field"], "reference": [0.125 / 0.14, 0.0]}
-    return flow.study_job(job, inputs, tmp_path)
+    return wires.study_job(job, inputs, tmp_path, kits.resolve("sky130A"))
 
 
 def test_separation_of_met1_by_hand(tmp_path):

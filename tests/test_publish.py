@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from test_flow import WRITE, WRITING, build, copy_project, proofs_passing, publishing
-from zirc import fit, flow, tools
+from test_wires import SKY130A, WRITE, WRITING, build, copy_project, proofs_passing, publishing
+from zirc import fit, jobs, kits, publish, tools, wires
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
@@ -19,10 +19,10 @@ SPEC = Path("ihp-sg13g2/libs.doc/doc/SG13G2_os_process_spec.pdf")
 # signoff rows
 
 def test_bounds_are_read_through_the_includes():
-    assert flow.reference_bounds("sky130A") == {"r_ref": ("r_ref_err_pct", 2.0), "c_ref": ("c_ref_err_pct", 10.0),
+    assert wires.reference_bounds(kits.resolve("sky130A")) == {"r_ref": ("r_ref_err_pct", 2.0), "c_ref": ("c_ref_err_pct", 10.0),
                                                 "r_node": ("r_node_err_ohm", 0.5)}
     # the tech data give no node resistance
-    assert flow.reference_bounds("ihp-sg13g2") == {"r_ref": ("r_ref_err_pct", 2.0),
+    assert wires.reference_bounds(kits.resolve("ihp-sg13g2")) == {"r_ref": ("r_ref_err_pct", 2.0),
                                                    "c_ref": ("c_ref_err_pct", 10.0)}
 
 
@@ -51,16 +51,16 @@ ROWS = {name: f'[[spec]]\nname = "{name}"\nfigure = "extract.{name}_figure"\nmax
     ('include = "signoff/limits.toml"\n', 'include = "signoff/zirc_sky130.toml"\n', "includes itself"),
 ])
 def test_a_row_not_found_fails(tmp_path, monkeypatch, main, limits, message):
-    monkeypatch.setattr(flow, "ROOT", tmp_path)
+    monkeypatch.setattr(jobs, "ROOT", tmp_path)
     configuration(tmp_path, main, limits)
-    with pytest.raises(flow.UsageError, match=message):
-        flow.reference_bounds("sky130A")
+    with pytest.raises(jobs.UsageError, match=message):
+        wires.reference_bounds(kits.resolve("sky130A"))
 
 
 def test_rows_found_in_both_files(tmp_path, monkeypatch):
-    monkeypatch.setattr(flow, "ROOT", tmp_path)
+    monkeypatch.setattr(jobs, "ROOT", tmp_path)
     configuration(tmp_path, 'include = "signoff/limits.toml"\n' + ROWS["r_node"], ROWS["r_ref"] + ROWS["c_ref"])
-    assert flow.reference_bounds("sky130A") == {name: (f"{name}_figure", 1.0) for name in ("r_ref", "c_ref", "r_node")}
+    assert wires.reference_bounds(kits.resolve("sky130A")) == {name: (f"{name}_figure", 1.0) for name in ("r_ref", "c_ref", "r_node")}
 
 
 # verdicts
@@ -97,7 +97,7 @@ BOUNDS = {"r_ref": ("r_ref_err_pct", 2.0), "c_ref": ("c_ref_err_pct", 10.0), "r_
     (1.03, 1.2, 0.6, [("r_ref", 3.0), ("c_ref", 20.0), ("r_node", 0.6)]),
 ])
 def test_each_reference_row_just_inside_and_just_past(r_scale, c_scale, node, missed):
-    found = flow.reference_verdicts(verdict_results(r_scale, c_scale, node), BOUNDS)
+    found = wires.reference_verdicts(verdict_results(r_scale, c_scale, node), BOUNDS)
     assert [(row["row"], row["value"]) for row in found] == [(row, pytest.approx(value, rel=1e-3))
                                                              for row, value in missed]
     assert all(row["wire"] == "met1_w0.14" and row["bound"] == BOUNDS[row["row"]][1] for row in found)
@@ -109,38 +109,38 @@ def test_worst_reference_of_two_in_both_orders():
         near = {"source": "near", "r_per_um": 0.9, "c_per_um": 80e-18}
         far = {"source": "far", "r_per_um": 0.9 * 1.05, "c_per_um": 80e-18}
         results["references"][("met1", 0.14)] = [near, far][::order]
-        found = flow.reference_verdicts(results, {"r_ref": BOUNDS["r_ref"]})
+        found = wires.reference_verdicts(results, {"r_ref": BOUNDS["r_ref"]})
         assert [(row["row"], row["value"]) for row in found] == [("r_ref", pytest.approx(100 / 1.05 * 0.05, rel=1e-6))]
 
 
 def test_a_row_without_its_figure_fails():
     # the tech data give no node resistance, so a node row cannot be judged
-    with pytest.raises(flow.FlowError, match="no figure r_node_err_ohm of met1_w0.14 for row r_node"):
-        flow.reference_verdicts(verdict_results(1.0, 1.0), BOUNDS)
+    with pytest.raises(wires.WireError, match="no figure r_node_err_ohm of met1_w0.14 for row r_node"):
+        wires.reference_verdicts(verdict_results(1.0, 1.0), BOUNDS)
 
 
 # publishing
 
 def test_a_wire_that_misses_a_reference_is_withdrawn(build):
-    written, _ = flow.execute(WRITE, WRITING)
+    written, _ = jobs.execute(WRITE, WRITING, SKY130A)
     old = build / "models/sky130A/tt/met1_w0.14"
     old.mkdir(parents=True)
     (old / "model.json").write_text("{}")
     results = publishing(written, proofs_passing())
     results["reference_missed"] = [{"wire": "met1_w0.14", "row": "c_ref", "figure": "c_ref_err_pct", "value": 25.0,
                                     "bound": 10.0}]
-    outcome = flow.publish(results, "sky130A", "tt")
+    outcome = wires.publish_wires(results, "sky130A", "tt")
     assert outcome["published"] == [] and not old.exists()
     assert outcome["withdrawn"] == [dict(kit="sky130A", corner="tt", wire="met1_w0.14", reason="c_ref 25 over 10")]
     assert sorted(path.name for path in old.parent.iterdir()) == []
 
 
 def test_no_model_json_without_a_form(build):
-    written, _ = flow.execute(WRITE, WRITING)
+    written, _ = jobs.execute(WRITE, WRITING, SKY130A)
     proofs = proofs_passing()
     proofs[1600.0] = dict(proofs[1600.0], spef_grid=dict(proofs[1600.0]["spef_grid"], rs400_tr15_cl10=(50e-12, 33e-12)),
                           subckt_grid=dict(proofs[1600.0]["subckt_grid"], rs50_tr10_cl1=(50e-12, 33e-12)))
-    outcome = flow.publish(publishing(written, proofs), "sky130A", "tt")
+    outcome = wires.publish_wires(publishing(written, proofs), "sky130A", "tt")
     assert [row["form"] for row in outcome["missed"]] == ["subckt", "spef"]
     assert outcome["withdrawn"] == [dict(kit="sky130A", corner="tt", wire="met1_w0.14",
                                          reason="no claimed form passed its proof")]
@@ -148,12 +148,12 @@ def test_no_model_json_without_a_form(build):
 
 
 def test_stale_folders_leave_and_built_wires_stay(build):
-    written, _ = flow.execute(WRITE, WRITING)
+    written, _ = jobs.execute(WRITE, WRITING, SKY130A)
     place = build / "models/sky130A/tt"
     for name in ("met1_w0.5", "met3_w0.3"):
         (place / name).mkdir(parents=True)
         (place / name / "model.json").write_text("{}")
-    outcome = flow.publish(publishing(written, proofs_passing()), "sky130A", "tt")
+    outcome = wires.publish_wires(publishing(written, proofs_passing()), "sky130A", "tt")
     assert sorted(path.name for path in place.iterdir()) == ["met1_w0.14", "met3_w0.3"]
     assert outcome["withdrawn"] == [dict(kit="sky130A", corner="tt", wire="met1_w0.5", reason="not in the built set")]
 
@@ -169,7 +169,7 @@ def folder_with(place, text, names=("a.sp", "model.json")):
 def sources(tmp_path):
     fresh = tmp_path / "fresh"
     folder_with(fresh, "new", ("a.sp", "b.spef", "model.json"))
-    return [(path, flow.file_hash(path)) for path in sorted(fresh.iterdir())]
+    return [(path, jobs.file_hash(path)) for path in sorted(fresh.iterdir())]
 
 
 def contents(place):
@@ -193,14 +193,14 @@ def test_a_failure_between_the_renames_leaves_one_copy_whole(build, monkeypatch,
             raise OSError("injected")
         os.replace(source, destination)
 
-    monkeypatch.setattr(flow.os, "rename", rename)
+    monkeypatch.setattr(publish.os, "rename", rename)
     if failing_call:
         with pytest.raises(OSError, match="injected"):
-            flow.replace_folder(target, files)
+            publish.replace_folder(target, files)
     else:
-        flow.replace_folder(target, files)
+        publish.replace_folder(target, files)
     monkeypatch.undo()
-    flow.repair_models(target.parent)
+    publish.repair(target.parent)
     assert contents(target) == whole
     assert [path.name for path in target.parent.iterdir()] == ["met1_w0.14"]
 
@@ -217,23 +217,23 @@ def test_a_failure_while_copying_leaves_the_old_copy(build, monkeypatch):
             raise OSError("injected")
         return shutil.copyfile(source, Path(destination))
 
-    monkeypatch.setattr(flow.shutil, "copy", copy)
+    monkeypatch.setattr(publish.shutil, "copy", copy)
     with pytest.raises(OSError, match="injected"):
-        flow.replace_folder(target, files)
+        publish.replace_folder(target, files)
     monkeypatch.undo()
     assert contents(target) == OLD
-    flow.repair_models(target.parent)
+    publish.repair(target.parent)
     assert [path.name for path in target.parent.iterdir()] == ["met1_w0.14"]
 
 
 def test_a_withdrawal_cut_short_is_finished_at_start_up(build, monkeypatch):
     target = build / "models/sky130A/tt/met1_w0.14"
     folder_with(target, "old")
-    monkeypatch.setattr(flow.shutil, "rmtree", lambda path: (_ for _ in ()).throw(OSError("injected")))
+    monkeypatch.setattr(publish.shutil, "rmtree", lambda path: (_ for _ in ()).throw(OSError("injected")))
     with pytest.raises(OSError, match="injected"):
-        flow.withdraw(target)
+        publish.withdraw(target)
     monkeypatch.undo()
-    flow.repair_models(target.parent)
+    publish.repair(target.parent)
     assert list(target.parent.iterdir()) == []
 
 
@@ -242,7 +242,7 @@ def test_a_replacement_cut_short_after_its_second_rename_keeps_the_new_copy(buil
     target = build / "models/sky130A/tt/met1_w0.14"
     folder_with(target, "new", ("a.sp", "b.spef", "model.json"))
     folder_with(target.with_name(".met1_w0.14.old"), "old")
-    flow.repair_models(target.parent)
+    publish.repair(target.parent)
     assert contents(target) == NEW
     assert [path.name for path in target.parent.iterdir()] == ["met1_w0.14"]
 
@@ -259,15 +259,52 @@ def test_an_interrupt_during_the_renames_waits_for_both(build, monkeypatch):
         seen.append(tools.received)
         os.replace(source, destination)
 
-    monkeypatch.setattr(flow.os, "rename", rename)
+    monkeypatch.setattr(publish.os, "rename", rename)
     with tools.interrupts_recorded():
-        flow.replace_folder(target, files)
+        publish.replace_folder(target, files)
         # held through both renames, recorded once they are done
         assert seen == [None, None]
         assert tools.received == signal.SIGINT
         with pytest.raises(tools.Interrupted, match="SIGINT"):
             tools.check_interrupt()
     assert contents(target) == NEW
+
+
+# one publisher per tree
+
+def test_each_publisher_leaves_the_other_tree_whole(build, tmp_path):
+    # a wire model and a Liberty of the same kit and corner, each published by its own tree
+    models = build / "models/sky130A/tt"
+    liberty = build / "liberty/sky130A"
+    files = sources(tmp_path)
+    publish.MODELS.replace(("sky130A", "tt"), "met1_w0.14", files)
+    publish.LIBERTY.replace(("sky130A",), "tt", files)
+    assert contents(models / "met1_w0.14") == contents(liberty / "tt") == NEW
+
+    # each publisher alone, with a built set that holds nothing of the other tree
+    assert publish.MODELS.reconcile(("sky130A", "tt"), {"met1_w0.14"}) == []
+    assert publish.LIBERTY.reconcile(("sky130A",), {"tt"}) == []
+    assert publish.MODELS.reconcile(("sky130A", "tt"), set()) == ["met1_w0.14"]
+    assert contents(liberty / "tt") == NEW and list(models.iterdir()) == []
+    publish.MODELS.replace(("sky130A", "tt"), "met1_w0.14", files)
+    assert publish.LIBERTY.reconcile(("sky130A",), set()) == ["tt"]
+    assert contents(models / "met1_w0.14") == NEW and list(liberty.iterdir()) == []
+
+
+def test_a_tree_leaves_its_leftovers_to_the_repair(build, tmp_path):
+    place = build / "models/sky130A/tt"
+    folder_with(place / ".met1_w0.14.old", "old")
+    folder_with(place / "met3_w0.3", "new")
+    assert publish.MODELS.reconcile(("sky130A", "tt"), set()) == ["met3_w0.3"]
+    assert [path.name for path in place.iterdir()] == [".met1_w0.14.old"]
+    publish.MODELS.repair("sky130A", "tt")
+    assert [path.name for path in place.iterdir()] == ["met1_w0.14"]
+
+
+def test_each_tree_has_its_own_staging(build):
+    assert publish.MODELS.staging("sky130A", "tt") == build / "staging/models/sky130A/tt"
+    assert publish.LIBERTY.staging("sky130A", "tt") == build / "staging/liberty/sky130A/tt"
+    assert publish.MODELS.place("sky130A") != publish.LIBERTY.place("sky130A")
 
 
 # the reference gate in a run

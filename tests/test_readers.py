@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from zirc import claims, propagation, readers, stack, tools, writers
+from zirc import claims, kits, propagation, readers, stack, tools, writers
 from zirc.readers import (SpefError, StaError, StaResult, log_messages, net_total_ff, parse_spef, read_queries,
                           spef_to_subckt, sta_read, wire_annotated)
 
@@ -41,7 +41,12 @@ SPEF = """*SPEF "IEEE 1481-1998"
 
 @pytest.fixture(scope="module")
 def liberty():
-    return stack.kit("sky130A").liberty("tt")
+    return kits.resolve("sky130A").liberty("tt")
+
+
+@pytest.fixture(scope="module")
+def netlist():
+    return kits.resolve("sky130A").wire_netlist
 
 
 def case(name):
@@ -56,66 +61,66 @@ def written(tmp_path, text, name="read.log"):
 
 # sta runs
 
-def test_clean_spef_reads_annotated(liberty, tmp_path):
+def test_clean_spef_reads_annotated(liberty, netlist, tmp_path):
     spef = case("clean3.spef")
-    result = sta_read([spef], liberty, tmp_path)
+    result = sta_read([spef], liberty, tmp_path, netlist)
     assert result.messages == []
     assert result.annotated == {spef: True}
     assert result.message_count == 0
     assert result.logs[spef].parent == tmp_path
 
 
-def test_clean_spef_in_picofarad_and_kiloohm_reads_annotated(liberty, tmp_path):
+def test_clean_spef_in_picofarad_and_kiloohm_reads_annotated(liberty, netlist, tmp_path):
     # the caps of clean3.spef in pF and its resistors in kOhm: 0.0591 pF is the 59.1 fF of the total
     text = case("clean3.spef").read_text().replace("*C_UNIT 1 FF", "*C_UNIT 1 PF")
     text = text.replace("*R_UNIT 1 OHM", "*R_UNIT 1 KOHM")
     text = text.replace("wire 59.1", "wire 0.0591").replace(" 9.85\n", " 0.00985\n").replace(" 19.7\n", " 0.0197\n")
     text = text.replace(" 89.6\n", " 0.0896\n")
     spef = written(tmp_path, text, "clean_pf.spef")
-    result = sta_read([spef], liberty, tmp_path)
+    result = sta_read([spef], liberty, tmp_path, netlist)
     assert result.messages == []
     assert result.annotated == {spef: True}
 
 
-def test_res_line_missing_node_fails(liberty, tmp_path):
+def test_res_line_missing_node_fails(liberty, netlist, tmp_path):
     with pytest.raises(StaError, match="syntax error"):
-        sta_read([case("res_missing_node.spef")], liberty, tmp_path)
+        sta_read([case("res_missing_node.spef")], liberty, tmp_path, netlist)
 
 
-def test_wrong_conn_pin_is_a_message(liberty, tmp_path):
+def test_wrong_conn_pin_is_a_message(liberty, netlist, tmp_path):
     spef = case("conn_wrong_pin.spef")
-    result = sta_read([spef], liberty, tmp_path)
+    result = sta_read([spef], liberty, tmp_path, netlist)
     assert len(result.messages) == 1
     assert "pin u_load:Z not found" in result.messages[0]
     assert result.annotated == {spef: True}
     assert result.message_count == 1
 
 
-def test_open_ladder_is_unannotated(liberty, tmp_path):
+def test_open_ladder_is_unannotated(liberty, netlist, tmp_path):
     # OpenSTA prints no message for a ladder that stops short of the load pin
     spef = case("open_ladder.spef")
-    result = sta_read([spef], liberty, tmp_path)
+    result = sta_read([spef], liberty, tmp_path, netlist)
     assert result.messages == []
     assert result.annotated == {spef: False}
     assert result.message_count == 1
     assert read_queries(result.logs[spef]).annotated == {"u_drv/X": True, "u_load/A": False}
 
 
-def test_total_mismatch_is_unannotated(liberty, tmp_path):
+def test_total_mismatch_is_unannotated(liberty, netlist, tmp_path):
     spef = case("total_mismatch.spef")
-    result = sta_read([spef], liberty, tmp_path)
+    result = sta_read([spef], liberty, tmp_path, netlist)
     assert result.messages == []
     assert result.annotated == {spef: False}
     assert read_queries(result.logs[spef]).annotated == {"u_drv/X": True, "u_load/A": True}
 
 
-def test_spef_of_another_net_leaves_the_driver_unannotated(liberty, tmp_path):
+def test_spef_of_another_net_leaves_the_driver_unannotated(liberty, netlist, tmp_path):
     # the header of clean3.spef and a net from u_load/Y to port out only; wire carries nothing
     header = case("clean3.spef").read_text().split("*D_NET")[0]
     other = ("*D_NET out 2.0\n*CONN\n*I u_load:Y O *D sky130_fd_sc_hd__nand3_2\n*P out O\n"
              "*CAP\n1 u_load:Y 1.0\n2 out 1.0\n*RES\n1 u_load:Y out 10.0\n*END\n")
     spef = written(tmp_path, header + other, "other_net.spef")
-    result = sta_read([spef], liberty, tmp_path)
+    result = sta_read([spef], liberty, tmp_path, netlist)
     assert result.messages == []
     assert result.annotated == {spef: False}
     queries = read_queries(result.logs[spef])
@@ -123,46 +128,46 @@ def test_spef_of_another_net_leaves_the_driver_unannotated(liberty, tmp_path):
     assert queries.wire_capacitance_ff == [0.0, 0.0]
 
 
-def test_each_spef_judged_alone(liberty, tmp_path):
+def test_each_spef_judged_alone(liberty, netlist, tmp_path):
     clean, open_ladder = case("clean3.spef"), case("open_ladder.spef")
     for order in ([clean, open_ladder], [open_ladder, clean]):
-        result = sta_read(order, liberty, tmp_path / order[0].stem)
+        result = sta_read(order, liberty, tmp_path / order[0].stem, netlist)
         assert result.annotated == {clean: True, open_ladder: False}
         assert result.message_count == 1
 
 
-def test_doubled_query_line_from_sta_fails(liberty, tmp_path, monkeypatch):
+def test_doubled_query_line_from_sta_fails(liberty, netlist, tmp_path, monkeypatch):
     (tmp_path / "scripts").mkdir()
     script = written(tmp_path / "scripts", f"source {{{readers.SCRIPT}}}\nputs \"zirc driver_count 1\"\n", "doubled.tcl")
     monkeypatch.setattr(readers, "SCRIPT", script)
     with pytest.raises(StaError, match="driver_count given twice in log .*read_spef_000_clean3.spef.log"):
-        sta_read([case("clean3.spef")], liberty, tmp_path / "work")
+        sta_read([case("clean3.spef")], liberty, tmp_path / "work", netlist)
 
 
-def test_missing_spef_raises(liberty, tmp_path):
+def test_missing_spef_raises(liberty, netlist, tmp_path):
     with pytest.raises(StaError, match="SPEF file missing"):
-        sta_read([tmp_path / "absent.spef"], liberty, tmp_path)
+        sta_read([tmp_path / "absent.spef"], liberty, tmp_path, netlist)
 
 
-def test_no_spef_raises(liberty, tmp_path):
+def test_no_spef_raises(liberty, netlist, tmp_path):
     with pytest.raises(StaError, match="no SPEF"):
-        sta_read([], liberty, tmp_path)
+        sta_read([], liberty, tmp_path, netlist)
 
 
-def test_missing_liberty_raises(tmp_path):
+def test_missing_liberty_raises(netlist, tmp_path):
     with pytest.raises(StaError, match="Liberty file missing"):
-        sta_read([case("clean3.spef")], tmp_path / "absent.lib", tmp_path)
+        sta_read([case("clean3.spef")], tmp_path / "absent.lib", tmp_path, netlist)
 
 
-def test_missing_sta_raises(liberty, tmp_path, monkeypatch):
+def test_missing_sta_raises(liberty, netlist, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(tools.SetupError, match="sta is not on PATH"):
-        sta_read([case("clean3.spef")], liberty, tmp_path)
+        sta_read([case("clean3.spef")], liberty, tmp_path, netlist)
 
 
 def test_unknown_kit_raises():
     with pytest.raises(stack.KitError):
-        stack.kit("nokit")
+        kits.resolve("nokit")
 
 
 # log messages
@@ -423,15 +428,14 @@ def test_spef_that_is_no_ladder_fails(old, new, message):
         spef_to_subckt(SPEF.replace(old, new), "net")
 
 
-def test_paths_with_a_space_are_read(liberty, tmp_path, monkeypatch):
+def test_paths_with_a_space_are_read(liberty, netlist, tmp_path, monkeypatch):
     # a clone whose path has a space: the script, the netlist, the SPEF and the work folder
     spaced = tmp_path / "clone with space"
     spaced.mkdir()
-    for source in (readers.SCRIPT, readers.NETLIST, case("clean3.spef")):
+    for source in (readers.SCRIPT, netlist, case("clean3.spef")):
         shutil.copy(source, spaced / source.name)
     monkeypatch.setattr(readers, "SCRIPT", spaced / readers.SCRIPT.name)
-    monkeypatch.setattr(readers, "NETLIST", spaced / readers.NETLIST.name)
-    result = sta_read([spaced / "clean3.spef"], liberty, tmp_path / "work folder")
+    result = sta_read([spaced / "clean3.spef"], liberty, tmp_path / "work folder", spaced / netlist.name)
     assert result.messages == [] and result.annotated == {spaced / "clean3.spef": True}
 
 
@@ -441,19 +445,20 @@ def test_sg13g2_spef_is_read_behind_its_own_cells(tmp_path):
              "run": "test", "c_end_f": 0.0, "cell": {"r1": 0.6875, "l1": 0.6e-12, "c1": 79.7e-18},
              "claims": {form: claim.record() for form, claim in claims.DEFAULT.items()},
              "validity": propagation.validity(16.0e9, 90.4, 7.2e-15)}
-    spef = writers.write_spef(tmp_path / "w.spef", model, 400.0, "today")
+    chosen = kits.resolve("ihp-sg13g2")
+    spef = writers.write_spef(tmp_path / "w.spef", model, 400.0, "today", chosen.wire_cells)
     assert "*I u_drv:X O *D sg13g2_buf_4" in spef.read_text() and "*I u_load:A I *D sg13g2_inv_2" in spef.read_text()
-    liberty = stack.kit("ihp-sg13g2").liberty("typ")
-    result = sta_read([spef], liberty, tmp_path / "work", readers.netlist_of("ihp-sg13g2"))
+    liberty = chosen.liberty("typ")
+    result = sta_read([spef], liberty, tmp_path / "work", chosen.wire_netlist)
     assert result.messages == [] and result.annotated == {spef: True} and result.message_count == 0
 
     # the sky130A netlist names cells that the SG13G2 Liberty lacks
     with pytest.raises(readers.StaError):
-        sta_read([spef], liberty, tmp_path / "wrong", readers.netlist_of("sky130A"))
+        sta_read([spef], liberty, tmp_path / "wrong", kits.resolve("sky130A").wire_netlist)
 
 
-def test_netlist_and_cells_of_a_wrong_kit_fail():
-    with pytest.raises(readers.StaError):
-        readers.netlist_of("nokit")
-    with pytest.raises(ValueError):
-        writers.cells_of("nokit")
+def test_missing_netlist_and_cells_of_a_wrong_kit_fail(liberty, tmp_path):
+    with pytest.raises(readers.StaError, match="netlist missing: .*absent.v"):
+        sta_read([case("clean3.spef")], liberty, tmp_path, tmp_path / "absent.v")
+    with pytest.raises(stack.KitError, match="nokit"):
+        kits.resolve("nokit").wire_cells

@@ -4,12 +4,17 @@ import re
 
 import pytest
 
-from zirc import measure, reference, stack
+from zirc import kits, measure, reference, stack
 
 
 @pytest.fixture(scope="module")
-def lef_text():
-    return stack.kit("sky130A").tech_lef.read_text(errors="replace")
+def tech_lef():
+    return kits.resolve("sky130A").tech_lef
+
+
+@pytest.fixture(scope="module")
+def lef_text(tech_lef):
+    return tech_lef.read_text(errors="replace")
 
 
 def lef_number(text, layer, pattern):
@@ -19,13 +24,13 @@ def lef_number(text, layer, pattern):
     return float(hits[0])
 
 
-def test_met1_against_lef_by_hand(lef_text):
+def test_met1_against_lef_by_hand(tech_lef, lef_text):
     width = 0.14
     # values read by regular expression
     rpersq = lef_number(lef_text, "met1", "RESISTANCE RPERSQ")
     area = lef_number(lef_text, "met1", "CAPACITANCE CPERSQDIST")
     edge = lef_number(lef_text, "met1", "EDGECAPACITANCE")
-    r, c = reference.per_unit("sky130A", "met1", width)
+    r, c = reference.per_unit(tech_lef, "met1", width)
     assert r == pytest.approx(rpersq / width, rel=1e-12, abs=0)
     assert c == pytest.approx((area * width + 2 * edge) * 1e-12, rel=1e-12, abs=0)
 
@@ -43,29 +48,29 @@ def test_missing_units_block_raises(lef_text):
         reference.lef_layers(lef_text.replace("UNITS", "UNITZ"))
 
 
-def test_missing_layer_raises():
+def test_missing_layer_raises(tech_lef):
     with pytest.raises(reference.ReferenceFileError, match="no routing layer met6"):
-        reference.per_unit("sky130A", "met6", 0.14)
+        reference.per_unit(tech_lef, "met6", 0.14)
 
 
 def test_missing_lef_raises(tmp_path, monkeypatch):
     # a kit root with the Magic tech file and no tech LEF
     magic = tmp_path / "sky130A" / "libs.tech" / "magic"
     magic.mkdir(parents=True)
-    (magic / "sky130A.tech").symlink_to(stack.kit("sky130A").magic_tech)
+    (magic / "sky130A.tech").symlink_to(kits.resolve("sky130A").magic_tech)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(reference.ReferenceFileError, match="tech LEF missing"):
-        reference.per_unit("sky130A", "met1", 0.14)
+        reference.per_unit(kits.resolve("sky130A").tech_lef, "met1", 0.14)
 
 
 def test_unknown_kit_raises():
     with pytest.raises(stack.KitError, match="nokit"):
-        reference.per_unit("nokit", "met1", 0.14)
+        kits.resolve("nokit")
 
 
-def test_zero_width_raises():
+def test_zero_width_raises(tech_lef):
     with pytest.raises(ValueError, match="width 0.0 um is not positive"):
-        reference.per_unit("sky130A", "met1", 0.0)
+        reference.per_unit(tech_lef, "met1", 0.0)
 
 
 def test_non_numeric_rpersq_raises(lef_text):
@@ -76,24 +81,25 @@ def test_non_numeric_rpersq_raises(lef_text):
         reference.lef_layers(garbled)
 
 
-def test_layer_without_edge_capacitance_raises(lef_text, tmp_path, monkeypatch):
+def test_layer_without_edge_capacitance_raises(lef_text, tmp_path):
     old = "EDGECAPACITANCE 40.989E-6 ;"
     assert lef_text.count(old) == 1
-    kit = stack.kit("sky130A")
     (tmp_path / "nom.tlef").write_text(lef_text.replace(old, ""))
-    monkeypatch.setattr(stack, "kit", lambda name: dataclasses.replace(kit, tech_lef=tmp_path / "nom.tlef"))
+    fake = dataclasses.replace(kits.resolve("sky130A"), tech_lef=tmp_path / "nom.tlef")
+    references = fake.references("tt", tmp_path)
     with pytest.raises(reference.ReferenceFileError, match="layer met3 has no EDGECAPACITANCE"):
-        reference.per_unit("sky130A", "met3", 0.30)
+        references.wire("met3", 0.30)
 
     # the other layers stay: met1 0.14 um by hand, 0.125 / 0.14 ohm/um and (25.7784 x 0.14 + 2 x 40.567) aF/um
-    r, c = reference.per_unit("sky130A", "met1", 0.14)
+    [found] = references.wire("met1", 0.14)
+    r, c = found["r_per_um"], found["c_per_um"]
     assert r == pytest.approx(0.125 / 0.14, rel=1e-12, abs=0)
     assert c == pytest.approx((25.7784e-6 * 0.14 + 2 * 40.567e-6) * 1e-12, rel=1e-12, abs=0)
 
 
-def test_negative_width_raises():
+def test_negative_width_raises(tech_lef):
     with pytest.raises((ValueError, reference.ReferenceFileError)):
-        reference.per_unit("sky130A", "met1", -0.14)
+        reference.per_unit(tech_lef, "met1", -0.14)
 
 
 def test_error_sign_in_both_orders():
@@ -151,8 +157,13 @@ METAL1_SUBSTRATE_OTHER = 8.8541878 / 0.308716
 
 
 @pytest.fixture(scope="module")
+def itf():
+    return kits.resolve(SG13G2).itf
+
+
+@pytest.fixture(scope="module")
 def spec_text(tmp_path_factory):
-    return stack.process_spec_text(stack.kit(SG13G2), tmp_path_factory.mktemp("spec"))
+    return stack.process_spec_text(kits.resolve(SG13G2).process_spec, tmp_path_factory.mktemp("spec"))
 
 
 def one_line(text, name):
@@ -161,8 +172,8 @@ def one_line(text, name):
     return lines[0]
 
 
-def test_plate_rows_by_hand(spec_text):
-    rows = reference.plate_rows(SG13G2, "typ", spec_text)
+def test_plate_rows_by_hand(itf, spec_text):
+    rows = reference.plate_rows(itf, spec_text)
     assert [row["name"] for row in rows] == list(PLATES_BY_HAND)
     for row in rows:
         upper, lower, value = PLATES_BY_HAND[row["name"]]
@@ -201,38 +212,38 @@ def test_plate_ratio_just_past_each_end(value, outside):
     # maximum 33.61: middle 32.305, half 1.305, distance 1.295, ratio 0.9923
     ("31     32     33.61", False),
 ])
-def test_plate_rows_just_past_each_end_of_the_real_row(spec_text, values, outside):
+def test_plate_rows_just_past_each_end_of_the_real_row(itf, spec_text, values, outside):
     line = one_line(spec_text, "CAMET1SUB")
     assert "31     37     43" in line
     text = spec_text.replace(line, line.replace("31     37     43", values))
-    row = next(row for row in reference.plate_rows(SG13G2, "typ", text) if row["name"] == "CAMET1SUB")
+    row = next(row for row in reference.plate_rows(itf, text) if row["name"] == "CAMET1SUB")
     assert (row["ratio"] > 1) == outside
     assert abs(row["ratio"] - 1) < 0.01
 
 
-def test_plate_rows_missing_a_row_raise(spec_text):
+def test_plate_rows_missing_a_row_raise(itf, spec_text):
     with pytest.raises(stack.KitError, match="0 rows of CAMET2/3 in the process specification text"):
-        reference.plate_rows(SG13G2, "typ", spec_text.replace(one_line(spec_text, "CAMET2/3"), ""))
+        reference.plate_rows(itf, spec_text.replace(one_line(spec_text, "CAMET2/3"), ""))
 
 
-def test_plate_rows_of_the_wrong_kit_or_corner_raise(spec_text):
+def test_plate_rows_of_the_wrong_kit_or_corner_raise(tmp_path):
     with pytest.raises(stack.KitError, match="nokit"):
-        reference.plate_rows("nokit", "typ", spec_text)
+        kits.resolve("nokit")
     with pytest.raises(stack.KitError, match="has no corner tt"):
-        reference.plate_rows(SG13G2, "tt", spec_text)
-    with pytest.raises(stack.KitError, match="kit sky130A has no ITF"):
-        reference.plate_rows("sky130A", "tt", spec_text)
+        kits.resolve(SG13G2).references("tt", tmp_path)
+    # sky130A has no ITF, and so no plate rows
+    assert kits.resolve("sky130A").references("tt", tmp_path).plates == ()
 
 
-def test_stack_without_field_oxide_puts_metal1_over_substrate_outside(spec_text, tmp_path, monkeypatch):
+def test_stack_without_field_oxide_puts_metal1_over_substrate_outside(spec_text, tmp_path):
     # without fox Metal1 stands on 0.04 / 6.5 + 0.64 / 4.1 = 0.162252 um: 8.8541878 / 0.162252 = 54.571 aF/um2,
     # ratio (54.571 - 37) / 6 = 2.93
-    kit = stack.kit(SG13G2)
+    kit = kits.resolve(SG13G2)
     text = kit.itf.read_text()
     line = next(line for line in text.splitlines(keepends=True) if line.startswith("DIELECTRIC fox "))
     (tmp_path / "nofox.itf").write_text(text.replace(line, ""))
-    monkeypatch.setattr(stack, "kit", lambda name: dataclasses.replace(kit, itf=tmp_path / "nofox.itf"))
-    row = next(row for row in reference.plate_rows(SG13G2, "typ", spec_text) if row["name"] == "CAMET1SUB")
+    fake = dataclasses.replace(kit, itf=tmp_path / "nofox.itf")
+    row = next(row for row in reference.plate_rows(fake.itf, spec_text) if row["name"] == "CAMET1SUB")
     assert row["value_af_um2"] == pytest.approx(8.8541878 / 0.162252, rel=1e-5, abs=0)
     assert row["ratio"] == pytest.approx((54.571 - 37) / 6, abs=0.001)
     assert row["ratio"] > 1

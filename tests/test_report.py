@@ -42,15 +42,15 @@ def test_unclaimed_misses_just_past_the_bound():
 
 def test_inductance_figure_is_the_field_check_at_its_point():
     assert report.inductance_figure({("met1", 0.14): {"inductance_error_pct": -2.5},
-                                     ("met3", 0.3): {"inductance_error_pct": 7.0}}, "sky130A") == 2.5
+                                     ("met3", 0.3): {"inductance_error_pct": 7.0}}, ("met1", 0.14)) == 2.5
     with pytest.raises(report.ReportError, match="was not run"):
-        report.inductance_figure({("met3", 0.3): {"inductance_error_pct": 1.0}}, "sky130A")
+        report.inductance_figure({("met3", 0.3): {"inductance_error_pct": 1.0}}, ("met1", 0.14))
     # each kit has its own point, the thin layer at its least width
     fields = {("met1", 0.14): {"inductance_error_pct": 1.0}, ("Metal1", 0.16): {"inductance_error_pct": -3.0}}
-    assert report.inductance_figure(fields, "ihp-sg13g2") == 3.0
-    assert report.inductance_figure(fields, "sky130A") == 1.0
-    with pytest.raises(report.ReportError, match="no inductance check point"):
-        report.inductance_figure(fields, "nokit")
+    assert report.inductance_figure(fields, ("Metal1", 0.16)) == 3.0
+    assert report.inductance_figure(fields, ("met1", 0.14)) == 1.0
+    with pytest.raises(report.ReportError, match="the inductance check point met3_w0.3 was not run"):
+        report.inductance_figure(fields, ("met3", 0.3))
 
 
 def results_with(proofs, highfreq=0.1):
@@ -66,7 +66,8 @@ def results_with(proofs, highfreq=0.1):
                                             "section_check": [["rs50_tr10_cl1", "slew", "ps", 0.03],
                                                               ["rs1000_tr8_cl1", "delay", "pct", 0.04]]}
                   for length in fit.UNSEEN_LENGTHS_UM})
-    return {"kit": "sky130A", "corner": "tt", "wires": [("met1", 0.14)], "fine": fines,
+    return {"kit": "sky130A", "corner": "tt", "wires": [("met1", 0.14)], "inductance_point": ("met1", 0.14),
+            "fine": fines,
             "field": {("met1", 0.14): {"inductance_error_pct": 2.0}},
             "study": {("met1", 0.14): study()},
             "prove": {("met1", 0.14, length): proof for length, proof in proofs.items()}}

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from zirc import stack
+from zirc import kits
 from zirc.field import EPSILON0, solve_line
 
 PER_UM = EPSILON0 * 1e-6
@@ -16,7 +16,7 @@ TRENCH = 8.85
 
 @pytest.fixture(scope="module")
 def table():
-    return stack.layer_table("ihp-sg13g2", "typ")
+    return kits.resolve("ihp-sg13g2").layer_table("typ")
 
 
 def sakurai_tamaru(width, thickness, height):

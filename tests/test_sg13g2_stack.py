@@ -4,7 +4,8 @@ import re
 
 import pytest
 
-from zirc import stack, tools
+from zirc import kits, stack, tools
+from zirc.kits import sg13g2
 
 KIT = "ihp-sg13g2"
 
@@ -37,12 +38,12 @@ Metal1 Line Width Delta    DWMET1           nm      -64    -24    16     A.i
 
 @pytest.fixture(scope="module")
 def table():
-    return stack.layer_table(KIT, "typ")
+    return kits.resolve(KIT).layer_table("typ")
 
 
 @pytest.fixture(scope="module")
 def spec_text(tmp_path_factory):
-    return stack.process_spec_text(stack.kit(KIT), tmp_path_factory.mktemp("spec"))
+    return stack.process_spec_text(kits.resolve(KIT).process_spec, tmp_path_factory.mktemp("spec"))
 
 
 def replaced(text, old, new):
@@ -51,43 +52,43 @@ def replaced(text, old, new):
 
 
 def test_kit_is_tech_data():
-    chosen = stack.kit(KIT)
-    assert chosen.extraction == stack.TECH_DATA
+    chosen = kits.resolve(KIT)
+    assert isinstance(chosen, sg13g2.Sg13g2)
     assert [path.name for path in chosen.files()] == ["sg13g2_typ.itf", "SG13G2_os_process_spec.pdf", "sg13g2.map"]
     assert all(path.is_file() for path in chosen.files())
 
 
 def test_wrong_kit_name_raises():
     with pytest.raises(stack.KitError, match="unknown kit 'nokit'"):
-        stack.kit("nokit")
+        kits.resolve("nokit")
     with pytest.raises(stack.KitError, match="nokit"):
-        stack.layer_table("nokit", "typ")
+        kits.resolve("nokit").layer_table("typ")
 
 
 def test_wrong_corner_raises():
     with pytest.raises(stack.KitError, match="has no corner tt"):
-        stack.layer_table(KIT, "tt")
+        kits.resolve(KIT).layer_table("tt")
 
 
 def test_root_without_the_kit_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     itf = tmp_path / KIT / "libs.tech" / "parasitics" / "itf" / "sg13g2_typ.itf"
     with pytest.raises(stack.KitError) as raised:
-        stack.kit(KIT)
+        kits.resolve(KIT)
     assert str(raised.value) == f"PDK_ROOT {tmp_path} does not hold {KIT} (no {itf})"
 
 
 def test_root_with_only_the_itf_raises_on_the_other_files(tmp_path, monkeypatch):
-    real = stack.kit(KIT)
+    real = kits.resolve(KIT)
     itf = tmp_path / KIT / "libs.tech" / "parasitics" / "itf" / "sg13g2_typ.itf"
     itf.parent.mkdir(parents=True)
     itf.symlink_to(real.itf)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    assert stack.kit(KIT).itf == itf
+    assert kits.resolve(KIT).itf == itf
     with pytest.raises(stack.KitError, match="kit file missing: .*sg13g2.map"):
-        stack.layer_table(KIT, "typ")
+        kits.resolve(KIT).layer_table("typ")
     with pytest.raises(stack.KitError, match="kit file missing: .*SG13G2_os_process_spec.pdf"):
-        stack.process_spec(KIT, tmp_path / "spec")
+        stack.spec_rows(stack.process_spec_text(kits.resolve(KIT).process_spec, tmp_path / "spec"), sg13g2.LAYERS)
 
 
 # the ITF stack
@@ -127,11 +128,11 @@ def test_sheet_resistance_is_the_itf_rpsq(table):
     assert table["Metal1"].sheet_mohm == pytest.approx(0.110 * 1000, rel=1e-12, abs=0)
     assert table["Metal3"].sheet_mohm == pytest.approx(0.088 * 1000, rel=1e-12, abs=0)
     assert table["TopMetal2"].sheet_mohm == pytest.approx(0.011 * 1000, rel=1e-12, abs=0)
-    assert list(table) == list(stack.ITF_LAYERS)
+    assert list(table) == list(sg13g2.LAYERS)
 
 
 def test_gds_layers_against_the_map(table):
-    text = stack.kit(KIT).layer_map.read_text()
+    text = kits.resolve(KIT).layer_map.read_text()
     for name in ("Metal1", "Metal3", "TopMetal2"):
         row = table[name]
         drawing = re.findall(rf"^{name}\s+NET,\S+\s+(\d+)\s+(\d+)\s*$", text, re.M)
@@ -183,7 +184,7 @@ DIELECTRIC lower""")
 
 
 def test_kit_reads_activ_as_diffusion_on_the_trench():
-    statements = stack.itf_stack(stack.kit(KIT).itf.read_text())
+    statements = stack.itf_stack(kits.resolve(KIT).itf.read_text())
     bottom = [(statement.kind, statement.name, statement.layer_type) for statement in statements[-3:]]
     assert bottom == [("DIELECTRIC", "fox", None), ("CONDUCTOR", "Activ", "DIFFUSION"),
                       ("DIELECTRIC", "Trench", None)]
@@ -245,13 +246,13 @@ def test_conductor_reaching_the_stack_top(upper, fits):
 
 
 def test_missing_itf_raises(tmp_path):
-    chosen = dataclasses.replace(stack.kit(KIT), itf=tmp_path / "absent.itf")
+    chosen = dataclasses.replace(kits.resolve(KIT), itf=tmp_path / "absent.itf")
     with pytest.raises(stack.KitError, match="kit file missing: .*absent.itf"):
-        stack.itf_layer_table(chosen)
+        sg13g2.layer_table(chosen)
 
 
 def kit_with(tmp_path, itf=None, layer_map=None):
-    chosen = stack.kit(KIT)
+    chosen = kits.resolve(KIT)
     changes = {}
     if itf is not None:
         (tmp_path / "garbled.itf").write_text(itf)
@@ -263,10 +264,10 @@ def kit_with(tmp_path, itf=None, layer_map=None):
 
 
 def test_itf_without_a_layer_raises(tmp_path):
-    text = stack.kit(KIT).itf.read_text()
+    text = kits.resolve(KIT).itf.read_text()
     garbled = replaced(text, "CONDUCTOR Metal3 ", "CONDUCTOR Metal6 ")
     with pytest.raises(stack.KitError) as raised:
-        stack.itf_layer_table(kit_with(tmp_path, itf=garbled))
+        sg13g2.layer_table(kit_with(tmp_path, itf=garbled))
     assert str(raised.value) == f"ITF {tmp_path / 'garbled.itf'}: has no conductor Metal3"
 
 
@@ -276,22 +277,22 @@ def test_itf_without_a_layer_raises(tmp_path):
     ("RPSQ=0.088 }\nDIELECTRIC ox4", "}\nDIELECTRIC ox4", "CONDUCTOR Metal5 ", "CONDUCTOR Metal5 has no RPSQ"),
 ])
 def test_itf_errors_name_the_file_and_the_line(tmp_path, old, new, marker, message):
-    garbled = replaced(stack.kit(KIT).itf.read_text(), old, new)
+    garbled = replaced(kits.resolve(KIT).itf.read_text(), old, new)
     numbers = [number for number, line in enumerate(garbled.splitlines(), 1) if line.startswith(marker)]
     assert len(numbers) == 1
     with pytest.raises(stack.KitError) as raised:
-        stack.itf_layer_table(kit_with(tmp_path, itf=garbled))
+        sg13g2.layer_table(kit_with(tmp_path, itf=garbled))
     assert str(raised.value).startswith(f"ITF {tmp_path / 'garbled.itf'} line {numbers[0]}: {message}")
 
 
 def test_itf_conductor_twice_through_the_kit_names_the_file_and_the_line(tmp_path):
-    text = stack.kit(KIT).itf.read_text()
+    text = kits.resolve(KIT).itf.read_text()
     line = next(line for line in text.splitlines() if line.startswith("CONDUCTOR Metal4 "))
     garbled = replaced(text, line + "\n", line + "\nDIELECTRIC ox4b {THICKNESS=1.03 ER=4.1}\n" + line + "\n")
     numbers = [number for number, found in enumerate(garbled.splitlines(), 1) if found == line]
     assert len(numbers) == 2
     with pytest.raises(stack.KitError) as raised:
-        stack.itf_layer_table(kit_with(tmp_path, itf=garbled))
+        sg13g2.layer_table(kit_with(tmp_path, itf=garbled))
     assert str(raised.value) == (f"ITF {tmp_path / 'garbled.itf'} line {numbers[1]}: "
                                  f"names conductor Metal4 a second time")
 
@@ -325,23 +326,23 @@ def test_second_pin_layer_raises():
                                         ("NAME             Metal3/PIN                   30                 25\n",
                                          "label")])
 def test_map_without_pin_or_label_raises(tmp_path, line, role):
-    garbled = replaced(stack.kit(KIT).layer_map.read_text(), line, "")
+    garbled = replaced(kits.resolve(KIT).layer_map.read_text(), line, "")
     with pytest.raises(stack.KitError, match=f"garbled.map has no {role} layer for Metal3"):
-        stack.itf_layer_table(kit_with(tmp_path, layer_map=garbled))
+        sg13g2.layer_table(kit_with(tmp_path, layer_map=garbled))
 
 
 def test_map_label_on_another_gds_layer_raises(tmp_path):
     line = "NAME             Metal3/PIN                   30                 25\n"
-    garbled = replaced(stack.kit(KIT).layer_map.read_text(), line, line.replace("30", "31"))
+    garbled = replaced(kits.resolve(KIT).layer_map.read_text(), line, line.replace("30", "31"))
     with pytest.raises(stack.KitError, match="of Metal3 on different GDS layers"):
-        stack.itf_layer_table(kit_with(tmp_path, layer_map=garbled))
+        sg13g2.layer_table(kit_with(tmp_path, layer_map=garbled))
 
 
 # the process specification
 
 def test_process_spec_by_hand(tmp_path, table):
-    rows = stack.process_spec(KIT, tmp_path)
-    assert list(rows) == list(stack.ITF_LAYERS)
+    rows = stack.spec_rows(stack.process_spec_text(kits.resolve(KIT).process_spec, tmp_path), sg13g2.LAYERS)
+    assert list(rows) == list(sg13g2.LAYERS)
     assert rows["Metal1"] == stack.SpecRow("Metal1", (85.0, 110.0, 135.0), (-64.0, -24.0, 16.0), 3400.0)
     assert rows["TopMetal2"] == stack.SpecRow("TopMetal2", (7.5, 11.0, 14.5), (-340.0, -140.0, 140.0), 3800.0)
     # RSMET1's target of 110 mohm/sq is the ITF's RPSQ of Metal1, 0.110 ohm/sq; the same holds for every layer
@@ -355,7 +356,7 @@ def test_spec_text_carries_the_ohm_as_private_use_sign(spec_text):
 
 
 def test_spec_short_names():
-    assert [stack.spec_short(name) for name in stack.ITF_LAYERS] == [
+    assert [stack.spec_short(name) for name in sg13g2.LAYERS] == [
         "MET1", "MET2", "MET3", "MET4", "MET5", "TM1", "TM2"]
     for name in ("GatPoly", "Metal10", "metal1", "TopMetal"):
         with pytest.raises(stack.KitError, match="has no parameter name"):
@@ -435,18 +436,18 @@ def test_sheet_minimum_not_positive_raises(values):
 
 
 def test_pdftotext_output_missing_a_row_raises(spec_text):
-    assert math.isclose(stack.spec_rows(spec_text)["Metal3"].sheet_mohm[1], 88.0)
+    assert math.isclose(stack.spec_rows(spec_text, sg13g2.LAYERS)["Metal3"].sheet_mohm[1], 88.0)
     lines = [line for line in spec_text.splitlines(keepends=True) if re.search(r"\bRSMET3\b", line)]
     assert len(lines) == 1
     with pytest.raises(stack.KitError, match="0 rows of RSMET3"):
-        stack.spec_rows(spec_text.replace(lines[0], ""))
+        stack.spec_rows(spec_text.replace(lines[0], ""), sg13g2.LAYERS)
 
 
 def test_pdftotext_output_with_a_row_twice_raises(spec_text):
     lines = [line for line in spec_text.splitlines(keepends=True) if re.search(r"\bDWTM2\b", line)]
     assert len(lines) == 1
     with pytest.raises(stack.KitError, match="2 rows of DWTM2"):
-        stack.spec_rows(spec_text + lines[0])
+        stack.spec_rows(spec_text + lines[0], sg13g2.LAYERS)
 
 
 # area capacitances of plates
@@ -553,7 +554,7 @@ def test_label_with_the_same_plate_twice_raises():
 
 
 def test_plate_rows_of_the_real_text(spec_text):
-    conductors, _ = stack.read_itf(stack.kit(KIT))
+    conductors, _ = stack.read_itf(kits.resolve(KIT).itf)
     rows = stack.plate_spec_rows(spec_text, conductors)
     assert list(rows) == list(stack.PLATE_NAMES)
     assert {name: (row.plates, row.area_af_um2) for name, row in rows.items()} == {
@@ -571,22 +572,25 @@ def test_real_text_missing_a_plate_row_raises(spec_text):
     lines = [line for line in spec_text.splitlines(keepends=True) if re.search(r"\bCAMET3/4\b", line)]
     assert len(lines) == 1
     with pytest.raises(stack.KitError, match="0 rows of CAMET3/4"):
-        stack.plate_spec_rows(spec_text.replace(lines[0], ""), stack.read_itf(stack.kit(KIT))[0])
+        stack.plate_spec_rows(spec_text.replace(lines[0], ""), stack.read_itf(kits.resolve(KIT).itf)[0])
 
 
 def test_missing_process_spec_raises(tmp_path):
-    chosen = dataclasses.replace(stack.kit(KIT), process_spec=tmp_path / "absent.pdf")
+    chosen = dataclasses.replace(kits.resolve(KIT), process_spec=tmp_path / "absent.pdf")
     with pytest.raises(stack.KitError, match="kit file missing: .*absent.pdf"):
-        stack.process_spec_text(chosen, tmp_path / "work")
+        stack.process_spec_text(chosen.process_spec, tmp_path / "work")
 
 
-def test_kit_without_process_spec_raises(tmp_path):
-    with pytest.raises(stack.KitError, match="kit sky130A has no process specification"):
-        stack.process_spec_text(stack.kit("sky130A"), tmp_path)
+def test_kit_without_process_spec_reads_none(tmp_path):
+    # the sky130A kit has no process specification, and its references run no pdftotext
+    chosen = kits.resolve("sky130A")
+    assert not hasattr(chosen, "process_spec")
+    assert chosen.references("tt", tmp_path).plates == ()
+    assert not (tmp_path / "process_spec.txt").exists()
 
 
 def test_unreadable_pdf_raises(tmp_path):
     (tmp_path / "garbled.pdf").write_text("not a PDF\n")
-    chosen = dataclasses.replace(stack.kit(KIT), process_spec=tmp_path / "garbled.pdf")
+    chosen = dataclasses.replace(kits.resolve(KIT), process_spec=tmp_path / "garbled.pdf")
     with pytest.raises(stack.KitError, match="pdftotext cannot read .*garbled.pdf: it exited with 1"):
-        stack.process_spec_text(chosen, tmp_path / "work")
+        stack.process_spec_text(chosen.process_spec, tmp_path / "work")

@@ -4,26 +4,24 @@ from pathlib import Path
 
 import pytest
 
-from zirc import stack
+from zirc import kits, stack
+from zirc.kits import sky130a
 
 VARIANTS = Path(__file__).parent / "cases" / "stack" / "variants.tech"
-KIT = stack.kit
 
 
 def fake_kit(tech):
-    def kit(name):
-        real = KIT(name)
-        corners = {"tt": real.corner("tt"), "hrhc": stack.Corner("hrhc", "hrhc", "tt_025C_1v80")}
-        return dataclasses.replace(real, magic_tech=tech, corners=corners)
-    return kit
+    real = kits.resolve("sky130A")
+    corners = (real.corner("tt"), kits.Corner("hrhc", "tt_025C_1v80", variant="hrhc"))
+    return dataclasses.replace(real, magic_tech=tech, corners=corners)
 
 
-def garbled(tmp_path, monkeypatch, old, new):
+def garbled(tmp_path, old, new):
     text = VARIANTS.read_text()
     assert text.count(old) == 1
     tech = tmp_path / "garbled.tech"
     tech.write_text(text.replace(old, new))
-    monkeypatch.setattr(stack, "kit", fake_kit(tech))
+    return fake_kit(tech)
 
 
 def calma(text, block):
@@ -34,9 +32,10 @@ def calma(text, block):
 
 
 def test_sky130a_tt_gds_layers():
-    table = stack.layer_table("sky130A", "tt")
+    chosen = kits.resolve("sky130A")
+    table = chosen.layer_table("tt")
     # calma lines read by regular expression
-    text = stack.kit("sky130A").magic_tech.read_text(errors="replace")
+    text = chosen.magic_tech.read_text(errors="replace")
     for name in ("met1", "met3"):
         row = table[name]
         assert (row.gds_layer, row.gds_datatype) == calma(text, name.upper())
@@ -45,10 +44,10 @@ def test_sky130a_tt_gds_layers():
     assert table["met1"].gds_layer != table["met3"].gds_layer
 
 
-def test_variants_pick_their_lines(monkeypatch):
-    monkeypatch.setattr(stack, "kit", fake_kit(VARIANTS))
-    nominal = stack.layer_table("sky130A", "tt")["met3"]
-    high = stack.layer_table("sky130A", "hrhc")["met3"]
+def test_variants_pick_their_lines():
+    fake = fake_kit(VARIANTS)
+    nominal = sky130a.layer_table(fake, "tt")["met3"]
+    high = sky130a.layer_table(fake, "hrhc")["met3"]
 
     # lines under variants (),(orig) and variants (hrhc)
     assert (nominal.sheet_mohm, nominal.area_cap_af_um2, nominal.perimeter_cap_af_um) == (40.0, 10.0, 32.0)
@@ -61,65 +60,65 @@ def test_variants_pick_their_lines(monkeypatch):
     assert (nominal.gds_layer, nominal.gds_datatype, nominal.pin_datatype, nominal.label_datatype) == (13, 21, 17, 6)
 
 
-def test_missing_resist_line_raises(tmp_path, monkeypatch):
-    garbled(tmp_path, monkeypatch, " resist (allm3)/metal3 40\n", "")
+def test_missing_resist_line_raises(tmp_path):
+    fake = garbled(tmp_path, " resist (allm3)/metal3 40\n", "")
     with pytest.raises(stack.KitError, match="0 'resist' lines for met3"):
-        stack.layer_table("sky130A", "tt")
+        sky130a.layer_table(fake, "tt")
 
 
-def test_duplicated_areacap_line_raises(tmp_path, monkeypatch):
+def test_duplicated_areacap_line_raises(tmp_path):
     line = " defaultareacap allm3 metal3 10.0\n"
-    garbled(tmp_path, monkeypatch, line, line + line)
+    fake = garbled(tmp_path, line, line + line)
     with pytest.raises(stack.KitError, match="2 'defaultareacap' lines for met3"):
-        stack.layer_table("sky130A", "tt")
+        sky130a.layer_table(fake, "tt")
 
 
-def test_missing_cifoutput_style_raises(tmp_path, monkeypatch):
-    garbled(tmp_path, monkeypatch, "style gdsii\n", "style lef\n")
+def test_missing_cifoutput_style_raises(tmp_path):
+    fake = garbled(tmp_path, "style gdsii\n", "style lef\n")
     with pytest.raises(stack.KitError, match="no style 'gdsii'"):
-        stack.layer_table("sky130A", "tt")
+        sky130a.layer_table(fake, "tt")
 
 
-def test_pin_layer_without_labels_raises(tmp_path, monkeypatch):
-    garbled(tmp_path, monkeypatch, "\tlabels allm3 port\n", "")
+def test_pin_layer_without_labels_raises(tmp_path):
+    fake = garbled(tmp_path, "\tlabels allm3 port\n", "")
     with pytest.raises(stack.KitError):
-        stack.layer_table("sky130A", "tt")
+        sky130a.layer_table(fake, "tt")
 
 
 def test_missing_tech_file_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(stack.KitError, match=f"^PDK_ROOT {re.escape(str(tmp_path))} does not hold sky130A "):
-        stack.layer_table("sky130A", "tt")
+        kits.resolve("sky130A").layer_table("tt")
 
 
-def test_tech_file_gone_after_the_root_check_raises(tmp_path, monkeypatch):
-    monkeypatch.setattr(stack, "kit", fake_kit(tmp_path / "absent.tech"))
+def test_tech_file_gone_after_the_root_check_raises(tmp_path):
+    fake = fake_kit(tmp_path / "absent.tech")
     with pytest.raises(stack.KitError, match="kit file missing"):
-        stack.layer_table("sky130A", "tt")
+        sky130a.layer_table(fake, "tt")
 
 
 def test_root_defaults_to_opt_pdk(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    assert stack.pdk_root() == Path("/opt/pdk")
+    assert kits.pdk_root() == Path("/opt/pdk")
     monkeypatch.setenv("PDK_ROOT", "")
-    assert stack.pdk_root() == Path("/opt/pdk")
+    assert kits.pdk_root() == Path("/opt/pdk")
 
 
 def test_root_is_pdk_root(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    assert stack.pdk_root() == tmp_path
+    assert kits.pdk_root() == tmp_path
 
     # a relative root is taken from where zirc starts, since Magic runs in another folder
     monkeypatch.chdir(tmp_path)
     monkeypatch.setenv("PDK_ROOT", "kits")
-    assert stack.pdk_root() == tmp_path / "kits"
+    assert kits.pdk_root() == tmp_path / "kits"
 
 
 def kit_root(tmp_path, tech):
     magic = tmp_path / "sky130A" / "libs.tech" / "magic"
     magic.mkdir(parents=True)
     if tech:
-        (magic / "sky130A.tech").symlink_to(KIT("sky130A").magic_tech)
+        (magic / "sky130A.tech").symlink_to(kits.resolve("sky130A").magic_tech)
     return magic / "sky130A.tech"
 
 
@@ -129,24 +128,24 @@ def test_root_must_hold_the_magic_tech_file(tmp_path, monkeypatch, tech):
     path = kit_root(tmp_path, tech)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     if tech:
-        chosen = stack.kit("sky130A")
+        chosen = kits.resolve("sky130A")
         assert (chosen.root, chosen.magic_tech) == (tmp_path, path)
     else:
         with pytest.raises(stack.KitError) as raised:
-            stack.kit("sky130A")
+            kits.resolve("sky130A")
         assert str(raised.value) == f"PDK_ROOT {tmp_path} does not hold sky130A (no {path})"
 
 
 def test_empty_root_names_the_missing_tech_file(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(stack.KitError) as raised:
-        stack.kit("sky130A")
+        kits.resolve("sky130A")
     assert str(raised.value) == (f"PDK_ROOT {tmp_path} does not hold sky130A "
                                  f"(no {tmp_path}/sky130A/libs.tech/magic/sky130A.tech)")
 
 
 def test_tech_name_is_read_from_the_tech_section():
-    assert stack.magic_tech_name("sky130A") == "sky130A"
+    assert stack.tech_name(stack.read_kit_file(kits.resolve("sky130A").magic_tech)) == "sky130A"
     assert stack.tech_name(VARIANTS.read_text()) == "variants"
     assert stack.tech_name("# a comment\ntech\n  sky130A  # no format line\nend\n") == "sky130A"
 
@@ -169,9 +168,9 @@ def test_tech_section_without_one_name_raises(section, message):
 
 def test_unknown_kit_raises():
     with pytest.raises(stack.KitError, match="nokit"):
-        stack.kit("nokit")
+        kits.resolve("nokit")
 
 
 def test_unknown_corner_raises():
     with pytest.raises(stack.KitError, match="no corner ss"):
-        stack.layer_table("sky130A", "ss")
+        kits.resolve("sky130A").layer_table("ss")

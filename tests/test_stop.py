@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from test_flow import copy_project
+from test_wires import copy_project
 from zirc import fit
 from test_publish import KIT, SPEC, ITF, itf_with, kit_copy, zirc_run
 
@@ -143,9 +143,9 @@ def worker_signals(item):
 
 
 def test_pool_workers_ignore_sigint_and_take_the_stop_signals_unblocked():
-    from zirc import flow
+    from zirc import jobs
 
-    [asked] = flow.parallel(worker_signals, [None], 1)
+    [asked] = jobs.parallel(worker_signals, [None], 1)
     sigint, sigterm, blocked = asked.result()
     assert (sigint, sigterm) == (signal.SIG_IGN, signal.SIG_DFL)
     assert blocked & {signal.SIGINT, signal.SIGTERM} == set()
@@ -192,7 +192,7 @@ def test_ending_the_tools_ends_every_tool_below_and_spares_the_resource_tracker(
 def test_a_run_waiting_for_the_lock_says_so(tmp_path):
     project = copy_project(tmp_path)
     (project / "build").mkdir()
-    with open(project / "build/.flow.lock", "w") as lock:
+    with open(project / "build/.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         started = subprocess.Popen([sys.executable, "-m", "zirc", "run"] + ONE_WIRE, cwd=project,
                                    stderr=subprocess.PIPE, text=True, start_new_session=True)
@@ -200,7 +200,7 @@ def test_a_run_waiting_for_the_lock_says_so(tmp_path):
         os.killpg(started.pid, signal.SIGTERM)
         rest = started.stderr.read().splitlines()
         started.wait(timeout=60)
-    assert first == f"zirc: waiting for the run that holds {project}/build/.flow.lock"
+    assert first == f"zirc: waiting for the run that holds {project}/build/.lock"
     assert rest == [STOPPED.format(name="SIGTERM")] and started.returncode == 143
 
 
@@ -217,13 +217,13 @@ def read_only(path):
 
 
 def in_process(monkeypatch, capsys, build, arguments, **environment):
-    # the command in this process, with the flow's build folder in a scratch place and its caches emptied
-    from zirc import __main__, flow
+    # the command in this process, with the build folder in a scratch place and the caches emptied
+    from zirc import __main__, jobs
 
-    monkeypatch.setattr(flow, "BUILD", build)
+    monkeypatch.setattr(jobs, "BUILD", build)
     for name, value in environment.items():
         monkeypatch.setenv(name, value)
-    caches = (flow.tool_versions, flow.kit_hash)
+    caches = (jobs.tool_versions, jobs.kit_hash)
     for cache in caches:
         cache.cache_clear()
     try:
@@ -263,7 +263,7 @@ def test_an_unreadable_process_specification_ends_before_the_first_job(monkeypat
     [line] = lines
     assert line.startswith(f"zirc: pdftotext cannot read {root / SPEC}")
     runs = tmp_path / "build/runs/ihp-sg13g2/typ"
-    assert [path.name for path in runs.iterdir()] == ["process_spec"]
+    assert [path.name for path in runs.iterdir()] == ["references"]
 
 
 def test_an_itf_error_names_the_file_and_line_before_the_first_job(monkeypatch, capsys, tmp_path):

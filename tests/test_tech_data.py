@@ -4,7 +4,8 @@ import klayout.db as db
 import numpy as np
 import pytest
 
-from zirc import draw, extract, fit, measure, reference, stack
+from zirc import draw, extract, fit, kits, measure, reference, stack
+from zirc.kits import sg13g2
 
 WIDTH, LENGTH = 0.2, 200.0
 # in database units of 1 nm
@@ -15,7 +16,7 @@ LABELS = [("A", W // 2, W // 2), ("B", L - W // 2, W // 2)]
 
 @pytest.fixture(scope="module")
 def metal3():
-    return stack.layer_table("ihp-sg13g2", "typ")["Metal3"]
+    return kits.resolve("ihp-sg13g2").layer_table("typ")["Metal3"]
 
 
 def write_gds(path, layer, metal=((0, 0, L, W),), pins=PINS, labels=LABELS, tops=1, dbu=0.001):
@@ -230,7 +231,7 @@ def test_tech_data_references_by_hand():
 
 
 def test_tech_data_references_from_the_kit(tmp_path):
-    spec = stack.process_spec("ihp-sg13g2", tmp_path)
+    spec = stack.spec_rows(stack.process_spec_text(kits.resolve("ihp-sg13g2").process_spec, tmp_path), sg13g2.LAYERS)
     found = reference.tech_data_references(spec, "Metal1", 0.16, (0.7, 70e-18))
     assert found[0]["r_per_um"] == pytest.approx(0.110 / 0.16, rel=1e-12, abs=0)
 

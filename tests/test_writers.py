@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from zirc import claims, fit, measure, propagation, prove, readers, writers
+from zirc.kits import sky130a
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -16,6 +17,8 @@ MODEL = {"kit": "sky130A", "corner": "tt", "layer": "met1", "width_um": 0.14, "c
          "run": "test", "c_end_f": 1.1e-17, "cell": {"r1": 0.893, "l1": 0.61e-12, "c1": 84.7e-18},
          "claims": {form: claim.record() for form, claim in claims.DEFAULT.items()},
          "validity": propagation.validity(20.42e9, 88.5, 7e-15)}
+# driver and load cells of sky130A
+CELLS = sky130a.Sky130A.wire_cells
 
 
 def totals(elements):
@@ -72,7 +75,7 @@ def test_elmore_of_written_rc_ladder_against_hand_formula():
 
 
 def test_spef_round_trip(tmp_path):
-    path = writers.write_spef(tmp_path / "w.spef", MODEL, 1600.0, "today")
+    path = writers.write_spef(tmp_path / "w.spef", MODEL, 1600.0, "today", CELLS)
     text = path.read_text()
     assert text.startswith('*SPEF "IEEE 1481-1998"')
     assert "*I u_drv:X O *D sky130_fd_sc_hd__buf_8" in text
@@ -88,19 +91,20 @@ def test_spef_round_trip(tmp_path):
 def test_claims_in_the_header_comments(tmp_path):
     short = dict(MODEL, claims=dict(MODEL["claims"], spef=claims.Claim("spef", 1600.0, claims.SPEF.least,
                                                                         reason="test").record()))
-    spef = writers.write_spef(tmp_path / "w.spef", short, 1600.0, "today").read_text()
+    spef = writers.write_spef(tmp_path / "w.spef", short, 1600.0, "today", CELLS).read_text()
     assert f"// claim: {claims.SPEF.text().replace('5000', '1600')}; stronger drivers use the SPICE subcircuit" in spef
-    beyond = writers.write_spef(tmp_path / "x.spef", short, 3200.0, "today").read_text()
+    beyond = writers.write_spef(tmp_path / "x.spef", short, 3200.0, "today", CELLS).read_text()
     assert "// no claim at this length: the claim reaches 1600 um;" in beyond
     writers.write_subckt(tmp_path / "w.sp", short, 3200.0)
     assert f"* claim: {claims.SUBCKT.text()}\n" in (tmp_path / "w.sp").read_text()
     empty = dict(MODEL, claims=dict(MODEL["claims"], spef=claims.Claim("spef", 5000.0, (), reason="misses").record()))
-    assert "// no claim: nothing is claimed: misses;" in writers.write_spef(tmp_path / "y.spef", empty, 400.0, "x").read_text()
+    unclaimed = writers.write_spef(tmp_path / "y.spef", empty, 400.0, "x", CELLS).read_text()
+    assert "// no claim: nothing is claimed: misses;" in unclaimed
     readers.parse_spef(spef)
 
 
 def test_validity_in_the_spef_header(tmp_path):
-    spef = writers.write_spef(tmp_path / "w.spef", MODEL, 400.0, "today").read_text()
+    spef = writers.write_spef(tmp_path / "w.spef", MODEL, 400.0, "today", CELLS).read_text()
     line = next(line for line in spef.splitlines() if line.startswith("// validity: "))
     # 0.35 / 20.42 GHz, 9 x 88.5 ohm, and 7 times 400 um at 7 fs/um
     assert "ramps of 17 ps and more (10 % to 90 %) from any source, or for sources of 796 ohm and more with ramps of " \

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import figures, stack, tools
+from . import figures
 
 HELP = {
     "kit": "process kit, sky130A or ihp-sg13g2 (default sky130A)",
@@ -32,13 +32,8 @@ def main(argv=None):
     if options.jobs is not None and options.jobs < 1:
         parser.error("--jobs must be 1 or more")
 
-    try:
-        corner = options.corner or next(iter(stack.kit(options.kit).corners))
-    except tools.SetupError as error:
-        print(f"zirc: {error}", file=sys.stderr)
-        return 2
     chosen = figures.extract if options.stage == "extract" else figures.full
-    return figures.emit(chosen, options.kit, corner, options.jobs, options.layer, options.width)
+    return figures.emit(chosen, options.kit, options.corner, options.jobs, options.layer, options.width)
 
 
 if __name__ == "__main__":

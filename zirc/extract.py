@@ -35,11 +35,10 @@ LINE_WORDS = {"timestamp": 2, "version": 2, "tech": 2, "style": 2, "scale": 4, "
 
 
 def magic_style(corner):
-    return f"ngspice({corner.magic_variant})"
+    return f"ngspice({corner.variant})"
 
 
-def run_magic(gds, kit_name, corner_name, workdir, cell="wire"):
-    chosen = stack.kit(kit_name)
+def run_magic(gds, chosen, corner_name, workdir, cell="wire"):
     corner = chosen.corner(corner_name)
     workdir = Path(workdir)
     script = workdir / "extract.tcl"
@@ -150,10 +149,10 @@ def parse_ext(text, tech, style, ports=("A", "B")):
     }
 
 
-def extract_wire(gds, kit_name, corner_name, workdir, length_um, width_um):
-    corner = stack.kit(kit_name).corner(corner_name)
-    tech = stack.magic_tech_name(kit_name)
-    ext = run_magic(gds, kit_name, corner_name, workdir)
+def extract_wire(gds, chosen, corner_name, workdir, length_um, width_um):
+    corner = chosen.corner(corner_name)
+    tech = stack.tech_name(stack.read_kit_file(chosen.magic_tech))
+    ext = run_magic(gds, chosen, corner_name, workdir)
     values = parse_ext(ext.read_text(errors="replace"), tech, magic_style(corner))
     if abs(values["aspect"] - length_um / width_um) > 1e-6 * length_um / width_um:
         raise ExtractError(f"extracted aspect {values['aspect']:.6f} differs from the drawn {length_um / width_um:.6f}")

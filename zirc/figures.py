@@ -1,6 +1,6 @@
 import sys
 
-from . import flow, prove, readers, reference, report, stack, tools
+from . import jobs, kits, prove, readers, reference, report, tools, wires
 
 
 def emit(produce, *arguments):
@@ -34,13 +34,13 @@ def emit(produce, *arguments):
 
 def reference_figures(results, kit, corner):
     figures, rows = report.extract_figures(results)
-    for line in report.write_reference_report(results, kit, corner, flow.BUILD / "reports", rows):
+    for line in report.write_reference_report(results, kit, corner, jobs.BUILD / "reports", rows):
         print(line, file=sys.stderr)
 
     # plates against process specification
     if results["plates"]:
         figures.update(reference.plate_figures(results["plates"]))
-        report.replace_csv(flow.BUILD / "reports" / f"{kit}_{corner}_plates.csv",
+        report.replace_csv(jobs.BUILD / "reports" / f"{kit}_{corner}_plates.csv",
                            [dict(row, run=results["run"]) for row in results["plates"]],
                            list(results["plates"][0]) + ["run"])
     return figures
@@ -61,22 +61,32 @@ def extraction_misses(results):
     return reference_misses(results) + plate_misses(results)
 
 
-def extract(kit, corner, workers=None, layer=None, width=None):
-    results = flow.run(kit, corner, "extract", workers, layer, width)
+def resolved(kit_name, corner):
+    # the kit is resolved once a run; without a corner, the kit's first
+    kit = kits.resolve(kit_name)
+    return kit, corner or kit.corner_names()[0]
+
+
+def extract(kit_name, corner, workers=None, layer=None, width=None):
+    kit, corner = resolved(kit_name, corner)
+    results = wires.run(kit, corner, "extract", workers, layer, width)
     misses = extraction_misses(results)
-    return reference_figures(results, kit, corner), [], "missed: " + "; ".join(misses) if misses else None
+    return reference_figures(results, kit.name, corner), [], "missed: " + "; ".join(misses) if misses else None
 
 
-def extract_sample(kit, corner):
+def extract_sample(kit_name, corner):
     # rows judge misses on value
-    results = flow.run(kit, corner, "extract", sample=True)
+    kit, corner = resolved(kit_name, corner)
+    results = wires.run(kit, corner, "extract", sample=True)
     misses = extraction_misses(results)
-    return reference_figures(results, kit, corner), [f"missed: {line}" for line in misses], None
+    return reference_figures(results, kit.name, corner), [f"missed: {line}" for line in misses], None
 
 
-def proved(kit, corner, workers=None, layer=None, width=None, sample=False):
-    results = flow.run(kit, corner, "prove", workers, layer, width, sample)
-    built = flow.wires_of(kit, corner, sample=sample)
+def proved(kit_name, corner, workers=None, layer=None, width=None, sample=False):
+    chosen, corner = resolved(kit_name, corner)
+    results = wires.run(chosen, corner, "prove", workers, layer, width, sample)
+    kit = chosen.name
+    built = wires.wires_of(kit, corner, sample=sample)
     wire_figures, rows, highs, steps, sections, studies, checked, held = report.write_wires_reports(results, kit,
                                                                                                    corner, built)
     outside = report.unclaimed_misses(rows)
@@ -135,16 +145,17 @@ def full(kit, corner, workers=None, layer=None, width=None):
     return dict(references, **wire_figures), notes, failed
 
 
-def wires(kit, corner, workers=None, layer=None, width=None):
+def wire_sample(kit, corner, workers=None, layer=None, width=None):
     # rows judge misses on value
     _, wire_figures, notes, misses = proved(kit, corner, workers, layer, width, sample=True)
     return wire_figures, notes + [f"missed: {line}" for line in misses], None
 
 
-def sta_reads(kit, corner, workers=None):
-    results = flow.run(kit, corner, "prove", workers, sample=True)
+def sta_reads(kit_name, corner, workers=None):
+    kit, corner = resolved(kit_name, corner)
+    results = wires.run(kit, corner, "prove", workers, sample=True)
     spefs = sorted(path for wire in results["write"].values() for path in wire["files"] if path.endswith(".spef"))
-    read = readers.sta_read([flow.ROOT / path for path in spefs], stack.kit(kit).liberty(corner),
-                            flow.BUILD / "readers" / kit / corner, readers.netlist_of(kit))
+    read = readers.sta_read([jobs.ROOT / path for path in spefs], kit.liberty(corner),
+                            jobs.BUILD / "readers" / kit.name / corner, kit.wire_netlist)
     notes = [f"sta: {line}" for line in read.messages] + [f"read {len(spefs)} SPEF files"]
     return {"sta_read_messages": read.message_count}, notes, None

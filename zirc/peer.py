@@ -10,7 +10,6 @@ from . import tools
 
 # klayout-pex 2.5D RC extraction
 VARIABLE = "ZIRC_KPEX"
-PDK = "ihp-sg13g2"
 HEADER = "Device;Net1;Net2;Capacitance [fF];Resistance [\u03a9]"
 GROUND = "VSUBS"
 PORTS = ("A", "B")
@@ -120,13 +119,13 @@ def port_resistance(resistors, ports=PORTS):
     return float(voltage[kept.index(index[ports[0]])])
 
 
-def run(gds, workdir, kit_root):
+def run(gds, workdir, kit_root, pdk):
     workdir = Path(workdir)
     output = workdir / "kpex"
     if output.exists():
         shutil.rmtree(output)
-    environment = dict(os.environ, PDK_ROOT=str(kit_root), PDK=PDK)
-    done = tools.run([command(), "extract", "--pdk", PDK, "--gds", str(Path(gds).resolve()), "--2.5D", "--mode", "RC",
+    environment = dict(os.environ, PDK_ROOT=str(kit_root), PDK=pdk)
+    done = tools.run([command(), "extract", "--pdk", pdk, "--gds", str(Path(gds).resolve()), "--2.5D", "--mode", "RC",
                       "--threads", "1", "--out-dir", str(output)], workdir, workdir / "kpex.log", environment)
     if done.returncode != 0:
         raise PeerError(f"klayout-pex exited with {done.returncode}, see {workdir / 'kpex.log'}")

@@ -10,9 +10,6 @@ from . import tools, writers
 # read_spef.tcl fixes the dmp_ceff_elmore calculator: find_pi_elmore and find_elmore read the pi model it keeps
 # once the delays are found, and arnoldi keeps none. find_elmore gives 0 for a load that the model does not reach.
 SCRIPT = Path(__file__).parent / "sta" / "read_spef.tcl"
-NETLISTS = {"sky130A": Path(__file__).parent / "sta" / "wire_top.v",
-            "ihp-sg13g2": Path(__file__).parent / "sta" / "wire_top_sg13g2.v"}
-NETLIST = NETLISTS["sky130A"]
 NET = writers.NET
 DRIVER = "/".join(writers.DRIVER[:2])
 LOAD = "/".join(writers.LOAD[:2])
@@ -272,18 +269,15 @@ def wire_annotated(queries, total_ff):
     return matched and all(queries.annotated.values())
 
 
-def netlist_of(kit):
-    if kit not in NETLISTS:
-        raise StaError(f"no netlist of the driver, the wire and the load is written for kit {kit}")
-    return NETLISTS[kit]
-
-
-def sta_read(spef_paths, liberty, workdir, netlist=None):
+def sta_read(spef_paths, liberty, workdir, netlist):
     # input files
     binary = tools.require("sta")
     liberty = Path(liberty)
     if not liberty.is_file():
         raise StaError(f"Liberty file missing: {liberty}")
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise StaError(f"netlist missing: {netlist}")
     spefs = [Path(path) for path in spef_paths]
     if not spefs:
         raise StaError("no SPEF to read")
@@ -301,7 +295,7 @@ def sta_read(spef_paths, liberty, workdir, netlist=None):
     for index, spef in enumerate(spefs):
         log = workdir / f"read_spef_{index:03d}_{spef.name}.log"
         environment = dict(os.environ, ZIRC_LIBERTY=str(liberty.resolve()), ZIRC_SPEF=str(spef.resolve()),
-                           ZIRC_NETLIST=str(netlist or NETLIST))
+                           ZIRC_NETLIST=str(netlist))
         command = [binary, "-no_init", "-no_splash", "-threads", "1", "-exit", SCRIPT.name]
 
         # one sta run

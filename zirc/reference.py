@@ -1,4 +1,5 @@
 from dataclasses import dataclass
+from pathlib import Path
 
 from . import field, measure, stack, tools
 
@@ -67,10 +68,10 @@ def lef_layers(text):
     return layers
 
 
-def per_unit(kit_name, layer_name, width_um):
+def per_unit(path, layer_name, width_um):
     if not width_um > 0:
         raise ValueError(f"width {width_um} um is not positive")
-    path = stack.kit(kit_name).tech_lef
+    path = Path(path)
     if not path.is_file():
         raise ReferenceFileError(f"tech LEF missing: {path}")
     layers = lef_layers(path.read_text(errors="replace"))
@@ -82,11 +83,6 @@ def per_unit(kit_name, layer_name, width_um):
     r = row.rpersq_ohm / width_um
     c = (row.cpersqdist_pf_um2 * width_um + 2 * row.edge_pf_um) * 1e-12
     return r, c
-
-
-def lef_references(kit_name, layer_name, width_um):
-    r, c = per_unit(kit_name, layer_name, width_um)
-    return [{"source": "tech LEF", "r_per_um": r, "c_per_um": c}]
 
 
 def tech_data_references(spec, layer_name, width_um, peer_per_unit):
@@ -152,11 +148,9 @@ def plate_ratio(value, minimum, maximum):
     return abs(value - (minimum + maximum) / 2.0) / ((maximum - minimum) / 2.0)
 
 
-def plate_rows(kit_name, corner_name, spec_text):
-    chosen = stack.kit(kit_name)
-    chosen.corner(corner_name)
-    conductors, slabs = stack.read_itf(chosen)
-    others, other_slabs = stack.read_itf(chosen, lowest_on_substrate=True)
+def plate_rows(itf, spec_text):
+    conductors, slabs = stack.read_itf(itf)
+    others, other_slabs = stack.read_itf(itf, lowest_on_substrate=True)
     rows = []
     for entry in stack.plate_spec_rows(spec_text, conductors).values():
         lower, upper, lower_face, upper_face = _plate_faces(entry, conductors)

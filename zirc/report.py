@@ -7,9 +7,6 @@ from pathlib import Path
 
 from . import claims, extract, field, fit, measure, propagation, prove, reference, tools
 
-# thin layer, least width
-INDUCTANCE_CHECK_POINTS = {"sky130A": ("met1", 0.14), "ihp-sg13g2": ("Metal1", 0.16)}
-
 # wire label, optional length
 WIRE_LABEL = re.compile(r"(?P<wire>\w+?_w\d+(?:\.\d+)?(?:e[+-]\d+)?)(?:_l\d+(?:\.\d+)?(?:e[+-]\d+)?)?")
 WIRE_COLUMNS = ("wire", "label", "case")
@@ -117,14 +114,7 @@ def step_misses(rows):
     return [row for row in rows if not measure.within(row["kind"], row["error"], measure.STEP_CHECK_SCALE)]
 
 
-def inductance_point(kit):
-    if kit not in INDUCTANCE_CHECK_POINTS:
-        raise ReportError(f"no inductance check point is named for kit {kit}")
-    return INDUCTANCE_CHECK_POINTS[kit]
-
-
-def inductance_figure(fields, kit):
-    point = inductance_point(kit)
+def inductance_figure(fields, point):
     if point not in fields:
         raise ReportError(f"the inductance check point {label(*point)} was not run")
     return abs(fields[point]["inductance_error_pct"])
@@ -132,7 +122,7 @@ def inductance_figure(fields, kit):
 
 def not_run(results, built):
     # checks outside a partial run
-    point = inductance_point(results["kit"])
+    point = tuple(results["inductance_point"])
     if point in results["field"] or set(results["wires"]) == set(built):
         return []
     return [f"inductance_check_err_pct, whose point {label(*point)} is not among the wires run"]
@@ -152,7 +142,7 @@ def wires_figures(results, built=None):
     figures["lowfreq_alpha_beta_err_pct"] = abs(measure.worst_abs(lowfreq_rows)[1])
 
     if not not_run(results, results["wires"] if built is None else built):
-        figures["inductance_check_err_pct"] = inductance_figure(results["field"], results["kit"])
+        figures["inductance_check_err_pct"] = inductance_figure(results["field"], tuple(results["inductance_point"]))
 
     highs = highfreq_rows(results)
     figures["highfreq_alpha_err_pct"] = prove.highfreq_worst(highs)[1]

@@ -1,6 +1,5 @@
-import os
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import tools
@@ -8,48 +7,6 @@ from . import tools
 
 class KitError(tools.SetupError):
     pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    magic_variant: str
-    liberty: str
-
-
-# extraction methods
-MAGIC = "magic"
-TECH_DATA = "tech data"
-
-
-@dataclass(frozen=True)
-class Kit:
-    name: str
-    root: Path
-    extraction: str
-    liberty_dir: Path
-    liberty_prefix: str
-    corners: dict = field(default_factory=dict)
-    # sky130A kit files
-    magic_tech: Path = None
-    magicrc: Path = None
-    tech_lef: Path = None
-    # SG13G2 kit files
-    itf: Path = None
-    process_spec: Path = None
-    layer_map: Path = None
-
-    def files(self):
-        return [path for path in (self.magic_tech, self.magicrc, self.tech_lef, self.itf, self.process_spec,
-                                  self.layer_map) if path is not None]
-
-    def corner(self, name):
-        if name not in self.corners:
-            raise KitError(f"kit {self.name} has no corner {name}; known: {', '.join(self.corners)}")
-        return self.corners[name]
-
-    def liberty(self, corner):
-        return self.liberty_dir / f"{self.liberty_prefix}{self.corner(corner).liberty}.lib"
 
 
 @dataclass(frozen=True)
@@ -70,56 +27,7 @@ class LayerRow:
     dielectrics: tuple = ()
 
 
-DEFAULT_ROOT = Path("/opt/pdk")
-
-
-def pdk_root():
-    # absolute, since Magic runs in the job's folder and is given this same root
-    return Path(os.environ.get("PDK_ROOT") or DEFAULT_ROOT).absolute()
-
-
-KITS = ("sky130A", "ihp-sg13g2")
-
-
-def kit(name):
-    if name not in KITS:
-        raise KitError(f"unknown kit {name!r}; zirc knows {', '.join(KITS)}")
-    root = pdk_root()
-    base = root / name
-    if name == "sky130A":
-        library = base / "libs.ref" / "sky130_fd_sc_hd"
-        chosen = Kit(
-            name=name,
-            root=root,
-            extraction=MAGIC,
-            magic_tech=base / "libs.tech" / "magic" / "sky130A.tech",
-            magicrc=base / "libs.tech" / "magic" / "sky130A.magicrc",
-            tech_lef=library / "techlef" / "sky130_fd_sc_hd__nom.tlef",
-            liberty_dir=library / "lib",
-            liberty_prefix="sky130_fd_sc_hd__",
-            corners={"tt": Corner("tt", "", "tt_025C_1v80")},
-        )
-        first = chosen.magic_tech
-    else:
-        library = base / "libs.ref" / "sg13g2_stdcell"
-        chosen = Kit(
-            name=name,
-            root=root,
-            extraction=TECH_DATA,
-            itf=base / "libs.tech" / "parasitics" / "itf" / "sg13g2_typ.itf",
-            process_spec=base / "libs.doc" / "doc" / "SG13G2_os_process_spec.pdf",
-            layer_map=base / "libs.tech" / "klayout" / "tech" / "sg13g2.map",
-            liberty_dir=library / "lib",
-            liberty_prefix="sg13g2_stdcell_",
-            corners={"typ": Corner("typ", "", "typ_1p20V_25C")},
-        )
-        first = chosen.itf
-    if not first.is_file():
-        raise KitError(f"PDK_ROOT {root} does not hold {name} (no {first})")
-    return chosen
-
-
-def _read(path):
+def read_kit_file(path):
     path = Path(path)
     if not path.is_file():
         raise KitError(f"kit file missing: {path}")
@@ -162,10 +70,6 @@ def tech_name(tech_text):
     return names[0][0]
 
 
-def magic_tech_name(kit_name):
-    return tech_name(_read(kit(kit_name).magic_tech))
-
-
 def cif_layers(tech_text):
     lines = tech_text.splitlines()
     blocks = {}
@@ -202,61 +106,15 @@ def extract_rows(tech_text, variant):
     return rows
 
 
-def _one(rows, keyword, match, layer):
+def one_line(rows, keyword, match, layer):
     hits = [words for words in rows if words[0] == keyword and match(words)]
     if len(hits) != 1:
         raise KitError(f"{len(hits)} '{keyword}' lines for {layer} in the Magic tech file, expected one")
     return hits[0]
 
 
-def layer_table(kit_name, corner_name):
-    chosen = kit(kit_name)
-    chosen.corner(corner_name)
-    if chosen.extraction == TECH_DATA:
-        return itf_layer_table(chosen)
-    return magic_layer_table(chosen, corner_name)
-
-
-def magic_layer_table(chosen, corner_name):
-    corner = chosen.corner(corner_name)
-    text = _read(chosen.magic_tech)
-    cif = cif_layers(text)
-    rows = extract_rows(text, corner.magic_variant)
-    table = {}
-    for name in ("met1", "met2", "met3", "met4", "met5"):
-        # gds layers
-        key = name.upper()
-        drawing, pin, label = cif.get(key), cif.get(key + "PIN"), cif.get(key + "TXT")
-        if (not drawing or not pin or not label or not drawing["calma"] or not pin["calma"] or not label["calma"]
-                or not pin["labels"]):
-            raise KitError(f"no GDS layers for {name} in {chosen.magic_tech}")
-        magic_type = pin["labels"][0] if pin["labels"] else ""
-        if pin["labels"][1:] != ["port"] or magic_type not in drawing["types"].split(","):
-            raise KitError(f"{key}PIN is not the port layer of {drawing['types']}")
-        # extract lines
-        height = _one(rows, "height", lambda words: words[1] == magic_type, name)
-        resist = _one(rows, "resist", lambda words: re.fullmatch(rf"\({magic_type}\)/\w+", words[1]) is not None, name)
-        area = _one(rows, "defaultareacap", lambda words: words[1] == magic_type, name)
-        perimeter = _one(rows, "defaultperimeter", lambda words: words[1] == magic_type, name)
-        table[name] = LayerRow(
-            name=name,
-            gds_layer=drawing["calma"][0],
-            gds_datatype=drawing["calma"][1],
-            pin_datatype=pin["calma"][1],
-            label_datatype=label["calma"][1],
-            magic_type=magic_type,
-            height_um=float(height[2]),
-            thickness_um=float(height[3]),
-            sheet_mohm=float(resist[2]),
-            area_cap_af_um2=float(area[3]),
-            perimeter_cap_af_um=float(perimeter[3]),
-        )
-    return table
-
-
 # SG13G2 ITF and layer map
 
-ITF_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 ITF_STATEMENT = re.compile(r"^(DIELECTRIC|CONDUCTOR|VIA)\s+(\S+)\s*\{([^{}]*)\}\s*$")
 ITF_PROPERTY = re.compile(r"(\w+)\s*=\s*([^\s}]+)")
 ITF_NEEDS = {"DIELECTRIC": ("THICKNESS", "ER"), "CONDUCTOR": ("THICKNESS", "RPSQ")}
@@ -357,11 +215,9 @@ def itf_heights(statements, path=None, lowest_on_substrate=False):
     return conductors, tuple(slabs)
 
 
-def read_itf(chosen, lowest_on_substrate=False):
-    if chosen.itf is None:
-        raise KitError(f"kit {chosen.name} has no ITF")
-    statements = itf_stack(_read(chosen.itf), chosen.itf)
-    return itf_heights(statements, chosen.itf, lowest_on_substrate)
+def read_itf(path, lowest_on_substrate=False):
+    statements = itf_stack(read_kit_file(path), path)
+    return itf_heights(statements, path, lowest_on_substrate)
 
 
 def map_layers(text):
@@ -391,35 +247,6 @@ def map_layers(text):
             raise KitError(f"layer map line {number}: a second {role} layer for {name}")
         found[name][role] = pair
     return found
-
-
-def itf_layer_table(chosen):
-    conductors, slabs = read_itf(chosen)
-    mapped = map_layers(_read(chosen.layer_map))
-    table = {}
-    for name in ITF_LAYERS:
-        if name not in conductors:
-            raise KitError(f"{_itf_where(chosen.itf)}: has no conductor {name}")
-        roles = mapped.get(name, {})
-        missing = [role for role in ("drawing", "pin", "label") if role not in roles]
-        if missing:
-            raise KitError(f"the layer map {chosen.layer_map.name} has no {', '.join(missing)} layer for {name}")
-        if len({roles[role][0] for role in roles}) != 1:
-            raise KitError(f"the layer map puts the drawing, pin and label of {name} on different GDS layers")
-        height, thickness, sheet = conductors[name]
-        table[name] = LayerRow(
-            name=name,
-            gds_layer=roles["drawing"][0],
-            gds_datatype=roles["drawing"][1],
-            pin_datatype=roles["pin"][1],
-            label_datatype=roles["label"][1],
-            magic_type="",
-            height_um=height,
-            thickness_um=thickness,
-            sheet_mohm=sheet * 1000.0,
-            dielectrics=slabs,
-        )
-    return table
 
 
 # SG13G2 process specification text
@@ -459,7 +286,7 @@ def _spec_line(text, name, unit, count):
     return tuple(float(value) for value in values)
 
 
-def spec_rows(text, layers=ITF_LAYERS):
+def spec_rows(text, layers):
     rows = {}
     for name in layers:
         short = spec_short(name)
@@ -525,10 +352,8 @@ def plate_spec_rows(text, conductors, names=PLATE_NAMES):
     return rows
 
 
-def process_spec_text(chosen, workdir):
-    pdf = chosen.process_spec
-    if pdf is None:
-        raise KitError(f"kit {chosen.name} has no process specification")
+def process_spec_text(pdf, workdir):
+    pdf = Path(pdf)
     if not pdf.is_file():
         raise KitError(f"kit file missing: {pdf}")
     workdir = Path(workdir)
@@ -539,7 +364,3 @@ def process_spec_text(chosen, workdir):
     if done.returncode != 0 or not text.is_file():
         raise KitError(f"pdftotext cannot read {pdf}: it exited with {done.returncode}, see {workdir / 'pdftotext.log'}")
     return text.read_text(errors="replace")
-
-
-def process_spec(kit_name, workdir):
-    return spec_rows(process_spec_text(kit(kit_name), workdir))

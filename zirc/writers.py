@@ -3,16 +3,9 @@ from pathlib import Path
 from . import fit, propagation
 
 NET = "wire"
-DRIVER = ("u_drv", "X", "sky130_fd_sc_hd__buf_8")
-LOAD = ("u_load", "A", "sky130_fd_sc_hd__nand3_2")
-# driver and load per kit
-CELLS = {"sky130A": (DRIVER[2], LOAD[2]), "ihp-sg13g2": ("sg13g2_buf_4", "sg13g2_inv_2")}
-
-
-def cells_of(kit):
-    if kit not in CELLS:
-        raise ValueError(f"no driver and load cells are named for kit {kit}")
-    return CELLS[kit]
+# driver and load instance and pin
+DRIVER = ("u_drv", "X")
+LOAD = ("u_load", "A")
 
 
 def model_name(model):
@@ -85,14 +78,14 @@ def write_subckt(path, model, length_um):
     return name
 
 
-def write_spef(path, model, length_um, date):
+def write_spef(path, model, length_um, date, cells):
     pins = {"near": f"{DRIVER[0]}:{DRIVER[1]}", "far": f"{LOAD[0]}:{LOAD[1]}"}
     node = lambda name: pins.get(name, f"{NET}:{name[1:]}")
     elements = ladder(model, length_um, inductance=False)
     caps = [(node(left), value * 1e15) for kind, _, left, _, value in elements if kind == "C"]
     resistors = [(node(left), node(right), value) for kind, _, left, right, value in elements if kind == "R"]
     total = sum(value for _, value in caps)
-    driver_cell, load_cell = cells_of(model["kit"])
+    driver_cell, load_cell = cells
 
     lines = [
         '*SPEF "IEEE 1481-1998"',

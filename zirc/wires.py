@@ -1,32 +1,13 @@
-import contextlib
-import datetime
-import functools
-import hashlib
-import importlib.metadata
-import inspect
 import json
 import math
-import multiprocessing
-import os
-import platform
-import re
 import shutil
-import subprocess
-import signal
-import sys
-import time
 import tomllib
-from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
 
-from . import (claims, decks, draw, extract, field, fit, measure, peer, propagation, prove, readers, reference, report,
-               stack, tools, writers)
-
-PACKAGE = Path(__file__).parent
-ROOT = PACKAGE.parent
-BUILD = ROOT / "build"
+from . import (claims, decks, draw, field, fit, jobs, measure, peer, propagation, prove, publish, readers, reference,
+               report, tools, writers)
 
 # built layers and widths
 BUILT = {"sky130A": {"tt": [("met1", 0.14), ("met1", 0.28), ("met1", 1.0), ("met3", 0.30), ("met3", 0.60),
@@ -39,235 +20,35 @@ BUILT = {"sky130A": {"tt": [("met1", 0.14), ("met1", 0.28), ("met1", 1.0), ("met
 SAMPLE = {"sky130A": {"tt": [("met1", 0.14), ("met3", 0.30), ("met5", 1.60), ("met5", 10.0)]},
           "ihp-sg13g2": {"typ": [("Metal1", 0.16), ("Metal3", 0.20), ("TopMetal2", 2.0), ("TopMetal2", 4.0),
                                  ("TopMetal2", 10.0)]}}
-# peer fit lengths
-PEER_LENGTHS_UM = (200.0, 800.0)
-TOOLS = {"ngspice": ["ngspice", "-v"], "sta": ["sta", "-version"]}
-KIT_TOOLS = {stack.MAGIC: {"magic": ["magic", "--version"]},
-             stack.TECH_DATA: {"pdftotext": ["pdftotext", "-v"], "kpex": [None, "--version"]}}
-PACKAGES = ("numpy", "scipy", "klayout")
-# signoff configuration per kit
-CONFIGS = {"sky130A": "signoff/zirc_sky130.toml", "ihp-sg13g2": "signoff/zirc_sg13g2.toml"}
-REFERENCE_ROWS = ("r_ref", "c_ref")
-# Magic node resistance only
-NODE_ROWS = ("r_node",)
 STAGES = {"extract": "extraction and field", "fine": "fine decks", "fit": "fits", "study": "propagation studies",
           "write": "writers", "prove": "proofs"}
 
 
-class FlowError(tools.RunError):
+class WireError(tools.RunError):
     pass
 
 
-class JobError(tools.RunError):
-    pass
-
-
-class UsageError(tools.SetupError):
-    pass
-
-
-IMPORTS = re.compile(r"^from \.(\w*) import ([\w, ]+)$", re.M)
-TEMPLATE = re.compile(r"[\"']([\w.]+\.(?:sp|tcl|v))[\"']")
-USED = re.compile(r"\b([a-z_]+)\.")
-
-
-@functools.lru_cache(maxsize=None)
-def job_modules(kind, package=PACKAGE):
-    # modules a job runs
-    modules = {path.stem: path for path in package.glob("*.py")}
-    sources = [inspect.getsource(function) for function in [JOBS[kind]] + job_helpers(kind)]
-    todo = [name for source in sources for name in USED.findall(source) if name in modules]
-    found = {"__init__"}
-    while todo:
-        name = todo.pop()
-        if name not in found:
-            found.add(name)
-            for module, names in IMPORTS.findall(modules[name].read_text()):
-                todo += [module] if module else [part.strip() for part in names.split(",")]
-    unknown = found - set(modules)
-    if unknown:
-        raise FlowError(f"the {kind} job runs modules that are not in {package}: {sorted(unknown)}")
-    return tuple(sorted(found))
-
-
-def job_files(kind, package=PACKAGE):
-    # modules and their templates
-    modules = [package / f"{name}.py" for name in job_modules(kind, package)]
-    named = {name for path in modules for name in TEMPLATE.findall(path.read_text())}
-    templates = sorted(path for folder in ("decks", "sta") for path in (package / folder).glob("*")
-                       if path.name in named)
-    return modules + templates
-
-
-CALLED = re.compile(r"(?<![\w.])([a-z_]+)\(")
-
-
-def job_helpers(kind):
-    # module functions the job calls
-    names = sorted(set(CALLED.findall(inspect.getsource(JOBS[kind]))))
-    return [globals()[name] for name in names
-            if inspect.isfunction(globals().get(name)) and globals()[name].__module__ == __name__
-            and globals()[name] is not JOBS[kind]]
-
-
-@functools.lru_cache(maxsize=None)
-def sources_hash(kind, package=PACKAGE):
-    digest = hashlib.sha256()
-    digest.update(inspect.getsource(JOBS[kind]).encode())
-    for helper in job_helpers(kind):
-        digest.update(inspect.getsource(helper).encode())
-    for path in job_files(kind, package):
-        digest.update(str(path.relative_to(package)).encode())
-        digest.update(path.read_bytes())
-    return digest.hexdigest()
-
-
-def reads_kit(kind):
-    return "stack" in job_modules(kind)
-
-
-@functools.lru_cache(maxsize=None)
-def kit_hash(kit_name, corner_name):
-    chosen = stack.kit(kit_name)
-    digest = hashlib.sha256()
-    for path in chosen.files() + [chosen.liberty(corner_name)]:
-        if not path.is_file():
-            raise stack.KitError(f"kit file missing: {path}")
-        digest.update(path.read_bytes())
-    return digest.hexdigest()
-
-
-@functools.lru_cache(maxsize=None)
-def tool_versions(kit_name):
-    versions = {}
-    for name, command in dict(KIT_TOOLS[stack.kit(kit_name).extraction], **TOOLS).items():
-        command = [command[0] or peer.command()] + command[1:]
-        tools.require(command[0])
-        done = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-        versions[name] = (done.stdout + done.stderr).strip().splitlines()[:3]
-    versions["python"] = platform.python_version()
-    for name in PACKAGES:
-        versions[name] = importlib.metadata.version(name)
-    return versions
-
-
-def run_label():
-    try:
-        commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
-                                text=True).stdout.strip()
-    except OSError:
-        commit = ""
-    return f"{datetime.date.today().isoformat()} {commit or 'unversioned'}"
-
-
-def folder(job):
-    base = BUILD / "runs" / job["kit"] / job["corner"] / f"{job['layer']}_w{job['width']:g}"
+def wire_folder(job):
+    base = Path(job["kit"]) / job["corner"] / f"{job['layer']}_w{job['width']:g}"
     if job.get("length") is not None:
         base = base / f"l{job['length']:g}"
     return base / job["kind"]
 
 
-def stamp_of(job, inputs):
-    # the run label only names the run in written files
-    job = {key: value for key, value in job.items() if key != "run"}
-    kit = kit_hash(job["kit"], job["corner"]) if reads_kit(job["kind"]) else None
-    text = json.dumps({"job": job, "inputs": inputs, "sources": sources_hash(job["kind"]), "kit": kit,
-                       "tools": tool_versions(job["kit"])}, sort_keys=True, default=str)
-    return hashlib.sha256(text.encode()).hexdigest()
-
-
-def file_hash(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-
-
-def written_files(work, result):
-    return [work / "result.json"] + [ROOT / path for path in result.get("files", [])]
-
-
-def intact(record):
-    for path, digest in record.items():
-        try:
-            if file_hash(ROOT / path) != digest:
-                return False
-        except OSError:
-            return False
-    return True
-
-
-def reusable(work, stamp):
-    try:
-        record = json.loads((work / "stamp").read_text())
-        result = json.loads((work / "result.json").read_text())
-    except (OSError, ValueError):
-        return None
-    if not isinstance(record, dict) or record.get("stamp") != stamp or not intact(record.get("files", {})):
-        return None
-    return result
-
-
-def execute(job, inputs=None):
-    inputs = inputs or {}
-    work = folder(job)
-    stamp = stamp_of(job, inputs)
-    result = reusable(work, stamp)
-    if result is not None:
-        return result, False
-
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
-    place = work.relative_to(ROOT) if work.is_relative_to(ROOT) else work
-    try:
-        result = JOBS[job["kind"]](job, inputs, work)
-    except tools.RunError as error:
-        raise JobError(f"{job['kind']} job failed in {place}: {error}") from None
-    except Exception as error:
-        error.add_note(f"in the {job['kind']} job of run folder {place}")
-        raise
-    tools.write_whole(work / "result.json", json.dumps(result, indent=1, sort_keys=True))
-    record = {str(path.relative_to(ROOT)): file_hash(path) for path in written_files(work, result)}
-    tools.write_whole(work / "stamp", json.dumps({"stamp": stamp, "files": record}, indent=1, sort_keys=True))
-    return result, True
-
-
-# job functions
-
-def extract_job(job, inputs, work):
-    layer = stack.layer_table(job["kit"], job["corner"])[job["layer"]]
+def extract_job(job, inputs, work, kit):
+    layer = kit.layer_table(job["corner"])[job["layer"]]
     gds = draw.draw_wire(work / "wire.gds", layer, job["width"], job["length"])
-    if stack.kit(job["kit"]).extraction == stack.TECH_DATA:
-        # ITF sheet and field C'
-        c_per_um = line_capacitance(job["width"], layer.thickness_um, layer.height_um, layer.dielectrics)
-        found = extract.tech_data_wire(gds, layer, job["length"], job["width"], c_per_um)
-        return {"r_ohm": found.r_ohm, "c_farad": found.c_farad, "sheet_mohm": found.sheet_mohm,
-                "c_per_um": c_per_um}
-    found = extract.extract_wire(gds, job["kit"], job["corner"], work, job["length"], job["width"])
-    return {"r_ohm": found.r_ohm, "r_node_ohm": found.r_node_ohm, "c_farad": found.c_farad,
-            "sheet_mohm": found.sheet_mohm}
+    return kit.extract(gds, layer, job["corner"], work, job["length"], job["width"])
 
 
-SOLVED = {}
-
-
-def line_capacitance(width, thickness, height, dielectrics):
-    # every length of a wire has the same cross-section, so a worker solves it once; a plain function, so that the
-    # stamp of the extract job hashes it
-    key = (width, thickness, height, dielectrics)
-    if key not in SOLVED:
-        SOLVED[key] = field.solve_line(width, thickness, height, layers=dielectrics).c_per_um
-    return SOLVED[key]
-
-
-def peer_job(job, inputs, work):
-    layer = stack.layer_table(job["kit"], job["corner"])[job["layer"]]
+def peer_job(job, inputs, work, kit):
+    layer = kit.layer_table(job["corner"])[job["layer"]]
     gds = draw.draw_wire(work / "wire.gds", layer, job["width"], job["length"])
-    found = peer.run(gds, work, stack.kit(job["kit"]).root)
-    return {"r_ohm": found.r_ohm, "c_farad": found.c_farad, "resistors": found.resistors,
-            "capacitors": found.capacitors}
+    return kit.peer(gds, work)
 
 
-def field_job(job, inputs, work):
-    layer = stack.layer_table(job["kit"], job["corner"])[job["layer"]]
+def field_job(job, inputs, work, kit):
+    layer = kit.layer_table(job["corner"])[job["layer"]]
     # vacuum L', the stack's C' being the extraction's
     solution = field.solve_line(job["width"], layer.thickness_um, layer.height_um)
 
@@ -286,7 +67,7 @@ GIVE_BACK_C = 1e-4
 
 def gives_back(length, measured_r, r, measured_c, c):
     if not (r > 0 and c > 0 and abs(measured_r / r - 1) <= GIVE_BACK_R and abs(measured_c / c - 1) <= GIVE_BACK_C):
-        raise FlowError(f"fine deck of {length} um measures R {measured_r} C {measured_c}, built from R {r} C {c}")
+        raise WireError(f"fine deck of {length} um measures R {measured_r} C {measured_c}, built from R {r} C {c}")
 
 
 def capacitance_frequency(r_per_um, c_per_um, l_per_um, length_um):
@@ -370,7 +151,7 @@ def fit_job(job, inputs, work):
     }
 
 
-def study_job(job, inputs, work):
+def study_job(job, inputs, work, kit):
     unit, found = inputs["fit"]["per_unit"], inputs["field"]
     frequencies = np.array(found["frequencies_hz"])
     conductor_r = unit["r"] * np.array(found["r_ratio"])
@@ -394,7 +175,7 @@ def study_job(job, inputs, work):
                                                  [row["l"] for row in rows])
     crossing_from = "study lines"
     if crossing_hz is None:
-        layer = stack.layer_table(job["kit"], job["corner"])[job["layer"]]
+        layer = kit.layer_table(job["corner"])[job["layer"]]
         ratio, inductance = field.series_impedance(layer, job["width"], propagation.ABOVE_BAND_HZ)
         crossing_hz = propagation.reactance_crossing(propagation.ABOVE_BAND_HZ, unit["r"] * ratio, inductance)
         crossing_from = "conductor solution above the study band"
@@ -418,17 +199,17 @@ def write_job(job, inputs, work):
              "per_unit": {"r_ohm_per_um": fitted["per_unit"]["r"], "c_f_per_um": fitted["per_unit"]["c"]},
              "cell_length_um": fitted["cell_length_um"], "claims": inputs["claims"], "run": job["run"],
              "validity": inputs["validity"], "generator": "zirc.writers, by python -m zirc run"}
-    target = BUILD / "staging" / job["kit"] / job["corner"] / f"{job['layer']}_w{job['width']:g}"
+    target = publish.MODELS.staging(job["kit"], job["corner"], f"{job['layer']}_w{job['width']:g}")
     target.mkdir(parents=True, exist_ok=True)
     files = []
     for length in sorted(fit.FIT_LENGTHS_UM + fit.UNSEEN_LENGTHS_UM):
         writers.write_subckt(target / f"l{length:g}.sp", model, length)
-        writers.write_spef(target / f"l{length:g}.spef", model, length, job["run"])
+        writers.write_spef(target / f"l{length:g}.spef", model, length, job["run"], inputs["cells"])
         files += [f"l{length:g}.sp", f"l{length:g}.spef"]
     (target / "model.json").write_text(json.dumps(model, indent=1, sort_keys=True))
     files.append("model.json")
     # paths relative to the project, so that a copy of the project and its build reads its own files
-    folder_name = str(target.relative_to(ROOT))
+    folder_name = str(target.relative_to(jobs.ROOT))
     return {"model": model, "files": [f"{folder_name}/{name}" for name in files], "folder": folder_name}
 
 
@@ -437,7 +218,7 @@ def prove_job(job, inputs, work):
     unit = inputs["fit"]["per_unit"]
     l_field = inputs["field"]["l_per_um"]
     length = job["length"]
-    target = ROOT / inputs["write"]["folder"]
+    target = jobs.ROOT / inputs["write"]["folder"]
     subckt = writers.model_name(model) + f"_l{length:g}"
 
     # subcircuit and expanded SPEF
@@ -468,119 +249,23 @@ def prove_job(job, inputs, work):
     return result
 
 
-JOBS = {"extract": extract_job, "peer": peer_job, "field": field_job, "fine": fine_job, "fit": fit_job, "study": study_job,
-        "write": write_job, "prove": prove_job}
-
-
-def _worker_start(parent):
-    tools.die_with_parent()
-    if os.getppid() != parent:
-        os._exit(1)
-
-    # the run's own process ends the workers on an interrupt
-    signal.signal(signal.SIGINT, signal.SIG_IGN)
-    signal.pthread_sigmask(signal.SIG_UNBLOCK, tools.HELD)
-
-
-def _run(item):
-    job, inputs = item
-    return execute(job, inputs)
-
-
-def parallel(function, items, workers, finished=None):
-    # spawned workers hold no handle on the lock, and die with the process that started them
-    context = multiprocessing.get_context("spawn")
-    pool = ProcessPoolExecutor(max_workers=workers, mp_context=context, initializer=_worker_start,
-                               initargs=(os.getpid(),))
-    try:
-        # workers start with the signals held, so that an interrupt reaches this process alone
-        with tools.signals_held():
-            futures = [pool.submit(function, item) for item in items]
-        waiting = set(futures)
-        while waiting:
-            tools.check_interrupt()
-            done, waiting = wait(waiting, timeout=tools.POLL_SECONDS, return_when=FIRST_COMPLETED)
-            for future in done:
-                if finished is not None:
-                    finished(None if future.exception() else future.result())
-        tools.check_interrupt()
-    except BaseException:
-        # end workers, cancel queued jobs
-        tools.end_processes(list(pool._processes))
-        pool.shutdown(wait=False, cancel_futures=True)
-        raise
-    pool.shutdown()
-    return futures
-
-
-def elapsed_text(seconds):
-    minutes, seconds = divmod(round(seconds), 60)
-    return f"{minutes} min {seconds} s" if minutes else f"{seconds} s"
-
-
-class Progress:
-    # progress at every tenth
-    def __init__(self, name, total):
-        self.name, self.total = name, total
-        self.marks = {math.ceil(tenth * total / 10) for tenth in range(1, 11)}
-        self.done = self.rerun = 0
-        self.start = time.monotonic()
-
-    def __call__(self, outcome):
-        self.done += 1
-        self.rerun += bool(outcome and outcome[1])
-        if self.done in self.marks:
-            print(f"zirc: {STAGES[self.name]}: {self.done} of {self.total} jobs done, {self.rerun} rerun, "
-                  f"{elapsed_text(time.monotonic() - self.start)}", file=sys.stderr)
-
-
-def run_stage(name, items, workers):
-    progress = Progress(name, len(items))
-    if workers <= 1 or len(items) <= 1:
-        outcomes = []
-        for job, inputs in items:
-            tools.check_interrupt()
-            outcomes.append(execute(job, inputs))
-            progress(outcomes[-1])
-        tools.check_interrupt()
-    else:
-        futures = parallel(_run, items, workers, progress)
-        failed = [future.exception() for future in futures if future.exception() is not None]
-        for error in failed:
-            if not isinstance(error, JobError):
-                raise error
-        if failed:
-            raise JobError(f"{len(failed)} of {len(items)} {STAGES[name]} failed: "
-                           + "; ".join(str(error) for error in failed))
-        outcomes = [future.result() for future in futures]
-    return [result for result, _ in outcomes]
-
-
-def default_workers():
-    return len(os.sched_getaffinity(0))
+for name, function, takes_kit in (("extract", extract_job, True), ("peer", peer_job, True), ("field", field_job, True),
+                                  ("fine", fine_job, False), ("fit", fit_job, False), ("study", study_job, True),
+                                  ("write", write_job, False), ("prove", prove_job, False)):
+    jobs.register(name, function, wire_folder, takes_kit)
 
 
 def wires_of(kit_name, corner_name, layer=None, width=None, sample=False):
-    stack.kit(kit_name).corner(corner_name)
     built = (SAMPLE if sample else BUILT).get(kit_name, {}).get(corner_name)
     if not built:
-        raise UsageError(f"nothing is built for {kit_name} {corner_name} yet")
+        raise jobs.UsageError(f"nothing is built for {kit_name} {corner_name} yet")
     chosen = [(name, size) for name, size in built
               if (layer is None or name == layer) and (width is None or math.isclose(size, width))]
     if not chosen:
         known = ", ".join(f"{name} {size:g} um" for name, size in built)
         asked = " ".join(part for part in (layer, None if width is None else f"{width:g} um") if part)
-        raise UsageError(f"{asked} is not built for {kit_name} {corner_name}; built: {known}")
+        raise jobs.UsageError(f"{asked} is not built for {kit_name} {corner_name}; built: {known}")
     return chosen
-
-
-@contextlib.contextmanager
-def locked():
-    BUILD.mkdir(exist_ok=True)
-    path = BUILD / ".flow.lock"
-    with open(path, "w") as lock:
-        tools.lock(lock, f"zirc: waiting for the run that holds {path}")
-        yield
 
 
 # run set-up
@@ -589,80 +274,69 @@ def spec_rows(path, seen=()):
     # [[spec]] rows with includes
     path = Path(path)
     if path in seen:
-        raise UsageError(f"{path} includes itself")
+        raise jobs.UsageError(f"{path} includes itself")
     try:
         table = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise UsageError(f"signoff configuration {path} is not read: {error}") from None
+        raise jobs.UsageError(f"signoff configuration {path} is not read: {error}") from None
     included = table.get("include", [])
     rows = list(table.get("spec", []))
     for name in [included] if isinstance(included, str) else included:
-        rows += spec_rows(ROOT / name, seen + (path,))
+        rows += spec_rows(jobs.ROOT / name, seen + (path,))
     return rows
 
 
-def reference_bounds(kit_name):
+def reference_bounds(kit):
     # bounds from signoff configuration
-    path = ROOT / CONFIGS[kit_name]
+    path = jobs.ROOT / kit.wires_config
     rows = spec_rows(path)
-    names = REFERENCE_ROWS + (NODE_ROWS if stack.kit(kit_name).extraction == stack.MAGIC else ())
     bounds = {}
-    for name in names:
+    for name in kit.reference_rows:
         found = [row for row in rows if row.get("name") == name]
         if len(found) != 1:
-            raise UsageError(f"{path.name} with its includes has {len(found)} [[spec]] rows named {name}, expected one")
+            raise jobs.UsageError(f"{path.name} with its includes has {len(found)} [[spec]] rows named {name}, "
+                                  f"expected one")
         figure, bound = found[0].get("figure", ""), found[0].get("max")
         if not figure.startswith("extract.") or isinstance(bound, bool) or not isinstance(bound, (int, float)):
-            raise UsageError(f"row {name} of {path.name} does not bound an extract figure with a max")
+            raise jobs.UsageError(f"row {name} of {path.name} does not bound an extract figure with a max")
         bounds[name] = (figure.split(".", 1)[1], float(bound))
     return bounds
 
 
-def writable(kit_name, corner_name):
-    # unwritable folders before jobs
-    places = [BUILD / part / kit_name / corner_name for part in ("runs", "staging", "models")] + [BUILD / "reports"]
-    models = BUILD / "models" / kit_name / corner_name
+def setup(kit, corner_name):
+    jobs.tool_versions(kit)
+    jobs.kit_hash(kit, corner_name)
+    kit.layer_table(corner_name)
+    places = [jobs.BUILD / "runs" / kit.name / corner_name, publish.MODELS.staging(kit.name, corner_name),
+              publish.MODELS.place(kit.name, corner_name), jobs.BUILD / "reports"]
+    models = publish.MODELS.place(kit.name, corner_name)
     if models.is_dir():
         places += sorted(path for path in models.iterdir() if path.is_dir())
-    levels = [BUILD] + [BUILD.joinpath(*place.relative_to(BUILD).parts[:count]) for place in places
-                        for count in range(1, len(place.relative_to(BUILD).parts) + 1)]
-    for level in dict.fromkeys(levels):
-        try:
-            level.mkdir(exist_ok=True)
-            probe = level / f".probe{os.getpid()}"
-            probe.write_text("")
-            probe.unlink()
-        except OSError as error:
-            raise UsageError(f"build folder {level} cannot be written: {error.strerror}") from None
+    jobs.writable(places)
+    return reference_bounds(kit)
 
 
-def setup(kit_name, corner_name):
-    tool_versions(kit_name)
-    kit_hash(kit_name, corner_name)
-    stack.layer_table(kit_name, corner_name)
-    writable(kit_name, corner_name)
-    return reference_bounds(kit_name)
-
-
-def run(kit_name, corner_name, stage="prove", workers=None, layer=None, width=None, sample=False):
-    workers = workers or default_workers()
-    wires = wires_of(kit_name, corner_name, layer, width, sample)
-    bounds = setup(kit_name, corner_name)
+def run(kit, corner_name, stage="prove", workers=None, layer=None, width=None, sample=False):
+    workers = workers or jobs.default_workers()
+    kit.corner(corner_name)
+    wires = wires_of(kit.name, corner_name, layer, width, sample)
+    bounds = setup(kit, corner_name)
     lengths = [("fit", length) for length in fit.FIT_LENGTHS_UM] + [("unseen", length) for length in fit.UNSEEN_LENGTHS_UM]
-    base = {"kit": kit_name, "corner": corner_name}
-    results = {"build": str(BUILD), "kit": kit_name, "corner": corner_name, "wires": wires, "run": run_label(),
-               "built": wires_of(kit_name, corner_name),
+    base = {"kit": kit.name, "corner": corner_name}
+    built = wires_of(kit.name, corner_name)
+    # the inductance check is held on the thin layer at its least width, the first wire built
+    results = {"build": str(jobs.BUILD), "kit": kit.name, "corner": corner_name, "wires": wires, "run": jobs.run_label(),
+               "built": built, "inductance_point": built[0],
                "extract": {}, "field": {}, "peer": {}, "reference": {}, "references": {}, "fine": {}, "fit": {},
                "study": {}, "write": {}, "prove": {}}
-    tech_data = stack.kit(kit_name).extraction == stack.TECH_DATA
 
-    with locked():
-        repair_models(models_folder(kit_name, corner_name))
-        spec, results["plates"] = None, []
-        if tech_data:
-            text = stack.process_spec_text(stack.kit(kit_name), BUILD / "runs" / kit_name / corner_name / "process_spec")
-            spec = stack.spec_rows(text)
-            results["plates"] = reference.plate_rows(kit_name, corner_name, text)
+    def stage_of(name, items, count=workers):
+        return jobs.run_stage(STAGES[name], items, count, kit)
+
+    with jobs.locked():
+        publish.MODELS.repair(kit.name, corner_name)
+        known = kit.references(corner_name, jobs.BUILD / "runs" / kit.name / corner_name / "references")
+        results["plates"] = list(known.plates)
 
         # extraction, peer and field
         items = []
@@ -670,11 +344,10 @@ def run(kit_name, corner_name, stage="prove", workers=None, layer=None, width=No
             items.append((dict(base, kind="field", layer=layer_name, width=size), {}))
             items += [(dict(base, kind="extract", layer=layer_name, width=size, length=length), {})
                       for _, length in lengths]
-            if tech_data:
-                items += [(dict(base, kind="peer", layer=layer_name, width=size, length=length), {})
-                          for length in PEER_LENGTHS_UM]
+            items += [(dict(base, kind="peer", layer=layer_name, width=size, length=length), {})
+                      for length in kit.peer_lengths_um]
         peers = {}
-        for (job, _), result in zip(items, run_stage("extract", items, workers)):
+        for (job, _), result in zip(items, stage_of("extract", items)):
             key = (job["layer"], job["width"])
             if job["kind"] == "field":
                 results["field"][key] = result
@@ -685,18 +358,17 @@ def run(kit_name, corner_name, stage="prove", workers=None, layer=None, width=No
 
         # references and peer values
         for key in wires:
-            if tech_data:
-                found = [peer.PeerResult(**peers[key][length]) for length in PEER_LENGTHS_UM]
-                results["peer"][key] = peer.per_unit(PEER_LENGTHS_UM, found)
-                results["references"][key] = reference.tech_data_references(spec, key[0], key[1], results["peer"][key])
-            else:
-                results["references"][key] = reference.lef_references(kit_name, key[0], key[1])
+            found = None
+            if kit.peer_lengths_um:
+                found = [peer.PeerResult(**peers[key][length]) for length in kit.peer_lengths_um]
+                results["peer"][key] = peer.per_unit(kit.peer_lengths_um, found)
+            results["references"][key] = known.wire(key[0], key[1], results["peer"].get(key))
             results["reference"][key] = reference.primary(results["references"][key])
 
         # withdraw missed wires at once
         results["reference_missed"] = reference_verdicts(results, bounds)
         for row in results["reference_missed"]:
-            withdraw(models_folder(kit_name, corner_name) / row["wire"])
+            publish.MODELS.withdraw((kit.name, corner_name), row["wire"])
         if stage == "extract":
             return results
 
@@ -707,27 +379,29 @@ def run(kit_name, corner_name, stage="prove", workers=None, layer=None, width=No
                 inputs = {"extract": results["extract"][key + (length,)], "field": results["field"][key],
                           "reference": results["reference"][key]}
                 items.append((dict(base, kind="fine", layer=key[0], width=key[1], length=length, set=name), inputs))
-        for (job, _), result in zip(items, run_stage("fine", items, workers)):
+        for (job, _), result in zip(items, stage_of("fine", items)):
             results["fine"][(job["layer"], job["width"], job["length"])] = result
 
         # fit and write
         items = [(dict(base, kind="fit", layer=key[0], width=key[1]),
                   {"fine": {f"{length:g}": results["fine"][key + (length,)] for length in fit.FIT_LENGTHS_UM}})
                  for key in wires]
-        for (job, _), result in zip(items, run_stage("fit", items, workers)):
+        for (job, _), result in zip(items, stage_of("fit", items)):
             results["fit"][(job["layer"], job["width"])] = result
 
         # propagation study
         items = [(dict(base, kind="study", layer=key[0], width=key[1]),
                   {"fit": {"per_unit": results["fit"][key]["per_unit"]}, "field": results["field"][key],
                    "reference": results["reference"][key]}) for key in wires]
-        for (job, _), result in zip(items, run_stage("study", items, workers)):
+        for (job, _), result in zip(items, stage_of("study", items)):
             results["study"][(job["layer"], job["width"])] = result
         writes = [(dict(base, kind="write", layer=key[0], width=key[1], run=results["run"]),
                    {"fit": results["fit"][key], "validity": results["study"][key]["validity"],
-                    "claims": {form: claim.record() for form, claim in claims.of(kit_name, corner_name, *key).items()}})
+                    "cells": list(kit.wire_cells),
+                    "claims": {form: claim.record()
+                               for form, claim in claims.of(kit.name, corner_name, *key).items()}})
                   for key in wires]
-        for (job, _), result in zip(writes, run_stage("write", writes, 1)):
+        for (job, _), result in zip(writes, stage_of("write", writes, 1)):
             results["write"][(job["layer"], job["width"])] = result
 
         # proofs at unseen lengths
@@ -737,17 +411,17 @@ def run(kit_name, corner_name, stage="prove", workers=None, layer=None, width=No
                 inputs = {"write": results["write"][key], "fine": results["fine"][key + (length,)],
                           "fit": {"per_unit": results["fit"][key]["per_unit"]}, "field": results["field"][key]}
                 items.append((dict(base, kind="prove", layer=key[0], width=key[1], length=length), inputs))
-        for (job, _), result in zip(items, run_stage("prove", items, workers)):
+        for (job, _), result in zip(items, stage_of("prove", items)):
             results["prove"][(job["layer"], job["width"], job["length"])] = result
 
         # the staged files must still be those the proofs read, so a damaged one reruns its writer
         for job, inputs in writes:
-            execute(job, inputs)
-        results["published"] = publish(results, kit_name, corner_name)
+            jobs.execute(job, inputs, kit)
+        results["published"] = publish_wires(results, kit.name, corner_name)
     return results
 
 
-# reference verdicts
+# the wires' gate: the reference rows, then the proofs
 
 def reference_verdicts(results, bounds):
     # extract figures per wire
@@ -756,78 +430,23 @@ def reference_verdicts(results, bounds):
         figures, _ = report.extract_figures(dict(results, wires=[(layer, width)]))
         for row, (figure, bound) in bounds.items():
             if figure not in figures:
-                raise FlowError(f"no figure {figure} of {report.label(layer, width)} for row {row}")
+                raise WireError(f"no figure {figure} of {report.label(layer, width)} for row {row}")
             if not figures[figure] <= bound:
                 missed.append({"wire": report.label(layer, width), "row": row, "figure": figure,
                                "value": figures[figure], "bound": bound})
     return missed
 
 
-# model publishing
-
-def models_folder(kit_name, corner_name):
-    return BUILD / "models" / kit_name / corner_name
-
-
-LEFTOVER = re.compile(r"\.(.+)\.(new|old|gone)")
-
-
-def repair_models(place):
-    # after a publication cut short, the old copy comes back unless the new one is in place
-    if not place.is_dir():
-        return
-    for entry in sorted(place.iterdir()):
-        match = LEFTOVER.fullmatch(entry.name)
-        if not match:
-            continue
-        if match.group(2) == "old" and not (place / match.group(1)).exists():
-            os.rename(entry, place / match.group(1))
-        else:
-            shutil.rmtree(entry)
-
-
-def replace_folder(target, files):
-    # two renames with the signals held, so that an interrupt leaves the old or the new copy whole
-    fresh = target.with_name(f".{target.name}.new")
-    old = target.with_name(f".{target.name}.old")
-    for leftover in (fresh, old):
-        if leftover.exists():
-            shutil.rmtree(leftover)
-    fresh.mkdir(parents=True)
-    for source, digest in files:
-        copy = fresh / source.name
-        shutil.copy(source, copy)
-        if file_hash(copy) != digest:
-            shutil.rmtree(fresh)
-            raise FlowError(f"{source.relative_to(ROOT)} changed after it was proved; run again")
-    with tools.signals_held():
-        if target.exists():
-            os.rename(target, old)
-        os.rename(fresh, target)
-    if old.exists():
-        shutil.rmtree(old)
-
-
-def withdraw(target):
-    if not target.exists():
-        return False
-    gone = target.with_name(f".{target.name}.gone")
-    with tools.signals_held():
-        os.rename(target, gone)
-    shutil.rmtree(gone)
-    return True
-
-
-def publish(results, kit_name, corner_name):
+def publish_wires(results, kit_name, corner_name):
     outcome = {"published": [], "missed": [], "left_out": [], "withdrawn": []}
-    place = models_folder(kit_name, corner_name)
+    place = (kit_name, corner_name)
     refused = {}
     for row in results["reference_missed"]:
         refused.setdefault(row["wire"], []).append(row)
     for layer, width in results["wires"]:
         written = results["write"][(layer, width)]
-        record = json.loads((folder(dict(kit=kit_name, corner=corner_name, layer=layer, width=width,
-                                         kind="write")) / "stamp").read_text())["files"]
+        record = json.loads((jobs.folder(dict(kit=kit_name, corner=corner_name, layer=layer, width=width,
+                                              kind="write")) / "stamp").read_text())["files"]
         proofs = {length: results["prove"][(layer, width, length)] for length in fit.UNSEEN_LENGTHS_UM}
         declared = claims.of(kit_name, corner_name, layer, width)
         wire = report.label(layer, width)
@@ -854,17 +473,14 @@ def publish(results, kit_name, corner_name):
         elif not forms:
             reason = "no claimed form passed its proof"
         if reason:
-            withdraw(place / wire)
+            publish.MODELS.withdraw(place, wire)
             outcome["withdrawn"].append(dict(kit=kit_name, corner=corner_name, wire=wire, reason=reason))
             continue
-        replace_folder(place / wire, [(ROOT / path, record[path]) for path in chosen])
+        publish.MODELS.replace(place, wire, [(jobs.ROOT / path, record[path]) for path in chosen])
         outcome["published"] += forms
 
     # withdraw wires not built
     built = {report.label(layer, width) for layer, width in results["built"]}
-    for entry in sorted(place.iterdir()) if place.is_dir() else []:
-        if entry.is_dir() and not LEFTOVER.fullmatch(entry.name) and entry.name not in built:
-            withdraw(entry)
-            outcome["withdrawn"].append(dict(kit=kit_name, corner=corner_name, wire=entry.name,
-                                             reason="not in the built set"))
+    outcome["withdrawn"] += [dict(kit=kit_name, corner=corner_name, wire=wire, reason="not in the built set")
+                             for wire in publish.MODELS.reconcile(place, built)]
     return outcome

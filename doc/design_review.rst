@@ -34,7 +34,7 @@ First review
      - Job stamps that hash only data let a planted fault reuse the clean build.
      - high
      - Every stamp hashes the job, its inputs, the zirc modules and deck templates that the job runs (finding 26), the kit files where the job reads them, the versions of Magic, ngspice and OpenSTA, and the versions of Python, numpy, scipy and klayout. The hash of every file a job wrote is recorded with it, and a missing or changed file reruns the job.
-     - ``tests/test_flow.py`` (``test_patched_copy_reruns``, ``test_patched_writer_keeps_fine_deck_stamps_and_patched_template_reruns_them``, ``test_damaged_staged_model_reruns_its_writer``, ``test_damaged_result_or_stamp_reruns``); the three ``[[fault]]`` entries
+     - ``tests/test_wires.py`` (``test_patched_copy_reruns``, ``test_damaged_staged_model_reruns_its_writer``, ``test_damaged_result_or_stamp_reruns``), ``tests/test_jobs.py`` (``test_patched_writer_keeps_fine_deck_stamps_and_patched_template_reruns_them``, ``test_each_fault_reruns_the_expected_kinds_and_never_the_fine_decks``); the three ``[[fault]]`` entries
    * - 5
      - klayout-pex gives no resistance without pin shapes, and nothing on the SG13G2 side was looked up by layer name.
      - high
@@ -122,7 +122,7 @@ Second review
      - Sign-off ran a sample, while the main command wrote every model before proving it.
      - high
      - Models are written to ``build/staging``, every written model is proved, and a claimed format is copied into ``build/models`` only where ``prove.verdict`` finds no miss at its claimed points. The staged files are checked against their recorded hashes after the proofs and again when copied. The main command builds the same set as CI, so every built model is judged by the sign-off, and it exits with code 1 naming a claimed model that missed.
-     - ``tests/test_prove.py`` (the verdict just past each bound, the worst pick in both orders); ``tests/test_flow.py`` (``test_publish_refuses_a_file_changed_after_its_proof``); the pending check of ``.ci/run`` (``tests/test_pending.py``)
+     - ``tests/test_prove.py`` (the verdict just past each bound, the worst pick in both orders); ``tests/test_wires.py`` (``test_publish_refuses_a_file_changed_after_its_proof``); the pending check of ``.ci/run`` (``tests/test_pending.py``)
    * - 20
      - ``signoff`` does not simulate ``three_state_disable`` entries.
      - medium
@@ -155,7 +155,7 @@ Third review
      - Publishing by measured error either fails correct models or hides faults: rows over every staged model fail a correct product, and rows over published models only let the far-end fault withhold every model and fail for want of a value.
      - high
      - ``zirc/claims.py`` declares the formats, the longest length and each format's least source resistance and ramp per kit, corner, layer and width before anything is measured. The unseen rows and the Elmore and alpha figures judge every claimed point of every built model, a narrowed claim needs a reason and its left-out points go to the pending list with their worst error, and the main command publishes only what passes and exits with code 1 naming a claimed model that missed. The OpenSTA length claim comes with the timed paths. The first SG13G2 claims were narrowed this way after the run of the default claims at commit 3e264e6: the TopMetal2 SPEFs to 1600 um (at 5000 um they missed by 9.52 and 5.08 % late and 8.63 % early in delay on 2, 4 and 10 um at 400 to 500 ohm and 15 ps; the review's TopMetal2 10 um case of -8.5 % at 400 ohm and 15 ps came out at 8.63 %), and the TopMetal2 4.0 um subcircuit to ramps of 100 ps and more, or 1000 ohm and more at 8 ps (6.32 % early at 1600 um, 500 ohm, 10 ps, 1 fF).
-     - ``tests/test_claims.py``, ``tests/test_prove.py``, ``tests/test_flow.py`` (``test_publish_withholds_a_claimed_miss_and_names_it``, ``test_publish_keeps_to_a_narrowed_claim``), ``tests/test_report.py``; the far-end capacitance fault fails ``unseen_delay_pct`` on value; pending row ``zirc:paths:timed``
+     - ``tests/test_claims.py``, ``tests/test_prove.py``, ``tests/test_wires.py`` (``test_publish_withholds_a_claimed_miss_and_names_it``, ``test_publish_keeps_to_a_narrowed_claim``), ``tests/test_report.py``; the far-end capacitance fault fails ``unseen_delay_pct`` on value; pending row ``zirc:paths:timed``
    * - 24
      - With an NLDM Liberty, ``ccs_ceff`` and ``prima`` return the numbers of ``dmp_ceff_elmore``, and the load-pin slew is up to 20 % low at 1600 um, so the long routes would be claimed for OpenSTA only up to about 400 um.
      - high
@@ -170,7 +170,7 @@ Third review
      - CI would exceed 60 minutes, because the reference grid costs 10.6 to 39.3 s per wire and length and a writer fault reran every reference deck when every stamp hashed every source.
      - high
      - A stamp hashes the job function, the zirc modules it names and those they import, the deck templates and scripts those modules name, the kit files only where the job runs the stack reader, and the tool and package versions. A writer change reruns only the write and prove jobs. The extract job also hashes the deck templates, because the extract module imports measure for its report figure. The CI sample at the other corners comes with the corners, and the reference grid's cost is a performance target. Each grid deck now runs one transient for each point to the point's own settle time, in place of all points stepped at the pace of the slowest, which is both faster and ten times finer for the fast points. In the run of 2026-12-20 at commit d4a6b02, eight jobs at a time, a fine deck's grid took 10 to 15 s for met1 0.14 um and 16 to 18 s for met3 0.30 um per unseen length at 69 points, and 3 and 5 s at a fit length's 18 points, by the whole-second times of its deck and log files (14.1 to 16.3 s, 26.1 to 28.3 s, 3.9 and 6.5 s in ngspice's elapsed time at commit 2ee1bb1).
-     - ``tests/test_flow.py`` (``test_stamps_hash_the_modules_each_job_runs``, ``test_patched_writer_keeps_fine_deck_stamps_and_patched_template_reruns_them``); CI on two cores in 5 min 27 s at commit d4a6b02 (finding 10)
+     - ``tests/test_jobs.py`` (``test_stamps_hash_the_modules_each_job_runs``, ``test_patched_writer_keeps_fine_deck_stamps_and_patched_template_reruns_them``); CI on two cores in 5 min 27 s at commit d4a6b02 (finding 10)
 
 Fourth review
 -------------
@@ -205,7 +205,7 @@ Probes of the built flow in fresh clones, a second field solution of the nine SG
      - A 20-minute wire budget cannot be met by halving the fine decks, because about nine tenths of the rows' time is fine decks and the faults gain little from it. At commit 2c32bd7 CI took 55 min 10 s on two cores with 13 wires in the sample.
      - high
      - The fine deck's floor falls from 200 to 100 sections, held by a section check that reruns the fastest ramp of each source class with every load at every unseen length on the fine deck built with twice its sections, within a tenth of the unseen bound (``grid_sections_pct`` 0.5 % and ``grid_sections_ps`` 0.2 ps). Each grid point is stepped at a 300th of its settle time at most, in place of a 1000th, held by the step check at ten times the steps. The CI sample is the plan's fixed list (every layer at its least width, the top layer at its widest and every wire with a narrowed claim), and the extract bench runs it too, so each SG13G2 fault reruns 10 klayout-pex runs in place of 16.
-     - The section-check rows; ``tests/test_measure.py`` (``test_section_check_runs_the_finer_deck_by_hand``), ``tests/test_flow.py`` (``test_unseen_fine_job_checks_its_grid_on_twice_the_sections``, ``test_sample_is_the_rule_of_the_plan``), ``tests/test_report.py`` and ``tests/test_figures.py`` (a section check just past a tenth of the bound fails ``make run``); the processor time and CI time under finding 10 and on *Results*
+     - The section-check rows; ``tests/test_measure.py`` (``test_section_check_runs_the_finer_deck_by_hand``), ``tests/test_wires.py`` (``test_unseen_fine_job_checks_its_grid_on_twice_the_sections``, ``test_sample_is_the_rule_of_the_plan``), ``tests/test_report.py`` and ``tests/test_figures.py`` (a section check just past a tenth of the bound fails ``make run``); the processor time and CI time under finding 10 and on *Results*
    * - 31
      - A plate row that chooses the reading it passes cannot fail, because a reader that drops the field oxide still lies inside 31 to 43 aF/um2 with the Trench kept.
      - high
@@ -215,7 +215,7 @@ Probes of the built flow in fresh clones, a second field solution of the nine SG
      - A narrowed claim at a corner other than the typical one lies outside a sample that takes narrowed wires at the typical corner only, so CI would write no left-out row for it.
      - high
      - The sample holds every wire with a narrowed claim by a rule that a test checks against the built set and the claims. Only the typical corner of each kit is built, so no other corner has a claim yet.
-     - ``tests/test_flow.py`` (``test_sample_is_the_rule_of_the_plan``); the pending check of ``.ci/run``
+     - ``tests/test_wires.py`` (``test_sample_is_the_rule_of_the_plan``); the pending check of ``.ci/run``
    * - 33
      - A rename onto a non-empty folder fails, so publishing by rename needs two renames, and an interrupt between them leaves neither copy. ``r_node`` is the project's own row, not a locked one.
      - medium
@@ -225,7 +225,7 @@ Probes of the built flow in fresh clones, a second field solution of the nine SG
 Fifth review
 ------------
 
-A review of one job control, one kit interface and one publisher per tree, from the requirements, the plan and the code at commit a0e1dc8, gave findings 34 to 38 by reading and in a scratch copy of the package. Finding 39 came from CI on a clean clone and finding 40 from a mutation run of the same commit. Findings 39 and 40 are repaired. Findings 34 to 38 belong to the shared job control, the kit modules and the publisher of Liberty files, which are not built yet, and are entered as not repaired.
+A review of one job control, one kit interface and one publisher per tree, from the requirements, the plan and the code at commit a0e1dc8, gave findings 34 to 38 by reading and in a scratch copy of the package. Finding 39 came from CI on a clean clone and finding 40 from a mutation run of the same commit. Findings 39 and 40 were repaired first, and findings 34 to 38 with the move to ``zirc/jobs.py``, ``zirc/kits/``, ``zirc/wires.py`` and ``zirc/publish.py``. The parts of findings 35 and 37 that belong to the cells (the Liberty's own gate and the cells' kit facts) come with the characteriser.
 
 .. list-table::
    :header-rows: 1
@@ -239,28 +239,28 @@ A review of one job control, one kit interface and one publisher per tree, from 
    * - 34
      - With the kit passed to the jobs as an object, a stamp that starts from the job's own source misses the kit modules, so the swapped-layer fault would rerun nothing, while a stamp of the whole jobs module would rerun every fine deck for the writer fault.
      - high
-     - Not repaired yet. The kit is still a name that each job looks up through ``zirc/stack.py``, which the stamps reach from the job's source, so the fault does not arise before the kit object does.
-     - none yet
+     - A kind registers whether it takes the kit object. The reach starts from the job function and the helpers of its own module, found through the function's own globals, and follows the package's imports (relative ones and subpackages included); for a kind that takes the kit object the stamp hashes the kit's module with its imports and the kit's files. The swapped-row patches moved with the layer tables into ``zirc/kits/sky130a.py`` and ``zirc/kits/sg13g2.py``.
+     - ``tests/test_jobs.py`` (``test_each_fault_reruns_the_expected_kinds_and_never_the_fine_decks``: each of the six patches applied to a copy, and the stamps of one job of each kind compared for the same inputs; ``test_stamps_hash_the_modules_each_job_runs`` for eleven edited files and both kits; ``test_helpers_are_found_through_the_job_function_own_globals``; ``test_imports_are_followed_in_every_form``; ``test_patched_writer_keeps_fine_deck_stamps_and_patched_template_reruns_them``, where the swapped rows rerun the extraction and not the fine deck); the faults of both ``signoff run`` configurations in CI
    * - 35
      - The wires' reference gate has no row that can judge a Liberty, and withdrawing a whole library for one missed arc would take the timed paths' Liberty away.
      - high
-     - Not repaired yet. Publishing serves the wire models only.
-     - none yet; pending row ``zirc:liberty:six-cells``
+     - ``zirc/publish.py`` gives the staging folder, the atomic replacement and the reconciliation of one tree. The wires' gate (the reference rows and the proofs) stays in ``zirc/wires.py``. The Liberty's own gate and its declaration of left-out cells and arcs come with the characteriser.
+     - ``tests/test_publish.py`` and ``tests/test_wires.py`` (the wires' gate through the shared publisher); pending row ``zirc:liberty:six-cells`` for the Liberty's gate
    * - 36
      - The build lock is not re-entrant, so a run that calls another run waits on itself.
      - high
-     - Not repaired yet. No run calls another run today.
-     - none yet
+     - The lock is taken once per process and counted; the file is locked at the first hold and released at the last, and a second process still waits and says so.
+     - ``tests/test_jobs.py`` (``test_a_nested_run_finishes_while_a_second_process_waits``: an extraction run of met1 0.14 um inside a held lock finishes while a second process waits, and the second gets the lock after the first lets go; ``test_the_count_rises_and_falls_with_each_hold``; ``test_a_failure_inside_a_nested_hold_releases_the_lock``). With the count taken out of ``locked``, all three fail, the first after its 120 s wait for a line.
    * - 37
      - The kit interface lacks the device models, netlists and layouts that the cell decks need.
      - medium
-     - Not repaired yet. The cells are not built.
-     - none yet; pending row ``zirc:liberty:six-cells``
+     - Each kit is one module of ``zirc/kits/`` behind one interface, resolved once a run, and no module outside it branches on a kit's name or extraction method. The cells' facts join that interface with the characteriser, where they are first used.
+     - ``tests/test_kits.py``; pending row ``zirc:liberty:six-cells`` for the cells' facts
    * - 38
      - One reconciliation for two built sets would remove the other kind's folders.
      - medium
-     - Not repaired yet. Only wire models are published.
-     - none yet
+     - One tree and one publisher per kind: wire models under ``build/models`` and the Liberty of a kit and corner under ``build/liberty``, each with its own staging folder, and each reconciling only its own tree.
+     - ``tests/test_publish.py`` (``test_each_publisher_leaves_the_other_tree_whole``: a wire model and a Liberty of the same kit and corner published, then each publisher reconciled alone with a built set that holds nothing of the other tree; ``test_each_tree_has_its_own_staging``)
    * - 39
      - The suite's outcome rested on numpy's SIMD kernels. On a host with AVX2 and no AVX-512, ``test_refine_just_inside_and_past_the_search_range[just_past-start_high]`` failed at commit a0e1dc8, because least squares, started 2 % of the span past the search range with R2 ten thousand times too large, settled inside the range on a cell with R2 at 15.9 kohm against the known 2 ohm and an RMS residual of 0.020, and ``refine`` returned it. Under numpy's baseline kernels the same start ended at the edge of the range and was refused.
      - high
@@ -300,7 +300,7 @@ A second reading of the plan, with nothing simulated, raised five cases. Each he
      - The sign-off judged a sample, and the main command wrote every model before proving it.
      - 19, 23
      - Already handled: staging, a full proof of every written model, and publishing only what passes at its claimed points; the main command exits with code 1 naming a claimed miss.
-     - ``tests/test_flow.py`` (``test_publish_withholds_a_claimed_miss_and_names_it``); the pending check of ``.ci/run``
+     - ``tests/test_wires.py`` (``test_publish_withholds_a_claimed_miss_and_names_it``); the pending check of ``.ci/run``
    * - 4
      - The fine deck had no skin effect, so R2 and L2 were never fitted and high-frequency alpha would be under half its value on wide top metal.
      - 18
@@ -396,19 +396,19 @@ Running ``make run`` and ``.ci/run`` in fresh clones at 0ffa6c5, and at 2c32bd7 
      - Test
    * - With ``PDK_ROOT`` unset, the layer table came from the default kit folder while Magic was started without ``PDK_ROOT``, and the kit's Magic start-up file looked for the tech file under the home folder, so every extraction failed.
      - The kit root is resolved once (``$PDK_ROOT``, or ``/opt/pdk``) and Magic is started with it as its ``PDK_ROOT``. A root that does not hold the kit's Magic tech file ends the run in one line with exit code 2.
-     - ``tests/test_stop.py`` (``test_an_interrupted_run_ends_in_one_line_and_the_next_resumes``, whose runs take the default root with an empty HOME), ``tests/test_flow.py`` (``test_root_without_the_kit_ends_in_one_line``), ``tests/test_stack.py``
+     - ``tests/test_stop.py`` (``test_an_interrupted_run_ends_in_one_line_and_the_next_resumes``, whose runs take the default root with an empty HOME), ``tests/test_wires.py`` (``test_root_without_the_kit_ends_in_one_line``), ``tests/test_stack.py``
    * - ``python -m zirc run --layer met3`` published its models and then failed because the inductance check point lies on met1.
      - A run of part of the set names each check whose point it did not run and passes, and the whole set fails without the point.
      - ``tests/test_figures.py`` (``test_part_of_the_set_names_the_checks_it_did_not_run``)
    * - A job's stamp hashed the job function and the modules it names, but not the functions of the flow module that the job calls (the fine deck's give-back check and capacitance frequency), so an edit of those reran nothing.
      - The stamp also hashes the source of every function of the flow module that the job calls, and the modules that those functions name.
-     - ``tests/test_flow.py`` (``test_stamps_hash_the_flow_functions_a_job_calls``)
+     - ``tests/test_jobs.py`` (``test_helpers_are_found_through_the_job_function_own_globals``, ``test_a_changed_helper_or_limit_changes_the_stamp``), where the helpers are those of the job function's own module since finding 34
    * - The ``.ext`` reader did not read the ``tech`` line, so an extraction made with another kit's tech file would be read as sky130A.
      - The tech line must name the tech of the kit's Magic tech file, read from its ``tech`` section.
      - ``tests/test_extract.py`` (a tech line naming nokit, a missing tech line), ``tests/test_stack.py``
    * - A job's flow helpers were found by every call in its source, so ``peer.run`` in the klayout-pex job named the flow's own ``run`` and hashed every module that it names; the job reran after edits that it never runs.
      - Only calls by a bare name count.
-     - ``tests/test_flow.py`` (``test_stamps_hash_the_modules_each_job_runs``: an edit of ``peer.py`` reruns the klayout-pex job only, and a deck template does not rerun it)
+     - ``tests/test_jobs.py`` (``test_stamps_hash_the_modules_each_job_runs``, ``test_reach_of_each_kind``), where only the global names that a job's code loads count since finding 34. The klayout-pex job's own reach is ``draw``; ``peer.py`` is reached through the SG13G2 kit module, so an edit of it reruns the SG13G2 jobs that take the kit object
    * - ``readers.sta_read`` bound its netlist at definition, so the test of a clone whose path has a space read the netlist at its first place, not the spaced copy.
      - The netlist is taken at call time.
      - ``tests/test_readers.py`` (``test_paths_with_a_space_are_read``, ``test_sg13g2_spef_is_read_behind_its_own_cells``)

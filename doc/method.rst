@@ -6,9 +6,11 @@ zirc characterises one straight wire of a given kit, layer, width and corner at 
 Runs
 ----
 
-A job's stamp hashes the job, its inputs, the source of the job's function and of every function of the flow module that it calls, the zirc modules that these functions name and every zirc module that those import in turn, the deck templates and OpenSTA scripts that these modules name, the kit files where the job's modules include the stack reader (the extraction and field jobs), the versions of Magic, ngspice and OpenSTA, and the versions of Python, numpy, scipy and klayout. A change to the writer therefore reruns the write and prove jobs only, and a change to a deck template reruns every job whose modules name it. The extract job hashes the deck templates too, because the extract module imports measure for its report figure. Beside the stamp each job records the hash of every file it wrote, its ``result.json`` included. A job is run again when its stamp differs, when a recorded file is missing or has another hash, or when its result does not parse. The staged models are checked against their record once more after the proofs, and a published copy must have the recorded hash.
+Job control is one module, ``zirc/jobs.py``, for every kind of job. A kind registers its function, its run folder below ``build/runs`` and whether it takes the kit object. The wire kinds are extract, peer, field, fine, fit, study, write and prove (``zirc/wires.py``), and extract, peer, field and study take the kit object. The kit is resolved once at the start of a run into an object of ``zirc/kits/`` (``sky130a.py`` or ``sg13g2.py``), which gives the kit files, the corners with their Liberty names, the layer table of a corner, the extraction of a drawn wire, the peer extraction where the kit has one, the R' and C' references of a corner with the sign-off rows that hold them, the tools that the kit needs, and the driver, load and netlist of the SPEF reader. No module outside ``zirc/kits/`` branches on a kit's name or extraction method. The built set, the CI sample and the claims are tables of the wires keyed by kit name.
 
-The jobs of a stage run in a pool of worker processes, one job and one ngspice run at a time each. The workers are spawned, so they hold no handle on the build folder's lock, and they and every tool they start are killed by the kernel when the process that started them dies. Every zirc process runs numpy's BLAS on one thread, so the results do not depend on the core count. The run prints a line on standard error at every tenth of a stage's jobs, with the count of jobs done and rerun and the time since the stage started, and a failed job names its run folder. Set-up faults are found before the first job and end the run with one line and exit code 2: an unknown kit, corner, layer or width, a missing tool or kit file, a kit root that does not hold the kit's Magic tech file, a ``ZIRC_KPEX`` that is not an executable file, a kit file that does not parse (the layer table is read at set-up, and an ITF error names the file and the line), a process specification that ``pdftotext`` cannot read, a build folder that cannot be written (each folder that the run writes is probed with a file), and a signoff configuration without a reference row. A run that finds the build folder's lock held says so in one line and waits. SIGINT or SIGTERM in the run's own process cancels the queued jobs, kills the workers and every process below them (klayout-pex starts processes of its own, which would not die with the worker), prints one line and exits with code 130 or 143. The signal handler only records the first signal, because an exception raised from a handler lands wherever the main thread is, and Python discards one raised inside the logging module's after-fork hook while a tool starts. The run acts on the recorded signal while it waits for the workers, a tool or the lock (each wait looks every 0.1 s), before a tool starts and after it returns, between the jobs of a serial stage, and once the run's work and its printing are done, so a signal that came while the run failed or finished still ends it with the signal's exit code. The workers start with both signals held and then ignore SIGINT, so Ctrl-C at a terminal, which signals the whole process group, reaches the run's own process only. A job writes its ``result.json`` and its stamp each to a side file that is renamed into place, the stamp last, so an interrupt leaves either a whole record or none and the next run resumes from the finished jobs. The kit root is ``$PDK_ROOT``, or ``/opt/pdk`` when it is unset, and Magic is started with that same root as its ``PDK_ROOT``, because the kit's Magic start-up file otherwise looks for its tech file under the home folder. A run limited to some wires reports the checks of those wires and names each check whose point it did not run (the inductance check on met1 at 0.14 um), while a run of the whole set fails when a check point is missing.
+A job's stamp hashes the job, its inputs, the source of the job's function and of the functions of its own module that it reaches (found through the function's own globals, so that the finder in ``jobs.py`` sees the helpers of ``wires.py``), the numbers and texts of that module that they read, the zirc modules that these functions name and every zirc module that those import in turn (relative imports and subpackages included, with the start-up module of each package passed), the deck templates and OpenSTA scripts that these modules name, the versions of the kit's tools, ngspice and OpenSTA, and the versions of Python, numpy, scipy and klayout. For a kind that takes the kit object, the stamp also hashes the kit's module with every zirc module that it imports and the kit's files with the Liberty of the corner. The reach never starts from the whole module that defines the jobs, because ``wires.py`` imports the writers, and a change to the writer would then rerun every fine deck. ``zirc/jobs.py`` is outside every reach, because it runs every kind alike and computes no figure. A change to the writer therefore reruns the write and prove jobs only, a change to a kit module or to a module that it imports (the Magic and tech-data readers, the references, the field solver) reruns the jobs that take the kit, and a change to a deck template reruns every job whose reach names it. Beside the stamp each job records the hash of every file it wrote, its ``result.json`` included. A job is run again when its stamp differs, when a recorded file is missing or has another hash, or when its result does not parse. The staged models are checked against their record once more after the proofs, and a published copy must have the recorded hash.
+
+The jobs of a stage run in a pool of worker processes, one job and one ngspice run at a time each. The workers are spawned, so they hold no handle on the build folder's lock, and each job travels with its kind, so that a worker imports the module that registers it. The workers and every tool they start are killed by the kernel when the process that started them dies. Every zirc process runs numpy's BLAS on one thread, so the results do not depend on the core count. The build folder's lock is taken once per process and counted, so a run that calls another run inside it takes it again without waiting, while a second process waits and says so. SIGINT or SIGTERM in the run's own process cancels the queued jobs, kills the workers and every process below them (klayout-pex starts processes of its own, which would not die with the worker), prints one line and exits with code 130 or 143. The signal handler only records the first signal, because an exception raised from a handler lands wherever the main thread is, and Python discards one raised inside the logging module's after-fork hook while a tool starts. The run acts on the recorded signal while it waits for the workers, a tool or the lock (each wait looks every 0.1 s), before a tool starts and after it returns, between the jobs of a serial stage, and once the run's work and its printing are done, so a signal that came while the run failed or finished still ends it with the signal's exit code. The workers start with both signals held and then ignore SIGINT, so Ctrl-C at a terminal, which signals the whole process group, reaches the run's own process only. A job writes its ``result.json`` and its stamp each to a side file that is renamed into place, the stamp last, so an interrupt leaves either a whole record or none and the next run resumes from the finished jobs. Magic is started with the kit root as its ``PDK_ROOT``, because the kit's Magic start-up file otherwise looks for its tech file under the home folder.
 
 Layer table
 -----------
@@ -76,14 +78,14 @@ An RC model holds where the wire's inductance does not shape the response. Three
 Written models
 --------------
 
-The subcircuit holds every kept element. The SPEF holds the RC part: the series branch's DC resistance and C1, with half of each cell's shunt and half of the end capacitance at each end, between ``u_drv:X`` and ``u_load:A``. Both are written for all eight lengths into ``build/staging``, with ``model.json`` holding the cell, the end capacitance, the regressed R' and C', the cell length and the claims.
+The subcircuit holds every kept element. The SPEF holds the RC part: the series branch's DC resistance and C1, with half of each cell's shunt and half of the end capacitance at each end, between ``u_drv:X`` and ``u_load:A``. Both are written for all eight lengths into ``build/staging/models``, with ``model.json`` holding the cell, the end capacitance, the regressed R' and C', the cell length and the claims.
 
 Claims
 ------
 
 What each model promises is declared in ``zirc/claims.py`` before anything is measured, per kit, corner, layer and width: for each format the longest length, the least source resistance and ramp (10 % to 90 %), as pairs of which a point must reach one, and the slowest ramp. By default the subcircuit is claimed for 50 ohm and 10 ps and more, and for 1000 ohm and 8 ps and more, and the SPEF for 400 ohm and 15 ps and more, and for 1000 ohm and 8 ps and more; both for ramps up to 2 ns, loads of 1 to 50 fF and lengths up to 5000 um. The slowest ramp, 2 ns from 10 % to 90 %, is a slew of 1.5 ns from 20 % to 80 %, the ``max_transition`` of the sky130_fd_sc_hd Liberty. Every edge of a claim (its least sources and ramps and its slowest ramp at each least source) must be a simulated point. The claim is written into the header comment of each SPEF and subcircuit (a length beyond the claim says so), into ``model.json`` and into ``build/reports/KIT_CORNER_claims.csv``. A claim narrower than the default must carry its measured reason, and the points it leaves out are reported with their worst error in ``KIT_CORNER_left_out.csv``, which ``signoff/pending`` must name.
 
-Publishing takes the staged files of a wire that met its reference rows and whose claimed forms passed their proofs, with ``model.json`` only beside at least one form. The files are copied into a hidden folder beside the published one and checked against their recorded hashes. The old folder is then renamed aside and the new one into place with SIGINT and SIGTERM held off, and the old one is removed. A plain rename onto a folder that holds files fails, so the swap needs two renames, and a run repairs a leftover at start-up: an old copy comes back when no published folder stands in its place, and any other leftover is removed. A wire that missed a reference row or has no passing form is withdrawn the same way, and after the verdicts every folder of a wire that is not in the built set is withdrawn too, so ``build/models`` holds only built wires whose references and proofs passed.
+Each kind of published output has its own tree and its own publisher in ``zirc/publish.py``: wire models under ``build/models/KIT/CORNER/LAYER_wWIDTH``, and the Liberty of a kit and corner under ``build/liberty/KIT/CORNER``. Both share the staging folder, the atomic replacement and the reconciliation, and each reconciles only its own tree with its own built set, so the wire publisher never removes a Liberty folder. The gate is each publisher's own. The wires' gate is the reference rows and the proofs. Publishing takes the staged files of a wire that met its reference rows and whose claimed forms passed their proofs, with ``model.json`` only beside at least one form. The files are copied into a hidden folder beside the published one and checked against their recorded hashes. The old folder is then renamed aside and the new one into place with SIGINT and SIGTERM held off, and the old one is removed. A plain rename onto a folder that holds files fails, so the swap needs two renames, and a run repairs a leftover at start-up: an old copy comes back when no published folder stands in its place, and any other leftover is removed. A wire that missed a reference row or has no passing form is withdrawn the same way, and after the verdicts every folder of a wire that is not in the built set is withdrawn too, so ``build/models`` holds only built wires whose references and proofs passed.
 
 The report tables under ``build/reports`` are merged by wire. A run replaces the rows of the wires it ran, keeps the rows of every other built wire as they were written, drops the rows of a wire that is no longer built, and adds a ``run`` column with its run label (the date and ``git describe``) to every row. The tables are read and checked before any is replaced, each is written to a side file and renamed into place with the signals held, and the run prints which wires the tables hold and from which run. ``KIT_CORNER_summary.csv`` is computed from the merged unseen rows. The separation-frequency plot shows the wires of the last run only.
 

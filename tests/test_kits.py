@@ -1,4 +1,6 @@
+import ast
 import re
+from pathlib import Path
 
 import pytest
 
@@ -91,3 +93,33 @@ def test_peer_lengths():
     assert kits.resolve("ihp-sg13g2").peer_lengths_um == (200.0, 800.0)
     with pytest.raises(stack.KitError, match="kit sky130A has no peer extraction"):
         kits.resolve("sky130A").peer("wire.gds", "work")
+
+
+def branches_on_a_kit(text):
+    # comparisons with a kit's name, and any use of an extraction method
+    found = []
+    for node in ast.walk(ast.parse(text)):
+        if isinstance(node, ast.Compare):
+            values = [node.left] + node.comparators
+            if any(isinstance(value, ast.Constant) and value.value in NAMES for value in values):
+                found.append(node.lineno)
+        elif isinstance(node, (ast.Attribute, ast.Name)) and (getattr(node, "attr", None) or node.id) in (
+                "extraction", "MAGIC", "TECH_DATA"):
+            found.append(node.lineno)
+    return found
+
+
+def test_no_module_outside_the_kits_branches_on_a_kit():
+    package = Path(kits.__file__).parent.parent
+    found = {path.name: branches_on_a_kit(path.read_text()) for path in sorted(package.glob("*.py"))}
+    assert {name: lines for name, lines in found.items() if lines} == {}
+
+
+@pytest.mark.parametrize("text, lines", [
+    ('if kit == "sky130A":\n    pass\n', [1]),
+    ('x = "ihp-sg13g2" != name\n', [1]),
+    ("if chosen.extraction == method:\n    pass\n", [1]),
+    ('table = {"sky130A": 1}\nx = table[name]\n', []),
+])
+def test_the_branch_finder_sees_a_comparison_and_an_extraction_method(text, lines):
+    assert branches_on_a_kit(text) == lines

@@ -283,6 +283,16 @@ def test_numerical_libraries_run_one_thread():
 
 
 @pytest.mark.parametrize("kit, corner", [("sky130A", "tt"), ("ihp-sg13g2", "typ")])
+def test_the_first_wire_built_is_the_thin_layer_at_its_least_width(kit, corner):
+    # the inductance check is held there
+    built = wires.BUILT[kit][corner]
+    first = built[0][0]
+    assert built[0] == (first, min(width for layer, width in built if layer == first))
+    assert first == min((layer for layer, _ in built), key=lambda layer: kits.resolve(kit).layer_table(corner)[layer]
+                        .height_um)
+
+
+@pytest.mark.parametrize("kit, corner", [("sky130A", "tt"), ("ihp-sg13g2", "typ")])
 def test_sample_is_the_rule_of_the_plan(kit, corner):
     # every layer at its least width, the top layer at its widest, and every wire with a narrowed claim
     built = wires.BUILT[kit][corner]

@@ -83,12 +83,11 @@ def extract_sample(kit_name, corner):
 
 
 def proved(kit_name, corner, workers=None, layer=None, width=None, sample=False):
-    chosen, corner = resolved(kit_name, corner)
-    results = wires.run(chosen, corner, "prove", workers, layer, width, sample)
-    kit = chosen.name
-    built = wires.wires_of(kit, corner, sample=sample)
-    wire_figures, rows, highs, steps, sections, studies, checked, held = report.write_wires_reports(results, kit,
-                                                                                                   corner, built)
+    kit, corner = resolved(kit_name, corner)
+    results = wires.run(kit, corner, "prove", workers, layer, width, sample)
+    built = wires.wires_of(kit.name, corner, sample=sample)
+    wire_figures, rows, highs, steps, sections, studies, checked, held = report.write_wires_reports(
+        results, kit.name, corner, built)
     outside = report.unclaimed_misses(rows)
     notes = [f"{sum(not row['claimed'] for row in rows)} simulated values (each a delay or a slew) lie outside their "
              f"form's claim; {len(outside)} of them miss the bound"]
@@ -116,7 +115,7 @@ def proved(kit_name, corner, workers=None, layer=None, width=None, sample=False)
     misses += [f"fine deck {row['label']}: {row['point']} {row['quantity']} moves by {row['error']:.3g} {row['kind']} "
                f"at twice the sections" for row in report.step_misses(sections)]
     notes += held
-    return reference_figures(results, kit, corner), wire_figures, notes, misses
+    return reference_figures(results, kit.name, corner), wire_figures, notes, misses
 
 
 def study_note(row):
@@ -139,15 +138,15 @@ def validity_notes(rows):
     return notes
 
 
-def full(kit, corner, workers=None, layer=None, width=None):
-    references, wire_figures, notes, misses = proved(kit, corner, workers, layer, width)
+def full(kit_name, corner, workers=None, layer=None, width=None):
+    references, wire_figures, notes, misses = proved(kit_name, corner, workers, layer, width)
     failed = "missed: " + "; ".join(misses) if misses else None
     return dict(references, **wire_figures), notes, failed
 
 
-def wire_sample(kit, corner, workers=None, layer=None, width=None):
+def wire_sample(kit_name, corner, workers=None, layer=None, width=None):
     # rows judge misses on value
-    _, wire_figures, notes, misses = proved(kit, corner, workers, layer, width, sample=True)
+    _, wire_figures, notes, misses = proved(kit_name, corner, workers, layer, width, sample=True)
     return wire_figures, notes + [f"missed: {line}" for line in misses], None
 
 

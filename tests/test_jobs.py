@@ -104,12 +104,12 @@ def test_imports_are_followed_in_every_form(tmp_path, clean_package):
     shutil.copytree(clean_package, copy)
     field = copy / "field.py"
     text = field.read_text()
-    assert jobs.job_modules.__wrapped__("fine", copy) == ("__init__", "decks", "field", "measure", "tools")
+    assert jobs.job_modules("fine", copy) == ("__init__", "decks", "field", "measure", "tools")
     for line, module in (("from .writers import ladder", "writers"), ("from . import prove", "prove"),
                          ("from .kits import sky130a", "kits.sky130a"), ("import zirc.claims", "claims"),
                          ("from zirc import readers", "readers")):
         field.write_text(text.replace("from . import tools", f"from . import tools\n{line}"))
-        found = jobs.job_modules.__wrapped__("fine", copy)
+        found = jobs.job_modules("fine", copy)
         assert module in found, line
         # a subpackage brings its own start-up module
         assert ("kits" in found) == module.startswith("kits"), line
@@ -127,7 +127,7 @@ def test_a_module_that_is_not_in_the_copy_fails(tmp_path, clean_package):
     shutil.copytree(clean_package, copy)
     (copy / "measure.py").unlink()
     with pytest.raises(jobs.JobError, match="module zirc.measure is not in"):
-        jobs.job_modules.__wrapped__("fine", copy)
+        jobs.job_modules("fine", copy)
 
 
 def helper_of_this_module(value):

@@ -183,15 +183,12 @@ def reach_files(names, package):
     return modules + templates
 
 
-@functools.lru_cache(maxsize=None)
+def job_reach(kind_name, package=PACKAGE):
+    return module_reach(named_modules(own_helpers(KINDS[kind_name].function)), package)
+
+
 def job_modules(kind_name, package=PACKAGE):
-    functions = own_helpers(KINDS[kind_name].function)
-    return tuple(sorted(short_name(name) for name in module_reach(named_modules(functions), package)))
-
-
-def job_files(kind_name, package=PACKAGE):
-    return reach_files([f"{PACKAGE_NAME}.{name}" if name != "__init__" else PACKAGE_NAME
-                        for name in job_modules(kind_name, package)], package)
+    return tuple(sorted(short_name(name) for name in job_reach(kind_name, package)))
 
 
 def hash_files(digest, paths, package):
@@ -207,7 +204,7 @@ def sources_hash(kind_name, package=PACKAGE):
     for function in functions:
         digest.update(inspect.getsource(function).encode())
     digest.update(json.dumps(plain_values(functions), sort_keys=True).encode())
-    hash_files(digest, job_files(kind_name, package), package)
+    hash_files(digest, reach_files(job_reach(kind_name, package), package), package)
     return digest.hexdigest()
 
 

@@ -307,9 +307,9 @@ def setup(kit, corner_name):
     jobs.tool_versions(kit)
     jobs.kit_hash(kit, corner_name)
     kit.layer_table(corner_name)
-    places = [jobs.BUILD / "runs" / kit.name / corner_name, publish.MODELS.staging(kit.name, corner_name),
-              publish.MODELS.place(kit.name, corner_name), jobs.BUILD / "reports"]
     models = publish.MODELS.place(kit.name, corner_name)
+    places = [jobs.BUILD / "runs" / kit.name / corner_name, publish.MODELS.staging(kit.name, corner_name), models,
+              jobs.BUILD / "reports"]
     if models.is_dir():
         places += sorted(path for path in models.iterdir() if path.is_dir())
     jobs.writable(places)

@@ -32,6 +32,7 @@ tools:
 run: tools .venv/ready .kpex/ready
 	$(TOOLS_PATH) $(PYTHON) -m zirc run --kit sky130A
 	$(TOOLS_PATH) $(PYTHON) -m zirc run --kit ihp-sg13g2
+	$(TOOLS_PATH) $(PYTHON) -m zirc cells --kit sky130A
 
 # numpy with every dispatched kernel group of x86-64 turned off, so that a test whose outcome rests on the kernels
 # that numpy picks for the host fails here on any host
@@ -46,3 +47,5 @@ test: tools .venv/ready .kpex/ready
 	$(TOOLS_PATH) $(BASELINE) $(PYTHON) -m pytest -q tests/test_fit.py
 	$(TOOLS_PATH) signoff run signoff/zirc_sky130.toml
 	$(TOOLS_PATH) signoff run signoff/zirc_sg13g2.toml
+	$(TOOLS_PATH) $(PYTHON) -m zirc cells --kit sky130A
+	$(TOOLS_PATH) signoff run signoff/zirc_sky130_cells.toml

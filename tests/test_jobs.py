@@ -89,9 +89,11 @@ def test_reach_of_each_kind():
     assert jobs.job_modules("fine") == ("__init__", "decks", "field", "measure", "tools")
     # the extract job names no kit module, so the kit's own reach goes into the stamp of every kind that takes it
     assert jobs.job_modules("extract") == ("__init__", "draw")
-    assert [kind for kind, entry in jobs.KINDS.items() if entry.takes_kit] == ["extract", "peer", "field", "study"]
-    assert jobs.kit_modules(KITS["sky130A"]) == ("__init__", "decks", "extract", "field", "kits", "kits.sky130a",
-                                                 "measure", "reference", "stack", "tools")
+    assert {kind for kind, entry in jobs.KINDS.items()
+            if entry.takes_kit and entry.folder is wires.wire_folder} == {"extract", "peer", "field", "study"}
+    # the cells' netlists come from the kit, so their module is in the kit's reach
+    assert jobs.kit_modules(KITS["sky130A"]) == ("__init__", "cells", "cells.netlist", "decks", "extract", "field",
+                                                 "kits", "kits.sky130a", "measure", "reference", "stack", "tools")
     assert jobs.kit_modules(KITS["ihp-sg13g2"]) == ("__init__", "decks", "extract", "field", "kits", "kits.sg13g2",
                                                     "measure", "peer", "reference", "stack", "tools")
     # the writer and the job control are outside the reach of the fine decks

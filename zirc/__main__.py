@@ -28,10 +28,19 @@ def main(argv=None):
     run.add_argument("--jobs", type=int, default=None, help=HELP["jobs"])
     run.add_argument("--layer", default=None, help=HELP["layer"])
     run.add_argument("--width", type=float, default=None, help=HELP["width"])
+    cells = commands.add_parser("cells", help="characterise the kit's driver and load cells into a Liberty file",
+                                description="Characterise the cells that the kit's cells configuration lists, on "
+                                            "the netlist that it names, into the project's Liberty file of one "
+                                            "corner under build/liberty. Jobs whose stamps match are not run again.")
+    cells.add_argument("--kit", default="sky130A", help=HELP["kit"])
+    cells.add_argument("--corner", default=None, help=HELP["corner"])
+    cells.add_argument("--jobs", type=int, default=None, help=HELP["jobs"])
     options = parser.parse_args(argv)
     if options.jobs is not None and options.jobs < 1:
         parser.error("--jobs must be 1 or more")
 
+    if options.command == "cells":
+        return figures.emit(figures.cells, options.kit, options.corner, options.jobs)
     chosen = figures.extract if options.stage == "extract" else figures.full
     return figures.emit(chosen, options.kit, options.corner, options.jobs, options.layer, options.width)
 

@@ -1,6 +1,8 @@
 import sys
 
 from . import jobs, kits, prove, readers, reference, report, tools, wires
+from .cells import report as cell_report
+from .cells import run as cell_run
 
 
 def emit(produce, *arguments):
@@ -158,3 +160,10 @@ def sta_reads(kit_name, corner, workers=None):
                             jobs.BUILD / "readers" / kit.name / corner, kit.wire_netlist)
     notes = [f"sta: {line}" for line in read.messages] + [f"read {len(spefs)} SPEF files"]
     return {"sta_read_messages": read.message_count}, notes, None
+
+
+def cells(kit_name, corner, workers=None):
+    kit, corner = resolved(kit_name, corner)
+    results = cell_run.run(kit, corner, workers)
+    values, notes = cell_report.write(results)
+    return values, notes, None

@@ -1,5 +1,6 @@
 import importlib
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -18,6 +19,11 @@ class Corner:
     liberty: str
     # Magic's extraction variant (sky130A)
     variant: str = ""
+    # section of the device models
+    models: str = ""
+    # supply voltage and temperature of the cell Liberty corner
+    vdd: float = 0.0
+    temp: float = 0.0
 
 
 class Kit:
@@ -31,8 +37,9 @@ class Kit:
     # driver and load of the written SPEF, and the netlist that OpenSTA reads it with
     wire_cells = ()
     wire_netlist = None
-    # the wires' sign-off configuration
+    # the wires' sign-off configuration, and the cells' one that names their netlist
     wires_config = None
+    cells_config = None
 
     def files(self):
         raise NotImplementedError
@@ -65,6 +72,23 @@ class Kit:
     def references(self, corner_name, work):
         raise NotImplementedError
 
+    # cells
+
+    def device_models(self, corner_name):
+        raise NotImplementedError
+
+    def model_files(self, corner_name):
+        raise NotImplementedError
+
+    def cell_files(self, corner_name):
+        raise NotImplementedError
+
+    def cell_netlist(self, cell, parasitics, work):
+        raise NotImplementedError
+
+    def cell_area(self, cell):
+        return lef_area(self.cell_lef, cell)
+
 
 class References:
     # the R' and C' references of one corner, and the plate rows where the kit specifies them
@@ -72,6 +96,32 @@ class References:
 
     def wire(self, layer_name, width_um, peer_per_unit=None):
         raise NotImplementedError
+
+
+def lef_area(lef, cell):
+    # SIZE of the cell's MACRO in the kit's cell LEF, in um2
+    text = stack.read_kit_file(lef)
+    match = re.search(rf"^MACRO\s+{re.escape(cell)}\s*$(.*?)^END\s+{re.escape(cell)}\s*$", text, re.M | re.S)
+    if not match:
+        raise stack.KitError(f"{lef} has no MACRO {cell}")
+    size = re.findall(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", match.group(1), re.M)
+    if len(size) != 1:
+        raise stack.KitError(f"MACRO {cell} of {lef} has {len(size)} SIZE lines")
+    return float(size[0][0]) * float(size[0][1])
+
+
+def section_files(lib_file, section):
+    # the files that a .lib section of a model library includes, in order
+    text = stack.read_kit_file(lib_file)
+    match = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\s+{re.escape(section)}\s*$", text,
+                      re.M | re.S)
+    if not match:
+        raise stack.KitError(f"{lib_file} has no section {section}")
+    found = [Path(lib_file).parent / name.strip('"')
+             for name in re.findall(r"^\.include\s+(\S+)", match.group(1), re.M)]
+    if not found:
+        raise stack.KitError(f"section {section} of {lib_file} includes no file")
+    return found
 
 
 def pdk_root():

@@ -3,10 +3,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import extract, reference, stack
-from . import Corner, Kit, References
+from ..cells import netlist
+from . import Corner, Kit, References, section_files
 
 PACKAGE = Path(__file__).resolve().parent.parent
-CORNERS = (Corner("tt", "tt_025C_1v80"),)
+CORNERS = (Corner("tt", "tt_025C_1v80", models="tt", vdd=1.8, temp=25.0),)
 LAYERS = ("met1", "met2", "met3", "met4", "met5")
 
 
@@ -17,6 +18,11 @@ class Sky130A(Kit):
     magicrc: Path
     tech_lef: Path
     liberty_dir: Path
+    # cells: the combined models that signoff simulates, the cells' netlist, layout and LEF
+    models_lib: Path
+    cell_spice: Path
+    cell_gds: Path
+    cell_lef: Path
     corners: tuple = CORNERS
 
     name = "sky130A"
@@ -26,6 +32,7 @@ class Sky130A(Kit):
     wire_cells = ("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__nand3_2")
     wire_netlist = PACKAGE / "sta" / "wire_top.v"
     wires_config = "signoff/zirc_sky130.toml"
+    cells_config = "signoff/zirc_sky130_cells.toml"
 
     def files(self):
         return [self.magic_tech, self.magicrc, self.tech_lef]
@@ -44,6 +51,23 @@ class Sky130A(Kit):
     def references(self, corner_name, work):
         self.corner(corner_name)
         return LefReferences(self.tech_lef)
+
+    def device_models(self, corner_name):
+        return [f'.lib "{self.models_lib}" {self.corner(corner_name).models}']
+
+    def model_files(self, corner_name):
+        return [self.models_lib] + section_files(self.models_lib, self.corner(corner_name).models)
+
+    def cell_files(self, corner_name):
+        return self.model_files(corner_name) + [self.cell_spice, self.cell_gds, self.cell_lef,
+                                                self.liberty(corner_name)]
+
+    def cell_netlist(self, cell, parasitics, work):
+        if parasitics == "c":
+            return netlist.extracted(self.cell_gds, self.magicrc, cell, work)
+        if parasitics is None:
+            return netlist.plain(self.cell_spice, cell, work / "netlist.spice")
+        raise stack.KitError(f"kit {self.name} has no cell netlist with parasitics {parasitics!r}")
 
 
 @dataclass(frozen=True)
@@ -64,6 +88,10 @@ def at(root):
         magicrc=base / "libs.tech" / "magic" / "sky130A.magicrc",
         tech_lef=library / "techlef" / "sky130_fd_sc_hd__nom.tlef",
         liberty_dir=library / "lib",
+        models_lib=base / "libs.tech" / "combined" / "sky130.lib.spice",
+        cell_spice=library / "spice" / "sky130_fd_sc_hd.spice",
+        cell_gds=library / "gds" / "sky130_fd_sc_hd.gds",
+        cell_lef=library / "lef" / "sky130_fd_sc_hd.lef",
     )
     if not chosen.magic_tech.is_file():
         raise stack.KitError(f"PDK_ROOT {root} does not hold sky130A (no {chosen.magic_tech})")

@@ -13,6 +13,8 @@ import pytest
 
 from test_wires import copy_project
 from zirc import jobs, kits, wires
+# the cells' kinds, so that each stamp test covers them too
+from zirc.cells import run as cell_run  # noqa: F401
 
 ROOT = Path(__file__).resolve().parent.parent
 KITS = {name: kits.resolve(name) for name in ("sky130A", "ihp-sg13g2")}
@@ -49,12 +51,15 @@ def reach_hashes(package, kit):
             for kind, entry in jobs.KINDS.items() if kind != "peer" or kit.peer_lengths_um}
 
 
-# every kind that takes the kit object
-KIT_KINDS = {"sky130A": {"extract", "field", "study"}, "ihp-sg13g2": {"extract", "peer", "field", "study"}}
+# every kind that takes the kit object, the cells' netlist job among them
+KIT_KINDS = {"sky130A": {"extract", "field", "study", "cell_netlist"},
+             "ihp-sg13g2": {"extract", "peer", "field", "study", "cell_netlist"}}
 CHANGES = {
     "writers.py": {"sky130A": {"write", "prove"}, "ihp-sg13g2": {"write", "prove"}},
-    "decks/grid_tran.sp": {"sky130A": {"extract", "field", "fine", "fit", "study", "write", "prove"},
-                           "ihp-sg13g2": {"extract", "peer", "field", "fine", "fit", "study", "write", "prove"}},
+    "decks/grid_tran.sp": {name: kinds | {"fine", "fit", "write", "prove"} for name, kinds in KIT_KINDS.items()},
+    "decks/cell_tran.sp": {"sky130A": {"cell_side", "cell_table", "cell_pins", "cell_disable"},
+                           "ihp-sg13g2": {"cell_side", "cell_table", "cell_pins", "cell_disable"}},
+    "cells/liberty.py": {"sky130A": set(), "ihp-sg13g2": set()},
     "stack.py": KIT_KINDS,
     "field.py": {name: kinds | {"fine"} for name, kinds in KIT_KINDS.items()},
     "peer.py": {"sky130A": set(), "ihp-sg13g2": KIT_KINDS["ihp-sg13g2"]},
@@ -191,14 +196,16 @@ def stamps(project, kit_name):
     return json.loads(done.stdout)
 
 
-# the kinds whose stamp changes under each planted fault, for the same inputs
+# the wire kinds whose stamp changes under each planted fault, for the same inputs; the faults are planted in the
+# wires' configurations, which run no cell job
+WIRE_KIT_KINDS = {name: kinds - {"cell_netlist"} for name, kinds in KIT_KINDS.items()}
 FAULTS = {
-    "sheet_resistance_x1000": ("sky130A", KIT_KINDS["sky130A"]),
+    "sheet_resistance_x1000": ("sky130A", WIRE_KIT_KINDS["sky130A"]),
     "far_end_capacitance": ("sky130A", {"write", "prove"}),
-    "swapped_layer_rows": ("sky130A", KIT_KINDS["sky130A"]),
-    "sg13g2_sheet_resistance_x1000": ("ihp-sg13g2", KIT_KINDS["ihp-sg13g2"]),
+    "swapped_layer_rows": ("sky130A", WIRE_KIT_KINDS["sky130A"]),
+    "sg13g2_sheet_resistance_x1000": ("ihp-sg13g2", WIRE_KIT_KINDS["ihp-sg13g2"]),
     "sg13g2_far_end_capacitance": ("ihp-sg13g2", {"write", "prove"}),
-    "sg13g2_swapped_layer_rows": ("ihp-sg13g2", KIT_KINDS["ihp-sg13g2"]),
+    "sg13g2_swapped_layer_rows": ("ihp-sg13g2", WIRE_KIT_KINDS["ihp-sg13g2"]),
 }
 
 

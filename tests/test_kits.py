@@ -123,3 +123,58 @@ def test_no_module_outside_the_kits_branches_on_a_kit():
 ])
 def test_the_branch_finder_sees_a_comparison_and_an_extraction_method(text, lines):
     assert branches_on_a_kit(text) == lines
+
+
+# the cells' facts
+
+CELL = "sky130_fd_sc_hd__ebufn_4"
+
+
+def test_the_cells_use_the_combined_models_of_the_corner():
+    kit = kits.resolve("sky130A")
+    assert kit.device_models("tt") == [f'.lib "{kit.models_lib}" tt']
+    assert kit.models_lib.parts[-3:] == ("libs.tech", "combined", "sky130.lib.spice")
+    files = kit.model_files("tt")
+    assert files[0] == kit.models_lib and len(files) > 5 and all(path.is_file() for path in files)
+    assert any(path.name == "parameters_fet_tt.spice" for path in files)
+    assert all(path.is_file() for path in kit.cell_files("tt"))
+    with pytest.raises(stack.KitError, match="no corner nokit"):
+        kit.device_models("nokit")
+
+
+def test_a_model_section_that_is_missing_fails(tmp_path):
+    library = tmp_path / "models.lib"
+    library.write_text(".lib tt\n.include a.spice\n.endl tt\n.lib ss\n.endl ss\n")
+    assert kits.section_files(library, "tt") == [tmp_path / "a.spice"]
+    for section in ("ff", "ss"):
+        with pytest.raises(stack.KitError):
+            kits.section_files(library, section)
+
+
+def test_the_cell_area_comes_from_the_cell_lef(tmp_path):
+    kit = kits.resolve("sky130A")
+    assert kit.cell_area(CELL) == pytest.approx(5.98 * 2.72, rel=1e-9)
+    with pytest.raises(stack.KitError, match="no MACRO"):
+        kit.cell_area("sky130_fd_sc_hd__nokit")
+    lef = tmp_path / "cells.lef"
+    lef.write_text("MACRO twice\n  SIZE 1.0 BY 2.0 ;\n  SIZE 3.0 BY 2.0 ;\nEND twice\n")
+    with pytest.raises(stack.KitError, match="2 SIZE lines"):
+        kits.lef_area(lef, "twice")
+
+
+def test_both_netlists_of_a_cell(tmp_path):
+    kit = kits.resolve("sky130A")
+    ports = ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"]
+    (tmp_path / "plain").mkdir()
+    (tmp_path / "c").mkdir()
+    plain = kit.cell_netlist(CELL, None, tmp_path / "plain").read_text()
+    extracted = kit.cell_netlist(CELL, "c", tmp_path / "c").read_text()
+    for text in (plain, extracted):
+        subckt = next(line.split() for line in text.splitlines() if line.startswith(".subckt"))
+        assert subckt[1] == CELL and sorted(subckt[2:]) == ports
+        assert "#" not in text
+        assert sum(line.startswith("X") for line in text.splitlines()) == 20
+    assert not any(line.startswith("C") for line in plain.splitlines())
+    assert sum(line.startswith("C") for line in extracted.splitlines()) > 20
+    with pytest.raises(stack.KitError, match="parasitics 'rc'"):
+        kit.cell_netlist(CELL, "rc", tmp_path)

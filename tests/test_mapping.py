@@ -5,12 +5,12 @@ from pathlib import Path
 
 import pytest
 
-from zirc import jobs, mapping, readers, tools
+from zirc import jobs, kits, mapping, readers, tools
 from zirc.mapping import MappingError, check_cells, map_design
 
 CASES = Path(__file__).parent / "cases" / "mapping"
 LIBERTY = CASES / "three_cells.lib"
-BENCH = mapping.BENCHES["sky130A"]
+BENCH = mapping.bench_of(kits.resolve("sky130A"))
 DESIGN = mapping.FOLDER / BENCH.design
 BUF, EBUF, NAND = BENCH.cells
 
@@ -156,10 +156,10 @@ def test_two_liberty_files_fail_without_a_figure(build, capsys):
 
 def test_an_unknown_kit_fails_without_a_figure(build, capsys):
     published(build, "zirc_sky130A_tt.lib")
-    assert mapping.main(["nokit", "tt"]) == 1
+    assert mapping.main(["nokit", "tt"]) == 2
     out, err = capsys.readouterr()
     assert figure_lines(out) == []
-    assert "knows no kit 'nokit'" in err
+    assert "unknown kit 'nokit'" in err
 
 
 def test_a_garbled_liberty_fails_in_yosys(tmp_path):

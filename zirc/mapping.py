@@ -8,7 +8,8 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import figures, jobs, publish, readers, tools
+from . import figures, jobs, kits, publish, readers, tools
+from .cells import run as cell_run
 
 FOLDER = Path(__file__).parent / "sta"
 # sta splits a script path with a space, so the script is run from the work folder by its name
@@ -42,11 +43,6 @@ class Bench:
     cells: tuple
 
 
-# per kit, until the kit modules carry it
-BENCHES = {
-    "sky130A": Bench("mapping_sky130A.v", "mapping_top", ("sky130_fd_sc_hd__buf_8", "A", "X"),
-                     ("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__ebufn_4", "sky130_fd_sc_hd__nand3_2")),
-}
 
 
 @dataclass
@@ -66,10 +62,12 @@ class MappingResult:
         return [f"{tool}: {line}" for tool, lines in self.messages.items() for line in lines]
 
 
-def bench_of(kit_name):
-    if kit_name not in BENCHES:
-        raise MappingError(f"the mapping bench knows no kit {kit_name!r}; it knows {', '.join(BENCHES)}")
-    return BENCHES[kit_name]
+def bench_of(kit):
+    # the kit's design and buffer, and every cell of its cells configuration
+    if kit.mapping_design is None:
+        raise MappingError(f"kit {kit.name} has no mapping design")
+    design, top, buffer = kit.mapping_design
+    return Bench(design, top, tuple(buffer), tuple(cell_run.library_choice(kit)[0]))
 
 
 def published_liberty(kit_name, corner):
@@ -227,7 +225,8 @@ def map_design(liberty, design, top, workdir, buffer=None, cells=()):
 
 
 def mapping(kit_name, corner):
-    bench = bench_of(kit_name)
+    kit = kits.resolve(kit_name)
+    bench = bench_of(kit)
     with jobs.locked():
         liberty = published_liberty(kit_name, corner)
         result = map_design(liberty, FOLDER / bench.design, bench.top, jobs.BUILD / "mapping" / kit_name / corner,

@@ -82,10 +82,11 @@ def stop_time(facts, slew_s, load_f, start_s=START_S):
     return start_s + full_ramp(facts, slew_s) + SETTLE_S + SETTLE_CONSTANTS * WEAK_DRIVER_OHM * load_f
 
 
-def tran_line(stop_s, full_s):
+def tran_line(stop_s, full_s, largest_s=None):
     step = max(full_s / 50, 0.5e-12)
+    largest = stop_s / 1000 if largest_s is None else min(largest_s, stop_s / 1000)
     # a little past the last measure, which ngspice refuses at the very end
-    return f"tran {step:.4e} {stop_s * 1.001:.6e} 0 {max(stop_s / 200, step):.4e}"
+    return f"tran {step:.4e} {stop_s * 1.001:.6e} 0 {max(largest, step):.4e}"
 
 
 def render_tran(facts, title, input_pin, output_pin, side, fixture, points):

@@ -23,7 +23,8 @@ def medians(reference_csv):
     # median error of every delay and slew entry against the kit's table, per cell and for the library, in %
     path = Path(reference_csv)
     try:
-        rows = list(csv.DictReader(path.open()))
+        with path.open(newline="") as stream:
+            rows = list(csv.DictReader(stream))
     except OSError as error:
         raise ChoiceError(f"{path} is not read: {error.strerror}") from None
     errors = {}

@@ -21,6 +21,7 @@ class Group:
     kind: str
     names: list
     attributes: dict = field(default_factory=dict)
+    complex: dict = field(default_factory=dict)
     groups: list = field(default_factory=list)
 
     def all(self, kind):
@@ -77,6 +78,8 @@ def parse_group(words, position):
             name = words[position]
             if words[position + 1] == ":":
                 value = words[position + 2]
+                if name in group.attributes:
+                    raise LibertyError(f"attribute {name} given twice in {kind} {group.names[:1]}")
                 group.attributes[name] = bare(value)
                 position += 3
                 if words[position] == ";":
@@ -87,7 +90,8 @@ def parse_group(words, position):
                     child, position = parse_group(words, position)
                     group.groups.append(child)
                 else:
-                    group.attributes.setdefault(name, values if len(values) != 1 else values[0])
+                    # a complex attribute may repeat (voltage_map, define), so each keeps its list of uses
+                    group.complex.setdefault(name, []).append(values)
                     position = after + (words[after] == ";")
             else:
                 raise LibertyError(f"unreadable statement {name!r} in {kind}")

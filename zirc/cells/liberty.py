@@ -17,9 +17,9 @@ class WriterError(tools.RunError):
 
 def unit(text, base):
     # "1ns" with base "s" is 1e-9
-    match = re.fullmatch(r"\s*([0-9.]+)\s*([fpnumk]?)" + base + r"\s*", text)
-    if not match:
-        raise WriterError(f"unit {text!r} is not a multiple of {base}")
+    match = re.fullmatch(r"\s*([0-9]+(?:\.[0-9]*)?|\.[0-9]+)\s*([fpnumk]?)" + base + r"\s*", text)
+    if not match or float(match.group(1)) <= 0:
+        raise WriterError(f"unit {text!r} is not a positive multiple of {base}")
     return float(match.group(1)) * PREFIXES[match.group(2)]
 
 
@@ -99,7 +99,7 @@ def sdf_condition(when):
     return when.replace("!", "~").replace("&", " && ")
 
 
-def cell_group(name, entry, scale, supplies):
+def cell_group(name, entry, scale):
     cell, pins = entry["cell"], entry["pins"]
     what = name
     leakage = pins.get("leakage") or []
@@ -114,7 +114,9 @@ def cell_group(name, entry, scale, supplies):
     for pin_name, pg_type in cell.supplies:
         text += (f"    pg_pin ({pin_name}) {{\n      pg_type : {pg_type};\n      voltage_name : {pin_name};\n"
                  f"    }}\n")
-    power_pin, ground_pin = supplies
+    power_pin, ground_pin = cell.supply("primary_power"), cell.supply("primary_ground")
+    if not entry["tables"]:
+        raise WriterError(f"{what}: no table measured")
     slew_end = max(table["slews"][-1] for table in entry["tables"].values())
     load_end = max(table["loads"][-1] for table in entry["tables"].values())
     for pin in cell.inputs():
@@ -166,11 +168,11 @@ def library(name, results, corner):
     cells = results["cells"]
     if not cells:
         raise WriterError("no cell to write")
-    first = next(iter(cells.values()))["cell"]
-    supplies = (first.supply("primary_power"), first.supply("primary_ground"))
     voltages = {}
     for entry in cells.values():
         for pin_name, pg_type in entry["cell"].supplies:
+            if pg_type not in ("primary_power", "nwell", "primary_ground", "pwell"):
+                raise WriterError(f"pg_pin {pin_name} has pg_type {pg_type!r}")
             voltages[pin_name] = corner.vdd if pg_type in ("primary_power", "nwell") else 0.0
     text = f"library ({name}) {{\n"
     text += (f'  comment : "written by zirc (python -m zirc cells) from its own ngspice runs, run {results["run"]}, '
@@ -191,5 +193,5 @@ def library(name, results, corner):
              "  power_lut_template (energy_template) {\n    variable_1 : input_transition_time;\n"
              "    variable_2 : total_output_net_capacitance;\n  }\n")
     for cell_name, entry in cells.items():
-        text += cell_group(cell_name, entry, scale, supplies)
+        text += cell_group(cell_name, entry, scale)
     return text + "}\n"

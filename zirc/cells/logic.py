@@ -11,7 +11,7 @@ class LogicError(tools.RunError):
 
 
 def parse(text):
-    # Liberty function grammar: ! and ' negate, & * and juxtaposition are AND, | + are OR, ^ is XOR
+    # Liberty function grammar: ! and ' negate, ^ is XOR, & * and juxtaposition are AND, | + are OR
     words = []
     for match in WORD.finditer(text):
         if match.group(1):
@@ -29,31 +29,32 @@ def parse(text):
 
 
 def _or(words, position, text):
-    left, position = _xor(words, position, text)
+    left, position = _and(words, position, text)
     while position < len(words) and words[position] in (("operator", "|"), ("operator", "+")):
-        right, position = _xor(words, position + 1, text)
+        right, position = _and(words, position + 1, text)
         left = ("or", left, right)
     return left, position
 
 
-def _xor(words, position, text):
-    left, position = _and(words, position, text)
-    while position < len(words) and words[position] == ("operator", "^"):
-        right, position = _and(words, position + 1, text)
-        left = ("xor", left, right)
-    return left, position
-
-
 def _and(words, position, text):
-    left, position = _not(words, position, text)
+    # ^ binds tighter than AND, as OpenSTA reads A&B^C as A*(B^C)
+    left, position = _xor(words, position, text)
     while position < len(words):
         if words[position] in (("operator", "&"), ("operator", "*")):
-            right, position = _not(words, position + 1, text)
+            right, position = _xor(words, position + 1, text)
         elif words[position][0] in ("name", "constant") or words[position] in (("operator", "("), ("operator", "!")):
-            right, position = _not(words, position, text)
+            right, position = _xor(words, position, text)
         else:
             break
         left = ("and", left, right)
+    return left, position
+
+
+def _xor(words, position, text):
+    left, position = _not(words, position, text)
+    while position < len(words) and words[position] == ("operator", "^"):
+        right, position = _not(words, position + 1, text)
+        left = ("xor", left, right)
     return left, position
 
 

@@ -2,13 +2,24 @@ from .. import decks
 from . import bench, logic
 
 
+# The charge of each supply is integrated in the deck by a capacitor that its current charges, so that it is
+# integrated as the load's own charge is. A .meas integ of the current samples misses a 10 fF internal capacitor
+# by 2 to 35 % beside loads of 50 to 800 fF.
+METER_F = 1e-12
+
+
+def meters(facts):
+    return "\n".join(f"Fmeter{number} meter{number} 0 {source} 1\nCmeter{number} meter{number} 0 {METER_F:g}\n"
+                     f".ic v(meter{number})=0" for number, source in enumerate(bench.power_sources(facts)))
+
+
 def energy(facts, found, index, window_s, load_f, charges_load):
     # energy from the supplies, less their leakage over the window and the load's C V^2 where they charge it
     vdd = facts["vdd"]
     total = 0.0
     for number, source in enumerate(bench.power_sources(facts)):
         level = bench.source_level(facts, source)
-        drawn = -found[f"e{index}s{number}"] * level
+        drawn = (found[f"qb{index}s{number}"] - found[f"qa{index}s{number}"]) * METER_F * level
         leakage = -(found[f"a{index}s{number}"] + found[f"b{index}s{number}"]) / 2 * level * window_s
         total += drawn - leakage
     return total - (load_f * vdd * vdd if charges_load else 0.0)

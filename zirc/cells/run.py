@@ -5,7 +5,7 @@ from pathlib import Path
 
 from .. import jobs, publish, tools
 from . import arcs as cell_arcs
-from . import bench, capacitance, kitlib, liberty, logic, power, tables, threestate
+from . import bench, capacitance, disable, kitlib, liberty, logic, power, tables
 
 # Initial index grids. The load axis reaches past the largest wire and load of the timed paths: met5 10 um at
 # 5000 um holds about 0.71 pF with its end capacitance, and a load pin adds a few fF. The slew axis reaches past
@@ -75,7 +75,7 @@ def pins_job(job, inputs, work):
 
 
 def disable_job(job, inputs, work):
-    return threestate.second_run(inputs["facts"], inputs["arc"], job["edge"], inputs["table"], work)
+    return disable.second_run(inputs["facts"], inputs["arc"], job["edge"], inputs["table"], work)
 
 
 for name, function, takes_kit in (("cell_netlist", netlist_job, True), ("cell_side", side_job, False),

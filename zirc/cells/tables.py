@@ -39,12 +39,16 @@ def point_lines(facts, arc, edge, index, slew_s, load_f):
     full = bench.full_ramp(facts, slew_s)
     start = threestate.start(arc)
     stop = bench.stop_time(facts, slew_s, load_f, start)
+    largest = None
     if arc["type"] == "three_state_disable":
-        stop += threestate.PULLED_CONSTANTS * threestate.PULL_OHM * (load_f + threestate.OWN_CAPACITANCE_F)
+        pulled = threestate.PULL_OHM * (load_f + threestate.OWN_CAPACITANCE_F)
+        stop += threestate.PULLED_CONSTANTS * pulled
+        # the long tail of the pull would otherwise set the steps of the short delay
+        largest = (full + threestate.DISABLE_SHARE * pulled) / threestate.DELAY_STEPS
     in_word, out_word = ("rise" if rises_in else "fall"), ("rise" if rises_out else "fall")
     middle = facts["delay_share"] * vdd
     lines = [f"alter @vin[pwl] = {bench.ramp(facts, rises_in, full, start)}", f"alter cload = {load_f:.6e}",
-             bench.tran_line(stop, full)]
+             bench.tran_line(stop, full, largest)]
     low, high = facts["slew_low"] * vdd, facts["slew_high"] * vdd
     if arc["type"] == "three_state_disable":
         # the transition of a disabled output is that of its pull
@@ -60,7 +64,8 @@ def point_lines(facts, arc, edge, index, slew_s, load_f):
                   f"meas tran hi{index} when v({output})={high:g} {out_word}=1",
                   f"meas tran f{index} find v({output}) at={stop:.6e}"]
         for number, source in enumerate(bench.power_sources(facts)):
-            lines += [f"meas tran e{index}s{number} integ i({source}) from={start:.6e} to={stop:.6e}",
+            lines += [f"meas tran qa{index}s{number} find v(meter{number}) at={start:.6e}",
+                      f"meas tran qb{index}s{number} find v(meter{number}) at={stop:.6e}",
                       f"meas tran a{index}s{number} find i({source}) at={start - bench.START_S / 2:.6e}",
                       f"meas tran b{index}s{number} find i({source}) at={stop:.6e}"]
     lines.append("destroy all")
@@ -74,7 +79,7 @@ def names(facts, arc, count):
         found += [f"d{index}", f"lo{index}", f"hi{index}"]
         if arc["type"] != "three_state_disable":
             found.append(f"f{index}")
-            found += [f"{kind}{index}s{number}" for number in range(sources) for kind in "eab"]
+            found += [f"{kind}{index}s{number}" for number in range(sources) for kind in ("qa", "qb", "a", "b")]
     return found
 
 
@@ -84,8 +89,11 @@ def measure(facts, arc, edge, points, work, name):
     for index, (slew, load) in enumerate(points):
         lines += point_lines(facts, arc, edge, index, slew, load)
     side = arc["sides"][edge]
+    fixture = threestate.fixture(facts, arc, edge, bench.node(arc["output"]))
+    if arc["type"] != "three_state_disable":
+        fixture += "\n" + power.meters(facts)
     text = bench.render_tran(facts, f"{arc['type']} {arc['pin']} to {arc['output']} {edge}", arc["pin"],
-                             arc["output"], side, threestate.fixture(facts, arc, edge, bench.node(arc["output"])), lines)
+                             arc["output"], side, fixture, lines)
     found = bench.run(text, work, name, names(facts, arc, len(points)))
     rows = []
     for index, (slew, load) in enumerate(points):

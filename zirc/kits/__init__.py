@@ -40,6 +40,8 @@ class Kit:
     # the wires' sign-off configuration, and the cells' one that names their netlist
     wires_config = None
     cells_config = None
+    # the mapping bench's design in zirc/sta, its top, and the buffer cell with its input and output pins
+    mapping_design = None
 
     def files(self):
         raise NotImplementedError

@@ -33,6 +33,7 @@ class Sky130A(Kit):
     wire_netlist = PACKAGE / "sta" / "wire_top.v"
     wires_config = "signoff/zirc_sky130.toml"
     cells_config = "signoff/zirc_sky130_cells.toml"
+    mapping_design = ("mapping_sky130A.v", "mapping_top", ("sky130_fd_sc_hd__buf_8", "A", "X"))
 
     def files(self):
         return [self.magic_tech, self.magicrc, self.tech_lef]

@@ -132,7 +132,10 @@ CELL = "sky130_fd_sc_hd__ebufn_4"
 
 def test_the_cells_use_the_combined_models_of_the_corner():
     kit = kits.resolve("sky130A")
-    assert kit.device_models("tt") == [f'.lib "{kit.models_lib}" tt']
+    models = kit.device_models("tt")
+    assert ".param MC_MM_SWITCH=0" in models
+    assert [line for line in models if line.startswith(".include")] == [f'.include "{path}"'
+                                                                          for path in kit.model_files("tt")[1:]]
     assert kit.models_lib.parts[-3:] == ("libs.tech", "combined", "sky130.lib.spice")
     files = kit.model_files("tt")
     assert files[0] == kit.models_lib and len(files) > 5 and all(path.is_file() for path in files)
@@ -144,9 +147,11 @@ def test_the_cells_use_the_combined_models_of_the_corner():
 
 def test_a_model_section_that_is_missing_fails(tmp_path):
     library = tmp_path / "models.lib"
-    library.write_text(".lib tt\n.include a.spice\n.endl tt\n.lib ss\n.endl ss\n")
+    library.write_text(".lib tt\n.param x=1\n* note\n.include a.spice\n.endl tt\n.lib ss\n.endl ss\n"
+                       ".lib ff\n.include b.spice\n.option gmin=1e-9\n.endl ff\n")
     assert kits.section_files(library, "tt") == [tmp_path / "a.spice"]
-    for section in ("ff", "ss"):
+    assert kits.section_lines(library, "tt") == [".param x=1", f'.include "{tmp_path / "a.spice"}"']
+    for section in ("nokit", "ss", "ff"):
         with pytest.raises(stack.KitError):
             kits.section_files(library, section)
 

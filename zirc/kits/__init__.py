@@ -112,18 +112,34 @@ def lef_area(lef, cell):
     return float(size[0][0]) * float(size[0][1])
 
 
-def section_files(lib_file, section):
-    # the files that a .lib section of a model library includes, in order
+def section_lines(lib_file, section):
+    # The statements of a .lib section of a model library, its includes made absolute. ngspice takes 7 s to load
+    # sky130A's combined library through .lib and 0.3 s through the same statements given one by one.
     text = stack.read_kit_file(lib_file)
     match = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\s+{re.escape(section)}\s*$", text,
                       re.M | re.S)
     if not match:
         raise stack.KitError(f"{lib_file} has no section {section}")
-    found = [Path(lib_file).parent / name.strip('"')
-             for name in re.findall(r"^\.include\s+(\S+)", match.group(1), re.M)]
-    if not found:
+    lines = []
+    for line in match.group(1).splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".include" and len(words) == 2:
+            lines.append(f'.include "{Path(lib_file).parent / words[1].strip(chr(34))}"')
+        elif words[0].lower() == ".param":
+            lines.append(line.strip())
+        else:
+            raise stack.KitError(f"section {section} of {lib_file} holds {line.strip()!r}, which zirc does not read")
+    if not any(line.startswith(".include") for line in lines):
         raise stack.KitError(f"section {section} of {lib_file} includes no file")
-    return found
+    return lines
+
+
+def section_files(lib_file, section):
+    # the files that a .lib section of a model library includes, in order
+    return [Path(line.split(None, 1)[1].strip('"')) for line in section_lines(lib_file, section)
+            if line.startswith(".include")]
 
 
 def pdk_root():

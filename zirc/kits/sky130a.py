@@ -4,7 +4,7 @@ from pathlib import Path
 
 from .. import extract, reference, stack
 from ..cells import netlist
-from . import Corner, Kit, References, section_files
+from . import Corner, Kit, References, section_files, section_lines
 
 PACKAGE = Path(__file__).resolve().parent.parent
 CORNERS = (Corner("tt", "tt_025C_1v80", models="tt", vdd=1.8, temp=25.0),)
@@ -54,7 +54,7 @@ class Sky130A(Kit):
         return LefReferences(self.tech_lef)
 
     def device_models(self, corner_name):
-        return [f'.lib "{self.models_lib}" {self.corner(corner_name).models}']
+        return section_lines(self.models_lib, self.corner(corner_name).models)
 
     def model_files(self, corner_name):
         return [self.models_lib] + section_files(self.models_lib, self.corner(corner_name).models)

@@ -68,8 +68,8 @@ First review
    * - 11
      - The kit-table median fails on extracted netlists.
      - medium
-     - The project's Liberty of the six cells is not built yet.
-     - pending row ``zirc:liberty:six-cells``
+     - The sky130A cells are characterised by zirc on both netlists, and ``signoff`` judged each library (*Cells*, section *Netlist choice*). The extracted netlist held its 10 % bound and is named in ``signoff/zirc_sky130_cells.toml``, from which the characteriser reads it. The SG13G2 cells are not built yet.
+     - ``signoff``'s reference check of ``signoff/zirc_sky130_cells.toml`` in CI; ``tests/test_cell_choice.py`` (medians just past each bound, both orders, a garbled report); pending row ``zirc:liberty:sg13g2-cells
 
 Second review
 -------------
@@ -126,8 +126,8 @@ Second review
    * - 20
      - ``signoff`` does not simulate ``three_state_disable`` entries.
      - medium
-     - Not built yet. The project's Liberty of the six cells, with its own check of ebufn_4's disable arc, comes with the cells.
-     - pending row ``zirc:liberty:six-cells``
+     - Each disable table of ebufn_4 is checked against a deck of its own (trapezoidal integration, one point per deck) at the middle grid point and between points, within 5 % or 2 ps, and the library is not published when it misses. The cells bench prints the worst as ``disable_arc_err_ratio``, held at 1 by the row ``disable_arc``.
+     - ``tests/test_cell_hand.py`` (the disable delay and slew of a switched cell against its RC by hand, the second run against a table, a second run whose output never moves fails); ``tests/test_cell_tables.py`` (the ratio just past 5 % and 2 ps); the row ``disable_arc`` in CI
 
 Third review
 ------------
@@ -244,8 +244,8 @@ A review of one job control, one kit interface and one publisher per tree, from 
    * - 35
      - The wires' reference gate has no row that can judge a Liberty, and withdrawing a whole library for one missed arc would take the timed paths' Liberty away.
      - high
-     - ``zirc/publish.py`` gives the staging folder, the atomic replacement and the reconciliation of one tree. The wires' gate (the reference rows and the proofs) stays in ``zirc/wires.py``. The Liberty's own gate and its declaration of left-out cells and arcs come with the characteriser.
-     - ``tests/test_publish.py`` and ``tests/test_wires.py`` (the wires' gate through the shared publisher); pending row ``zirc:liberty:six-cells`` for the Liberty's gate
+     - ``zirc/publish.py`` gives the staging folder, the atomic replacement and the reconciliation of one tree. The wires' gate (the reference rows and the proofs) stays in ``zirc/wires.py``. The Liberty's gate is the characteriser's own (``zirc/cells/run.py``): every run succeeded, every table holds between its points, every disable arc meets its second run, and the cells of ``LEFT_OUT`` are not written.
+     - ``tests/test_publish.py`` and ``tests/test_wires.py`` (the wires' gate through the shared publisher); ``tests/test_cell_liberty.py`` (a missing or broken measurement fails the writer); ``signoff run signoff/zirc_sky130_cells.toml`` in CI
    * - 36
      - The build lock is not re-entrant, so a run that calls another run waits on itself.
      - high
@@ -254,8 +254,8 @@ A review of one job control, one kit interface and one publisher per tree, from 
    * - 37
      - The kit interface lacks the device models, netlists and layouts that the cell decks need.
      - medium
-     - Each kit is one module of ``zirc/kits/`` behind one interface, resolved once a run, and no module outside it branches on a kit's name or extraction method. The cells' facts join that interface with the characteriser, where they are first used.
-     - ``tests/test_kits.py``; pending row ``zirc:liberty:six-cells`` for the cells' facts
+     - Each kit is one module of ``zirc/kits/`` behind one interface, resolved once a run, and no module outside it branches on a kit's name or extraction method. The sky130A kit gives the cells' device models (the statements of the ``tt`` section of ``libs.tech/combined/sky130.lib.spice``), the cell netlist (the kit's SPICE, or Magic's extraction of the cell cut from the kit's GDS), the cell LEF and the Liberty, and the cell jobs hash them through their inputs. The netlist is named once, in the cells configuration.
+     - ``tests/test_kits.py`` (the model section, both netlists of ebufn_4, the cell area); ``signoff``'s arcs check on the extracted netlist in CI
    * - 38
      - One reconciliation for two built sets would remove the other kind's folders.
      - medium

@@ -6,7 +6,7 @@ zirc characterises one straight wire of a given kit, layer, width and corner at 
 Runs
 ----
 
-Job control is one module, ``zirc/jobs.py``, for every kind of job. A kind registers its function, its run folder below ``build/runs`` and whether it takes the kit object. The wire kinds are extract, peer, field, fine, fit, study, write and prove (``zirc/wires.py``), and extract, peer, field and study take the kit object. The kit is resolved once at the start of a run into an object of ``zirc/kits/`` (``sky130a.py`` or ``sg13g2.py``), which gives the kit files, the corners with their Liberty names, the layer table of a corner, the extraction of a drawn wire, the peer extraction where the kit has one, the R' and C' references of a corner with the sign-off rows that hold them, the tools that the kit needs, and the driver, load and netlist of the SPEF reader. No module outside ``zirc/kits/`` branches on a kit's name or extraction method. The built set, the CI sample and the claims are tables of the wires keyed by kit name.
+Job control is one module, ``zirc/jobs.py``, for every kind of job. A kind registers its function, its run folder below ``build/runs`` and whether it takes the kit object. The wire kinds are extract, peer, field, fine, fit, study, write and prove (``zirc/wires.py``), and extract, peer, field and study take the kit object. The cell kinds are cell_netlist, cell_side, cell_table, cell_pins and cell_disable (``zirc/cells/run.py``, described under *Cells*), and cell_netlist takes the kit object. The other cell jobs get the facts of their cell in their inputs, among them the hash of the cell's netlist and of the kit's model, netlist, layout, LEF and Liberty files, so a changed kit file reruns them through their inputs. The Liberty writer lies outside the reach of every cell job, so a change to it reruns no ngspice deck. The kit is resolved once at the start of a run into an object of ``zirc/kits/`` (``sky130a.py`` or ``sg13g2.py``), which gives the kit files, the corners with their Liberty names, the layer table of a corner, the extraction of a drawn wire, the peer extraction where the kit has one, the R' and C' references of a corner with the sign-off rows that hold them, the tools that the kit needs, and the driver, load and netlist of the SPEF reader. No module outside ``zirc/kits/`` branches on a kit's name or extraction method. The built set, the CI sample and the claims are tables of the wires keyed by kit name.
 
 A job's stamp hashes the job, its inputs, the source of the job's function and of the functions of its own module that it reaches (found through the function's own globals, so that the finder in ``jobs.py`` sees the helpers of ``wires.py``), the numbers and texts of that module that they read, the zirc modules that these functions name and every zirc module that those import in turn (relative imports and subpackages included, with the start-up module of each package passed), the deck templates and OpenSTA scripts that these modules name, the versions of the kit's tools, ngspice and OpenSTA, and the versions of Python, numpy, scipy and klayout. For a kind that takes the kit object, the stamp also hashes the kit's module with every zirc module that it imports and the kit's files with the Liberty of the corner. The reach never starts from the whole module that defines the jobs, because ``wires.py`` imports the writers, and a change to the writer would then rerun every fine deck. ``zirc/jobs.py`` is outside every reach, because it runs every kind alike and computes no figure. A change to the writer therefore reruns the write and prove jobs only, a change to a kit module or to a module that it imports (the Magic and tech-data readers, the references, the field solver) reruns the jobs that take the kit, and a change to a deck template reruns every job whose reach names it. Beside the stamp each job records the hash of every file it wrote, its ``result.json`` included. A job is run again when its stamp differs, when a recorded file is missing or has another hash, or when its result does not parse. The staged models are checked against their record once more after the proofs, and a published copy must have the recorded hash.
 

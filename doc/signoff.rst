@@ -1,7 +1,7 @@
 Sign-off
 ========
 
-The wires of each kit are signed off by ``signoff run`` on one configuration, ``signoff/zirc_sky130.toml`` (kit ``sky130``) and ``signoff/zirc_sg13g2.toml`` (kit ``ihp-sg13g2``). Each sets ``[models] no_liberty`` with its reason, because the project's Liberty of the driver and load cells is not written yet, and its ``[[spec]]`` rows judge the figures that the project's three ``command`` benches print as ``name = value`` lines. A bench exits non-zero when any tool run or measurement fails, and a failed run never gets a default value. Only SIGNOFF PASS is signed off.
+The wires of each kit are signed off by ``signoff run`` on one configuration, ``signoff/zirc_sky130.toml`` (kit ``sky130``) and ``signoff/zirc_sg13g2.toml`` (kit ``ihp-sg13g2``). Each sets ``[models] no_liberty`` with its reason, because it judges wire models and no Liberty, and its ``[[spec]]`` rows judge the figures that the project's three ``command`` benches print as ``name = value`` lines. A bench exits non-zero when any tool run or measurement fails, and a failed run never gets a default value. Only SIGNOFF PASS is signed off.
 
 ``signoff/zirc_sky130.toml`` includes the locked limits of the specification and adds rows of the project's own: ``r_node``, for the fine decks ``highfreq_alpha``, the step check ``grid_step_pct`` and ``grid_step_ps``, which reruns the fastest point of each source class of the fine deck, the subcircuit and the expanded SPEF at ten times the steps and holds each to a tenth of the unseen bound, the section check ``grid_sections_pct`` and ``grid_sections_ps``, which reruns the same points on the fine deck built with twice its sections and holds it to a tenth of the unseen bound, and for the propagation study ``fsep_formula`` (the separation frequency within 2 % of 0.09545 R'/(2 pi L')), ``study_continuity`` (the study lines of two bands agree within 0.01 % where they meet) and ``spef_validity`` (every SPEF point inside the validity range derived from the separation frequency and Z0 meets the unseen bound). The separation frequency and the frequency where omega L' equals R' of each wire in the sample are ``stretch`` rows without a limit, which ``signoff`` prints and gates nothing by, each named by a ``[[goal]]`` without bounds, so that the run records it. The three benches run the CI sample, a fixed list in ``zirc/wires.py``: every layer at its least width, the top layer at its widest and every wire with a narrowed claim, at the typical corner. On sky130A that is met1 0.14 um, met3 0.30 um and met5 1.60 and 10.0 um at tt. A wire outside the sample is proven by ``make run``, and *Results* records that run.
 
@@ -25,6 +25,26 @@ The wires of each kit are signed off by ``signoff run`` on one configuration, ``
 
 
 Everything of the specification that is not built yet, and every part of a model that a narrowed claim leaves out, stands in ``signoff/pending`` with its reason.
+
+Cells
+-----
+
+The project's Liberty of the sky130A cells is signed off by ``signoff run signoff/zirc_sky130_cells.toml`` (kind ``models``, kit ``sky130hd``). It includes the locked ``zirc_sky130_cells.limits.toml``, which gives the corner tt (1.8 V, 25 C), the three cells and the ``yosys_map`` row, and it gives the corner's ``lib`` (``build/liberty/sky130A/tt/*.lib``) and the netlist, ``parasitics = "c"`` (*Cells*, section *Netlist choice*). ``python -m zirc cells`` reads both the cell list and the netlist from this file with its include, so that ``signoff`` simulates the very netlist that was characterised. ``signoff`` then runs its liberty, logic, arcs and reference checks on the written library: OpenSTA and Yosys read it with no message, the cells' logic agrees with its functions, each delay and slew table holds within 5 % or 2 ps of ngspice at a grid point and between points, and the median error against the kit's tables holds 10 % on the extracted netlist. ``zirc_sky130_paths.limits.toml`` is copied from the lock and not included yet, because the timed paths are not built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Figures
+   * - cells
+     - ``python -m zirc cells --kit sky130A`` again, which reruns no job after ``make test`` has characterised the library
+     - ``between_points_err_ratio`` (row ``between_points``, at most 1), ``disable_arc_err_ratio`` (row ``disable_arc``, at most 1)
+   * - mapping
+     - Yosys maps a design of a buffer, an active-low three-state buffer and a three-input NAND (``zirc/sta/mapping_sky130A.v``) with the published Liberty alone, then OpenSTA reads the mapped netlist with it and reports the arrival at each output
+     - ``yosys_map_messages``, every Error or Warning line of both tools (locked row ``yosys_map``, at most 0)
+
+ABC refuses a Liberty of fewer than three cell classes, and reads two of this one (it skips the three-state cell), so ``abc -liberty`` cannot map with it. The mapping script therefore reads the Liberty twice: once without ``-lib``, so that Yosys turns each cell's ``function`` and ``three_state`` into logic, which ABC's own gates bring to AND and NOT gates, and once with ``-lib`` as black boxes for the design. The design is brought to the same gates, ``extract`` finds each cell in it, and ``insbuf`` places the buffer between the input and output ports, where Yosys keeps only a wire. The mapped netlist must hold each of the three cells and no generic cell, and OpenSTA must give an arrival at every output, or the bench fails.
 
 Planted faults
 --------------

@@ -9,16 +9,16 @@ zirc runs from the root of a clone through two make targets. ``make run`` charac
    * - Target
      - Runs
    * - ``make run``
-     - ``python -m zirc run --kit sky130A``, then ``python -m zirc run --kit ihp-sg13g2``
+     - ``python -m zirc run --kit sky130A``, then ``python -m zirc run --kit ihp-sg13g2``, then ``python -m zirc cells --kit sky130A``
    * - ``make test``
-     - pytest, then ``tests/test_fit.py`` again under numpy's baseline kernels, then ``signoff run signoff/zirc_sky130.toml`` and ``signoff run signoff/zirc_sg13g2.toml``
+     - pytest, then ``tests/test_fit.py`` again under numpy's baseline kernels, then ``signoff run signoff/zirc_sky130.toml`` and ``signoff run signoff/zirc_sg13g2.toml``, then ``python -m zirc cells --kit sky130A`` and ``signoff run signoff/zirc_sky130_cells.toml``
    * - ``make tools``
      - the installation of ``pdftotext`` alone
 
 Tools
 -----
 
-zirc needs these tools on PATH: Magic, ngspice, OpenSTA (``sta``), ``pdftotext`` of Debian's poppler-utils, ``patch`` and ``signoff``, and klayout-pex as above. The kit root is ``$PDK_ROOT``, or ``/opt/pdk`` when it is unset or empty, and must hold sky130A and ihp-sg13g2. When ``pdftotext`` is not on PATH, ``make run`` and ``make test`` first install poppler-utils with ``apt-get install``, which needs root, and try once more after ``apt-get update`` when that fails. If it is still missing, they stop before any job runs with one line on standard error that names poppler-utils. The make variable ``APT_GET`` replaces the apt-get command.
+zirc needs these tools on PATH: Magic, ngspice, OpenSTA (``sta``), Yosys, ``pdftotext`` of Debian's poppler-utils, ``patch`` and ``signoff``, and klayout-pex as above. The kit root is ``$PDK_ROOT``, or ``/opt/pdk`` when it is unset or empty, and must hold sky130A and ihp-sg13g2. When ``pdftotext`` is not on PATH, ``make run`` and ``make test`` first install poppler-utils with ``apt-get install``, which needs root, and try once more after ``apt-get update`` when that fails. If it is still missing, they stop before any job runs with one line on standard error that names poppler-utils. The make variable ``APT_GET`` replaces the apt-get command.
 
 ``signoff`` is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. *Sign-off* describes the configurations.
 
@@ -49,6 +49,11 @@ The run prints a line at every tenth of a stage's jobs, with the count of jobs d
 
 A set-up fault is found before the first job and ends the run with one line and exit code 2. These are an unknown kit, corner, layer or width, a missing tool or kit file, a kit root that does not hold the kit, a ``ZIRC_KPEX`` that is not an executable file, a kit file that does not parse (the layer table is read at set-up, and an ITF error names the file and the line), a process specification that ``pdftotext`` cannot read, a build folder that cannot be written (each folder that the run writes is probed with a file), and a signoff configuration without a reference row. A missed bound or a failed job ends the run with exit code 1. Ctrl-C (SIGINT) or SIGTERM cancels the queued jobs, ends the running tools, prints one line and exits with code 130 or 143, also when it comes while the run is failing or finishing, and the next run resumes from the finished jobs. A killed run leaves no worker behind.
 
+The cells command
+-----------------
+
+``python -m zirc cells`` characterises the cells that the kit's cells configuration lists, on the netlist that it names, into the project's Liberty file of one corner (*Cells*). It takes ``--kit`` (sky130A, the only kit whose cells are built), ``--corner`` and ``--jobs`` as above, prints ``between_points_err_ratio`` and ``disable_arc_err_ratio`` on standard output, a line per table with its index size on standard error, and publishes the library under ``build/liberty/KIT/CORNER/`` only when every run succeeded, every table holds between its points and every disable arc meets its second run. Its exit codes are those of ``python -m zirc run``.
+
 Outputs
 -------
 
@@ -63,8 +68,12 @@ Outputs
      - every written subcircuit and SPEF at the eight lengths, with ``model.json``
    * - ``build/models/KIT/CORNER/LAYER_wWIDTH/``
      - the published models: the claimed forms that passed their proofs, at the lengths their claims reach
+   * - ``build/runs/KIT/CORNER/cells/NETLIST/CELL/``
+     - one folder per cell job (netlist, tables per arc, edge and round of added points, pins and leakage, disable checks)
+   * - ``build/liberty/KIT/CORNER/``
+     - the published Liberty of the kit's cells
    * - ``build/reports/``
-     - CSV tables and PNG histograms of the errors, and the plots of alpha and beta against frequency and of the separation frequency against width
+     - CSV tables and PNG histograms of the errors, and the plots of alpha and beta against frequency and of the separation frequency against width; ``cells_KIT_CORNER.csv`` and ``cells_disable_KIT_CORNER.csv`` of the cells
 
 The CSV tables are merged by wire. A run of part of the set replaces only the rows of the wires it ran, every row names its run in a ``run`` column, rows of a wire that is no longer built leave, and the run prints which wires the tables hold.
 

@@ -1,0 +1,65 @@
+import pytest
+
+from zirc import jobs, kits
+from zirc.cells import run
+
+
+@pytest.fixture
+def configs(tmp_path, monkeypatch):
+    monkeypatch.setattr(jobs, "ROOT", tmp_path)
+    (tmp_path / "signoff").mkdir()
+
+    def write(name, text):
+        (tmp_path / "signoff" / name).write_text(text)
+        return f"signoff/{name}"
+    return write
+
+
+class Kit:
+    def __init__(self, config):
+        self.cells_config = config
+
+
+LOCKED = '[library]\ncells = ["cell_a", "cell_b"]\n'
+
+
+def test_the_cells_and_the_netlist_come_from_the_configuration_with_its_include(configs):
+    configs("limits.toml", LOCKED)
+    assert run.library_choice(Kit(configs("cells.toml", 'include = "signoff/limits.toml"\n[library]\n'
+                                                        'parasitics = "c"\n'))) == (["cell_a", "cell_b"], "c")
+    assert run.library_choice(Kit(configs("plain.toml", 'include = "signoff/limits.toml"\n'))) == (
+        ["cell_a", "cell_b"], "plain")
+
+
+@pytest.mark.parametrize("text", [
+    'include = "signoff/limits.toml"\n[library]\nparasitics = "rc"\n',
+    '[library]\nparasitics = "c"\n',
+    'include = "signoff/limits.toml"\n[library]\ncells = ["cell_c"]\n',
+    'include = "signoff/missing.toml"\n',
+    'include = "signoff/limits.toml"\n[library\n',
+    '[library]\ncells = "cell_a"\n',
+    '[library]\ncells = []\n',
+], ids=["unknown parasitics", "no cells", "cells given twice", "missing include", "garbled", "cells not a list",
+        "no cell listed"])
+def test_a_configuration_that_names_no_usable_library_fails(configs, text):
+    configs("limits.toml", LOCKED)
+    with pytest.raises(jobs.UsageError):
+        run.library_choice(Kit(configs("cells.toml", text)))
+
+
+def test_a_configuration_that_includes_itself_fails(configs):
+    with pytest.raises(jobs.UsageError, match="includes itself"):
+        run.library_choice(Kit(configs("cells.toml", 'include = "signoff/cells.toml"\n')))
+
+
+def test_the_committed_configuration_names_the_extracted_netlist_and_the_locked_cells():
+    cells, netlist = run.library_choice(kits.resolve("sky130A"))
+    assert netlist == "c"
+    assert cells == ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__ebufn_4", "sky130_fd_sc_hd__nand3_2"]
+
+
+def test_every_initial_axis_rises_and_the_load_axis_reaches_past_the_longest_wire():
+    for axis in (run.INITIAL_SLEWS_S, run.INITIAL_LOADS_F):
+        assert list(axis) == sorted(set(axis)) and axis[0] > 0
+    # met5 10 um at 5000 um with its end capacitance, and a load pin
+    assert run.INITIAL_LOADS_F[-1] > 140.9e-18 * 5000 + 0.8e-15 + 10e-15

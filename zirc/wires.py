@@ -1,12 +1,11 @@
 import json
 import math
 import shutil
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from . import (claims, decks, draw, field, fit, jobs, measure, peer, propagation, prove, publish, readers, reference,
+from . import (claims, config, decks, draw, field, fit, jobs, measure, peer, propagation, prove, publish, readers, reference,
                report, tools, writers)
 
 # built layers and widths
@@ -270,20 +269,9 @@ def wires_of(kit_name, corner_name, layer=None, width=None, sample=False):
 
 # run set-up
 
-def spec_rows(path, seen=()):
+def spec_rows(path):
     # [[spec]] rows with includes
-    path = Path(path)
-    if path in seen:
-        raise jobs.UsageError(f"{path} includes itself")
-    try:
-        table = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise jobs.UsageError(f"signoff configuration {path} is not read: {error}") from None
-    included = table.get("include", [])
-    rows = list(table.get("spec", []))
-    for name in [included] if isinstance(included, str) else included:
-        rows += spec_rows(jobs.ROOT / name, seen + (path,))
-    return rows
+    return [row for _, table in config.tables(path) for row in table.get("spec", [])]
 
 
 def reference_bounds(kit):

@@ -1,9 +1,7 @@
 import hashlib
-import json
-import tomllib
 from pathlib import Path
 
-from .. import jobs, publish, tools
+from .. import config, jobs, publish, tools
 from . import arcs as cell_arcs
 from . import bench, capacitance, disable, kitlib, liberty, logic, power, tables
 
@@ -86,21 +84,13 @@ for name, function, takes_kit in (("cell_netlist", netlist_job, True), ("cell_si
 
 # configuration
 
-def configuration(path, seen=()):
-    # the cells configuration with its includes: the library's cells and the netlist that signoff simulates
-    path = Path(path)
-    if path in seen:
-        raise jobs.UsageError(f"{path} includes itself")
-    try:
-        table = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise jobs.UsageError(f"signoff configuration {path} is not read: {error}") from None
-    library = dict(table.get("library", {}))
-    included = table.get("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        for key, value in configuration(jobs.ROOT / name, seen + (path,)).items():
+def configuration(path):
+    # the [library] of the cells configuration with its includes: the cells and the netlist that signoff simulates
+    library = {}
+    for source, table in config.tables(path):
+        for key, value in table.get("library", {}).items():
             if key in library and library[key] != value:
-                raise jobs.UsageError(f"{path.name} and {name} give [library] {key} twice")
+                raise jobs.UsageError(f"{source.name} gives [library] {key} a second time")
             library[key] = value
     return library
 

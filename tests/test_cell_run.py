@@ -63,3 +63,26 @@ def test_every_initial_axis_rises_and_the_load_axis_reaches_past_the_longest_wir
         assert list(axis) == sorted(set(axis)) and axis[0] > 0
     # met5 10 um at 5000 um with its end capacitance, and a load pin
     assert run.INITIAL_LOADS_F[-1] > 140.9e-18 * 5000 + 0.8e-15 + 10e-15
+
+
+def made_results(ratios, checks):
+    arcs = [{"name": f"A{number}-Y", "type": "combinational", "when": ""} for number in range(len(ratios))]
+    tables = {arc["name"]: {"slews": [1, 2], "loads": [1, 2, 3], "between_ratio": ratio}
+              for arc, ratio in zip(arcs, ratios)}
+    return {"run": "test", "kit": "sky130A", "corner": "tt", "netlist": "c", "published": "build/liberty/x.lib",
+            "left_out": {}, "cells": {"cell_a": {"arcs": arcs, "tables": tables}},
+            "disable_checks": [{"cell": "cell_a", "arc": "E-Y~disable", "edge": edge, "ratio": ratio,
+                                "points": [{"where": "grid point", "ngspice_s": 1e-10, "table_s": 1e-10,
+                                            "ratio": ratio}]} for edge, ratio in zip(("rise", "fall"), checks)]}
+
+
+@pytest.mark.parametrize("ratios, checks", [((0.3, 0.8), (0.1, 0.6)), ((0.8, 0.3), (0.6, 0.1))])
+def test_the_report_figures_are_the_worst_in_either_order(tmp_path, monkeypatch, ratios, checks):
+    from zirc.cells import report
+
+    monkeypatch.setattr(jobs, "BUILD", tmp_path)
+    values, notes = report.write(made_results(ratios, checks))
+    assert values == {"between_points_err_ratio": 0.8, "disable_arc_err_ratio": 0.6}
+    rows = (tmp_path / "reports" / "cells_sky130A_tt.csv").read_text().splitlines()
+    assert len(rows) == 3 and rows[0].startswith("run,kit,corner,netlist,cell,arc")
+    assert any("2 slews by 3 loads" in note for note in notes)

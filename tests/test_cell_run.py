@@ -86,3 +86,19 @@ def test_the_report_figures_are_the_worst_in_either_order(tmp_path, monkeypatch,
     rows = (tmp_path / "reports" / "cells_sky130A_tt.csv").read_text().splitlines()
     assert len(rows) == 3 and rows[0].startswith("run,kit,corner,netlist,cell,arc")
     assert any("2 slews by 3 loads" in note for note in notes)
+
+
+@pytest.mark.parametrize("key, value", [("input_threshold_pct_rise", "45"), ("output_threshold_pct_fall", "55"),
+                                        ("slew_upper_threshold_pct_fall", "70"),
+                                        ("slew_lower_threshold_pct_rise", "10"),
+                                        ("slew_derate_from_library", "0.5")])
+def test_thresholds_that_the_decks_do_not_support_fail(tmp_path, key, value):
+    from zirc.cells import bench, kitlib
+
+    kit = kits.resolve("sky130A")
+    header, cells = kitlib.read(kit.liberty("tt"), ["sky130_fd_sc_hd__buf_8"])
+    cell = cells["sky130_fd_sc_hd__buf_8"]
+    netlist = kit.cell_netlist(cell.name, None, tmp_path)
+    assert bench.context(kit, "tt", cell, netlist, header)["slew_high"] == 0.8
+    with pytest.raises(bench.BenchError):
+        bench.context(kit, "tt", cell, netlist, dict(header, **{key: value}))

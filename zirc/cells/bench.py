@@ -37,8 +37,14 @@ def context(kit, corner_name, cell, netlist_path, liberty_header):
     if set(ports) != known:
         raise BenchError(f"netlist ports of {cell.name} {sorted(ports)} differ from its Liberty pins {sorted(known)}")
     pct = {key: float(value) / 100 for key, value in liberty_header.items() if "_pct_" in key}
+    # one delay threshold and one pair of slew thresholds for both edges, slews as measured
     if len(set(pct[key] for key in pct if key.startswith(("input_threshold", "output_threshold")))) != 1:
         raise BenchError("the kit's input and output thresholds differ, which the decks do not support")
+    for kind in ("lower", "upper"):
+        if pct[f"slew_{kind}_threshold_pct_rise"] != pct[f"slew_{kind}_threshold_pct_fall"]:
+            raise BenchError(f"the kit's {kind} slew thresholds of rise and fall differ, which the decks do not support")
+    if float(liberty_header["slew_derate_from_library"]) != 1.0:
+        raise BenchError("the kit's slew_derate_from_library is not 1, which the decks do not support")
     return {"cell": cell.name, "ports": ports, "supplies": supplies, "vdd": corner.vdd, "temp": corner.temp,
             "models": kit.device_models(corner_name), "netlist": str(netlist_path),
             "delay_share": pct["input_threshold_pct_rise"],

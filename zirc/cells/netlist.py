@@ -1,3 +1,4 @@
+import os
 import re
 from pathlib import Path
 
@@ -84,14 +85,16 @@ def cut_cell(library_gds, cell, target):
     return target
 
 
-def extracted(library_gds, magicrc, cell, work):
+def extracted(library_gds, magicrc, pdk_root, cell, work):
     # Magic's extraction of the kit's layout with every capacitance and no resistance
     work = Path(work)
     gds = cut_cell(library_gds, cell, work / f"{cell}.gds")
     script = work / "extract.tcl"
     script.write_text(EXTRACT_TCL.format(gds=gds.name, cell=cell))
     log = work / "extract.log"
-    done = tools.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), script.name], work, log)
+    # the kit's start-up file looks for its tech file under HOME when PDK_ROOT is unset
+    environment = dict(os.environ, PDK_ROOT=str(pdk_root))
+    done = tools.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), script.name], work, log, environment)
     text = log.read_text(errors="replace")
     if done.returncode != 0 or "SCRIPT FINISHED" not in text or re.search(r"^Error", text, re.M):
         shown = [line for line in text.splitlines() if line.startswith("Error")]

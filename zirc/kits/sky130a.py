@@ -65,7 +65,7 @@ class Sky130A(Kit):
 
     def cell_netlist(self, cell, parasitics, work):
         if parasitics == "c":
-            return netlist.extracted(self.cell_gds, self.magicrc, cell, work)
+            return netlist.extracted(self.cell_gds, self.magicrc, self.root, cell, work)
         if parasitics is None:
             return netlist.plain(self.cell_spice, cell, work / "netlist.spice")
         raise stack.KitError(f"kit {self.name} has no cell netlist with parasitics {parasitics!r}")

@@ -202,11 +202,10 @@ def run(kit, corner_name, workers=None):
                 rows[(job["cell"], job["arc"], job["edge"])] += [dict(row) for row in result["rows"]]
             for key in list(open_arcs):
                 name, arc_name = key
-                arc = next(arc for arc in arcs[name] if arc["name"] == arc_name)
-                quantities = ["delay", "transition"]
                 slews, loads = grids[key]
                 ratios = [item for edge in ("rise", "fall")
-                          for item in tables.between_ratios(slews, loads, rows[(name, arc_name, edge)], quantities)]
+                          for item in tables.between_ratios(slews, loads, rows[(name, arc_name, edge)],
+                                                            ["delay", "transition"])]
                 misses = [item for item in ratios if item[2] > 1]
                 between[key] = max(item[2] for item in ratios)
                 if not misses:

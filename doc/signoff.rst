@@ -46,6 +46,8 @@ The project's Liberty of the sky130A cells is signed off by ``signoff run signof
 
 ABC refuses a Liberty of fewer than three cell classes, and reads two of this one (it skips the three-state cell), so ``abc -liberty`` cannot map with it. The mapping script therefore reads the Liberty twice: once without ``-lib``, so that Yosys turns each cell's ``function`` and ``three_state`` into logic, which ABC's own gates bring to AND and NOT gates, and once with ``-lib`` as black boxes for the design. The design is brought to the same gates, ``extract`` finds each cell in it, and ``insbuf`` places the buffer between the input and output ports, where Yosys keeps only a wire. The mapped netlist must hold each of the three cells and no generic cell, and OpenSTA must give an arrival at every output, or the bench fails.
 
+``signoff``'s liberty check starts OpenSTA with its script's absolute path, which OpenSTA 3.1.0 splits at spaces, so the check fails in a clone whose path holds a space. The row ``zirc:tool:signoff-liberty-path`` of ``signoff/pending`` holds this, and the mapping bench, whose OpenSTA reads the same Liberty from its work folder, stands in for that read. CI must run in a path without a space.
+
 Planted faults
 --------------
 

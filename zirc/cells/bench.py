@@ -51,6 +51,11 @@ def context(kit, corner_name, cell, netlist_path, liberty_header):
             "slew_low": pct["slew_lower_threshold_pct_rise"], "slew_high": pct["slew_upper_threshold_pct_rise"]}
 
 
+def error_ratio(reference_s, value_s, share_pct, floor_s):
+    # error over the larger of a share of the reference and a floor: above 1 misses
+    return abs(value_s - reference_s) / max(share_pct / 100 * abs(reference_s), floor_s)
+
+
 def node(pin):
     return pin.lower()
 

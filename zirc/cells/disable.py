@@ -7,7 +7,7 @@ ARCS_S = 2e-12
 
 
 def ratio(reference_s, table_s):
-    return abs(table_s - reference_s) / max(ARCS_PCT / 100 * abs(reference_s), ARCS_S)
+    return bench.error_ratio(reference_s, table_s, ARCS_PCT, ARCS_S)
 
 
 def check_points(slews, loads):

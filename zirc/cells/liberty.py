@@ -25,9 +25,9 @@ def unit(text, base):
 
 def units(header):
     scale, name = header["capacitive_load_unit"]
-    load = scale * PREFIXES[{"ff": "f", "pf": "p"}.get(name.lower(), "?")] if name.lower() in ("ff", "pf") else None
-    if load is None:
+    if name.lower() not in ("ff", "pf"):
         raise WriterError(f"capacitive_load_unit {name!r} is neither pf nor ff")
+    load = unit(f"{scale:g}{name.lower()}", "f")
     volt = unit(header["voltage_unit"], "V")
     return {"time": unit(header["time_unit"], "s"), "load": load, "voltage": volt,
             "leakage": unit(header["leakage_power_unit"], "W"), "energy": load * volt * volt}
@@ -95,6 +95,14 @@ def power_group(arc, table, scale, what):
     return text + "      }\n"
 
 
+def capacitance_lines(measured, scale, what):
+    # the rise and fall capacitance of a pin, each measured, and their mean
+    rise = number(measured.get("rise"), scale, f"{what} rise capacitance")
+    fall = number(measured.get("fall"), scale, f"{what} fall capacitance")
+    mean = number((measured["rise"] + measured["fall"]) / 2, scale, what)
+    return f"      capacitance : {mean};\n      rise_capacitance : {rise};\n      fall_capacitance : {fall};\n"
+
+
 def sdf_condition(when):
     return when.replace("!", "~").replace("&", " && ")
 
@@ -123,14 +131,8 @@ def cell_group(name, entry, scale):
         measured = pins["inputs"].get(pin.name)
         if measured is None:
             raise WriterError(f"{what} {pin.name}: no capacitance measured")
-        rise, fall = measured.get("rise"), measured.get("fall")
-        number(rise, 1, f"{what} {pin.name} rise capacitance")
-        number(fall, 1, f"{what} {pin.name} fall capacitance")
-        mean_cap = (rise + fall) / 2
         text += (f"    pin ({pin.name}) {{\n      direction : input;\n"
-                 f"      capacitance : {number(mean_cap, scale['load'], what)};\n"
-                 f"      rise_capacitance : {number(rise, scale['load'], what)};\n"
-                 f"      fall_capacitance : {number(fall, scale['load'], what)};\n"
+                 + capacitance_lines(measured, scale["load"], f"{what} {pin.name}") +
                  f"      max_transition : {number(slew_end, scale['time'], what)};\n"
                  f"      related_power_pin : {power_pin};\n      related_ground_pin : {ground_pin};\n    }}\n")
     for pin in cell.outputs():
@@ -141,13 +143,8 @@ def cell_group(name, entry, scale):
             measured = pins["outputs"].get(pin.name)
             if measured is None:
                 raise WriterError(f"{what} {pin.name}: no capacitance with the driver off")
-            number(measured.get("rise"), 1, f"{what} {pin.name} rise capacitance")
-            number(measured.get("fall"), 1, f"{what} {pin.name} fall capacitance")
-            mean_cap = (measured["rise"] + measured["fall"]) / 2
             text += (f"      three_state : \"{pin.three_state}\";\n"
-                     f"      capacitance : {number(mean_cap, scale['load'], what)};\n"
-                     f"      rise_capacitance : {number(measured['rise'], scale['load'], what)};\n"
-                     f"      fall_capacitance : {number(measured['fall'], scale['load'], what)};\n")
+                     + capacitance_lines(measured, scale["load"], f"{what} {pin.name}"))
         for arc in entry["arcs"]:
             if arc["output"] != pin.name:
                 continue

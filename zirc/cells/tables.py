@@ -50,19 +50,16 @@ def point_lines(facts, arc, edge, index, slew_s, load_f):
     lines = [f"alter @vin[pwl] = {bench.ramp(facts, rises_in, full, start)}", f"alter cload = {load_f:.6e}",
              bench.tran_line(stop, full, largest)]
     low, high = facts["slew_low"] * vdd, facts["slew_high"] * vdd
+    # a disabled output's delay ends at its first move, and its transition is that of its pull
+    level = middle
     if arc["type"] == "three_state_disable":
-        # the transition of a disabled output is that of its pull
         level = threestate.DISABLE_SHARE * vdd if rises_out else (1 - threestate.DISABLE_SHARE) * vdd
-        lines += [f"meas tran d{index} trig v({input_node}) val={middle:g} {in_word}=1 "
-                  f"targ v({output}) val={level:g} {out_word}=1",
-                  f"meas tran lo{index} when v({output})={low:g} {out_word}=1",
-                  f"meas tran hi{index} when v({output})={high:g} {out_word}=1"]
-    else:
-        lines += [f"meas tran d{index} trig v({input_node}) val={middle:g} {in_word}=1 "
-                  f"targ v({output}) val={middle:g} {out_word}=1",
-                  f"meas tran lo{index} when v({output})={low:g} {out_word}=1",
-                  f"meas tran hi{index} when v({output})={high:g} {out_word}=1",
-                  f"meas tran f{index} find v({output}) at={stop:.6e}"]
+    lines += [f"meas tran d{index} trig v({input_node}) val={middle:g} {in_word}=1 "
+              f"targ v({output}) val={level:g} {out_word}=1",
+              f"meas tran lo{index} when v({output})={low:g} {out_word}=1",
+              f"meas tran hi{index} when v({output})={high:g} {out_word}=1"]
+    if arc["type"] != "three_state_disable":
+        lines.append(f"meas tran f{index} find v({output}) at={stop:.6e}")
         for number, source in enumerate(bench.power_sources(facts)):
             lines += [f"meas tran qa{index}s{number} find v(meter{number}) at={start:.6e}",
                       f"meas tran qb{index}s{number} find v(meter{number}) at={stop:.6e}",
@@ -109,8 +106,7 @@ def measure(facts, arc, edge, points, work, name):
 
 
 def miss(reference_s, table_s):
-    # error over the between-point target: above 1 misses
-    return abs(table_s - reference_s) / max(BETWEEN_PCT / 100 * abs(reference_s), BETWEEN_S)
+    return bench.error_ratio(reference_s, table_s, BETWEEN_PCT, BETWEEN_S)
 
 
 def assemble(slews, loads, rows, quantity):

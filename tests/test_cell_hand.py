@@ -3,7 +3,7 @@ import math
 import pytest
 
 from zirc import decks
-from zirc.cells import capacitance, disable, power, run, tables, threestate
+from zirc.cells import capacitance, disable, enable, power, run, tables, threestate
 
 VDD = 1.8
 C_PIN = 5e-15
@@ -162,3 +162,15 @@ def test_the_second_run_fails_where_the_output_never_moves(tmp_path):
     table = {"slews": [50e-12, 200e-12], "loads": [5e-15, 50e-15], "delay": [[1e-10, 2e-10], [1e-10, 2e-10]]}
     with pytest.raises(decks.DeckError):
         disable.second_run(made, DISABLE, "rise", table, tmp_path)
+
+
+ENABLE = {"type": "three_state_enable", "pin": "EN_B", "output": "Z", "sense": "negative_unate",
+          "enable_rises": False, "sides": {"rise": {"A": 1}, "fall": {"A": 0}}}
+
+
+def test_the_enable_run_fails_where_the_output_never_moves(tmp_path):
+    made = facts(tmp_path, "hand_stuck", TRI_PORTS)
+    table = {"slews": [50e-12, 200e-12], "loads": [5e-15, 50e-15], "delay": [[1e-10, 2e-10], [1e-10, 2e-10]],
+             "transition": [[1e-10, 2e-10], [1e-10, 2e-10]]}
+    with pytest.raises(decks.DeckError):
+        enable.second_run(made, ENABLE, "rise", table, tmp_path)

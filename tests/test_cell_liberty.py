@@ -235,6 +235,25 @@ def test_opensta_reads_the_library_without_a_message(tmp_path, header):
                                                                                        "tristate disable"]
 
 
+def test_a_left_out_arc_is_not_written_and_sets_no_table_end(tmp_path):
+    made = results()
+    entry = made["cells"][EBUFN]
+    entry["left_arcs"] = [arc for arc in entry["arcs"] if arc["name"] == "TE_B-Z~enable"]
+    entry["arcs"] = [arc for arc in entry["arcs"] if arc["name"] != "TE_B-Z~enable"]
+    # the left-out table reaches further than any written one
+    entry["tables"]["TE_B-Z~enable"]["slews"] = SLEWS + [900e-12]
+    path = tmp_path / "made_up.lib"
+    path.write_text(liberty.library("zirc_made_up", made, CORNER))
+    _, cells = kitlib.read(path, [EBUFN])
+    pins = {pin.name: pin for pin in cells[EBUFN].pins}
+    text = path.read_text()
+    ebufn = text[text.index(f"cell ({EBUFN})"):text.index(f"cell ({NAND3})")]
+    assert "three_state_enable" not in ebufn and "three_state_disable" in ebufn
+    assert ebufn.count("timing ()") == 2 and ebufn.count("internal_power ()") == 1
+    assert pins["Z"].three_state == "(TE_B)"
+    assert "max_transition : 0.1;" in ebufn and "0.9;" not in ebufn
+
+
 # missing or broken measurements
 
 def broken_row(made, cell, arc, edge, index, key, value=None):

@@ -1,3 +1,5 @@
+import csv
+
 import pytest
 
 from zirc import jobs, kits
@@ -65,15 +67,26 @@ def test_every_initial_axis_rises_and_the_load_axis_reaches_past_the_longest_wir
     assert run.INITIAL_LOADS_F[-1] > 140.9e-18 * 5000 + 0.8e-15 + 10e-15
 
 
-def made_results(ratios, checks):
+def made_results(ratios, checks, enables=None, left_out=None):
     arcs = [{"name": f"A{number}-Y", "type": "combinational", "when": ""} for number in range(len(ratios))]
     tables = {arc["name"]: {"slews": [1, 2], "loads": [1, 2, 3], "between_ratio": ratio}
               for arc, ratio in zip(arcs, ratios)}
     return {"run": "test", "kit": "sky130A", "corner": "tt", "netlist": "c", "published": "build/liberty/x.lib",
-            "left_out": {}, "cells": {"cell_a": {"arcs": arcs, "tables": tables}},
+            "left_out": left_out or {}, "cells": {"cell_a": {"arcs": arcs, "tables": tables}},
             "disable_checks": [{"cell": "cell_a", "arc": "E-Y~disable", "edge": edge, "ratio": ratio,
                                 "points": [{"where": "grid point", "ngspice_s": 1e-10, "table_s": 1e-10,
-                                            "ratio": ratio}]} for edge, ratio in zip(("rise", "fall"), checks)]}
+                                            "ratio": ratio}]} for edge, ratio in zip(("rise", "fall"), checks)],
+            "enable_checks": enables or []}
+
+
+def enable_check(edge, held, brief, arc="E-Y~enable"):
+    # one point a preparation, the table 1 % over a held run, and the brief run given by its ratio
+    def found(ratio, table_s):
+        reference = table_s / (1 + ratio * 0.05)
+        return {"points": [{"where": "grid point 200 ps, 5 fF", "quantity": "delay", "ngspice_s": reference,
+                            "table_s": table_s, "ratio": ratio}], "ratio": ratio,
+                "where": "delay at grid point 200 ps, 5 fF"}
+    return {"cell": "cell_a", "arc": arc, "edge": edge, "held": found(held, 1e-10), "brief": found(brief, 2e-10)}
 
 
 @pytest.mark.parametrize("ratios, checks", [((0.3, 0.8), (0.1, 0.6)), ((0.8, 0.3), (0.6, 0.1))])
@@ -102,3 +115,64 @@ def test_thresholds_that_the_decks_do_not_support_fail(tmp_path, key, value):
     assert bench.context(kit, "tt", cell, netlist, header)["slew_high"] == 0.8
     with pytest.raises(bench.BenchError):
         bench.context(kit, "tt", cell, netlist, dict(header, **{key: value}))
+
+
+@pytest.mark.parametrize("held", [(0.2, 0.7), (0.7, 0.2)])
+def test_the_enable_figure_is_the_worst_held_run_in_either_order(tmp_path, monkeypatch, held):
+    from zirc.cells import report
+
+    monkeypatch.setattr(jobs, "BUILD", tmp_path)
+    enables = [enable_check("rise", held[0], 3.0), enable_check("fall", held[1], 0.1)]
+    values, notes = report.write(made_results((0.3,), (0.1,), enables))
+    # the brief runs weigh in the run's gate of written arcs, not in this figure
+    assert values["enable_held_err_ratio"] == 0.7
+    rows = (tmp_path / "reports" / "cells_enable_sky130A_tt.csv").read_text().splitlines()
+    assert len(rows) == 5 and rows[0] == "run,cell,arc,edge,preparation,quantity,where,ngspice_ps,table_ps,ratio"
+
+
+def test_no_enable_arc_gives_no_enable_figure(tmp_path, monkeypatch):
+    from zirc.cells import report
+
+    monkeypatch.setattr(jobs, "BUILD", tmp_path)
+    values, _ = report.write(made_results((0.3,), (0.1,)))
+    assert "enable_held_err_ratio" not in values
+
+
+@pytest.mark.parametrize("brief", [(1.4, 2.6), (2.6, 1.4)])
+def test_a_left_out_arc_is_reported_with_its_worst_run(tmp_path, monkeypatch, brief):
+    from zirc.cells import report
+
+    monkeypatch.setattr(jobs, "BUILD", tmp_path)
+    enables = [enable_check("rise", 0.3, brief[0]), enable_check("fall", 0.2, brief[1])]
+    left = {"cell_a/E-Y~enable": "misses the brief hold", "cell_b": "not characterised"}
+    _, notes = report.write(made_results((0.3,), (0.1,), enables, left))
+    with open(tmp_path / "reports" / "cells_left_sky130A_tt.csv", newline="") as stream:
+        rows = list(csv.reader(stream))
+    worst = "rise" if brief[0] > brief[1] else "fall"
+    # 200 ps against 200 / 1.13 ps: 13 % over
+    assert rows[1] == ["sky130A", "tt", "cell_a", "E-Y~enable", "misses the brief hold",
+                       f"{worst} delay from the brief preparation at grid point 200 ps, 5 fF: 200 ps in the table "
+                       f"against 177 ps (+13.0 %)", "2.6", "times 5 % or 2 ps"]
+    assert rows[2] == ["sky130A", "tt", "cell_b", "", "not characterised", "", "", "not run"]
+    assert any(note.startswith("left out: cell_a/E-Y~enable: misses the brief hold; this run: ") for note in notes)
+
+
+def test_a_left_out_arc_without_a_run_of_its_own_fails(tmp_path, monkeypatch):
+    from zirc.cells import report
+
+    monkeypatch.setattr(jobs, "BUILD", tmp_path)
+    with pytest.raises(report.ReportError):
+        report.write(made_results((0.3,), (0.1,), [], {"cell_a/A0-Y": "misses"}))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_gate_judges_both_preparations_of_written_arcs_alone(order):
+    arcs = [{"name": "E-Y~enable", "type": "three_state_enable"}]
+    enables = [enable_check("rise", 0.3, 1.2), enable_check("rise", 1.6, 0.2, arc="F-Y~enable")]
+    enables = enables if order == 0 else enables[::-1]
+    results = {"cells": {"cell_a": {"arcs": arcs}}, "disable_checks": [], "enable_checks": enables}
+    checks = run.written_checks(results)
+    # the arc F-Y is not written, so its miss from the held run does not stop the library
+    assert sorted((check["arc"], check["what"], check["ratio"]) for check in checks) == [
+        ("E-Y~enable", "its run from the brief preparation", 1.2),
+        ("E-Y~enable", "its run from the held preparation", 0.3)]

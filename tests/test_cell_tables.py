@@ -188,7 +188,7 @@ def test_check_points():
 
 def test_the_writer_and_the_run_lie_outside_the_reach_of_the_measurements():
     # a writer change reruns no ngspice deck, and a changed deck template reruns its tables
-    for kind in ("cell_side", "cell_table", "cell_pins", "cell_disable"):
+    for kind in ("cell_side", "cell_table", "cell_pins", "cell_disable", "cell_enable"):
         assert not {"cells.liberty", "cells.run", "cells.report", "cells.choice", "publish", "wires"} & set(
             jobs.job_modules(kind)), kind
     assert "cells.tables" in jobs.job_modules("cell_table")
@@ -196,3 +196,6 @@ def test_the_writer_and_the_run_lie_outside_the_reach_of_the_measurements():
     assert "cell_tran.sp" in files and "cell_disable_check.sp" not in files
     files = [path.name for path in jobs.reach_files(jobs.job_reach("cell_disable"), jobs.PACKAGE)]
     assert "cell_disable_check.sp" in files
+    files = [path.name for path in jobs.reach_files(jobs.job_reach("cell_enable"), jobs.PACKAGE)]
+    # the enable runs prepare Z in their own deck, apart from the tables' preparation
+    assert "cell_enable_check.sp" in files and "cells.threestate" not in jobs.job_modules("cell_enable")

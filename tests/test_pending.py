@@ -10,14 +10,21 @@ LEFT = "kit,corner,wire,form,reason,points,worst,error,unit\n"
 LEFT_ROW = "sky130A,tt,met3_w0.3,spef,5000 um misses,120,l5000 rs400_tr15_cl1 slew,5.89,ps\n"
 MISSED_ROW = "sky130A,tt,met1_w0.14,spef,2,l1600 rs400_tr15_cl1 slew,2.5,ps\n"
 LISTED = "zirc:left-out:sky130A/tt/met3_w0.3/spef  left out: 5000 um misses by 5.89 ps\n"
+CELLS = "kit,corner,cell,arc,reason,worst,error,unit\n"
+CELL_ARC_ROW = ("sky130A,tt,made_up__ebufn,TE_B-Z~enable,misses a brief hold,rise delay at 3000 ps: 12 %,2.42,"
+                "times 5 % or 2 ps\n")
+CELL_ROW = "sky130A,tt,made_up__nand3,,not characterised,,,not run\n"
+CELL_ARC_LISTED = "zirc:left-out:sky130A/tt/made_up__ebufn/TE_B-Z~enable  left out: misses a brief hold\n"
+CELL_LISTED = "zirc:left-out:sky130A/tt/made_up__nand3  left out: not characterised here\n"
 
 
-def write(tmp_path, rows, left=LEFT, missed=MISSED):
+def write(tmp_path, rows, left=LEFT, missed=MISSED, cells=CELLS):
     (tmp_path / "pending").write_text(rows)
     reports = tmp_path / "reports"
     reports.mkdir()
     (reports / "sky130A_tt_left_out.csv").write_text(left)
     (reports / "sky130A_tt_missed.csv").write_text(missed)
+    (reports / "cells_left_sky130A_tt.csv").write_text(cells)
     return tmp_path / "pending", reports
 
 
@@ -65,6 +72,43 @@ def test_left_out_part_must_be_listed(tmp_path):
                                        LEFT + LEFT_ROW))
     assert problems == ["part left out of the claims without a pending row: zirc:left-out:sky130A/tt/met3_w0.3/spef "
                         "(l5000 rs400_tr15_cl1 slew 5.89 ps)"]
+
+
+def test_left_out_cells_and_arcs_must_be_listed(tmp_path):
+    _, problems = pending.check(*write(tmp_path, CELL_ARC_LISTED + CELL_LISTED, cells=CELLS + CELL_ARC_ROW + CELL_ROW))
+    assert problems == []
+    (tmp_path / "unlisted").mkdir()
+    _, problems = pending.check(*write(tmp_path / "unlisted", "zirc:layer:sky130A/met5  not built: met5 is out\n",
+                                       cells=CELLS + CELL_ARC_ROW + CELL_ROW))
+    assert problems == ["part left out of the claims without a pending row: zirc:left-out:sky130A/tt/made_up__ebufn/"
+                        "TE_B-Z~enable (rise delay at 3000 ps: 12 % 2.42 times 5 % or 2 ps)",
+                        "part left out of the claims without a pending row: zirc:left-out:sky130A/tt/made_up__nand3 "
+                        "(not run)"]
+
+
+def test_a_stale_row_of_a_left_out_arc_fails(tmp_path):
+    _, problems = pending.check(*write(tmp_path, CELL_ARC_LISTED))
+    assert problems == ["pending row for a part that no claim leaves out: zirc:left-out:sky130A/tt/made_up__ebufn/"
+                        "TE_B-Z~enable"]
+
+
+@pytest.mark.parametrize("cells", [
+    "kit,corner,cell,arc\nsky130A,tt,made_up__ebufn,TE_B-Z~enable\n",
+    CELLS + "sky130A,tt,made_up__ebufn,TE_B-Z~enable,misses,rise delay,not a number,times 5 % or 2 ps\n",
+    CELLS + "sky130A,tt,made_up__ebufn,TE_B-Z~enable,misses,rise delay\n",
+    CELLS + "sky130A,tt,,TE_B-Z~enable,misses,rise delay,2.42,times 5 % or 2 ps\n",
+    CELLS + "sky130A,tt,made_up__nand3,,not characterised,,1.5,not run\n",
+])
+def test_a_garbled_cells_report_fails(tmp_path, cells):
+    with pytest.raises(pending.PendingError):
+        pending.check(*write(tmp_path, CELL_ARC_LISTED, cells=cells))
+
+
+def test_a_missing_cells_report_fails(tmp_path):
+    path, reports = write(tmp_path, LISTED, LEFT + LEFT_ROW)
+    (reports / "cells_left_sky130A_tt.csv").unlink()
+    with pytest.raises(pending.PendingError, match="cells run has not run"):
+        pending.check(path, reports)
 
 
 def test_stale_left_out_row_fails(tmp_path):

@@ -3,6 +3,7 @@ import re
 import sys
 from pathlib import Path
 
+CELL_COLUMNS = ("kit", "corner", "cell", "arc", "reason", "worst", "error", "unit")
 # rows that count messages
 READER_ROWS = {"sta_read", "sdf_read", "yosys_map"}
 ACCURACY_FIGURE = re.compile(r"(^|[:/])\w*_err_(pct|ps|ratio|ohm)$|kit_median")
@@ -55,6 +56,33 @@ def report_rows(reports, suffix, columns):
     return keys
 
 
+def cell_rows(reports):
+    # the left-out cells and arcs of every cells run, keyed as their pending rows
+    files = sorted(Path(reports).glob("cells_left_*.csv"))
+    if not files:
+        raise PendingError(f"no cells_left report in {reports}; the cells run has not run")
+    keys = {}
+    for path in files:
+        with open(path, newline="") as stream:
+            reader = csv.DictReader(stream)
+            if reader.fieldnames is None or not set(CELL_COLUMNS) <= set(reader.fieldnames):
+                raise PendingError(f"{path.name} lacks its columns")
+            for row in reader:
+                if any(row[column] is None for column in CELL_COLUMNS) or not row["cell"]:
+                    raise PendingError(f"{path.name} holds a row that is cut short or names no cell")
+                measured = row["arc"] != ""
+                try:
+                    if measured:
+                        float(row["error"])
+                    elif row["error"] != "" or row["unit"] != "not run":
+                        raise ValueError
+                except ValueError:
+                    raise PendingError(f"{path.name}: {row['cell']} {row['arc']} gives no readable error") from None
+                part = row["cell"] + (f"/{row['arc']}" if measured else "")
+                keys[f"zirc:left-out:{row['kit']}/{row['corner']}/{part}"] = row
+    return keys
+
+
 def check(pending_path, reports):
     rows = read_rows(pending_path)
     return rows, problems(rows, reports)
@@ -65,13 +93,20 @@ def problems(rows, reports):
     columns = ("kit", "corner", "wire", "form", "worst", "error", "unit")
     missed = report_rows(reports, "missed", columns)
     left_out = {f"zirc:left-out:{key}": row for key, row in report_rows(reports, "left_out", columns).items()}
+    left_out.update(cell_rows(reports))
     found += [f"claimed model missed: {key} ({row['worst']} {float(row['error']):.3g} {row['unit']})"
              for key, row in sorted(missed.items())]
     listed = {key for key, _ in rows if key.startswith("zirc:left-out:")}
-    found += [f"part left out of the claims without a pending row: {key} ({left_out[key]['worst']} "
-             f"{float(left_out[key]['error']):.3g} {left_out[key]['unit']})" for key in sorted(set(left_out) - listed)]
+    found += [f"part left out of the claims without a pending row: {key} ({measured(left_out[key])})"
+              for key in sorted(set(left_out) - listed)]
     found += [f"pending row for a part that no claim leaves out: {key}" for key in sorted(listed - set(left_out))]
     return found
+
+
+def measured(row):
+    if row["error"] == "":
+        return row["unit"]
+    return f"{row['worst']} {float(row['error']):.3g} {row['unit']}"
 
 
 def main(argv=None):

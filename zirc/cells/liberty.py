@@ -123,10 +123,11 @@ def cell_group(name, entry, scale):
         text += (f"    pg_pin ({pin_name}) {{\n      pg_type : {pg_type};\n      voltage_name : {pin_name};\n"
                  f"    }}\n")
     power_pin, ground_pin = cell.supply("primary_power"), cell.supply("primary_ground")
-    if not entry["tables"]:
+    written = [entry["tables"][arc["name"]] for arc in entry["arcs"] if arc["name"] in entry["tables"]]
+    if not written:
         raise WriterError(f"{what}: no table measured")
-    slew_end = max(table["slews"][-1] for table in entry["tables"].values())
-    load_end = max(table["loads"][-1] for table in entry["tables"].values())
+    slew_end = max(table["slews"][-1] for table in written)
+    load_end = max(table["loads"][-1] for table in written)
     for pin in cell.inputs():
         measured = pins["inputs"].get(pin.name)
         if measured is None:

@@ -3,17 +3,18 @@ from pathlib import Path
 
 from .. import config, jobs, publish, tools
 from . import arcs as cell_arcs
-from . import bench, capacitance, disable, kitlib, liberty, logic, power, tables
+from . import bench, capacitance, disable, enable, kitlib, liberty, logic, power, tables
 
 # Initial index grids. The load axis reaches past the largest wire and load of the timed paths: met5 10 um at
 # 5000 um holds about 0.71 pF with its end capacitance, and a load pin adds a few fF. The slew axis reaches past
 # the kit's max_transition of 1.5 ns, to the slews that weak drivers give at the end of those wires.
 INITIAL_SLEWS_S = (10e-12, 30e-12, 80e-12, 200e-12, 500e-12, 1.2e-9, 3e-9)
 INITIAL_LOADS_F = (0.5e-15, 5e-15, 20e-15, 50e-15, 120e-15, 300e-15, 800e-15)
-# cells and arcs left out of the written library, by kit, each with its measured reason
+# Cells and arcs left out of the written library, by kit, each with its measured reason. A cell is named alone and
+# is not run; an arc is named as CELL/ARC and is still measured and checked, so that its error is reported.
 LEFT_OUT = {}
 STAGES = {"netlist": "cell netlists", "side": "side states", "table": "cell tables", "pins": "pins and leakage",
-          "disable": "disable checks"}
+          "disable": "disable checks", "enable": "enable checks"}
 
 
 class CellError(tools.RunError):
@@ -76,9 +77,13 @@ def disable_job(job, inputs, work):
     return disable.second_run(inputs["facts"], inputs["arc"], job["edge"], inputs["table"], work)
 
 
+def enable_job(job, inputs, work):
+    return enable.second_run(inputs["facts"], inputs["arc"], job["edge"], inputs["table"], work)
+
+
 for name, function, takes_kit in (("cell_netlist", netlist_job, True), ("cell_side", side_job, False),
                                   ("cell_table", table_job, False), ("cell_pins", pins_job, False),
-                                  ("cell_disable", disable_job, False)):
+                                  ("cell_disable", disable_job, False), ("cell_enable", enable_job, False)):
     jobs.register(name, function, cell_folder, takes_kit)
 
 
@@ -143,6 +148,7 @@ def run(kit, corner_name, workers=None):
     cell_names, netlist_name = library_choice(kit)
     left_out = LEFT_OUT.get(kit.name, {})
     written = [name for name in cell_names if name not in left_out]
+    left_arcs = {key for key in left_out if "/" in key}
     header, cells = kitlib.read(kit.liberty(corner_name), written)
     kit_files = files_hash(kit.cell_files(corner_name))
     jobs.tool_versions(kit)
@@ -251,9 +257,30 @@ def run(kit, corner_name, workers=None):
         checks = [dict(result, cell=job["cell"], arc=job["arc"], edge=job["edge"])
                   for (job, _), result in zip(items, stage("disable", items))]
 
-        # the library
+        # the enable arcs against decks of their own, from a held bus and from signoff's brief hold
+        items = []
         for name in written:
-            results["cells"][name] = {"area": kit.cell_area(name), "cell": cells[name], "arcs": arcs[name],
+            for arc in arcs[name]:
+                if arc["type"] != "three_state_enable":
+                    continue
+                slews, loads = grids[(name, arc["name"])]
+                for edge in ("rise", "fall"):
+                    table = {"slews": slews, "loads": loads}
+                    for quantity in enable.QUANTITIES:
+                        table[quantity] = tables.assemble(slews, loads, rows[(name, arc["name"], edge)], quantity)
+                    items.append((dict(base, kind="cell_enable", cell=name, arc=arc["name"], edge=edge),
+                                  {"facts": facts[name], "arc": arc, "table": table}))
+        enable_checks = [dict(result, cell=job["cell"], arc=job["arc"], edge=job["edge"])
+                         for (job, _), result in zip(items, stage("enable", items))]
+
+        # the library; a left-out arc keeps its tables for the report and is not written
+        unknown = left_arcs - {f"{name}/{arc['name']}" for name in written for arc in arcs[name]}
+        if unknown:
+            raise CellError(f"LEFT_OUT names arcs that the run does not measure: {', '.join(sorted(unknown))}")
+        for name in written:
+            results["cells"][name] = {"area": kit.cell_area(name), "cell": cells[name],
+                                      "arcs": [arc for arc in arcs[name] if f"{name}/{arc['name']}" not in left_arcs],
+                                      "left_arcs": [arc for arc in arcs[name] if f"{name}/{arc['name']}" in left_arcs],
                                       "pins": pins[name],
                                       "tables": {arc["name"]: {"slews": grids[(name, arc["name"])][0],
                                                                "loads": grids[(name, arc["name"])][1],
@@ -262,6 +289,7 @@ def run(kit, corner_name, workers=None):
                                                                         for edge in ("rise", "fall")}}
                                                  for arc in arcs[name]}}
         results["disable_checks"] = checks
+        results["enable_checks"] = enable_checks
         results["left_out"] = left_out
         results["published"] = publish_liberty(results, kit, corner)
     return results
@@ -271,13 +299,23 @@ def library_name(kit, corner):
     return f"zirc_{kit.liberty_prefix.rstrip('_')}_{corner.liberty}"
 
 
+def written_checks(results):
+    # the disable and enable checks of the arcs that the library writes, one entry for each preparation
+    written = {(name, arc["name"]) for name, entry in results["cells"].items() for arc in entry["arcs"]}
+    found = [dict(check, what="its second run") for check in results["disable_checks"]]
+    found += [dict(check[preparation], cell=check["cell"], arc=check["arc"], edge=check["edge"],
+                   what=f"its run from the {preparation} preparation")
+              for check in results["enable_checks"] for preparation in enable.PREPARATIONS]
+    return [check for check in found if (check["cell"], check["arc"]) in written]
+
+
 def publish_liberty(results, kit, corner):
-    # the characteriser's own gate: every run succeeded, every table held between its points, the disable arcs
-    # agree with their second runs, and the left-out cells are not written
-    missed = [check for check in results["disable_checks"] if check["ratio"] > 1]
+    # the characteriser's own gate: every run succeeded, every table held between its points, the disable and
+    # enable arcs that it writes agree with their own runs, and the left-out cells and arcs are not written
+    missed = [check for check in written_checks(results) if check["ratio"] > 1]
     if missed:
         worst = max(missed, key=lambda check: check["ratio"])
-        raise CellError(f"the disable arc {worst['cell']} {worst['arc']} {worst['edge']} misses its second run by "
+        raise CellError(f"the arc {worst['cell']} {worst['arc']} {worst['edge']} misses {worst['what']} by "
                         f"{worst['ratio']:.2f} times the arcs bound at {worst['where']}")
     name = library_name(kit, corner)
     staged = publish.LIBERTY.staging(kit.name, corner.name, f"{name}.lib")

@@ -45,6 +45,15 @@ B2 Z VGND I=(V(A) < {VDD / 2:g} ? 1 : 0)*(V(EN_B) < {VDD / 2:g} ? 1 : 0)*(V(Z)-V
 C1 Z VGND {C_INT:g}
 .ends
 
+.subckt hand_memory A EN_B Z VGND VPWR
+R1 M Z 1meg
+R2 M VPWR 1meg
+C1 M VGND 1p
+B1 VPWR Z I=V(M)/{VDD:g}*(V(A) > {VDD / 2:g} ? 1 : 0)*(V(EN_B) < {VDD / 2:g} ? 1 : 0)*(V(VPWR)-V(Z))/{R_UP:g}
+B2 Z VGND I=(V(A) < {VDD / 2:g} ? 1 : 0)*(V(EN_B) < {VDD / 2:g} ? 1 : 0)*(V(Z)-V(VGND))/{R_DOWN:g}
+C2 Z VGND {C_INT:g}
+.ends
+
 .subckt hand_stuck A EN_B Z VGND VPWR
 R1 Z VGND 1
 .ends
@@ -56,6 +65,9 @@ C1 X VGND {C_INT:g}
 R1 VPWR VGND 10meg
 .ends
 """
+# hand_tri with a memory: the node M sits between VPWR and Z through 1 Mohm each with 1 pF, so that it keeps its
+# charge for microseconds, and the pull-up's strength follows V(M). Z held low from the operating point on leaves M
+# at half the supply and the pull-up at twice R_UP; Z free at the operating point floats to the supply with M.
 ARC = {"type": "combinational", "pin": "A", "output": "X", "sense": "positive_unate",
        "sides": {"rise": {}, "fall": {}}}
 # the side probe's point and the last point of the initial grid
@@ -166,6 +178,54 @@ def test_the_second_run_fails_where_the_output_never_moves(tmp_path):
 
 ENABLE = {"type": "three_state_enable", "pin": "EN_B", "output": "Z", "sense": "negative_unate",
           "enable_rises": False, "sides": {"rise": {"A": 1}, "fall": {"A": 0}}}
+ENABLE_SLEWS, ENABLE_LOADS = [50e-12, 200e-12, 500e-12], [5e-15, 50e-15, 200e-15]
+
+
+def enable_table(made, edge, tmp_path):
+    rows = tables.measure(made, ENABLE, edge, [(slew, load) for slew in ENABLE_SLEWS for load in ENABLE_LOADS],
+                          tmp_path, f"table_{edge}")
+    table = {"slews": ENABLE_SLEWS, "loads": ENABLE_LOADS}
+    for quantity in enable.QUANTITIES:
+        table[quantity] = tables.assemble(ENABLE_SLEWS, ENABLE_LOADS, rows, quantity)
+    return table
+
+
+def test_the_enable_table_starts_from_a_bus_held_from_the_operating_point(tmp_path):
+    # M at half the supply: the pull-up is twice R_UP, an RC step from the enable's half swing
+    made = facts(tmp_path, "hand_memory", TRI_PORTS)
+    found = tables.measure(made, ENABLE, "rise", [(200e-12, 50e-15)], tmp_path, "rise")[0]
+    constant = 2 * R_UP * (C_INT + 50e-15)
+    assert found["delay"] == pytest.approx(constant * math.log(2), rel=0.03, abs=0)
+    assert found["transition"] == pytest.approx(constant * math.log(4), rel=0.03, abs=0)
+
+
+@pytest.mark.parametrize("edge, resistance", [("rise", R_UP), ("fall", R_DOWN)])
+def test_the_enable_runs_of_a_switched_driver_agree_with_its_table_and_by_hand(tmp_path, edge, resistance):
+    # no memory: both preparations give the plain RC step, and the table holds both
+    made = facts(tmp_path, "hand_tri", TRI_PORTS)
+    found = enable.second_run(made, ENABLE, edge, enable_table(made, edge, tmp_path), tmp_path)
+    for preparation in enable.PREPARATIONS:
+        points = found[preparation]["points"]
+        assert [point["where"].split(",")[0] for point in points[::2]] == [
+            "lightest load", "lightest load", "grid point 200 ps", "between points 350 ps"]
+        grid = [point for point in points if point["where"].startswith("grid")]
+        constant = resistance * (C_INT + 50e-15)
+        assert grid[0]["ngspice_s"] == pytest.approx(constant * math.log(2), rel=0.03, abs=0)
+        assert grid[1]["ngspice_s"] == pytest.approx(constant * math.log(4), rel=0.03, abs=0)
+        # the made-up cell switches at one instant, which the two integrators place a little apart
+        assert found[preparation]["ratio"] < 0.5
+
+
+def test_the_enable_runs_tell_a_held_bus_from_a_brief_hold(tmp_path):
+    # the table and the held run see twice R_UP; the brief hold leaves M at the supply and sees R_UP alone
+    made = facts(tmp_path, "hand_memory", TRI_PORTS)
+    found = enable.second_run(made, ENABLE, "rise", enable_table(made, "rise", tmp_path), tmp_path)
+    assert found["held"]["ratio"] < 0.5
+    brief = [point for point in found["brief"]["points"] if point["where"].startswith("grid")]
+    assert brief[0]["ngspice_s"] == pytest.approx(R_UP * (C_INT + 50e-15) * math.log(2), rel=0.03, abs=0)
+    # half the table's delay: an error of 100 %, twenty times the 5 % bound
+    assert found["brief"]["ratio"] == pytest.approx(20, rel=0.1, abs=0)
+    assert found["brief"]["where"].startswith("delay at") or found["brief"]["where"].startswith("transition at")
 
 
 def test_the_enable_run_fails_where_the_output_never_moves(tmp_path):

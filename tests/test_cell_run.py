@@ -176,3 +176,17 @@ def test_the_gate_judges_both_preparations_of_written_arcs_alone(order):
     assert sorted((check["arc"], check["what"], check["ratio"]) for check in checks) == [
         ("E-Y~enable", "its run from the brief preparation", 1.2),
         ("E-Y~enable", "its run from the held preparation", 0.3)]
+
+
+def test_each_left_out_part_names_a_configured_cell_or_one_of_its_arcs_with_a_reason():
+    from zirc.cells import kitlib
+
+    for kit_name, parts in run.LEFT_OUT.items():
+        kit = kits.resolve(kit_name)
+        cells, _ = run.library_choice(kit)
+        _, read = kitlib.read(kit.liberty(kit.corner_names()[0]), cells)
+        for key, reason in parts.items():
+            cell, _, arc = key.partition("/")
+            assert cell in cells and len(reason.split()) > 10, key
+            if arc:
+                assert arc in [found["name"] for found in run.chosen_arcs(read[cell], {})], key

@@ -12,7 +12,13 @@ INITIAL_SLEWS_S = (10e-12, 30e-12, 80e-12, 200e-12, 500e-12, 1.2e-9, 3e-9)
 INITIAL_LOADS_F = (0.5e-15, 5e-15, 20e-15, 50e-15, 120e-15, 300e-15, 800e-15)
 # Cells and arcs left out of the written library, by kit, each with its measured reason. A cell is named alone and
 # is not run; an arc is named as CELL/ARC and is still measured and checked, so that its error is reported.
-LEFT_OUT = {}
+LEFT_OUT = {"sky130A": {
+    "sky130_fd_sc_hd__ebufn_4/TE_B-Z~enable":
+        "the enable arc rests on the history of Z, and no one table holds both states within 5 % or 2 ps: at 3000 "
+        "ps input slew and 0.5 fF the rise delay is 358.4 ps with Z held at the other rail from the operating point "
+        "on and 316.7 ps with Z free at the operating point and held from 0.2 to 1.7 ns, as signoff's arcs check "
+        "prepares it (13 % apart), because a node that the disabled driver isolates keeps its charge for "
+        "microseconds; the tables are those of the held bus"}}
 STAGES = {"netlist": "cell netlists", "side": "side states", "table": "cell tables", "pins": "pins and leakage",
           "disable": "disable checks", "enable": "enable checks"}
 

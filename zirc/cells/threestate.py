@@ -7,8 +7,9 @@ PULL_OHM = 100e3
 DISABLE_SHARE = 0.1
 # the least number of time steps over the input ramp and the first tenth of the pull
 DELAY_STEPS = 100
-# the hold of an enabled output before its enable moves
-HOLD_FROM_S = 100e-12
+# Before its enable moves, an output is held at the other rail through 1 / HOLD_SIEMENS from the operating point on,
+# as another driver holds a bus, and let go HOLD_GAP_S before the enable moves, its conductance falling over
+# HOLD_EDGE_S.
 HOLD_EDGE_S = 100e-12
 HOLD_GAP_S = 200e-12
 HOLD_SIEMENS = 0.01
@@ -22,13 +23,11 @@ OWN_CAPACITANCE_F = 20e-15
 def fixture(facts, arc, edge, output):
     rises = edge == "rise"
     if arc["type"] == "three_state_enable":
-        # The output is free at the operating point, then held at the other rail and let go before the enable
-        # moves, as signoff's arcs check prepares it. A node that the disabled driver isolates keeps the charge
-        # of that history: held from the operating point on instead, ebufn_4 enabled 20 ps later into 0.5 fF.
+        # A node that the disabled driver isolates keeps the charge of its history for microseconds, so the output
+        # is held from the operating point on: that node then starts the arc where a held bus leaves it.
         rail = 0.0 if rises else facts["vdd"]
-        on, off = HOLD_FROM_S, ENABLE_START_S - HOLD_GAP_S
-        return (f"Vhold hold 0 PWL(0 0 {on:.6e} 0 {on + HOLD_EDGE_S:.6e} {HOLD_SIEMENS:g} {off - HOLD_EDGE_S:.6e} "
-                f"{HOLD_SIEMENS:g} {off:.6e} 0)\n"
+        off = ENABLE_START_S - HOLD_GAP_S
+        return (f"Vhold hold 0 PWL(0 {HOLD_SIEMENS:g} {off - HOLD_EDGE_S:.6e} {HOLD_SIEMENS:g} {off:.6e} 0)\n"
                 f"Bhold {output} 0 I=V(hold)*(V({output})-{rail:g})")
     if arc["type"] == "three_state_disable":
         rail = facts["vdd"] if rises else 0.0

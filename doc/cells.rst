@@ -47,7 +47,7 @@ Each arc comes from the output's function. A side input is held at a state in wh
      - TE_B to Z
      - three_state_enable
      - negative_unate
-     - A high for the rise tables, low for the fall tables
+     - A high for the rise tables, low for the fall tables; measured and not written (section *Results*)
    * - ebufn_4
      - TE_B to Z
      - three_state_disable
@@ -59,7 +59,7 @@ Z carries ``three_state : "(TE_B)"``, as the kit's function says.
 Measurements
 ------------
 
-One module of ``zirc/cells`` holds each measurement procedure, and each job runs one deck in ngspice on one thread. The decks are the templates ``cell_tran.sp``, ``cell_leakage.sp`` and ``cell_disable_check.sp`` of ``zirc/decks``.
+One module of ``zirc/cells`` holds each measurement procedure, and each job runs one deck in ngspice on one thread. The decks are the templates ``cell_tran.sp``, ``cell_leakage.sp``, ``cell_disable_check.sp`` and ``cell_enable_check.sp`` of ``zirc/decks``.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +87,7 @@ One module of ``zirc/cells`` holds each measurement procedure, and each job runs
      - power from every source, supplies and inputs, at each input state, at a gmin of 1e-15 S; ``cell_leakage_power`` is the mean of the states
    * - enable delay and slew
      - ``threestate.py``
-     - Z is free at the operating point, then held at the other rail through 100 ohm from 0.2 to 1.7 ns and let go 200 ps before TE_B moves, as ``signoff``'s arcs check prepares it
+     - Z is held at the other rail through 100 ohm from the operating point on, as another driver holds a bus, and let go 200 ps before TE_B moves
    * - disable delay
      - ``threestate.py``
      - Z pulled to the other rail through 100 kohm, from TE_B's 50 % until Z has moved 10 % of the supply
@@ -95,7 +95,7 @@ One module of ``zirc/cells`` holds each measurement procedure, and each job runs
      - ``threestate.py``
      - 20 % to 80 % of Z under that pull
 
-The enable arc's preparation matters because a node that the disabled driver isolates keeps the charge of its history. With Z held from the operating point on, the enable rise of ebufn_4 at 1.2 ns slew into 0.5 fF came out 20 ps later (270 against 250 ps) than with Z free at the operating point. The transient decks keep ngspice's own gmin for the same reason, since it sets the operating point of those nodes. The disable pull is far above the driver's own resistance: the enabled ebufn_4 sits at 1.42 V against 10 kohm to ground, short of the 1.62 V that the delay waits for.
+The enable arc rests on the history of Z. A node that the disabled driver isolates (``a_320_309`` of ebufn_4's extraction) keeps its charge for microseconds, and ngspice's gmin is far too small to set it, so the tables start from a bus that another driver holds. ``enable.py`` runs each enable table again, rise and fall, in a deck of its own (``cell_enable_check.sp``: trapezoidal integration at a reltol of 1e-5, the other driver a switch of 100 ohm) from two preparations of Z: *held*, at the other rail from the operating point on, and *brief*, free at the operating point and held only from 0.15 to 1.8 ns, as ``signoff``'s arcs check prepares an enabled output. Each runs at the lightest load with the least and with the greatest slew, where the kept charge weighs most, at the middle grid point and at the centre of the interval after it, and its delay and slew are judged within 5 % or 2 ps. The characterisation prints the worst held run of every enable table, written or not, as ``enable_held_err_ratio``, which the cells bench holds at 1, and it writes an enable arc only where both preparations hold. The transient decks keep ngspice's own gmin, as ``signoff``'s do. The disable pull is far above the driver's own resistance: the enabled ebufn_4 sits at 1.42 V against 10 kohm to ground, short of the 1.62 V that the delay waits for.
 
 Every ngspice run and measure must succeed. A failed run, a measure that finds no crossing, or an output that does not end within 1 % of its rail fails the job, and the job writes no table entry. The Liberty writer fails on any measurement that is missing or not a finite number and writes no default.
 
@@ -106,7 +106,7 @@ Every arc starts on the same index of seven input slews (10, 30, 80, 200, 500, 1
 
 Each deck also runs the centre of every interval, where the table is read between its points as a timer reads it (bilinear in slew and load). Where a delay or slew there misses the table by more than 2.5 % or 1 ps, the middle of that interval joins both axes, and only the new points run. The target is half of ``signoff``'s arcs bound of 5 % or 2 ps, because ``signoff``'s point between may lie off a centre and its decks differ from these in solver options. An arc whose intervals still miss after four rounds of added points fails the run.
 
-Each disable table is checked against a deck of its own (trapezoidal integration at a reltol of 1e-5, one point per deck), at the middle grid point and at the centre of the interval after it, within ``signoff``'s arcs bound of 5 % or 2 ps, because ``signoff`` does not simulate ``three_state_disable`` entries. The characterisation prints the worst of these checks as ``disable_arc_err_ratio`` and the worst centre as ``between_points_err_ratio``, and the cells bench of the cells configuration holds both at 1.
+Each disable table is checked against a deck of its own (trapezoidal integration at a reltol of 1e-5, one point per deck), at the middle grid point and at the centre of the interval after it, within ``signoff``'s arcs bound of 5 % or 2 ps, because ``signoff`` does not simulate ``three_state_disable`` entries. The characterisation prints the worst of these checks as ``disable_arc_err_ratio`` and the worst centre of every table, written or not, as ``between_points_err_ratio``, and the cells bench of the cells configuration holds both at 1.
 
 Netlist choice
 --------------
@@ -123,20 +123,20 @@ Netlist choice
      - 6.39 %
      - 15.11 %
    * - ebufn_4
-     - 8.95 %
-     - 11.42 %
+     - 7.62 %
+     - 10.97 %
    * - nand3_2
      - 5.20 %
      - 7.67 %
    * - library (``signoff``'s figure and bound)
-     - 5.56 % (10 %)
-     - 9.09 % (25 %)
+     - 5.39 % (10 %)
+     - 8.86 % (25 %)
 
-The figures come from two runs at commit 4bd38ba in fresh clones, each of ``python -m zirc cells --kit sky130A`` and then ``signoff run signoff/zirc_sky130_cells.toml`` on six cores (``taskset -c 2-7``): the committed configuration (``parasitics = "c"``), and the same with its ``parasitics`` line taken out. The characterisation took 138 s and 132 s. Both libraries ended in SIGNOFF PASS. On the plain netlist the tables needed more points (nand3_2 A to Y 23 slews by 20 loads, against 17 by 17 on the extracted netlist), and its disable arcs met their second runs within 0.18 of the arcs bound, against 0.035 on the extracted netlist.
+The figures come from two runs at commit 2e21235 in fresh clones, each of ``python -m zirc cells --kit sky130A`` and then ``signoff run signoff/zirc_sky130_cells.toml`` on six cores (``taskset -c 2-7``): the committed configuration (``parasitics = "c"``), and the same with its ``parasitics`` line taken out. The characterisation took 112 s and 118 s. Both libraries ended in SIGNOFF PASS. ebufn_4's figures hold its written arcs alone, without the enable arc (section *Results*). On the plain netlist the tables needed more points (nand3_2 A to Y 23 slews by 20 loads, against 17 by 17 on the extracted netlist), and its disable arcs met their second runs within 0.18 of the arcs bound, against 0.035 on the extracted netlist.
 
 Results
 -------
 
-In the run on the extracted netlist the tables hold 10 to 17 slews by 10 to 17 loads, and the worst centre lies at 0.94 of the between-point target (ebufn_4, TE_B to Z enable). The disable arcs met their second runs within 0.035 of the arcs bound (332.12 ps in the table against 332.71 ps in the second run, fall tables, between points at 425 ps and 27.5 fF). ``signoff``'s arcs check passed its 66 items. Its worst delay or slew, against the larger of 5 % and 2 ps, is the enable rise slew of ebufn_4 at 1200 ps input slew and 0.5 fF: 155.6 ps in the table against 151.5 ps in ngspice (+2.7 %, 0.54 of the bound). Next come the enable rise delay at the same point (245.7 against 250.1 ps, -1.8 %) and buf_8's rise delay between points at 675 ps and 8.75 fF (175.9 against 178.3 ps, -1.3 %). The pin capacitances agree with ``signoff``'s charge over swing within 0.05 % (nand3_2's charge over swing ranges over its side states), each state's leakage with its figure at 1e-15 S, and rise plus fall energy within 0.8 % (buf_8 110.4 against 110.3 fJ, ebufn_4 56.59 against 57.00 fJ, nand3_2 17.04 against 16.99 fJ). ``signoff`` compares those three only within a factor of 1.35, and ``tests/test_cell_hand.py`` holds each procedure to a hand calculation on cells of linear elements.
+In the run on the extracted netlist (commit 2e21235) the tables hold 10 to 17 slews by 10 to 17 loads, and the worst centre lies at 0.94 of the between-point target (buf_8, A to X). The disable arcs met their second runs within 0.035 of the arcs bound (332.12 ps in the table against 332.71 ps in the second run, fall tables, between points at 425 ps and 27.5 fF). The enable tables met their held runs within 0.10 of the arcs bound (the rise slew at 3000 ps and 0.5 fF, 290.9 ps in the table against 289.4 ps; ``enable_held_err_ratio`` 0.11 with the fall slew between points). ``signoff``'s arcs check passed its 58 items. Its worst delay or slew, against the larger of 5 % and 2 ps, is buf_8's rise delay between points at 675 ps and 8.75 fF: 175.9 ps in the table against 178.3 ps in ngspice (-1.4 %, 0.28 of the bound). Next comes nand3_2's fall delay from A between points at 1875 ps and 3.31 fF (86.24 against 87.20 ps, -1.1 %). The pin capacitances agree with ``signoff``'s charge over swing within 0.05 % (nand3_2's charge over swing ranges over its side states), each state's leakage with its figure at 1e-15 S, and rise plus fall energy within 0.8 % (buf_8 110.4 against 110.3 fJ, ebufn_4 56.59 against 57.00 fJ, nand3_2 17.04 against 16.99 fJ). ``signoff`` compares those three only within a factor of 1.35, and ``tests/test_cell_hand.py`` holds each procedure to a hand calculation on cells of linear elements.
 
-No cell or arc is left out (``LEFT_OUT`` of ``zirc/cells/run.py`` is empty). A cell or arc that misses would be added there with its measured error by a commit, and listed in ``signoff/pending`` under the key that ``signoff help models`` gives.
+One arc is left out of the written library: ebufn_4's ``three_state_enable`` from TE_B to Z (``LEFT_OUT`` of ``zirc/cells/run.py``, and the row ``zirc:left-out:sky130A/tt/sky130_fd_sc_hd__ebufn_4/TE_B-Z~enable`` of ``signoff/pending``). No one table holds both states of Z. On the extracted netlist at 3000 ps and 0.5 fF its rise delay is 358.4 ps after a held bus and 316.7 ps after the brief hold, 13 % apart. The tables of the held bus (356.8 ps there) miss the brief hold by 2.53 times the arcs bound (+12.6 %), its rise slew there by -12.5 % (290.9 against 332.5 ps) and its fall slew by -6.0 % (63.9 against 68.0 ps, 1.2 times). On the plain netlist they miss it by 2.57 times (227.0 against 201.1 ps, +12.9 %). The arc is still measured and checked in every run: its tables stand in ``build/reports/cells_sky130A_tt.csv`` marked as not written, every run of both preparations in ``build/reports/cells_enable_sky130A_tt.csv``, and its worst run in ``build/reports/cells_left_sky130A_tt.csv``, which ``python -m zirc.pending`` matches with the pending list. ``signoff``'s liberty check notes the two arcs that the library leaves out, and its arcs check does not reach them. A timer given this library times no path from TE_B to Z through an enable.

@@ -244,7 +244,7 @@ A review of one job control, one kit interface and one publisher per tree, from 
    * - 35
      - The wires' reference gate has no row that can judge a Liberty, and withdrawing a whole library for one missed arc would take the timed paths' Liberty away.
      - high
-     - ``zirc/publish.py`` gives the staging folder, the atomic replacement and the reconciliation of one tree. The wires' gate (the reference rows and the proofs) stays in ``zirc/wires.py``. The Liberty's gate is the characteriser's own (``zirc/cells/run.py``): every run succeeded, every table holds between its points, every disable arc meets its second run, and the cells of ``LEFT_OUT`` are not written.
+     - ``zirc/publish.py`` gives the staging folder, the atomic replacement and the reconciliation of one tree. The wires' gate (the reference rows and the proofs) stays in ``zirc/wires.py``. The Liberty's gate is the characteriser's own (``zirc/cells/run.py``): every run succeeded, every table holds between its points, every written disable and enable arc meets its own runs, and the cells and arcs of ``LEFT_OUT`` are not written.
      - ``tests/test_publish.py`` and ``tests/test_wires.py`` (the wires' gate through the shared publisher); ``tests/test_cell_liberty.py`` (a missing or broken measurement fails the writer); ``signoff run signoff/zirc_sky130_cells.toml`` in CI
    * - 36
      - The build lock is not re-entrant, so a run that calls another run waits on itself.
@@ -378,6 +378,9 @@ The figures of earlier runs that a change of the method moved are kept here, and
    * - The SG13G2 ITF is read with the substrate at the top of its Trench (finding 28).
      - Run of 96cf0a7: C' of the field solution 79.71, 87.83 and 115.68 aF/um on Metal1 at 0.16, 0.32 and 1.0 um, 63.91 and 69.21 on Metal3 at 0.20 and 0.40 um, 64.19, 72.32 and 93.95 on TopMetal2 at 2.0, 4.0 and 10 um; worst ``c_ref`` 6.72 % (TopMetal2 2.0 um, below klayout-pex). The TopMetal2 4.0 um subcircuit's left-out points (ramps under 100 ps from sources under 1000 ohm) reached 6.35 %.
      - Run of a93fe4d: 83.68, 92.67 and 124.04, 64.96 and 70.44, 64.58, 72.81 and 94.75 aF/um; worst ``c_ref`` 8.63 % (Metal1 1.0 um, above klayout-pex); ``plate_spec`` 0.567 (``CAMET1SUB`` 33.60 aF/um2, 28.68 with the other reading). Every L' fell with the lower heights (Metal1 0.16 um from 0.5994 to 0.5446 pH/um), and the TopMetal2 4.0 um subcircuit's left-out points came within 1.67 %, so its default claim was restored at 0565fd7.
+   * - Enable tables start from Z held since the operating point; ebufn_4's enable arc is out.
+     - Run of 39d1297: rise delay 315.0 ps at 3000 ps, 0.5 fF; held bus 358.4 ps.
+     - Run of 2e21235: 356.8 ps; brief hold 316.7 ps.
    * - Each worker of the extraction stage solves a wire's SG13G2 cross-section once for all the lengths that it extracts, in place of once a length.
      - At a93fe4d, eight solves a wire, each about 0.7 s of processor time on Metal1 0.16 um.
      - Solves per wire at most the worker count; the C' values are the same numbers, because the solution depends on the cross-section alone. The one-wire extraction of ``test_a_changed_dielectric_fails_the_run_and_withdraws_the_wire`` took 22.1 s before and 18.2 s after, in pytest under ``taskset -c 0,1``.

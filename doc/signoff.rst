@@ -39,7 +39,7 @@ The project's Liberty of the sky130A cells is signed off by ``signoff run signof
      - Figures
    * - cells
      - ``python -m zirc cells --kit sky130A`` again, which reruns no job after ``make test`` has characterised the library
-     - ``between_points_err_ratio`` (row ``between_points``, at most 1), ``disable_arc_err_ratio`` (row ``disable_arc``, at most 1)
+     - ``between_points_err_ratio`` (row ``between_points``, at most 1), ``disable_arc_err_ratio`` (row ``disable_arc``, at most 1), ``enable_held_err_ratio`` (row ``enable_held``, at most 1): the enable tables against decks of their own with Z held at the other rail from the operating point on, written or left out (*Cells*, section *Measurements*)
    * - mapping
      - Yosys maps a design of a buffer, an active-low three-state buffer and a three-input NAND (``zirc/sta/mapping_sky130A.v``) with the published Liberty alone, then OpenSTA reads the mapped netlist with it and reports the arrival at each output
      - ``yosys_map_messages``, every Error or Warning line of both tools (locked row ``yosys_map``, at most 0)

@@ -80,4 +80,4 @@ The CSV tables are merged by wire. A run of part of the set replaces only the ro
 Continuous integration
 ----------------------
 
-``.ci/run`` is the CI entry point. It downloads the Debian package ``patch`` with ``apt-get download``, unpacks it into ``.ci/apt`` inside the clone and puts its ``usr/bin`` first on PATH, so that ``signoff`` applies the planted faults with that copy. It then runs ``make tools`` and ``make test``, prints ``signoff/pending`` and fails when an accuracy row stands in it, when a claimed model missed, or when a part left out of a claim has no row there. numpy picks its SIMD kernels by the processor, so ``make test`` runs ``tests/test_fit.py``, whose least squares searches once showed an outcome that rested on those kernels, again with ``NPY_DISABLE_CPU_FEATURES`` naming every dispatched kernel group of x86-64, and fails when numpy still dispatches one.
+``.ci/run`` is the CI entry point. It downloads the Debian package ``patch`` with ``apt-get download``, unpacks it into ``.ci/apt`` inside the clone and puts its ``usr/bin`` first on PATH, so that ``signoff`` applies the planted faults with that copy. It then runs ``make tools`` and ``make test``, prints ``signoff/pending`` and fails when an accuracy row stands in it, when a claimed model missed, or when a part left out of a claim, a wire's form or a cell's arc (``build/reports/cells_left_*.csv``), has no row there. numpy picks its SIMD kernels by the processor, so ``make test`` runs ``tests/test_fit.py``, whose least squares searches once showed an outcome that rested on those kernels, again with ``NPY_DISABLE_CPU_FEATURES`` naming every dispatched kernel group of x86-64, and fails when numpy still dispatches one.

@@ -1,7 +1,7 @@
 import pytest
 
 from zirc import jobs
-from zirc.cells import capacitance, disable, interpolate, run, tables
+from zirc.cells import capacitance, disable, enable, interpolate, run, tables
 from zirc.cells.capacitance import CapacitanceError
 from zirc.cells.interpolate import InterpolationError
 from zirc.cells.run import CellError
@@ -184,6 +184,31 @@ def test_check_points():
         ("grid point", 2.0, 20.0), ("between points", 3.0, 30.0)]
     assert disable.check_points([1.0, 2.0], [10.0, 20.0]) == [
         ("grid point", 1.0, 10.0), ("between points", 1.5, 15.0)]
+
+
+def test_enable_check_points():
+    assert enable.check_points([1.0, 2.0, 4.0, 8.0], [10.0, 20.0, 40.0]) == [
+        ("lightest load, least slew", 1.0, 10.0), ("lightest load, greatest slew", 8.0, 10.0),
+        ("grid point", 2.0, 20.0), ("between points", 3.0, 30.0)]
+    # on the run's grids, whose ends no refinement moves: 10 ps and 3000 ps into 0.5 fF
+    found = enable.check_points(list(run.INITIAL_SLEWS_S), list(run.INITIAL_LOADS_F))
+    assert [(slew, load) for _, slew, load in found[:2]] == [(10e-12, 0.5e-15), (3e-9, 0.5e-15)]
+
+
+@pytest.mark.parametrize("table_ps, misses", [(105.01, True), (104.99, False), (94.99, True), (95.01, False)])
+def test_the_enable_runs_judge_at_five_percent(table_ps, misses):
+    assert (enable.ratio(ps(100.0), ps(table_ps)) > 1) == misses
+
+
+@pytest.mark.parametrize("table_ps, misses", [(22.01, True), (21.99, False), (17.99, True), (18.01, False)])
+def test_the_enable_runs_judge_at_two_picoseconds_below_forty(table_ps, misses):
+    assert (enable.ratio(ps(20.0), ps(table_ps)) > 1) == misses
+
+
+def test_an_unknown_preparation_raises():
+    with pytest.raises(ValueError):
+        enable.control("floating")
+    assert enable.control("held").startswith("0 1 ") and enable.control("brief").startswith("0 0 ")
 
 
 def test_the_writer_and_the_run_lie_outside_the_reach_of_the_measurements():

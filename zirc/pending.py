@@ -41,45 +41,44 @@ def accuracy_rows(rows):
     return found
 
 
-def report_rows(reports, suffix, columns):
-    files = sorted(Path(reports).glob(f"*_{suffix}.csv"))
+def read_reports(reports, pattern, columns, missing):
+    # every row of the reports that match, each with its file's name; a missing report or column fails
+    files = sorted(Path(reports).glob(pattern))
     if not files:
-        raise PendingError(f"no {suffix} report in {reports}; the wires bench has not run")
-    keys = {}
+        raise PendingError(f"no {missing}")
+    found = []
     for path in files:
         with open(path, newline="") as stream:
             reader = csv.DictReader(stream)
             if reader.fieldnames is None or not set(columns) <= set(reader.fieldnames):
                 raise PendingError(f"{path.name} lacks its columns")
-            for row in reader:
-                keys[f"{row['kit']}/{row['corner']}/{row['wire']}/{row['form']}"] = row
-    return keys
+            found += [(path.name, row) for row in reader]
+    return found
+
+
+def report_rows(reports, suffix, columns):
+    return {f"{row['kit']}/{row['corner']}/{row['wire']}/{row['form']}": row for _, row in
+            read_reports(reports, f"*_{suffix}.csv", columns,
+                         f"{suffix} report in {reports}; the wires bench has not run")}
 
 
 def cell_rows(reports):
     # the left-out cells and arcs of every cells run, keyed as their pending rows
-    files = sorted(Path(reports).glob("cells_left_*.csv"))
-    if not files:
-        raise PendingError(f"no cells_left report in {reports}; the cells run has not run")
     keys = {}
-    for path in files:
-        with open(path, newline="") as stream:
-            reader = csv.DictReader(stream)
-            if reader.fieldnames is None or not set(CELL_COLUMNS) <= set(reader.fieldnames):
-                raise PendingError(f"{path.name} lacks its columns")
-            for row in reader:
-                if any(row[column] is None for column in CELL_COLUMNS) or not row["cell"]:
-                    raise PendingError(f"{path.name} holds a row that is cut short or names no cell")
-                measured = row["arc"] != ""
-                try:
-                    if measured:
-                        float(row["error"])
-                    elif row["error"] != "" or row["unit"] != "not run":
-                        raise ValueError
-                except ValueError:
-                    raise PendingError(f"{path.name}: {row['cell']} {row['arc']} gives no readable error") from None
-                part = row["cell"] + (f"/{row['arc']}" if measured else "")
-                keys[f"zirc:left-out:{row['kit']}/{row['corner']}/{part}"] = row
+    for name, row in read_reports(reports, "cells_left_*.csv", CELL_COLUMNS,
+                                  f"cells_left report in {reports}; the cells run has not run"):
+        if any(row[column] is None for column in CELL_COLUMNS) or not row["cell"]:
+            raise PendingError(f"{name} holds a row that is cut short or names no cell")
+        measured = row["arc"] != ""
+        try:
+            if measured:
+                float(row["error"])
+            elif row["error"] != "" or row["unit"] != "not run":
+                raise ValueError
+        except ValueError:
+            raise PendingError(f"{name}: {row['cell']} {row['arc']} gives no readable error") from None
+        part = row["cell"] + (f"/{row['arc']}" if measured else "")
+        keys[f"zirc:left-out:{row['kit']}/{row['corner']}/{part}"] = row
     return keys
 
 

@@ -248,36 +248,27 @@ def run(kit, corner_name, workers=None):
                            "inputs": [pin.name for pin in cells[name].inputs()]}))
         pins = {job["cell"]: result for (job, _), result in zip(items, stage("pins", items))}
 
-        # the disable arcs against a second run
-        items = []
-        for name in written:
-            for arc in arcs[name]:
-                if arc["type"] != "three_state_disable":
-                    continue
-                slews, loads = grids[(name, arc["name"])]
-                for edge in ("rise", "fall"):
-                    table = {"slews": slews, "loads": loads,
-                             "delay": tables.assemble(slews, loads, rows[(name, arc["name"], edge)], "delay")}
-                    items.append((dict(base, kind="cell_disable", cell=name, arc=arc["name"], edge=edge),
-                                  {"facts": facts[name], "arc": arc, "table": table}))
-        checks = [dict(result, cell=job["cell"], arc=job["arc"], edge=job["edge"])
-                  for (job, _), result in zip(items, stage("disable", items))]
+        def three_state_checks(arc_type, kind, quantities):
+            # each arc of the type against decks of its own, both edges, with the tables that they judge
+            items = []
+            for name in written:
+                for arc in arcs[name]:
+                    if arc["type"] != arc_type:
+                        continue
+                    slews, loads = grids[(name, arc["name"])]
+                    for edge in ("rise", "fall"):
+                        table = {"slews": slews, "loads": loads}
+                        for quantity in quantities:
+                            table[quantity] = tables.assemble(slews, loads, rows[(name, arc["name"], edge)],
+                                                              quantity)
+                        items.append((dict(base, kind=f"cell_{kind}", cell=name, arc=arc["name"], edge=edge),
+                                      {"facts": facts[name], "arc": arc, "table": table}))
+            return [dict(result, cell=job["cell"], arc=job["arc"], edge=job["edge"])
+                    for (job, _), result in zip(items, stage(kind, items))]
 
-        # the enable arcs against decks of their own, from a held bus and from signoff's brief hold
-        items = []
-        for name in written:
-            for arc in arcs[name]:
-                if arc["type"] != "three_state_enable":
-                    continue
-                slews, loads = grids[(name, arc["name"])]
-                for edge in ("rise", "fall"):
-                    table = {"slews": slews, "loads": loads}
-                    for quantity in enable.QUANTITIES:
-                        table[quantity] = tables.assemble(slews, loads, rows[(name, arc["name"], edge)], quantity)
-                    items.append((dict(base, kind="cell_enable", cell=name, arc=arc["name"], edge=edge),
-                                  {"facts": facts[name], "arc": arc, "table": table}))
-        enable_checks = [dict(result, cell=job["cell"], arc=job["arc"], edge=job["edge"])
-                         for (job, _), result in zip(items, stage("enable", items))]
+        # the disable arcs against a second run, and the enable arcs from a held bus and from signoff's brief hold
+        checks = three_state_checks("three_state_disable", "disable", ("delay",))
+        enable_checks = three_state_checks("three_state_enable", "enable", enable.QUANTITIES)
 
         # the library; a left-out arc keeps its tables for the report and is not written
         unknown = left_arcs - {f"{name}/{arc['name']}" for name in written for arc in arcs[name]}

@@ -6,7 +6,7 @@ from . import bench, interpolate
 ARCS_PCT = 5.0
 ARCS_S = 2e-12
 # The bus that another driver holds: Z at the other rail from the operating point on. The brief hold: Z free at
-# the operating point and held only from 0.2 to 1.7 ns, as signoff's arcs check prepares an enabled output.
+# the operating point and held only from 0.15 to 1.8 ns, as signoff's arcs check prepares an enabled output.
 PREPARATIONS = ("held", "brief")
 HOLD_OHM = 100.0
 START_S = 2e-9

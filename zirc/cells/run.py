@@ -16,8 +16,8 @@ LEFT_OUT = {"sky130A": {
     "sky130_fd_sc_hd__ebufn_4/TE_B-Z~enable":
         "the enable arc rests on the history of Z, and no one table holds both states within 5 % or 2 ps: at 3000 "
         "ps input slew and 0.5 fF the rise delay is 358.4 ps with Z held at the other rail from the operating point "
-        "on and 316.7 ps with Z free at the operating point and held from 0.2 to 1.7 ns, as signoff's arcs check "
-        "prepares it (13 % apart), because a node that the disabled driver isolates keeps its charge for "
+        "on and 316.7 ps with Z free at the operating point and held only from 0.15 to 1.8 ns, the brief hold of "
+        "signoff's arcs check (13 % apart), because a node that the disabled driver isolates keeps its charge for "
         "microseconds; the tables are those of the held bus"}}
 STAGES = {"netlist": "cell netlists", "side": "side states", "table": "cell tables", "pins": "pins and leakage",
           "disable": "disable checks", "enable": "enable checks"}

@@ -1,12 +1,12 @@
 import pytest
 
 from zirc import jobs
-from zirc.cells import capacitance, disable, enable, interpolate, run, tables
+from zirc.cells import bench, capacitance, enable, interpolate, run, tables
 from zirc.cells.capacitance import CapacitanceError
 from zirc.cells.interpolate import InterpolationError
 from zirc.cells.run import CellError
 from zirc.cells.tables import BETWEEN_PCT, BETWEEN_S, TableError
-from zirc.cells.disable import ARCS_PCT, ARCS_S
+from zirc.cells.bench import ARCS_PCT, ARCS_S
 
 SLEWS, LOADS = [1.0, 2.0, 4.0], [10.0, 20.0, 50.0]
 # 3 s^2 + 7 l + 11 s l at the grid: no two corners alike and no plane
@@ -173,16 +173,16 @@ def test_ratio_just_inside_and_just_past_the_share_and_the_floor():
     large = 10 * ARCS_S / (ARCS_PCT / 100)
     small = ARCS_S / (ARCS_PCT / 100) / 10
     for sign in (1, -1):
-        assert disable.ratio(large, large + sign * 0.99 * ARCS_PCT / 100 * large) < 1
-        assert disable.ratio(large, large + sign * 1.01 * ARCS_PCT / 100 * large) > 1
-        assert disable.ratio(small, small + sign * 0.99 * ARCS_S) < 1
-        assert disable.ratio(small, small + sign * 1.01 * ARCS_S) > 1
+        assert bench.arcs_ratio(large, large + sign * 0.99 * ARCS_PCT / 100 * large) < 1
+        assert bench.arcs_ratio(large, large + sign * 1.01 * ARCS_PCT / 100 * large) > 1
+        assert bench.arcs_ratio(small, small + sign * 0.99 * ARCS_S) < 1
+        assert bench.arcs_ratio(small, small + sign * 1.01 * ARCS_S) > 1
 
 
 def test_check_points():
-    assert disable.check_points([1.0, 2.0, 4.0, 8.0], [10.0, 20.0, 40.0]) == [
+    assert bench.middle_points([1.0, 2.0, 4.0, 8.0], [10.0, 20.0, 40.0]) == [
         ("grid point", 2.0, 20.0), ("between points", 3.0, 30.0)]
-    assert disable.check_points([1.0, 2.0], [10.0, 20.0]) == [
+    assert bench.middle_points([1.0, 2.0], [10.0, 20.0]) == [
         ("grid point", 1.0, 10.0), ("between points", 1.5, 15.0)]
 
 
@@ -197,12 +197,12 @@ def test_enable_check_points():
 
 @pytest.mark.parametrize("table_ps, misses", [(105.01, True), (104.99, False), (94.99, True), (95.01, False)])
 def test_the_enable_runs_judge_at_five_percent(table_ps, misses):
-    assert (enable.ratio(ps(100.0), ps(table_ps)) > 1) == misses
+    assert (bench.arcs_ratio(ps(100.0), ps(table_ps)) > 1) == misses
 
 
 @pytest.mark.parametrize("table_ps, misses", [(22.01, True), (21.99, False), (17.99, True), (18.01, False)])
 def test_the_enable_runs_judge_at_two_picoseconds_below_forty(table_ps, misses):
-    assert (enable.ratio(ps(20.0), ps(table_ps)) > 1) == misses
+    assert (bench.arcs_ratio(ps(20.0), ps(table_ps)) > 1) == misses
 
 
 def test_an_unknown_preparation_raises():

@@ -69,15 +69,15 @@ def cell_rows(reports):
                                   f"cells_left report in {reports}; the cells run has not run"):
         if any(row[column] is None for column in CELL_COLUMNS) or not row["cell"]:
             raise PendingError(f"{name} holds a row that is cut short or names no cell")
-        measured = row["arc"] != ""
+        of_arc = row["arc"] != ""
         try:
-            if measured:
+            if of_arc:
                 float(row["error"])
             elif row["error"] != "" or row["unit"] != "not run":
                 raise ValueError
         except ValueError:
             raise PendingError(f"{name}: {row['cell']} {row['arc']} gives no readable error") from None
-        part = row["cell"] + (f"/{row['arc']}" if measured else "")
+        part = row["cell"] + (f"/{row['arc']}" if of_arc else "")
         keys[f"zirc:left-out:{row['kit']}/{row['corner']}/{part}"] = row
     return keys
 

@@ -14,6 +14,9 @@ WEAK_DRIVER_OHM = 10e3
 SETTLE_CONSTANTS = 8
 # an output must end within this share of the supply of its rail
 SETTLED_SHARE = 0.01
+# signoff's arcs bound, which the disable and enable arcs' own runs apply: 5 % or 2 ps, whichever is larger
+ARCS_PCT = 5.0
+ARCS_S = 2e-12
 
 
 class BenchError(tools.RunError):
@@ -54,6 +57,17 @@ def context(kit, corner_name, cell, netlist_path, liberty_header):
 def error_ratio(reference_s, value_s, share_pct, floor_s):
     # error over the larger of a share of the reference and a floor: above 1 misses
     return abs(value_s - reference_s) / max(share_pct / 100 * abs(reference_s), floor_s)
+
+
+def arcs_ratio(reference_s, value_s):
+    return error_ratio(reference_s, value_s, ARCS_PCT, ARCS_S)
+
+
+def middle_points(slews, loads):
+    # the middle grid point and the centre of the interval after it, where the own runs of a table judge it
+    i, j = (len(slews) - 1) // 2, (len(loads) - 1) // 2
+    return [("grid point", slews[i], loads[j]),
+            ("between points", (slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)]
 
 
 def node(pin):

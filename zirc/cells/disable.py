@@ -1,21 +1,6 @@
 from .. import decks
 from . import bench, interpolate, threestate
 
-# at the middle grid point and at the centre of the interval after it, against the arcs bound
-ARCS_PCT = 5.0
-ARCS_S = 2e-12
-
-
-def ratio(reference_s, table_s):
-    return bench.error_ratio(reference_s, table_s, ARCS_PCT, ARCS_S)
-
-
-def check_points(slews, loads):
-    i, j = (len(slews) - 1) // 2, (len(loads) - 1) // 2
-    return [("grid point", slews[i], loads[j]),
-            ("between points", (slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)]
-
-
 def second_deck(facts, arc, edge, slew_s, load_f):
     vdd = facts["vdd"]
     rises_out = edge == "rise"
@@ -40,10 +25,10 @@ def second_deck(facts, arc, edge, slew_s, load_f):
 def second_run(facts, arc, edge, table, work):
     # the table against a deck of its own, at a grid point and between points
     found = []
-    for number, (where, slew, load) in enumerate(check_points(table["slews"], table["loads"])):
+    for number, (where, slew, load) in enumerate(bench.middle_points(table["slews"], table["loads"])):
         reference = bench.run(second_deck(facts, arc, edge, slew, load), work, f"second{number}", ["delay"])["delay"]
         value = interpolate.bilinear(table["slews"], table["loads"], table["delay"], slew, load)
         found.append({"where": f"{where} {slew * 1e12:.4g} ps, {load * 1e15:.4g} fF", "ngspice_s": reference,
-                      "table_s": value, "ratio": ratio(reference, value)})
+                      "table_s": value, "ratio": bench.arcs_ratio(reference, value)})
     worst = max(found, key=lambda item: item["ratio"])
     return {"points": found, "ratio": worst["ratio"], "where": worst["where"]}

@@ -1,10 +1,6 @@
 from .. import decks
 from . import bench, interpolate
 
-# at the corners of the lightest load, where the state that the disabled driver keeps weighs most, at the middle
-# grid point and at the centre of the interval after it, against the arcs bound
-ARCS_PCT = 5.0
-ARCS_S = 2e-12
 # The bus that another driver holds: Z at the other rail from the operating point on. The brief hold: Z free at
 # the operating point and held only from 0.15 to 1.8 ns, as signoff's arcs check prepares an enabled output.
 PREPARATIONS = ("held", "brief")
@@ -19,15 +15,10 @@ SETTLE_OHM = 80e3
 QUANTITIES = ("delay", "transition")
 
 
-def ratio(reference_s, table_s):
-    return bench.error_ratio(reference_s, table_s, ARCS_PCT, ARCS_S)
-
-
 def check_points(slews, loads):
-    i, j = (len(slews) - 1) // 2, (len(loads) - 1) // 2
-    return [("lightest load, least slew", slews[0], loads[0]), ("lightest load, greatest slew", slews[-1], loads[0]),
-            ("grid point", slews[i], loads[j]),
-            ("between points", (slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)]
+    # the corners of the lightest load, where the state that the disabled driver keeps weighs most, then the middle
+    return [("lightest load, least slew", slews[0], loads[0]),
+            ("lightest load, greatest slew", slews[-1], loads[0])] + bench.middle_points(slews, loads)
 
 
 def control(preparation):
@@ -74,7 +65,7 @@ def second_run(facts, arc, edge, table, work):
                 value = interpolate.bilinear(table["slews"], table["loads"], table[quantity], slew, load)
                 points.append({"where": f"{where} {slew * 1e12:.4g} ps, {load * 1e15:.4g} fF",
                                "quantity": quantity, "ngspice_s": references[quantity], "table_s": value,
-                               "ratio": ratio(references[quantity], value)})
+                               "ratio": bench.arcs_ratio(references[quantity], value)})
         worst = max(points, key=lambda item: item["ratio"])
         found[preparation] = {"points": points, "ratio": worst["ratio"],
                               "where": f"{worst['quantity']} at {worst['where']}"}

@@ -140,3 +140,5 @@ Results
 In the run on the extracted netlist (commit 2e21235) the tables hold 10 to 17 slews by 10 to 17 loads, and the worst centre lies at 0.94 of the between-point target (buf_8, A to X). The disable arcs met their second runs within 0.035 of the arcs bound (332.12 ps in the table against 332.71 ps in the second run, fall tables, between points at 425 ps and 27.5 fF). The enable tables met their held runs within 0.10 of the arcs bound (the rise slew at 3000 ps and 0.5 fF, 290.9 ps in the table against 289.4 ps; ``enable_held_err_ratio`` 0.11 with the fall slew between points). ``signoff``'s arcs check passed its 58 items. Its worst delay or slew, against the larger of 5 % and 2 ps, is buf_8's rise delay between points at 675 ps and 8.75 fF: 175.9 ps in the table against 178.3 ps in ngspice (-1.4 %, 0.28 of the bound). Next comes nand3_2's fall delay from A between points at 1875 ps and 3.31 fF (86.24 against 87.20 ps, -1.1 %). The pin capacitances agree with ``signoff``'s charge over swing within 0.05 % (nand3_2's charge over swing ranges over its side states), each state's leakage with its figure at 1e-15 S, and rise plus fall energy within 0.8 % (buf_8 110.4 against 110.3 fJ, ebufn_4 56.59 against 57.00 fJ, nand3_2 17.04 against 16.99 fJ). ``signoff`` compares those three only within a factor of 1.35, and ``tests/test_cell_hand.py`` holds each procedure to a hand calculation on cells of linear elements.
 
 One arc is left out of the written library: ebufn_4's ``three_state_enable`` from TE_B to Z (``LEFT_OUT`` of ``zirc/cells/run.py``, and the row ``zirc:left-out:sky130A/tt/sky130_fd_sc_hd__ebufn_4/TE_B-Z~enable`` of ``signoff/pending``). No one table holds both states of Z. On the extracted netlist at 3000 ps and 0.5 fF its rise delay is 358.4 ps after a held bus and 316.7 ps after the brief hold, 13 % apart. The tables of the held bus (356.8 ps there) miss the brief hold by 2.53 times the arcs bound (+12.6 %), its rise slew there by -12.5 % (290.9 against 332.5 ps) and its fall slew by -6.0 % (63.9 against 68.0 ps, 1.2 times). On the plain netlist they miss it by 2.57 times (227.0 against 201.1 ps, +12.9 %). The arc is still measured and checked in every run: its tables stand in ``build/reports/cells_sky130A_tt.csv`` marked as not written, every run of both preparations in ``build/reports/cells_enable_sky130A_tt.csv``, and its worst run in ``build/reports/cells_left_sky130A_tt.csv``, which ``python -m zirc.pending`` matches with the pending list. ``signoff``'s liberty check notes the two arcs that the library leaves out, and its arcs check does not reach them. A timer given this library times no path from TE_B to Z through an enable.
+
+OpenSTA 3.1.0 takes the disable arcs' ``rise_transition`` and ``fall_transition`` tables, Z's slew under the 100 kohm pull, as Z's slew on every path through Z, A to Z included and also with TE_B held by ``set_case_analysis``, and adds Z's own capacitance to the load of Z's tables, which were measured with the external load alone, so with this library every timed path through Z of ebufn_4 fails the path bounds, as OpenSTA runs outside the project's benches showed (row ``zirc:paths:timed`` of ``signoff/pending``; no paths bench is built yet).

@@ -381,6 +381,9 @@ The figures of earlier runs that a change of the method moved are kept here, and
    * - Enable tables start from Z held since the operating point; ebufn_4's enable arc is out.
      - Run of 39d1297: rise delay 315.0 ps at 3000 ps, 0.5 fF; held bus 358.4 ps.
      - Run of 2e21235: 356.8 ps; brief hold 316.7 ps.
+   * - Documents: the ramp condition no longer claims every source; paths through ebufn_4's Z are named as failing.
+     - SPEF headers: ramps of the least ramp or slower, from any source.
+     - 1 and 50 ohm sources named; ``zirc:paths:timed`` gives OpenSTA's two causes.
    * - Each worker of the extraction stage solves a wire's SG13G2 cross-section once for all the lengths that it extracts, in place of once a length.
      - At a93fe4d, eight solves a wire, each about 0.7 s of processor time on Metal1 0.16 um.
      - Solves per wire at most the worker count; the C' values are the same numbers, because the solution depends on the cross-section alone. The one-wire extraction of ``test_a_changed_dielectric_fails_the_run_and_withdraws_the_wire`` took 22.1 s before and 18.2 s after, in pytest under ``taskset -c 0,1``.

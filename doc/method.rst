@@ -73,7 +73,7 @@ The separation frequency is the lowest frequency at which beta/alpha reaches 1.1
 Validity range of the SPEF
 --------------------------
 
-An RC model holds where the wire's inductance does not shape the response. Three conditions are derived from the study. A ramp excites frequencies up to about 0.35 over its 10 % to 90 % time (the rule of section 1.4 of the same thesis), so a ramp of 0.35/fsep or slower stays below the separation frequency. A weak source launches a first wave of 2 Z0/(Rs + Z0) of the swing, which reaches the open far end and stays under the 20 % slew threshold when Rs is at least 9 Z0, so the line charges in many small steps as an RC line does. Those steps come one round trip apart, so the source condition also needs a line that is lumped at the ramp's knee frequency: shorter than a twentieth of the wavelength at 0.35 over the ramp, the safe limit of section 1.4 of the same thesis, which is a ramp of at least 7 l sqrt(L'C'), seven times the line's time of flight. Z0 is sqrt(L'/C') and the time of flight sqrt(L'C') of the study at 100 GHz. A point is inside the validity range when its ramp is at least 0.35/fsep, or when its source is at least 9 Z0 and its ramp at least 7 times the time of flight at its length. The second condition was added after a run at commit 3e264e6 of the SG13G2 wires: with the source condition alone, TopMetal2 10 um at 5000 um driven at 600 ohm (9.2 Z0) and 15 ps lay inside the range, and its SPEF was 5.04 % early in delay; its time of flight there is 30.7 ps, so the lumped limit needs 215 ps. The range is written into ``model.json`` and, with the least ramp of the source condition at the file's length, into each SPEF header, and reported in ``build/reports/KIT_CORNER_propagation.csv``. Every simulated SPEF point of the unseen grid is compared with it in ``KIT_CORNER_validity.csv``: the worst error over the unseen bound among the points inside must be at most 1 (``spef_validity``, a row of the project's own), and the points outside are counted and the worst miss of each wire is printed. The range is a statement of where the RC form can be trusted, not the claim: the SPEF claim of 400 ohm and 15 ps reaches below the range of every built wire, and is held there by simulation.
+An RC model holds where the wire's inductance does not shape the response. Three conditions are derived from the study. A ramp excites frequencies up to about 0.35 over its 10 % to 90 % time (the rule of section 1.4 of the same thesis), so a ramp of 0.35/fsep or slower stays below the separation frequency and keeps the response close to RC. It does not hold the unseen bound from every source: at that ramp a strong source still excites the inductance enough to put the SPEF's slew outside the bound on some wires (*Propagation*, section 'Separation frequencies and validity ranges'). A weak source launches a first wave of 2 Z0/(Rs + Z0) of the swing, which reaches the open far end and stays under the 20 % slew threshold when Rs is at least 9 Z0, so the line charges in many small steps as an RC line does. Those steps come one round trip apart, so the source condition also needs a line that is lumped at the ramp's knee frequency: shorter than a twentieth of the wavelength at 0.35 over the ramp, the safe limit of section 1.4 of the same thesis, which is a ramp of at least 7 l sqrt(L'C'), seven times the line's time of flight. Z0 is sqrt(L'/C') and the time of flight sqrt(L'C') of the study at 100 GHz. A point is inside the validity range when its ramp is at least 0.35/fsep, or when its source is at least 9 Z0 and its ramp at least 7 times the time of flight at its length. The second condition was added after a run at commit 3e264e6 of the SG13G2 wires: with the source condition alone, TopMetal2 10 um at 5000 um driven at 600 ohm (9.2 Z0) and 15 ps lay inside the range, and its SPEF was 5.04 % early in delay; its time of flight there is 30.7 ps, so the lumped limit needs 215 ps. The range is written into ``model.json``, with its statement under ``text``, and, with the least ramp of the source condition at the file's length, into each SPEF header, and reported in ``build/reports/KIT_CORNER_propagation.csv``. Every simulated SPEF point of the unseen grid is compared with it in ``KIT_CORNER_validity.csv``: the worst error over the unseen bound among the points inside must be at most 1 (``spef_validity``, a row of the project's own), and the points outside are counted and the worst miss of each wire is printed. No grid point lies at a wire's least ramp or has a source below 50 ohm, so ``spef_validity`` does not judge the ramp condition at its edge. The range is a statement of where the propagation study puts the response close to RC, not the claim: the SPEF claim of 400 ohm and 15 ps reaches below the range of every built wire, and is held there by simulation.
 
 Written models
 --------------

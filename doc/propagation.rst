@@ -10,7 +10,7 @@ Separation frequencies and validity ranges
 
 The closed form is 0.09545 R'/(2 pi L') with L' the low-frequency inductance of the conductor solution and R' from the kit's reference: the tech LEF on sky130A, the process specification on SG13G2. The project's own row ``fsep_formula`` holds the difference within 2 %. Z0 is sqrt(L'/C') and the time of flight sqrt(L'C') of the study line at 100 GHz.
 
-A SPEF is valid for a ramp (10 % to 90 %) of the least ramp or slower from any source, where the least ramp is 0.35 over the separation frequency. It is also valid for a source of the least source resistance or more, 9 Z0, when the ramp is at least seven times the line's time of flight at its length, 7 l sqrt(L'C'). At that ramp the line is shorter than a twentieth of the wavelength at the ramp's knee frequency, the lumped limit of section 1.4 of the same thesis. The least ramp of the source condition grows with the length, so the tables give the time of flight per um, and each SPEF header states the least ramp at its own length. The met5 10 um SPEF, for example, states 18.1 ps at 400 um and 226 ps at 5000 um.
+A ramp (10 % to 90 %) of the least ramp or slower, where the least ramp is 0.35 over the separation frequency, keeps the line's response close to that of an RC line, but does not hold the unseen bound from every source. At the least ramp, sources of 1 ohm and 50 ohm put the SPEF's far-end slew outside the bound against the distributed line with its inductance on met3 0.30 um and Metal3 0.20 um, because a ramp of 0.35 over the separation frequency still excites the inductance. Those cases come from runs outside ``make run``, which this page does not repeat: the unseen grid has no ramp at any wire's least ramp (its ramps are 8, 10, 15, 100 and 2000 ps) and no source below 50 ohm, so the row ``spef_validity`` does not meet them. A SPEF is valid for a source of the least source resistance or more, 9 Z0, when the ramp is at least seven times the line's time of flight at its length, 7 l sqrt(L'C'). At that ramp the line is shorter than a twentieth of the wavelength at the ramp's knee frequency, the lumped limit of section 1.4 of the same thesis. The least ramp of the source condition grows with the length, so the tables give the time of flight per um, and each SPEF header states the least ramp at its own length. The met5 10 um SPEF, for example, states 18.1 ps at 400 um and 226 ps at 5000 um.
 
 sky130A, corner tt
 ~~~~~~~~~~~~~~~~~~
@@ -208,7 +208,7 @@ Across the eight wires the bands met within 2.62e-5 % in gamma, and the Foster n
 Validity range against the unseen grid
 --------------------------------------
 
-Every SPEF was simulated at the 99 points of the unseen grid at each of the four unseen lengths, and each delay and slew was compared with the fine deck: 792 values per wire. A value is inside the validity range when its point's ramp is at least the least ramp, or when its source is at least the least source and its ramp at least seven times the time of flight at its length. On met5 10 um and on the three TopMetal2 wires the least ramp lies above 2 ns, the slowest ramp of the grid, so only the source condition puts their values inside. The values inside must meet the unseen bound (the ratio of error to bound at most 1, row ``spef_validity``). The values outside are reported and not judged, because the SPEF's claim and not its validity range is what the unseen rows judge.
+Every SPEF was simulated at the 99 points of the unseen grid at each of the four unseen lengths, and each delay and slew was compared with the fine deck: 792 values per wire. A value is inside the validity range when its point's ramp is at least the least ramp, or when its source is at least the least source and its ramp at least seven times the time of flight at its length. On met5 10 um and on the three TopMetal2 wires the least ramp lies above 2 ns, the slowest ramp of the grid, so only the source condition puts their values inside. The values inside must meet the unseen bound (the ratio of error to bound at most 1, row ``spef_validity``). No point of the grid lies at a wire's least ramp, where sources of 1 ohm and 50 ohm miss the bound (section 'Separation frequencies and validity ranges'), so the row does not judge the ramp condition at its edge. The values outside are reported and not judged, because the SPEF's claim and not its validity range is what the unseen rows judge.
 
 sky130A, corner tt
 ~~~~~~~~~~~~~~~~~~
@@ -345,4 +345,4 @@ ihp-sg13g2, corner typ
 The SPEF claims and the validity ranges
 ---------------------------------------
 
-The SPEF claims reach below the validity ranges on every wire of both kits. 2496 of the 6264 claimed SPEF values of sky130A and 1968 of the 5046 of SG13G2 lie outside their ranges. Most of them lie at 400 um and more, where a 15 ps ramp is shorter than seven times the time of flight on every wire. All of them meet the bound. The worst reach 0.552 of it on sky130A (met5 3.20 um at 5000 um, 500 ohm, 15 ps, 1 fF, slew) and 0.711 on SG13G2 (TopMetal2 4.0 um at 1600 um, 400 ohm, 15 ps, 50 fF, delay). On met5 10 um, for example, the SPEF's claim from 400 ohm and 15 ps lies below the range (413 ohm, with 18.1 ps at 400 um and 226 ps at 5000 um), and holds there by simulation (at 5000 um, 400 ohm, 15 ps and 1 fF it is within 0.66 % in delay and 1.13 % in slew). The range states where the RC form can be trusted from the propagation study alone. The claim states what the simulation of the unseen grid holds.
+The SPEF claims reach below the validity ranges on every wire of both kits. 2496 of the 6264 claimed SPEF values of sky130A and 1968 of the 5046 of SG13G2 lie outside their ranges. Most of them lie at 400 um and more, where a 15 ps ramp is shorter than seven times the time of flight on every wire. All of them meet the bound. The worst reach 0.552 of it on sky130A (met5 3.20 um at 5000 um, 500 ohm, 15 ps, 1 fF, slew) and 0.711 on SG13G2 (TopMetal2 4.0 um at 1600 um, 400 ohm, 15 ps, 50 fF, delay). On met5 10 um, for example, the SPEF's claim from 400 ohm and 15 ps lies below the range (413 ohm, with 18.1 ps at 400 um and 226 ps at 5000 um), and holds there by simulation (at 5000 um, 400 ohm, 15 ps and 1 fF it is within 0.66 % in delay and 1.13 % in slew). The range states where the propagation study alone puts the response close to RC, and its ramp condition does not hold the bound from every source. The claim states what the simulation of the unseen grid holds.

@@ -1,7 +1,7 @@
 Results
 =======
 
-The figures on this page come from ``make run`` of 2026-12-21 at commit a93fe4d, from an empty build folder in a fresh clone on six cores (``taskset -c 2-7``), with an empty home folder and ``PDK_ROOT`` unset, while a CI run used cores 0 and 1 of the same machine for its first minutes. ``make run`` ran ``python -m zirc run --kit sky130A`` and then ``python -m zirc run --kit ihp-sg13g2``. sky130A ran at corner tt on the default set of nine wires (met1 at 0.14, 0.28 and 1.0 um, met3 at 0.30, 0.60 and 2.0 um, met5 at 1.60, 3.20 and 10.0 um). ihp-sg13g2 ran at corner typ on its default set of eight wires (Metal1 at 0.16, 0.32 and 1.0 um, Metal3 at 0.20 and 0.40 um, TopMetal2 at 2.0, 4.0 and 10.0 um). The tables were copied from ``build/reports`` of that run and from the field, fit, fine-deck and klayout-pex results in its ``build/runs``, and the counts were taken from the same files. The stage times and the printed figures come from the run's console log, and the sentences on published and staged files from its ``published:`` lines and from the file lists and headers in ``build/models`` and ``build/staging``. ``make run`` does not run OpenSTA on the SPEFs or the sign-off, so this page has no figures of those. A figure from another run names that run. The sample models in ``models/sky130A/tt`` (met1 0.14, met3 0.30 and met5 10 um) and ``models/ihp-sg13g2/typ`` (Metal1 0.16, Metal3 0.20 and TopMetal2 10 um), each at 400 um as a subcircuit and a SPEF with its ``model.json``, were copied from ``build/models`` of this run. The separation frequencies and validity ranges of this run are on the page *Propagation*.
+The figures on this page come from ``make run`` of 2026-12-21 at commit a93fe4d, from an empty build folder in a fresh clone on six cores (``taskset -c 2-7``), with an empty home folder and ``PDK_ROOT`` unset, while a CI run used cores 0 and 1 of the same machine for its first minutes. ``make run`` ran ``python -m zirc run --kit sky130A`` and then ``python -m zirc run --kit ihp-sg13g2``. sky130A ran at corner tt on the default set of nine wires (met1 at 0.14, 0.28 and 1.0 um, met3 at 0.30, 0.60 and 2.0 um, met5 at 1.60, 3.20 and 10.0 um). ihp-sg13g2 ran at corner typ on its default set of eight wires (Metal1 at 0.16, 0.32 and 1.0 um, Metal3 at 0.20 and 0.40 um, TopMetal2 at 2.0, 4.0 and 10.0 um). The tables were copied from ``build/reports`` of that run and from the field, fit, fine-deck and klayout-pex results in its ``build/runs``, and the counts were taken from the same files. The stage times and the printed figures come from the run's console log, and the sentences on published and staged files from its ``published:`` lines and from the file lists and headers in ``build/models`` and ``build/staging``. ``make run`` does not run OpenSTA on the SPEFs or the sign-off, so this page has no figures of those. A figure from another run names that run. The sample models in ``models/sky130A/tt`` (met1 0.14, met3 0.30 and met5 10 um) and ``models/ihp-sg13g2/typ`` (Metal1 0.16, Metal3 0.20 and TopMetal2 10 um), each at 400 um as a subcircuit and a SPEF with its ``model.json``, were copied from ``build/models`` of this run. Since then the validity line of each SPEF and the ``text`` entry under ``validity`` in each ``model.json`` were written again from the same ``model.json`` by the present ``zirc.writers`` and ``zirc.propagation.validity_text``, with nothing rerun, when the ramp condition was narrowed; every other line is as the run wrote it. The separation frequencies and validity ranges of this run are on the page *Propagation*.
 
 Against ``make run`` of 2026-12-20 at commit 96cf0a7, which this page gave before, the only change of the flow that moves figures is the SG13G2 stack's bottom (section *The stack's bottom* below). Every sky130A figure of this page has the value that the page gave for the run at 96cf0a7, and the sky130A sample models differ from that run's only in the run named in their headers.
 

@@ -73,6 +73,17 @@ def test_damaged_staged_model_reruns_its_writer(build):
     assert jobs.execute(WRITE, WRITING, SKY130A)[1] is False
 
 
+def test_model_json_states_the_narrowed_validity(build):
+    result, _ = jobs.execute(WRITE, WRITING, SKY130A)
+    validity = json.loads((jobs.ROOT / result["folder"] / "model.json").read_text())["validity"]
+    assert {key: validity[key] for key in WRITING["validity"]} == WRITING["validity"]
+    # 0.35 / 20.4 GHz, and 7 x 7 fs/um
+    assert validity["text"].startswith("ramps of 17 ps and more (10 % to 90 %) keep the response close to an RC line "
+                                       "but do not hold the unseen bound from every source")
+    assert "sources of 797 ohm and more with ramps of seven times the time of flight or more (49 fs/um" \
+        in validity["text"]
+
+
 def test_missing_staged_model_reruns_its_writer(build):
     result, _ = jobs.execute(WRITE, WRITING, SKY130A)
     (jobs.ROOT / result["folder"] / "l5000.spef").unlink()

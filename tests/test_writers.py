@@ -107,9 +107,20 @@ def test_validity_in_the_spef_header(tmp_path):
     spef = writers.write_spef(tmp_path / "w.spef", MODEL, 400.0, "today", CELLS).read_text()
     line = next(line for line in spef.splitlines() if line.startswith("// validity: "))
     # 0.35 / 20.42 GHz, 9 x 88.5 ohm, and 7 times 400 um at 7 fs/um
-    assert "ramps of 17 ps and more (10 % to 90 %) from any source, or for sources of 796 ohm and more with ramps of " \
-           "19.6 ps and more at 400 um" in line
+    assert "ramps of 17 ps and more (10 % to 90 %) keep the response close to an RC line but do not hold the unseen " \
+           "bound from every source (sources of 1 ohm and 50 ohm at that ramp can miss it); an RC model holds for " \
+           "sources of 796 ohm and more with ramps of 19.6 ps and more at 400 um" in line
+    assert "any source" not in line
     assert "20.42 GHz" in line and "Z0 88.5 ohm" in line and "substrate" in line
+
+
+def test_validity_without_a_length():
+    # model.json: 7 x 7 fs/um
+    text = propagation.validity_text(MODEL["validity"])
+    assert "ramps of 17 ps and more (10 % to 90 %) keep the response close to an RC line but do not hold the unseen " \
+           "bound from every source" in text
+    assert "sources of 796 ohm and more with ramps of seven times the time of flight or more (49 fs/um of length)" \
+           in text and " um;" not in text
 
 
 def test_subckt_names_and_elements(tmp_path):

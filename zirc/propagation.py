@@ -165,9 +165,10 @@ def flight_time(rows):
 
 
 def validity(separation_hz, z0_ohm, flight_s_per_um):
-    # An RC model holds where the ramp's knee frequency lies below the separation frequency, or where the
-    # source is so weak that the first wave at the open far end stays under the 20 % slew threshold and the
-    # line is lumped at the ramp's knee frequency.
+    # The ramp condition keeps the ramp's knee frequency below the separation frequency, so the response stays
+    # close to RC; from a strong source it does not hold the unseen bound at every length and load. The source
+    # condition needs a source so weak that the first wave at the open far end stays under the 20 % slew
+    # threshold and a line that is lumped at the ramp's knee frequency.
     if not (separation_hz > 0 and z0_ohm > 0 and flight_s_per_um > 0):
         raise PropagationError(f"no validity range from {separation_hz} Hz, {z0_ohm} ohm and {flight_s_per_um} s/um")
     return {"least_source_ohm": z0_ohm * (2 / FIRST_STEP - 1), "least_ramp_s": KNEE / separation_hz,
@@ -184,9 +185,16 @@ def inside(range_, point, length_um):
                                                        and point.ramp_s >= short_ramp(range_, length_um))
 
 
-def validity_text(range_, length_um):
-    return (f"an RC model holds for ramps of {range_['least_ramp_s'] * 1e12:.0f} ps and more (10 % to 90 %) from any "
-            f"source, or for sources of {range_['least_source_ohm']:.0f} ohm and more with ramps of "
-            f"{short_ramp(range_, length_um) * 1e12:.3g} ps and more at {length_um:g} um; from the separation "
-            f"frequency {range_['separation_hz'] / 1e9:.4g} GHz, Z0 {range_['z0_ohm']:.1f} ohm and the time of flight "
-            f"{range_['flight_s_per_um'] * 1e15:.4g} fs/um with the return at the substrate")
+def validity_text(range_, length_um=None):
+    # with a length for a SPEF header, without one for model.json
+    if length_um is None:
+        per_um = FLIGHTS * range_["flight_s_per_um"] * 1e15
+        short = f"seven times the time of flight or more ({per_um:.4g} fs/um of length)"
+    else:
+        short = f"{short_ramp(range_, length_um) * 1e12:.3g} ps and more at {length_um:g} um"
+    return (f"ramps of {range_['least_ramp_s'] * 1e12:.0f} ps and more (10 % to 90 %) keep the response close to an "
+            f"RC line but do not hold the unseen bound from every source (sources of 1 ohm and 50 ohm at that ramp "
+            f"can miss it); an RC model holds for sources of {range_['least_source_ohm']:.0f} ohm and more with ramps "
+            f"of {short}; from the separation frequency {range_['separation_hz'] / 1e9:.4g} GHz, Z0 "
+            f"{range_['z0_ohm']:.1f} ohm and the time of flight {range_['flight_s_per_um'] * 1e15:.4g} fs/um with the "
+            f"return at the substrate")

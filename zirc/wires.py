@@ -197,7 +197,8 @@ def write_job(job, inputs, work):
              "cell": fitted["cell"], "c_end_f": fitted["per_unit"]["c_end"],
              "per_unit": {"r_ohm_per_um": fitted["per_unit"]["r"], "c_f_per_um": fitted["per_unit"]["c"]},
              "cell_length_um": fitted["cell_length_um"], "claims": inputs["claims"], "run": job["run"],
-             "validity": inputs["validity"], "generator": "zirc.writers, by python -m zirc run"}
+             "validity": dict(inputs["validity"], text=propagation.validity_text(inputs["validity"])),
+             "generator": "zirc.writers, by python -m zirc run"}
     target = publish.MODELS.staging(job["kit"], job["corner"], f"{job['layer']}_w{job['width']:g}")
     target.mkdir(parents=True, exist_ok=True)
     files = []

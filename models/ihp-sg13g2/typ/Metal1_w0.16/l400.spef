@@ -15,7 +15,7 @@
 
 // zirc_ihp-sg13g2_typ_Metal1_w0p16 400 um, RC part of the zirc ladder of run 2026-12-21 a93fe4d
 // claim: within 5 % or 2 ps of the fine RLC deck in delay and slew for sources of 400 ohm and more with ramps of 15 to 2000 ps or sources of 1000 ohm and more with ramps of 8 to 2000 ps (10 % to 90 %), loads of 1 to 50 fF and lengths up to 5000 um; stronger drivers use the SPICE subcircuit
-// validity: an RC model holds for ramps of 20 ps and more (10 % to 90 %) from any source, or for sources of 760 ohm and more with ramps of 19.8 ps and more at 400 um; from the separation frequency 17.5 GHz, Z0 84.4 ohm and the time of flight 7.067 fs/um with the return at the substrate
+// validity: ramps of 20 ps and more (10 % to 90 %) keep the response close to an RC line but do not hold the unseen bound from every source (sources of 1 ohm and 50 ohm at that ramp can miss it); an RC model holds for sources of 760 ohm and more with ramps of 19.8 ps and more at 400 um; from the separation frequency 17.5 GHz, Z0 84.4 ohm and the time of flight 7.067 fs/um with the return at the substrate
 
 *D_NET wire 33.4727793
 *CONN

@@ -188,8 +188,7 @@ def inside(range_, point, length_um):
 def validity_text(range_, length_um=None):
     # with a length for a SPEF header, without one for model.json
     if length_um is None:
-        per_um = FLIGHTS * range_["flight_s_per_um"] * 1e15
-        short = f"seven times the time of flight or more ({per_um:.4g} fs/um of length)"
+        short = f"seven times the time of flight or more ({short_ramp(range_, 1.0) * 1e15:.4g} fs/um of length)"
     else:
         short = f"{short_ramp(range_, length_um) * 1e12:.3g} ps and more at {length_um:g} um"
     return (f"ramps of {range_['least_ramp_s'] * 1e12:.0f} ps and more (10 % to 90 %) keep the response close to an "
